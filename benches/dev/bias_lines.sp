@@ -1,0 +1,103 @@
+bias lines through contract slaves
+
+* BENCH FEEDS
+vcc vcc 0 {vdd}
+iref vcc iref 100u
+rref vcc iref 100k
+ven enp 0 pulse(0 {vdd} 0.2n 50p 50p 20n 40n)
+ren enp en 50
+
+xbias iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc 0 bias
+
+* CONTRACT SLAVES (emitter-node drains)
+* ntail: 14000 squares, 2 pF tail bypass
+xst et ntail 0 0 sg13_lv_nmos w=1820u l=0.13u ng=364 ad=309p as=309p pd=1820u ps=1820u
+vmt ets et 0
+xqt1 vcc vbb ets 0 npn13G2 Nx=10
+xqt2 vcc vbb ets 0 npn13G2 Nx=10
+xct ets 0 cap_cmim w=36.5u l=36.5u
+* nbuf: 18600 squares
+xsb eb nbuf 0 0 sg13_lv_nmos w=2418u l=0.13u ng=484 ad=411p as=411p pd=2418u ps=2418u
+vmb ebs eb 0
+xqb1 vcc vbb ebs 0 npn13G2 Nx=10
+xqb2 vcc vbb ebs 0 npn13G2 Nx=10
+xqb3 vcc vbb ebs 0 npn13G2 Nx=10
+* ndrv: 32600 squares (top code)
+xsd ed ndrv 0 0 sg13_lv_nmos w=4233u l=0.13u ng=846 ad=720p as=720p pd=4233u ps=4233u
+vmd eds ed 0
+xqd1 vcc vbb eds 0 npn13G2 Nx=10
+xqd2 vcc vbb eds 0 npn13G2 Nx=10
+xqd3 vcc vbb eds 0 npn13G2 Nx=10
+xqd4 vcc vbb eds 0 npn13G2 Nx=10
+xqd5 vcc vbb eds 0 npn13G2 Nx=10
+* ndet: two tails of 1163 squares
+xse1 ee1 ndet 0 0 sg13_lv_nmos w=151u l=0.13u ng=30 ad=26p as=26p pd=151u ps=151u
+vme1 ee1s ee1 0
+xqe1 vcc vdb ee1s 0 npn13G2 Nx=2
+xse2 ee2 ndet 0 0 sg13_lv_nmos w=151u l=0.13u ng=30 ad=26p as=26p pd=151u ps=151u
+vme2 ee2s ee2 0
+xqe2 vcc vdb ee2s 0 npn13G2 Nx=2
+
+.control
+set num_threads=1
+tran 2p 8n
+meas tran i_tail find i(vmt) at=7.9n
+meas tran i_buf find i(vmb) at=7.9n
+meas tran i_drv find i(vmd) at=7.9n
+meas tran i_det find i(vme1) at=7.9n
+meas tran vbb_v find v(vbb) at=7.9n
+meas tran vcc_v find v(vcc) at=7.9n
+meas tran vcas_v find v(vcas) at=7.9n
+meas tran vdb_v find v(vdb) at=7.9n
+meas tran vref_v find v(vref) at=7.9n
+meas tran vlo_v find v(vlo_cm) at=7.9n
+meas tran i_vcc find i(vcc) at=7.9n
+
+let t90_tail_lvl = 0.9*i_tail
+let t90_buf_lvl = 0.9*i_buf
+let t90_drv_lvl = 0.9*i_drv
+let t90_det_lvl = 0.9*i_det
+meas tran t_tail when i(vmt)=t90_tail_lvl rise=1
+meas tran t_buf when i(vmb)=t90_buf_lvl rise=1
+meas tran t_drv when i(vmd)=t90_drv_lvl rise=1
+meas tran t_det when i(vme1)=t90_det_lvl rise=1
+meas tran pk_tail max i(vmt) from=0.2n to=7.9n
+meas tran pk_buf max i(vmb) from=0.2n to=7.9n
+meas tran pk_drv max i(vmd) from=0.2n to=7.9n
+meas tran pk_det max i(vme1) from=0.2n to=7.9n
+let ten = 0.225n
+let r = i_tail*1000
+echo "tail_ma = $&r"
+let r = i_buf*1000
+echo "buf_ma = $&r"
+let r = i_drv*1000
+echo "drv_ma = $&r"
+let r = i_det*1000
+echo "det_ma = $&r"
+let r = (t_tail-ten)*1e9
+echo "tail_t90_ns = $&r"
+let r = (t_buf-ten)*1e9
+echo "buf_t90_ns = $&r"
+let r = (t_drv-ten)*1e9
+echo "drv_t90_ns = $&r"
+let r = (t_det-ten)*1e9
+echo "det_t90_ns = $&r"
+let r = 100*(pk_tail/i_tail-1)
+echo "tail_overshoot_pct = $&r"
+let r = 100*(pk_buf/i_buf-1)
+echo "buf_overshoot_pct = $&r"
+let r = 100*(pk_drv/i_drv-1)
+echo "drv_overshoot_pct = $&r"
+let r = 100*(pk_det/i_det-1)
+echo "det_overshoot_pct = $&r"
+let r = (vcc_v-vbb_v)*1000
+echo "vbb_drop_mv = $&r"
+let r = (vcc_v-vcas_v)*1000
+echo "vcas_drop_mv = $&r"
+let r = (vcc_v-vdb_v)*1000
+echo "vdb_drop_mv = $&r"
+let r = (vdb_v-vref_v)*1000
+echo "voff_mv = $&r"
+echo "vlo_cm_v = $&vlo_v"
+.endc
+.end

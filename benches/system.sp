@@ -1,0 +1,61 @@
+* SOURCES OF THE WHOLE-CIRCUIT BENCH
+.include $ROOT/spice/osc.spice
+.include $ROOT/spice/lo_top.spice
+.include $ROOT/benches/loads/mixer_quad.spice
+.include $ROOT/benches/loads/divider_input.spice
+
+* SUPPLY AND BENCH FEEDS
+Vcc vcc_src 0 {vdd}
+Rcc vcc_src vcc 0.1
+Iref 0 iref dc 100u
+Rref iref 0 100k
+Vrst rst_src 0 pwl(0 {vdd} 0.02n {vdd} 0.07n 0 0.3n 0 0.35n {vdd})
+Rrst rst_src rst_n 50
+Ven en_src 0 pwl(0 0 0.5n 0 0.55n {vdd})
+Ren en_src en 50
+Vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
+Rclk clk_src clk 50
+
+* BAND SETTING
+Vb0 b0 0 {vdd*(bank-2*floor(bank/2))}
+Vb1 b1 0 {vdd*(floor(bank/2)-2*floor(bank/4))}
+Vb2 b2 0 {vdd*(floor(bank/4)-2*floor(bank/8))}
+Vb3 b3 0 {vdd*floor(bank/8)}
+Vt vtune_src 0 {vtune}
+Rt vtune_src vtune 1k
+
+* CALIBRATION LOGIC
+* Bridge delays are set: the XSPICE default of 1 ns would eat half a clock.
+aadc [clk rst_n en dec] [dclk drst den ddec] logic_in
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+acal [dclk drst den ddec] [dgain2 dgain1 dgain0 ddone] cal_sar
+.model cal_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_sar.vvp"]
+adac [dgain2 dgain1 dgain0 ddone] [gain2 gain1 gain0 done] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p
+
+* THE IP AND ITS LOADS
+Xlo iref en clk gain0 gain1 gain2 dec b0 b1 b2 b3 vtune lop lon bp bn vcc 0 lo_top
+Xquad lop lon 0 mixer_quad
+Xdiv bp bn vcc 0 divider_input
+
+* KICK
+* +-2 uA for 10 ps into the collectors at enable, about 1 mV differential
+Ikp 0 xlo.cp pulse(0 2u 0.5n 1p 1p 10p 1)
+Ikn xlo.cn 0 pulse(0 2u 0.5n 1p 1p 10p 1)
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(lop) v(lon) v(xdiv.ca) v(xdiv.cb) v(done) v(gain0) v(gain1) v(gain2) v(xlo.ndrv)
+tran 0.4p 34n 0 0.4p
+let lo = v(lop) - v(lon)
+let tap = v(xdiv.ca) - v(xdiv.cb)
+let done = v(done)
+let g0 = v(gain0)
+let g1 = v(gain1)
+let g2 = v(gain2)
+let ndrv = v(xlo.ndrv)
+wrdata system.txt lo tap done g0 g1 g2 ndrv
+.endc
+.end

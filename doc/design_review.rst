@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan.
+They worked concrete cases by hand against the kit's model cards and the reference, and reported only
+faults they could show. A second reading of the plan added the cases at the end of the table. Each entry
+below keeps the failing case, its severity, the fix, and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With an 18.6 to 21.9 GHz typical range, fast_hot lowers the tank capacitance by about 9% and the
+       lowest output lands at 58.4 to 58.8 GHz, above the 58.32 GHz channel edge. At slow_cold the top
+       end lands on 62.64 GHz with no margin.
+     - high
+     - Design 18.2 to 22.1 GHz at tt. The tank script scales each capacitance group by its corner factor
+       and shows both band ends with 1% margin at slow_cold and fast_hot. The varactor swings at least
+       2.3% at the top bank code.
+     - tune bench at every corner (tuning_low, tuning_high, code_overlap); tank script test of the
+       corner scaling.
+   * - R2
+     - The 4Iu unit's gate charge, switched onto a weak ndrv line, drops the line below threshold for
+       about 3 ns. A decision taken 2 ns after the trial reads a low amplitude, every bit is kept and the
+       search ends at code 7, about 775 mV.
+     - high
+     - ndrv has its own master branch of at least 1 mA, and every bit is decided on the third clock
+       after it is set.
+     - system bench prints the worst ndrv error at each decision; calibrated_amplitude at every corner
+       and in the mismatch run.
+   * - R3
+     - A tail saturated at 100 mV puts 0.4 pF or more on the emitter node, which then cannot follow the
+       40 GHz motion of the pair. The current becomes in-phase pulses, the collector waveform peaks,
+       the pair saturates every cycle, and the oscillation moves off the tank peak.
+     - medium
+     - Tail filter: the tail drain is bypassed by about 2 pF of cap_cmim and reaches the emitter node
+       through a Q = 10 inductor resonant with the node near 40 GHz. Frequencies are read at the bases.
+     - startup bench prints the 40 GHz ripple at the emitter node; tune bench (third_harmonic) at
+       every corner.
+   * - R4
+     - The tank alone loses the 1 mV kick with a 160 ps time constant, while a weakly driven tail gate
+       takes 2 to 6 ns to charge. Start-up then grows from numerical asymmetry and measures the solver.
+     - medium
+     - Every tail reaches 90% of its current within 0.3 ns of en through a start-up path that charges
+       the gate lines and lets go at the mirror voltage.
+     - startup bench prints the differential collector voltage when the tail crosses 90% (at least
+       0.1 mV).
+   * - R5
+     - A target made as iref times one rppd resistor moves from 436 to 570 mV at the crossings of the
+       sheet resistance and temperature, which leaves the 350 to 550 mV window.
+     - medium
+     - vref is made from rppd ratios and npn13G2 junctions fed by iref, with a delta-Vbe term that
+       follows the detector's conversion loss.
+     - calibrated_amplitude at every corner and in the mismatch run; crossed corners run outside CI.
+   * - R6
+     - The wait counted from reset, not from enable. A late en gives decisions on an unsettled or a
+       dead chain, and a re-enable never calibrates again.
+     - medium
+     - cal_sar synchronises en with two flops, holds gain at 0 and done low while en or rst_n is low,
+       and restarts on every rising en.
+     - system bench raises en after rst_n; the logic bench and reset test (not built yet, listed as
+       pending).
+   * - R7
+     - At slow_cold a buffer HBT under a cascode at Vce 0.4 V sits outside the model's validated range
+       once the cascode's ripple is added, where a passing simulation proves nothing.
+     - medium
+     - vcas keeps the buffer HBT at Vce 0.55 V or more at slow_cold. Every HBT keeps its least Vce at
+       0.4 V or more.
+     - chain bench prints the least Vce of every npn13G2 at every corner beside hbt_vce.
+   * - R8
+     - The CPU budget of CI left out the planted faults, the drawn core's configuration and the longer
+       system run.
+     - medium
+     - The budget counts runs per bench, corner and sample. The system run steps at 0.4 ps at most and
+       saves only measured nodes.
+     - CI's run times, recorded in the README.
+   * - S1
+     - Amplitude, rejection and Vce are judged at one tuning setting. A driver load that resonates at
+       58 GHz at slow_cold gives 430 mV at 60.48 GHz but 339 mV at 62.64 GHz at the top code, so a
+       required channel misses the 350 mV floor with every row green.
+     - high
+     - The chain and system benches run at the settings that give 58.32 and 62.64 GHz at each corner
+       and report the worst figure of each row.
+     - chain and system benches.

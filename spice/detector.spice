@@ -1,0 +1,33 @@
+* DETECTOR AND REPLICA
+* vref is a node voltage, vdb less the offset made in bias.spice (about 125 mV). The replica is the
+* detector with its coupling capacitors on vss and its bias resistors on vdb, so both outputs sit
+* at VCC - 50 mV - Vbe when the quad swing is at the target.
+
+.subckt detector lop lon vdb vref ndet detp detn vcc vss
+
+* detector
+xcp lop bp cap_cmim w=5.2u l=5.2u      $ 40 fF, 7 fF seen by the quad in series with the base
+xcn lon bn cap_cmim w=5.2u l=5.2u
+cwp bp vss 2f      $ wire
+cwn bn vss 2f      $ wire
+xrp vref bp vss rppd w=0.5u l=9.6u b=0      $ 5 kohm
+xrn vref bn vss rppd w=0.5u l=9.6u b=0
+xqp vcc bp detp vss npn13G2 Nx=1
+xqn vcc bn detp vss npn13G2 Nx=1
+xchp detp vss cap_cmim w=26u l=26u      $ 1 pF hold, 4 mV ripple at 0.5 mA
+xmtp detp ndet vss vss sg13_lv_nmos w=151u l=0.13u ng=30 ad=25.7p as=25.7p pd=151u ps=151u      $ 1163 squares, 0.5 mA
+cwd detp vss 5f      $ wire
+
+* replica
+xcp2 vss bp2 cap_cmim w=5.2u l=5.2u
+xcn2 vss bn2 cap_cmim w=5.2u l=5.2u
+cwp2 bp2 vss 2f      $ wire
+cwn2 bn2 vss 2f      $ wire
+xrp2 vdb bp2 vss rppd w=0.5u l=9.6u b=0
+xrn2 vdb bn2 vss rppd w=0.5u l=9.6u b=0
+xqp2 vcc bp2 detn vss npn13G2 Nx=1
+xqn2 vcc bn2 detn vss npn13G2 Nx=1
+xchn detn vss cap_cmim w=26u l=26u
+xmtn detn ndet vss vss sg13_lv_nmos w=151u l=0.13u ng=30 ad=25.7p as=25.7p pd=151u ps=151u
+cwr detn vss 5f      $ wire
+.ends

@@ -1,0 +1,90 @@
+* Oscillator core: cross-coupled npn13G2 pair, filtered tail, capacitor bank and varactor
+.subckt osc_core cp cn bp bn vtune b0 b1 b2 b3 ntail emitter tail_drain vss
+
+* PAIR
+* Nx=10 keeps the current density low: Vbe 0.89 V at 3 mA, slow_cold
+XQ1 cp bp emitter vss npn13G2 Nx=10
+XQ2 cn bn emitter vss npn13G2 Nx=10
+
+* TAIL
+* W/L = 11000 carries 4.7 mA under the bias contract at code 0. R1 falls by half
+* from code 0 to code 15, so binary segments switched with the bank add 0.2 mA
+* per code step and hold the collector swing near 0.35 V across the band.
+XMtail tail_drain ntail vss vss sg13_lv_nmos w=1430u l=0.13u ng=143 ad=214.5p as=214.5p pd=1430u ps=1430u
+XMt0 t0 ntail vss vss sg13_lv_nmos w=60u l=0.13u ng=6 ad=9.0p as=9.0p pd=60u ps=60u
+XMt0s tail_drain b0 t0 vss sg13_lv_nmos w=60u l=0.13u ng=6 ad=9.0p as=9.0p pd=60u ps=60u
+XMt1 t1 ntail vss vss sg13_lv_nmos w=120u l=0.13u ng=12 ad=18.0p as=18.0p pd=120u ps=120u
+XMt1s tail_drain b1 t1 vss sg13_lv_nmos w=120u l=0.13u ng=12 ad=18.0p as=18.0p pd=120u ps=120u
+XMt2 t2 ntail vss vss sg13_lv_nmos w=240u l=0.13u ng=24 ad=36.0p as=36.0p pd=240u ps=240u
+XMt2s tail_drain b2 t2 vss sg13_lv_nmos w=240u l=0.13u ng=24 ad=36.0p as=36.0p pd=240u ps=240u
+XMt3 t3 ntail vss vss sg13_lv_nmos w=480u l=0.13u ng=48 ad=72.0p as=72.0p pd=480u ps=480u
+XMt3s tail_drain b3 t3 vss sg13_lv_nmos w=480u l=0.13u ng=48 ad=72.0p as=72.0p pd=480u ps=480u
+* 2 pF bypass, so the tail inductor alone sets the emitter node impedance near 40 GHz
+XCtail tail_drain vss cap_cmim w=36.5u l=36.5u
+
+* FIXED TANK CAPACITORS
+XCpfix cp cn cap_cmim w=1.71u l=1.71u
+XCsfix bp bn cap_cmim w=30.46u l=30.46u
+
+* PRIMARY BANK
+* One unit on each side per bit, with a differential switch and two pull-downs.
+* The switches are sized for the third harmonic: narrower ones cost R3 at the
+* bottom of the band.
+XCp0a cp p0a cap_cmim w=1.31u l=1.31u
+XCp0b cn p0b cap_cmim w=1.31u l=1.31u
+XMp0 p0a b0 p0b vss sg13_lv_nmos w=7.2u l=0.13u ng=6 ad=1.08p as=1.08p pd=7.2u ps=7.2u
+XMp0a p0a b0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.2u ps=1.2u
+XMp0b p0b b0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.2u ps=1.2u
+XCp1a cp p1a cap_cmim w=1.86u l=1.86u
+XCp1b cn p1b cap_cmim w=1.86u l=1.86u
+XMp1 p1a b1 p1b vss sg13_lv_nmos w=14.4u l=0.13u ng=12 ad=2.16p as=2.16p pd=14.4u ps=14.4u
+XMp1a p1a b1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.2u ps=1.2u
+XMp1b p1b b1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.2u ps=1.2u
+XCp2a cp p2a cap_cmim w=2.63u l=2.63u
+XCp2b cn p2b cap_cmim w=2.63u l=2.63u
+XMp2 p2a b2 p2b vss sg13_lv_nmos w=28.8u l=0.13u ng=24 ad=4.32p as=4.32p pd=28.8u ps=28.8u
+XMp2a p2a b2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.2u ps=1.2u
+XMp2b p2b b2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.2u ps=1.2u
+XCp3a cp p3a cap_cmim w=3.71u l=3.71u
+XCp3b cn p3b cap_cmim w=3.71u l=3.71u
+XMp3 p3a b3 p3b vss sg13_lv_nmos w=57.6u l=0.13u ng=48 ad=8.64p as=8.64p pd=57.6u ps=57.6u
+XMp3a p3a b3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.2u ps=1.2u
+XMp3b p3b b3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.2u ps=1.2u
+
+* SECONDARY BANK
+* Unit 128 fF a side. The switch is sized for Q near 12 when on; a wider one
+* would leave more than 28% of the unit behind when off.
+XCs0a bp s0a cap_cmim w=9.20u l=9.20u
+XCs0b bn s0b cap_cmim w=9.20u l=9.20u
+XMs0 s0a b0 s0b vss sg13_lv_nmos w=58.6u l=0.13u ng=12 ad=8.8p as=8.8p pd=58.6u ps=58.6u
+XMs0a s0a b0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4u ps=4u
+XMs0b s0b b0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4u ps=4u
+XCs1a bp s1a cap_cmim w=9.20u l=9.20u m=2
+XCs1b bn s1b cap_cmim w=9.20u l=9.20u m=2
+XMs1 s1a b1 s1b vss sg13_lv_nmos w=117.2u l=0.13u ng=24 ad=17.6p as=17.6p pd=117.2u ps=117.2u
+XMs1a s1a b1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4u ps=4u
+XMs1b s1b b1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4u ps=4u
+XCs2a bp s2a cap_cmim w=9.20u l=9.20u m=4
+XCs2b bn s2b cap_cmim w=9.20u l=9.20u m=4
+XMs2 s2a b2 s2b vss sg13_lv_nmos w=234.3u l=0.13u ng=48 ad=35.1p as=35.1p pd=234.3u ps=234.3u
+XMs2a s2a b2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8u ps=8u
+XMs2b s2b b2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8u ps=8u
+XCs3a bp s3a cap_cmim w=9.20u l=9.20u m=8
+XCs3b bn s3b cap_cmim w=9.20u l=9.20u m=8
+XMs3 s3a b3 s3b vss sg13_lv_nmos w=468.7u l=0.13u ng=96 ad=70.3p as=70.3p pd=468.7u ps=468.7u
+XMs3a s3a b3 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.2p as=1.2p pd=8u ps=8u
+XMs3b s3b b3 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.2p as=1.2p pd=8u ps=8u
+
+* VARACTOR
+* pmos gate on the base, well and diffusions on vtune: accumulation at vtune = 0
+XMvp vtune bp vtune vtune sg13_lv_pmos w=71.6u l=0.5u ng=10 ad=10.7p as=10.7p pd=71.6u ps=71.6u
+XMvn vtune bn vtune vtune sg13_lv_pmos w=71.6u l=0.5u ng=10 ad=10.7p as=10.7p pd=71.6u ps=71.6u
+
+* WIRE
+* wire
+Cwcp cp vss 2f
+Cwcn cn vss 2f
+Cwbp bp vss 3f
+Cwbn bn vss 3f
+Cwem emitter vss 5f
+.ends osc_core

@@ -1,0 +1,2 @@
+[tt
+low = 3
