@@ -35,7 +35,7 @@ test: unit signoff
 
 # WHOLE CIRCUIT AT TYPICAL
 sim-tt: rtl
-	signoff sim signoff/kokako.toml system --corner tt
+	signoff sim signoff/kokako.toml system --corner tt --samples 0
 
 clean:
 	rm -rf build spec

@@ -39,16 +39,19 @@ Xquad lop lon 0 mixer_quad
 Xdiv bp bn vcc 0 divider_input
 
 * KICK
-* +-2 uA for 10 ps into the collectors at enable, about 1 mV differential
-Ikp 0 xlo.cp pulse(0 2u 0.5n 1p 1p 10p 1)
-Ikn xlo.cn 0 pulse(0 2u 0.5n 1p 1p 10p 1)
+* +-16 uA for 10 ps into the collectors at enable, as in the startup bench
+Ikp 0 xlo.cp pulse(0 16u 0.5n 1p 1p 10p 1)
+Ikn xlo.cn 0 pulse(0 16u 0.5n 1p 1p 10p 1)
 
 .control
 set num_threads=1
+* XSPICE devices cut trtol to 1 for the whole circuit, which made the run take over
+* 30 minutes. The analog default of 7 is restored; the step is held at 0.4 ps anyway.
+set xtrtol=7
 set wr_vecnames
 set wr_singlescale
-save v(lop) v(lon) v(xdiv.ca) v(xdiv.cb) v(done) v(gain0) v(gain1) v(gain2) v(xlo.ndrv)
-tran 0.4p 34n 0 0.4p
+save v(lop) v(lon) v(xdiv.ca) v(xdiv.cb) v(done) v(gain0) v(gain1) v(gain2) v(xlo.ndrv) v(clk)
+tran 0.4p 32n 0 0.4p
 let lo = v(lop) - v(lon)
 let tap = v(xdiv.ca) - v(xdiv.cb)
 let done = v(done)
@@ -56,6 +59,6 @@ let g0 = v(gain0)
 let g1 = v(gain1)
 let g2 = v(gain2)
 let ndrv = v(xlo.ndrv)
-wrdata system.txt lo tap done g0 g1 g2 ndrv
+wrdata system.txt lo tap done g0 g1 g2 ndrv clk
 .endc
 .end

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Tuning bench: the oscillator core with its loads at every bank code and both vtune ends."""
-
+import argparse
+import fcntl
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -10,56 +11,78 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from kokako import measure  # noqa: E402
+from kokako.measure import MeasureError  # noqa: E402
+
 CODES = 16
 SQUARES_CODE0 = 11000          # XMtail W/L in osc_core
 CONTRACT_A_PER_SQUARE = 0.43e-6
 T_STOP = 2.5e-9
 T_MEASURE = 0.8e-9             # the last part of the run, about 15 periods
-
-
-class BenchError(Exception):
-    pass
+SETTLE_TOLERANCE = 0.005       # first and second half of the window
+BAND_GHZ = (58.32, 62.64)      # output band, three times the fundamental
+EDGE_POINTS = 6                # vtune points of the band-edge search
+EDGES = os.path.join(ROOT, "benches", "band_edges.toml")
+EDGES_COMMAND = "python3 benches/tune.py --edges"
 
 
 # MEASUREMENT
 
-def read_wrdata(path, names):
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(names):
-        raise BenchError(f"{path}: {data.shape[1]} columns, expected {2 * len(names)}")
-    columns = {"time": data[:, 0]}
-    for i, name in enumerate(names):
-        columns[name] = data[:, 2 * i + 1]
-    return columns
+def settled_frequency(t, v, t_from):
+    """Frequency over the window, after checking that both halves agree."""
+    middle = 0.5 * (t_from + t[-1])
+    first = measure.base_frequency(t, v, t_from, middle)
+    second = measure.base_frequency(t, v, middle)
+    if abs(first / second - 1) > SETTLE_TOLERANCE:
+        raise MeasureError(f"frequency not settled: {first / 1e9:.4f} then {second / 1e9:.4f} GHz")
+    return measure.base_frequency(t, v, t_from)
 
 
-def rising_crossings(t, v):
-    s = np.signbit(v)
-    i = np.nonzero(s[:-1] & ~s[1:])[0]
-    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+def code_overlap(ranges):
+    """Least overlap (Hz) between the (low, high) ranges of adjacent codes."""
+    ranges = [(float(low), float(high)) for low, high in ranges]
+    if len(ranges) < 2:
+        raise MeasureError("need the ranges of two codes at least")
+    for code, (low, high) in enumerate(ranges):
+        if not (np.isfinite(low) and np.isfinite(high) and high > low):
+            raise MeasureError(f"code {code}: range {low:g} to {high:g} Hz is empty or garbled")
+    return min(min(a[1], b[1]) - max(a[0], b[0]) for a, b in zip(ranges[:-1], ranges[1:]))
 
 
-def base_frequency(t, v, t_from):
-    """Frequency from the rising zero crossings after t_from."""
-    keep = t >= t_from
-    crossings = rising_crossings(t[keep], v[keep])
-    if len(crossings) < 4:
-        raise BenchError(f"only {len(crossings)} zero crossings after {t_from * 1e9:.2f} ns")
-    periods = np.diff(crossings)
-    if np.ptp(periods) > 0.02 * np.mean(periods):
-        raise BenchError("period not settled: spread "
-                         f"{100 * np.ptp(periods) / np.mean(periods):.1f}%")
-    return (len(crossings) - 1) / (crossings[-1] - crossings[0]), crossings[0], crossings[-1]
+def edge_code(ranges, target):
+    """Code whose range holds target nearest its middle, else the code reaching closest to it.
+
+    Returns (code, end): end is None inside a range, 'low' or 'high' for the
+    varactor end that comes nearest to an unreachable target.
+    """
+    if not ranges:
+        raise MeasureError("no code ranges")
+    inside = [(abs(target - 0.5 * (low + high)) / (high - low), code)
+              for code, (low, high) in enumerate(ranges) if low <= target <= high]
+    if inside:
+        return min(inside)[1], None
+    lowest = min(range(len(ranges)), key=lambda code: ranges[code][0])
+    highest = max(range(len(ranges)), key=lambda code: ranges[code][1])
+    if target < ranges[lowest][0]:
+        return lowest, "low"
+    if target > ranges[highest][1]:
+        return highest, "high"
+    raise MeasureError(f"{target:g} Hz falls in a gap between codes")
 
 
-def harmonic_amplitudes(t, v, f0, orders, t_start, t_end):
-    """Amplitudes of the given harmonics over whole periods from t_start to t_end."""
-    keep = (t >= t_start) & (t <= t_end)
-    ts, vs = t[keep], v[keep]
-    weights = np.gradient(ts)
-    span = np.sum(weights)
-    return [2 * abs(np.sum(vs * weights * np.exp(-2j * np.pi * n * f0 * ts))) / span
-            for n in orders]
+def vtune_for(vtunes, frequencies, target):
+    """vtune at which the frequency, rising with vtune, reaches target (linear between points)."""
+    vtunes = np.asarray(vtunes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if vtunes.shape != frequencies.shape or len(vtunes) < 2:
+        raise MeasureError("need two vtune points at least, each with a frequency")
+    if np.any(np.diff(vtunes) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("frequency does not rise with vtune")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise MeasureError(f"{target:g} Hz lies outside {frequencies[0]:g} to {frequencies[-1]:g} Hz")
+    return float(np.interp(target, frequencies, vtunes))
 
 
 # DECKS
@@ -71,7 +94,7 @@ def spiceinit():
         if os.path.isfile(path):
             return path
         folder = os.path.dirname(folder)
-    raise BenchError("no spice/.spiceinit above $SIGNOFF_DIR")
+    raise MeasureError("no spice/.spiceinit above $SIGNOFF_DIR")
 
 
 def common(vdd, code):
@@ -103,8 +126,19 @@ wrdata bias.txt -i(vcc)
 """
 
 
-def tran_deck(vdd, code, ntail):
+def tran_deck(vdd, code, ntail, vtunes, name):
     vbb = vdd - 0.05
+    runs = []
+    for index, vtune in enumerate(vtunes):
+        runs.append(f"""alter Vt dc={vtune:.6f}
+tran 0.25p {T_STOP:.4g} 0 0.5p
+linearize v(bp) v(bn) v(cp) v(cn)
+let vb = v(bp) - v(bn)
+let vc = v(cp) - v(cn)
+let vcp = v(cp)
+let vcn = v(cn)
+wrdata {name}_{index}.txt vb vc vcp vcn""")
+    body = "\n".join(runs)
     return f"""tune: code {code}
 {common(vdd, code)}
 Vtn ntail 0 {ntail:.6f}
@@ -119,14 +153,9 @@ Xdiv bp bn vcc 0 divider_input
 .ic v(bp)={vbb + 0.11:.4f} v(bn)={vbb - 0.11:.4f} v(cp)={vdd - 0.3:.4f} v(cn)={vdd + 0.3:.4f}
 .control
 set num_threads=1
-save v(bp) v(bn) v(cp) v(cn)
-tran 0.25p {T_STOP:.4g} 0 0.5p
-linearize v(bp) v(bn) v(cp) v(cn)
-wrdata code{code}_vt0.txt v(bp) v(bn) v(cp) v(cn)
-alter Vt dc={vdd}
-tran 0.25p {T_STOP:.4g} 0 0.5p
-linearize v(bp) v(bn) v(cp) v(cn)
-wrdata code{code}_vt1.txt v(bp) v(bn) v(cp) v(cn)
+set wr_vecnames
+set wr_singlescale
+{body}
 .endc
 .end
 """
@@ -142,7 +171,7 @@ def run(folder, name, deck):
         handle.write(log)
     if result.returncode != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small",
                                            log, re.I | re.M):
-        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {name}.log")
+        raise MeasureError(f"ngspice failed on {name} (exit {result.returncode}), see {name}.log")
 
 
 def tail_gate(folder, vdd):
@@ -152,56 +181,132 @@ def tail_gate(folder, vdd):
     gate, current = data[:, 0], data[:, 1]
     target = SQUARES_CODE0 * CONTRACT_A_PER_SQUARE
     if not current.min() < target < current.max():
-        raise BenchError(f"tail current never reaches {target * 1e3:.2f} mA")
+        raise MeasureError(f"tail current never reaches {target * 1e3:.2f} mA")
     return float(np.interp(target, current, gate)), target
 
 
-def measure(path, vdd):
-    w = read_wrdata(path, ["bp", "bn", "cp", "cn"])
-    t = w["time"]
-    f0, start, end = base_frequency(t, w["bp"] - w["bn"], t[-1] - T_MEASURE)
-    h1, h3 = harmonic_amplitudes(t, w["cp"] - w["cn"], f0, (1, 3), start, end)
-    if h1 < 0.05:
-        raise BenchError(f"{os.path.basename(path)}: no oscillation ({h1 * 1e3:.1f} mV)")
-    keep = t >= start
-    excursion = max(np.max(np.abs(w[n][keep] - vdd)) for n in ("cp", "cn"))
-    return f0, h3 / h1, excursion
+def measure_run(path, vdd):
+    """Fundamental, H3/H1 at the collectors and the collectors' largest excursion from VCC."""
+    waves = measure.read_wrdata(path)
+    t = measure.column(waves, "time")
+    f0 = settled_frequency(t, measure.column(waves, "vb"), t[-1] - T_MEASURE)
+    tones = measure.harmonic_amplitudes(t, measure.column(waves, "vc"), f0, (1, 3),
+                                        t_from=t[-1] - T_MEASURE)
+    if tones[1] < 0.05:
+        raise MeasureError(f"{os.path.basename(path)}: no oscillation ({tones[1] * 1e3:.1f} mV)")
+    excursion = max(measure.peak(t, np.abs(measure.column(waves, name) - vdd), t[-1] - T_MEASURE)
+                    for name in ("vcp", "vcn"))
+    return f0, tones[3] / tones[1], excursion
 
 
-def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice not found")
-    shutil.copy(spiceinit(), os.path.join(folder, ".spiceinit"))
+def sweep_code(folder, vdd, code, ntail, vtunes):
+    name = f"code{code}"
+    run(folder, name, tran_deck(vdd, code, ntail, vtunes, name))
+    return [measure_run(os.path.join(folder, f"{name}_{index}.txt"), vdd)
+            for index in range(len(vtunes))]
 
-    ntail, current = tail_gate(folder, vdd)
-    print(f"# ntail {ntail:.4f} V for {current * 1e3:.2f} mA at code 0 (bias contract stand-in)")
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# TUNING RANGE
+
+def tuning(folder, vdd, ntail):
     low, high, ratio = [], [], []
     for code in range(CODES):
-        run(folder, f"code{code}", tran_deck(vdd, code, ntail))
-        f_a, r_a, x_a = measure(os.path.join(folder, f"code{code}_vt0.txt"), vdd)
-        f_b, r_b, x_b = measure(os.path.join(folder, f"code{code}_vt1.txt"), vdd)
+        (f_a, r_a, x_a), (f_b, r_b, x_b) = sweep_code(folder, vdd, code, ntail, (0.0, vdd))
         low.append(f_a)
         high.append(f_b)
         ratio += [r_a, r_b]
-        print(f"# code {code:2d}: {f_a / 1e9:.4f} .. {f_b / 1e9:.4f} GHz,"
+        print(f"code {code:2d}: {f_a / 1e9:.4f} .. {f_b / 1e9:.4f} GHz,"
               f" H3/H1 {100 * r_a:.1f} / {100 * r_b:.1f} %,"
-              f" collector excursion {x_a:.3f} / {x_b:.3f} V", flush=True)
+              f" collector excursion {x_a:.3f} / {x_b:.3f} V", file=sys.stderr, flush=True)
+    return low, high, ratio
 
-    if any(b <= a for a, b in zip(low, high)):
-        raise BenchError("vtune does not raise the frequency at every code")
-    overlap = min(high[c + 1] - low[c] for c in range(CODES - 1))
+
+# BAND EDGES
+
+def find_edges(folder, vdd, ntail, low, high):
+    ranges = list(zip(low, high))
+    vtunes = np.linspace(0.0, vdd, EDGE_POINTS)
+    settings = {}
+    for label, target_ghz in zip(("low", "high"), BAND_GHZ):
+        target = target_ghz * 1e9 / 3
+        code, end = edge_code(ranges, target)
+        if end is not None:
+            vtune = 0.0 if end == "low" else vdd
+            reached = ranges[code][0 if end == "low" else 1]
+        else:
+            points = sweep_code(folder, vdd, code, ntail, vtunes)
+            vtune = vtune_for(vtunes, [point[0] for point in points], target)
+            reached = sweep_code(folder, vdd, code, ntail, (vtune,))[0][0]
+        settings[label] = (code, vtune, 3 * reached / 1e9)
+        print(f"{label} edge: bank {code}, vtune {vtune:.4f} V, {3 * reached / 1e9:.4f} GHz"
+              f" (target {target_ghz} GHz)", file=sys.stderr, flush=True)
+    return settings
+
+
+def write_edges(corner, settings, path=EDGES):
+    """Replace the corner's table in the band-edges file, keeping the other corners."""
+    with open(path, "a+") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        handle.seek(0)
+        tables, current = {}, None
+        for line in handle.read().splitlines():
+            match = re.match(r"^\[(\w+)\]\s*$", line)
+            if match:
+                current = match.group(1)
+                tables[current] = []
+            elif current is not None and line.strip():
+                tables[current].append(line)
+        tables[corner] = [f"{label} = {{bank = {code}, vtune = {vtune:.4f}}}"
+                          f"  # {reached:.3f} GHz"
+                          for label, (code, vtune, reached) in settings.items()]
+        text = [f"# Written by `{EDGES_COMMAND}` under signoff sim, one corner at a time."]
+        for name in ("tt", "slow_cold", "fast_hot"):
+            if name in tables:
+                text += ["", f"[{name}]"] + tables.pop(name)
+        for name, lines in tables.items():
+            text += ["", f"[{name}]"] + lines
+        handle.seek(0)
+        handle.truncate()
+        handle.write("\n".join(text) + "\n")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="tune.py")
+    parser.add_argument("--edges", action="store_true",
+                        help="also find the band-edge settings and write benches/band_edges.toml")
+    args = parser.parse_args(argv[1:])
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if shutil.which("ngspice") is None:
+        raise MeasureError("ngspice not found")
+    shutil.copy(spiceinit(), os.path.join(folder, ".spiceinit"))
+
+    ntail, current = tail_gate(folder, vdd)
+    print(f"ntail {ntail:.4f} V for {current * 1e3:.2f} mA at code 0 (bias contract stand-in)",
+          file=sys.stderr)
+
+    low, high, ratio = tuning(folder, vdd, ntail)
+    overlap = code_overlap(list(zip(low, high)))
     print(f"f_low_ghz = {3 * min(low) / 1e9:.4f}")
     print(f"f_high_ghz = {3 * max(high) / 1e9:.4f}")
     print(f"overlap_mhz = {3 * overlap / 1e6:.1f}")
     print(f"h3_ratio_pct = {100 * min(ratio):.2f}")
+    print(f"tuning CPU {cpu_seconds():.0f} s", file=sys.stderr)
+
+    if args.edges:
+        settings = find_edges(folder, vdd, ntail, low, high)
+        write_edges(os.environ["SIGNOFF_CORNER"], settings)
+        print(f"CPU with the band edges {cpu_seconds():.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (BenchError, OSError, ValueError, KeyError) as error:
+        main(sys.argv)
+    except (MeasureError, OSError, ValueError, KeyError) as error:
         print(f"tune: {error}", file=sys.stderr)
         sys.exit(1)

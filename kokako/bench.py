@@ -1,14 +1,27 @@
 """Command benches that run one deck at each tuning setting of a corner's band edges."""
 
 import os
+import re
+import resource
 import subprocess
 import sys
 import tomllib
 
-from kokako import measure, post
+from kokako import measure, netlist, post
 from kokako.measure import MeasureError
 
 EDGES = "benches/band_edges.toml"
+
+# Kit subcircuits other than the HBT, taken as leaves when the deck is searched for npn13G2.
+KIT_CELLS = (
+    "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_hv_svaricap",
+    "cap_cmim", "cap_rfcmim", "rppd", "rsil", "rhigh", "rparasitic", "cparasitic",
+    "npn13g2_5t", "npn13g2l", "npn13g2l_5t", "npn13g2v", "npn13g2v_5t", "pnpmpa",
+    "dantenna", "dpantenna", "ddnwpsub", "dpwdnw", "schottky_nbl1", "isolbox",
+    "ntap1", "ptap1", "nmoscl_2", "nmoscl_4", "bondpad",
+    "diodevdd_2kv", "diodevdd_4kv", "diodevss_2kv", "diodevss_4kv",
+)
+PROBE_MARKERS = ("$VCE_NODES", "$VCE_LETS", "$VCE_NAMES")
 
 
 def band_edges(corner, path=EDGES):
@@ -44,22 +57,99 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def write_deck(path, template, env, params):
+def write_deck(path, template, env, params, probes=False):
+    """Write a deck from a template; with probes, one vce_ vector for every npn13G2 in it."""
     root = os.getcwd()
     with open(template) as handle:
-        body = handle.read()
+        body = handle.read().replace("$ROOT", root)
+    if probes:
+        body = fill_probes(body, deck_netlist(body, env["SIGNOFF_NETLIST"]))
     lines = [f"* {os.path.basename(template)} at {env['SIGNOFF_CORNER']}",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
              ".param " + " ".join(f"{name}={value}" for name, value in params.items())]
     with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n" + body.replace("$ROOT", root))
+        handle.write("\n".join(lines) + "\n" + body)
+
+
+# HBT PROBES
+
+def deck_netlist(body, cells):
+    """The circuit a deck simulates: the cell netlist, every file the body includes, then the body."""
+    texts, seen = [], set()
+
+    def read(path):
+        path = os.path.abspath(path)
+        if path in seen:
+            return
+        seen.add(path)
+        try:
+            with open(path) as handle:
+                text = handle.read()
+        except OSError as error:
+            raise MeasureError(f"{path}: {error.strerror}") from error
+        for name in included(text, os.path.dirname(path)):
+            read(name)
+        texts.append(text)
+
+    read(cells)
+    for name in included(body, os.getcwd()):
+        read(name)
+    return "\n".join(texts + [body])
+
+
+def included(text, folder):
+    names = []
+    for line in text.splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            name = match.group(1).strip("'\"")
+            names.append(name if os.path.isabs(name) else os.path.join(folder, name))
+    return names
+
+
+def vce_probes(text):
+    """Saved nodes, let lines and vector names that give Vce of every npn13G2 in a deck."""
+    found = netlist.find(text, "npn13G2", known=KIT_CELLS)
+    if not found:
+        raise MeasureError("the deck holds no npn13G2")
+    nodes, lets, names = set(), [], []
+    for path, ports in found:
+        name = "vce_" + path.replace(".", "_")
+        if name in names:
+            raise MeasureError(f"two HBTs both map to the vector {name}")
+        terms = []
+        for port in ("c", "e"):
+            net = ports[port]
+            if net == "0":
+                terms.append("0")
+            else:
+                nodes.add(f"v({net})")
+                terms.append(f"v({net})")
+        names.append(name)
+        lets.append(f"let {name} = {terms[0]} - {terms[1]}")
+    return {"$VCE_NODES": " ".join(sorted(nodes)),
+            "$VCE_LETS": "\n".join(lets),
+            "$VCE_NAMES": " ".join(names)}
+
+
+def fill_probes(body, text):
+    missing = [marker for marker in PROBE_MARKERS if marker not in body]
+    if missing:
+        raise MeasureError(f"the template has no {', '.join(missing)}")
+    for marker, value in vce_probes(text).items():
+        body = body.replace(marker, value)
+    return body
 
 
 def run_ngspice(folder, deck, log):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(folder, log), "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{deck} in {folder}: ngspice CPU {cpu:.0f} s", file=sys.stderr)
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited {result.returncode} on {deck} (see {log})")
     with open(os.path.join(folder, log)) as handle:
@@ -70,26 +160,29 @@ def run_ngspice(folder, deck, log):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("chain", "system"):
-        print("usage: python3 -m kokako.bench chain|system", file=sys.stderr)
+    if len(argv) != 3 or argv[1] not in ("chain", "system"):
+        print("usage: python3 -m kokako.bench chain|system EDGE", file=sys.stderr)
         return 2
-    bench = argv[1]
+    bench, edge = argv[1], argv[2]
     try:
         env = environment()
         vdd = float(env["SIGNOFF_VDD"])
-        for label, bank, vtune in band_edges(env["SIGNOFF_CORNER"]):
-            folder = os.path.join(env["SIGNOFF_DIR"], label)
-            os.makedirs(folder, exist_ok=True)
-            write_deck(os.path.join(folder, f"{bench}.sp"), f"benches/{bench}.sp", env,
-                       {"bank": bank, "vtune": vtune})
-            run_ngspice(folder, f"{bench}.sp", f"{bench}.log")
-            waves = measure.read_wrdata(os.path.join(folder, f"{bench}.txt"))
-            if bench == "chain":
-                figures = post.chain_figures(waves, vdd, t_en=post.T_EN)
-            else:
-                figures = post.system_figures(waves, t_done_expected=post.T_DONE_LIMIT)
-            print(f"setting: {label} bank {bank} vtune {vtune:g} V")
-            post.print_figures(figures)
+        settings = {label: (bank, vtune) for label, bank, vtune in band_edges(env["SIGNOFF_CORNER"])}
+        if edge not in settings:
+            raise MeasureError(f"{EDGES} has no setting {edge} at {env['SIGNOFF_CORNER']}")
+        bank, vtune = settings[edge]
+        folder = os.path.join(env["SIGNOFF_DIR"], edge)
+        os.makedirs(folder, exist_ok=True)
+        write_deck(os.path.join(folder, f"{bench}.sp"), f"benches/{bench}.sp", env,
+                   {"bank": bank, "vtune": vtune}, probes=bench == "chain")
+        run_ngspice(folder, f"{bench}.sp", f"{bench}.log")
+        waves = measure.read_wrdata(os.path.join(folder, f"{bench}.txt"))
+        print(f"{bench} at the {edge} band edge: bank {bank}, vtune {vtune:g} V", file=sys.stderr)
+        if bench == "chain":
+            figures = post.chain_figures(waves, vdd, t_en=post.T_EN)
+        else:
+            figures = post.system_figures(waves, vdd, t_done_expected=post.T_DONE_LIMIT)
+        post.print_figures(figures)
     except MeasureError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ from kokako import measure
 from kokako.measure import MeasureError
 
 T_EN = 0.1e-9          # en step in every deck
-T_DONE_LIMIT = 33e-9   # calibration must be done by then
+T_DONE_LIMIT = 31e-9   # calibration must be done by then
 
 
 def run_folder():
@@ -35,6 +35,9 @@ def settled_window(t, span):
 
 # STARTUP
 
+STARTUP_FLOOR = 10e-3  # least final base amplitude of a running oscillator
+
+
 def startup_figures(waves, t_en):
     t = measure.column(waves, "time")
     bases = measure.column(waves, "vb")
@@ -43,18 +46,43 @@ def startup_figures(waves, t_en):
     emitter = measure.column(waves, "ve")
     t_last = settled_window(t, 1e-9)
 
+    # A dead oscillator leaves solver noise at the bases, whose crossings mean nothing.
+    final = 0.5 * (measure.peak(t, bases, t_last) - measure.least(t, bases, t_last))
+    if final < STARTUP_FLOOR:
+        raise MeasureError(f"no oscillation: {final / 1e-3:.3g} mV at the bases in the last ns")
     f_osc = measure.base_frequency(t, bases, t_from=t_last)
-    ends, amplitude = measure.envelope(t, bases, 1 / f_osc, t_from=t_en)
-    tail_final = np.mean(tail[t >= t_last])
+    period = 1 / f_osc
+    ends, amplitude = measure.envelope(t, bases, period, t_from=t_en)
+    tail_final = float(np.mean(tail[t >= t_last]))
+    if not tail_final > 0:
+        raise MeasureError(f"tail current {tail_final:g} A is not positive")
     t_tail90 = measure.first_crossing(t, tail, 0.9 * tail_final, t_from=t_en)
+
+    # The kick is read as the largest collector swing within one period around the crossing,
+    # because the waveform itself passes through zero twice a period.
+    kick = measure.peak(t, np.abs(collectors), t_tail90 - period / 2, t_tail90 + period / 2)
+    kick_ends, kick_envelope = measure.envelope(t, collectors, period, t_from=t_en)
+    before = kick_envelope[kick_ends <= t_tail90 + period / 2]
+    if len(before) == 0:
+        raise MeasureError("tail reached 90% within the first period after en")
     ripple = measure.harmonic_amplitudes(t, emitter, 2 * f_osc, orders=(1,), t_from=t_last)[1]
-    return {
+    swing = measure.harmonic_amplitudes(t, collectors, f_osc, orders=(1, 3), t_from=t_last)
+    figures = {
         "f_osc_ghz": f_osc / 1e9,
         "t90_ns": measure.t90(ends, amplitude, t_en) / 1e-9,
         "tail90_ns": (t_tail90 - t_en) / 1e-9,
-        "kick_mv_at_tail90": abs(measure.value_at(t, collectors, t_tail90)) / 1e-3,
+        "kick_mv_at_tail90": kick / 1e-3,
+        "kick_least_mv": float(before.min()) / 1e-3,
         "ripple40_mv": ripple / 1e-3,
+        "itail_ma": tail_final / 1e-3,
+        "vc_h1_mv": swing[1] / 1e-3,
+        "vc_h3_mv": swing[3] / 1e-3,
     }
+    devices = [name for name in waves if name.startswith("vce_")]
+    if devices:
+        figures["vce_min_v"] = min(measure.least(t, waves[name], t_en) for name in devices)
+        figures["vce_peak_v"] = max(measure.peak(t, waves[name], t_en) for name in devices)
+    return figures
 
 
 # CHAIN
@@ -76,7 +104,8 @@ def vce_figures(waves, t_from):
     }
 
 
-def chain_figures(waves, vdd, t_en):
+def chain_figures(waves, vdd, t_en, clock_period=2e-9):
+    """Figures of the chain bench. The worst devices go to stderr, so every returned value is a number."""
     t = measure.column(waves, "time")
     lo = measure.column(waves, "lo")
     tap = measure.column(waves, "vb")
@@ -87,51 +116,96 @@ def chain_figures(waves, vdd, t_en):
     tones = measure.harmonic_amplitudes(t, lo, f_osc, orders=(1, 3), t_from=t_last)
     if not tones[1] > 0:
         raise MeasureError("no 20 GHz tone at all at the driver output: record is suspect")
-    figures = {
+
+    # Supply current is averaged over one whole comparator clock period.
+    t_power = settled_window(t, clock_period)
+    keep = t >= t_power
+    current = np.trapezoid(supply[keep], t[keep]) / (t[keep][-1] - t[keep][0])
+
+    # The least Vce from enable on includes devices still off during start-up, so the
+    # settled value over the last ns is printed beside it.
+    vce = vce_figures(waves, t_en)
+    settled = vce_figures(waves, t_last)
+    print(f"vce_peak_v {vce['vce_peak_v']:.4g} V at {vce['vce_peak_device']}", file=sys.stderr)
+    print(f"vce_min_v {vce['vce_min_v']:.4g} V at {vce['vce_min_device']}", file=sys.stderr)
+    print(f"vce_min_settled_v {settled['vce_min_v']:.4g} V at {settled['vce_min_device']}", file=sys.stderr)
+    return {
         "f_lo_ghz": 3 * f_osc / 1e9,
         "lo_amp_mv": tones[3] / 1e-3,
         "hrr_db": 20 * math.log10(tones[3] / tones[1]),
-        "power_mw": vdd * float(np.mean(supply[t >= t_last])) / 1e-3,
+        "power_mw": vdd * float(current) / 1e-3,
+        "vce_peak_v": vce["vce_peak_v"],
+        "vce_min_v": vce["vce_min_v"],
+        "vce_min_settled_v": settled["vce_min_v"],
     }
-    figures.update(vce_figures(waves, t_en))
-    return figures
 
 
 # SYSTEM
 
-def system_figures(waves, t_done_expected):
+T_SETTLE = 1e-9        # driver settling after the last gain change
+DECISION_CLOCK = 2     # the comparator fires on the clock edge before the logic samples it
+
+
+def decision_times(waves, vdd):
+    """(trial, decision) times of each bit, top bit first.
+
+    The trial is the rise of the bit at the driver; the decision is the clock edge
+    at which the comparator fires for it.
+    """
+    t = measure.column(waves, "time")
+    clock = measure.column(waves, "clk")
+    edges = measure.rising_crossings(t, clock - vdd / 2)
+    if len(edges) < 2:
+        raise MeasureError("fewer than two clock edges in the record")
+    period = float(np.median(np.diff(edges)))
+    times = []
+    for bit in (2, 1, 0):
+        trial = measure.first_crossing(t, measure.column(waves, f"g{bit}"), vdd / 2)
+        later = edges[edges > trial + (DECISION_CLOCK - 0.5) * period]
+        if len(later) == 0:
+            raise MeasureError(f"no clock edge to decide bit {bit}")
+        times.append((trial, float(later[0])))
+    return times
+
+
+def ndrv_error(waves, times, settle=0.2e-9):
+    """Worst deviation of ndrv at the decisions from its value just before the first trial."""
+    t = measure.column(waves, "time")
+    line = measure.column(waves, "ndrv")
+    if not times:
+        raise MeasureError("no decision times")
+    reference = measure.value_at(t, line, times[0][0] - settle)
+    errors = {f"{decision:.4e}": abs(measure.value_at(t, line, decision) - reference)
+              for _, decision in times}
+    return measure.worst(errors, max)[1]
+
+
+def system_figures(waves, vdd, t_done_expected):
     t = measure.column(waves, "time")
     lo = measure.column(waves, "lo")
     tap = measure.column(waves, "tap")
     done = measure.column(waves, "done")
-    t_done = measure.first_crossing(t, done, 0.5 * np.max(done))
+    t_done = measure.first_crossing(t, done, vdd / 2)
     if t_done > t_done_expected:
         raise MeasureError(f"calibration finished at {t_done:g} s, after {t_done_expected:g} s")
-    t_from = max(t_done, settled_window(t, 2e-9))
+    t_from = t_done + T_SETTLE
+    if t[-1] - t_from < 1e-9:
+        raise MeasureError("less than 1 ns of record after the calibration settled")
 
     f_tap = measure.base_frequency(t, tap, t_from=t_from)
     f_lo = measure.base_frequency(t, lo, t_from=t_from)
     amplitude = measure.harmonic_amplitudes(t, lo, f_lo, orders=(1,), t_from=t_from)[1]
-    code = sum(int(measure.value_at(t, measure.column(waves, f"g{bit}"), t[-1]) > 0.5 * np.max(done)) << bit
+    code = sum(int(measure.value_at(t, measure.column(waves, f"g{bit}"), t[-1]) > vdd / 2) << bit
                for bit in range(3))
+    times = decision_times(waves, vdd)
     return {
         "lo_ratio": f_lo / f_tap,
         "lo_amp_mv": amplitude / 1e-3,
         "f_lo_ghz": f_lo / 1e9,
         "gain_code": code,
         "t_done_ns": t_done / 1e-9,
+        "ndrv_error_mv": ndrv_error(waves, times) / 1e-3,
     }
-
-
-def decision_errors(waves, decisions, line="ndrv", settle=1e-9):
-    """Worst deviation of a bias line at each decision from its value settled before the first trial."""
-    t = measure.column(waves, "time")
-    v = measure.column(waves, line)
-    if not decisions:
-        raise MeasureError("no decision times")
-    reference = measure.value_at(t, v, decisions[0] - 3 * 2e-9 - settle / 10)
-    errors = {f"{when:.3e}": abs(measure.value_at(t, v, when) - reference) for when in decisions}
-    return measure.worst(errors, max)[1]
 
 
 # COMMAND LINE
@@ -157,7 +231,7 @@ def main(argv):
         elif bench == "chain":
             figures = chain_figures(waves, supply_volts(), t_en=T_EN)
         else:
-            figures = system_figures(waves, t_done_expected=T_DONE_LIMIT)
+            figures = system_figures(waves, supply_volts(), t_done_expected=T_DONE_LIMIT)
     except MeasureError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1

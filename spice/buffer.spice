@@ -14,9 +14,8 @@ xlt bp tm inductor l=255p f=20g q=10
 xctr tm bn cap_cmim w=12.8u l=12.8u          $ 246 fF
 
 * BASE BIAS
-* The bases sit below vcc by a drop that grows with vcc - Vbe. The emitters stay
-* near 0.1 V at slow_cold and the HBTs keep out of deep saturation under the
-* cascode at fast_hot, where vcc is high and Vbe low.
+* The bases sit below vcc by a drop that grows with vcc - Vbe, which keeps the
+* emitters near 0.1 V at slow_cold and the tail saturated.
 xrdrop vcc bb vss rppd w=2u l=2u             $ 290 ohm
 xqr bb bb br vss npn13G2 Nx=1
 xrg br vss vss rppd w=1u l=5.5u              $ 1.5 kohm
@@ -25,16 +24,35 @@ xrbp bb bp vss rppd w=1u l=4u                $ 1.1 kohm base feeds
 xrbn bb bn vss rppd w=1u l=4u
 
 * PAIR
-xq1 c1 bp e vss npn13G2 Nx=4                 $ 1 mA a stripe
+xq1 c1 bp e vss npn13G2 Nx=4
 xq2 c2 bn e vss npn13G2 Nx=4
-xmt e nbuf vss vss sg13_lv_nmos w=2420u l=0.13u ng=242 as=200p ad=200p ps=2900u pd=2900u  $ 18600 squares, 8 mA
+xmt e nbuf vss vss sg13_lv_nmos w=1210u l=0.13u ng=121 as=100p ad=100p ps=1450u pd=1450u  $ 9300 squares, 4 mA
 cwe e vss 5f                                 $ wire
 
+* COLLECTOR FEEDS
+* The collectors take their current from vcc through chokes and pass only the
+* 60 GHz current to the cascode, so Vce sits near vcc - 0.1 V at every corner.
+* An nmos cascode in series under vcc left the HBTs at 0.2 to 0.4 V, because
+* its gate can't rise above vcc.
+xlc1 vcc c1 inductor l=120p f=60g q=10
+xlc2 vcc c2 inductor l=120p f=60g q=10
+xcc1 c1 s1 cap_cmim w=12u l=12u              $ 216 fF
+xcc2 c2 s2 cap_cmim w=12u l=12u
+cwc1 c1 vss 3f                               $ wire
+cwc2 c2 vss 3f                               $ wire
+
 * CASCODE
-* Wider devices lower the collector by less than their drain capacitance costs
-* the load. The HBTs still sit at Vce 0.22 to 0.36 V even with vcas at vcc.
-xm1 d1 vcas c1 vss sg13_lv_nmos w=100u l=0.13u ng=20 as=15p ad=12p ps=130u pd=120u
-xm2 d2 vcas c2 vss sg13_lv_nmos w=100u l=0.13u ng=20 as=15p ad=12p ps=130u pd=120u
+* Its own current comes from a mirror slave behind the source chokes, which
+* hide the slave's drain capacitance at 60 GHz. This current, not the pair's,
+* limits the swing, so it sets the gain.
+xm1 d1 vcas s1 vss sg13_lv_nmos w=90u l=0.13u ng=18 as=13p ad=11p ps=117u pd=108u
+xm2 d2 vcas s2 vss sg13_lv_nmos w=90u l=0.13u ng=18 as=13p ad=11p ps=117u pd=108u
+xls1 s1 sk inductor l=120p f=60g q=10
+xls2 s2 sk inductor l=120p f=60g q=10
+xmk sk nbuf vss vss sg13_lv_nmos w=430u l=0.13u ng=43 as=37p ad=37p ps=516u pd=516u  $ 3300 squares
+xccas vcas vss cap_cmim w=20u l=20u          $ 0.6 pF, cascode gates
+cws1 s1 vss 4f                               $ wire
+cws2 s2 vss 4f                               $ wire
 
 * 60 GHZ LOAD
 xtl d1 d2 vcc outp outn sct transformer lp=96p ls=58p k=0.7 fp=60g fs=60g

@@ -17,25 +17,107 @@ def record(stop=4e-9, step=0.25e-12):
 def chain_waves(a1=0.010, a3=0.45, vce=None):
     t = record()
     w = 2 * np.pi * F0
+    clock = 2e-9
     waves = {
         "time": t,
         "vb": 0.15 * np.sin(w * t),
         "lo": a1 * np.sin(w * t + 0.3) + a3 * np.sin(3 * w * t),
-        "isupply": np.full_like(t, 30e-3),
+        "isupply": np.where(t % clock < clock / 4, 50e-3, 25e-3),    # 31.25 mA over a clock period
     }
-    for name, (mean, swing) in (vce or {"q1": (0.9, 0.4), "q2": (1.0, 0.2)}).items():
-        waves[f"vce_{name}"] = mean + swing * np.sin(w * t)
+    for name, (mean, swing) in (vce or {"q1": (0.9, 0.4), "q2": (0.6, 0.15)}).items():
+        # a dip before enable that the figures must ignore
+        waves[f"vce_{name}"] = np.where(t < 0.05e-9, 0.0, mean + swing * np.sin(w * t))
     return waves
+
+
+# STARTUP
+
+def startup_waves(t_tail=1.0e-9, kick=0.5e-3, grow=0.4e-9):
+    """Tail step at t_tail, collector envelope kick * exp((t - t_tail) / grow) up to 0.4 V."""
+    t = record(stop=8e-9)
+    w = 2 * np.pi * F0
+    envelope = np.minimum(kick * np.exp((t - t_tail) / grow), 0.4)
+    return {
+        "time": t,
+        "vb": 0.4 * envelope * np.sin(w * t),
+        "vc": envelope * np.cos(w * t),
+        "itail": 5e-3 * np.clip(0.9 * (t - post.T_EN) / (t_tail - post.T_EN), 0, 1),
+        "ve": 0.33 + 0.02 * np.sin(2 * w * t),
+        "vce_q1": 0.9 + 0.3 * np.sin(w * t),
+        "vce_q2": 0.9 - 0.2 * np.sin(w * t),
+    }
+
+
+def test_startup_known_answer():
+    figures = post.startup_figures(startup_waves(), t_en=post.T_EN)
+    assert figures["f_osc_ghz"] == pytest.approx(F0 / 1e9, rel=1e-4)
+    assert figures["tail90_ns"] == pytest.approx(0.9, abs=0.01)
+    assert figures["kick_mv_at_tail90"] == pytest.approx(0.5 * np.exp(0.5 / (F0 * 0.4e-9)), rel=0.03)
+    # envelope reaches 0.36 V at t_tail + grow * ln(720), then within one period
+    expected = 1.0 + 0.4 * np.log(720) - 0.1
+    assert figures["t90_ns"] == pytest.approx(expected, abs=1e9 / F0 * 1.01)
+    assert figures["kick_least_mv"] == pytest.approx(0.5 * np.exp(-0.9 / 0.4), rel=0.1)
+    assert figures["ripple40_mv"] == pytest.approx(20.0, rel=0.01)
+    assert figures["itail_ma"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["vce_min_v"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["vce_peak_v"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_startup_kick_scales_with_the_kick():
+    small = post.startup_figures(startup_waves(kick=0.05e-3), t_en=post.T_EN)
+    large = post.startup_figures(startup_waves(kick=0.5e-3), t_en=post.T_EN)
+    assert large["kick_mv_at_tail90"] / small["kick_mv_at_tail90"] == pytest.approx(10, rel=0.02)
+
+
+def test_startup_late_tail_is_late():
+    early = post.startup_figures(startup_waves(t_tail=0.4e-9), t_en=post.T_EN)
+    late = post.startup_figures(startup_waves(t_tail=2.0e-9), t_en=post.T_EN)
+    assert early["tail90_ns"] == pytest.approx(0.3, abs=0.01)
+    assert late["tail90_ns"] == pytest.approx(1.9, abs=0.01)
+
+
+@pytest.mark.parametrize("broken", ["no_tail", "no_emitter", "dead", "noise", "tail_off"])
+def test_startup_fails_on_bad_records(broken):
+    waves = startup_waves()
+    if broken == "no_tail":
+        del waves["itail"]
+    elif broken == "no_emitter":
+        del waves["ve"]
+    elif broken == "dead":
+        waves["vb"] = np.zeros_like(waves["time"])
+    elif broken == "noise":
+        waves["vb"] = 1e-14 * np.sin(2 * np.pi * 41e9 * waves["time"])
+    else:
+        waves["itail"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        post.startup_figures(waves, t_en=post.T_EN)
 
 
 # CHAIN
 
-def test_chain_known_answer():
+def test_chain_known_answer(capsys):
     figures = post.chain_figures(chain_waves(), vdd=1.2, t_en=0.1e-9)
     assert figures["hrr_db"] == pytest.approx(20 * math.log10(0.45 / 0.010), abs=0.05)
     assert figures["lo_amp_mv"] == pytest.approx(450, rel=0.01)
-    assert figures["power_mw"] == pytest.approx(36.0, rel=1e-6)
+    assert figures["power_mw"] == pytest.approx(37.5, rel=1e-3)
     assert figures["f_lo_ghz"] == pytest.approx(3 * F0 / 1e9, rel=1e-4)
+    assert figures["vce_peak_v"] == pytest.approx(1.3, abs=1e-3)
+    assert figures["vce_min_v"] == pytest.approx(0.45, abs=1e-3)
+    assert figures["vce_min_settled_v"] == pytest.approx(0.45, abs=1e-3)
+    assert all(isinstance(value, float) for value in figures.values())
+    errors = capsys.readouterr().err
+    assert "vce_peak_v 1.3 V at q1" in errors
+    assert "vce_min_v 0.45 V at q2" in errors
+    assert "vce_min_settled_v 0.45 V at q2" in errors
+
+
+def test_chain_settled_vce_ignores_start_up():
+    waves = chain_waves()
+    start = (waves["time"] > 0.5e-9) & (waves["time"] < 1e-9)
+    waves["vce_q1"][start] = 0.2
+    figures = post.chain_figures(waves, vdd=1.2, t_en=0.1e-9)
+    assert figures["vce_min_v"] == pytest.approx(0.2)
+    assert figures["vce_min_settled_v"] == pytest.approx(0.45, abs=1e-3)
 
 
 def test_chain_rejection_sign():
@@ -43,15 +125,40 @@ def test_chain_rejection_sign():
     assert figures["hrr_db"] < -30
 
 
+def test_chain_power_scales_with_supply():
+    low = post.chain_figures(chain_waves(), vdd=1.1, t_en=0.1e-9)
+    high = post.chain_figures(chain_waves(), vdd=1.3, t_en=0.1e-9)
+    assert high["power_mw"] / low["power_mw"] == pytest.approx(1.3 / 1.1, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["lo", "vb", "isupply"])
+def test_chain_needs_every_column(name):
+    waves = chain_waves()
+    del waves[name]
+    with pytest.raises(MeasureError):
+        post.chain_figures(waves, vdd=1.2, t_en=0.1e-9)
+
+
+def test_chain_fails_on_a_short_record():
+    waves = {name: values[:2000] for name, values in chain_waves().items()}
+    with pytest.raises(MeasureError):
+        post.chain_figures(waves, vdd=1.2, t_en=0.1e-9)
+
+
 @pytest.mark.parametrize("order", [("q1", "q2"), ("q2", "q1")])
 def test_vce_worst_in_both_orders(order):
-    table = {"q1": (0.9, 0.4), "q2": (1.0, 0.2)}
+    table = {"q1": (0.9, 0.4), "q2": (0.6, 0.15)}
     waves = chain_waves(vce={name: table[name] for name in order})
     figures = post.vce_figures(waves, t_from=0.1e-9)
     assert figures["vce_peak_v"] == pytest.approx(1.3, abs=1e-3)
     assert figures["vce_peak_device"] == "q1"
-    assert figures["vce_min_v"] == pytest.approx(0.5, abs=1e-3)
-    assert figures["vce_min_device"] == "q1"
+    assert figures["vce_min_v"] == pytest.approx(0.45, abs=1e-3)
+    assert figures["vce_min_device"] == "q2"
+
+
+def test_vce_counts_from_enable():
+    figures = post.vce_figures(chain_waves(), t_from=0.0)
+    assert figures["vce_min_v"] == 0.0
 
 
 def test_vce_needs_columns():
@@ -64,36 +171,77 @@ def test_vce_needs_columns():
 
 # SYSTEM
 
-def system_waves(amplitude=0.42, done_at=30e-9, code=5, stop=34e-9):
+CLOCK = 2e-9
+TRIALS = (11.05e-9, 17.05e-9, 23.05e-9)     # bit 2, 1, 0 reach the driver
+DECISIONS = (15.025e-9, 21.025e-9, 27.025e-9)
+
+
+def system_waves(amplitude=0.42, done_at=29.05e-9, code=5, stop=32e-9, dips=(0.04, 0.01, 0.02)):
     t = record(stop=stop, step=0.4e-12)
     w = 2 * np.pi * F0
+    phase = (t - 1.025e-9) % CLOCK
     waves = {
         "time": t,
         "lo": amplitude * np.sin(3 * w * t) + 0.01 * np.sin(w * t),
         "tap": 0.2 * np.sin(w * t),
         "done": np.where(t > done_at, 1.2, 0.0),
+        "clk": np.where(phase < CLOCK / 2, 1.2, 0.0),
+        "ndrv": np.full_like(t, 0.5),
     }
-    for bit in range(3):
-        waves[f"g{bit}"] = np.full_like(t, 1.2 * ((code >> bit) & 1))
+    for bit, trial, dip in zip((2, 1, 0), TRIALS, dips):
+        kept = (code >> bit) & 1
+        waves[f"g{bit}"] = np.where((t > trial) & ((t < trial + 3 * CLOCK) | bool(kept)), 1.2, 0.0)
+        after = t > trial
+        waves["ndrv"][after] -= dip * np.exp(-(t[after] - trial) / 1e-9)
     return waves
 
 
 def test_system_known_answer():
-    figures = post.system_figures(system_waves(), t_done_expected=33e-9)
+    figures = post.system_figures(system_waves(), 1.2, t_done_expected=33e-9)
     assert figures["lo_ratio"] == pytest.approx(3.0, abs=1e-3)
     assert figures["lo_amp_mv"] == pytest.approx(420, rel=0.01)
     assert figures["gain_code"] == 5
-    assert figures["t_done_ns"] == pytest.approx(30.0, abs=0.01)
+    assert figures["t_done_ns"] == pytest.approx(29.05, abs=0.01)
+
+
+def test_decision_times_known_answer():
+    times = post.decision_times(system_waves(), 1.2)
+    assert [trial for trial, _ in times] == pytest.approx(TRIALS, abs=2e-12)
+    assert [decision for _, decision in times] == pytest.approx(DECISIONS, abs=2e-12)
+
+
+@pytest.mark.parametrize("dips, worst", [
+    ((0.04, 0.01, 0.02), 0.04),
+    ((0.01, 0.02, 0.04), 0.04),
+    ((0.01, 0.04, 0.02), 0.04),
+])
+def test_ndrv_error_picks_the_worst_decision(dips, worst):
+    waves = system_waves(dips=dips)
+    error = post.ndrv_error(waves, post.decision_times(waves, 1.2))
+    # each dip has decayed for 3.975 ns at its decision
+    assert error == pytest.approx(worst * np.exp(-3.975), rel=0.02)
+
+
+def test_system_fails_without_a_clock():
+    waves = system_waves()
+    del waves["clk"]
+    with pytest.raises(MeasureError):
+        post.system_figures(waves, 1.2, t_done_expected=33e-9)
 
 
 def test_system_fails_when_calibration_never_ends():
     with pytest.raises(MeasureError):
-        post.system_figures(system_waves(done_at=40e-9), t_done_expected=33e-9)
+        post.system_figures(system_waves(done_at=40e-9), 1.2, t_done_expected=33e-9)
 
 
 def test_system_fails_when_late():
     with pytest.raises(MeasureError):
-        post.system_figures(system_waves(done_at=33.5e-9), t_done_expected=33e-9)
+        post.system_figures(system_waves(done_at=33.5e-9, stop=36e-9), 1.2, t_done_expected=33e-9)
+
+
+def test_system_fails_with_too_little_record_after_done():
+    with pytest.raises(MeasureError):
+        post.system_figures(system_waves(stop=30.5e-9), 1.2, t_done_expected=33e-9)
 
 
 # BAND EDGES

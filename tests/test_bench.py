@@ -1,0 +1,87 @@
+import os
+
+import pytest
+
+from kokako import bench
+from kokako.measure import MeasureError
+
+CASES = "tests/cases"
+CELLS = f"{CASES}/probe_cells.spice"
+ENV = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "/kit/header.spice", "SIGNOFF_NETLIST": CELLS}
+
+
+def deck_body():
+    with open(f"{CASES}/probe_deck.sp") as handle:
+        return handle.read().replace("$ROOT", os.getcwd())
+
+
+# HBT PROBES
+
+def test_netlist_follows_nested_includes():
+    text = bench.deck_netlist(deck_body(), CELLS)
+    for name in (".subckt pair", ".subckt top", ".subckt load", "xtop vcc 0 top"):
+        assert name in text.lower()
+
+
+def test_probes_known_answer():
+    probes = bench.vce_probes(bench.deck_netlist(deck_body(), CELLS))
+    assert probes["$VCE_NAMES"].split() == [
+        "vce_xtop_xa_xq1", "vce_xtop_xa_xq2", "vce_xtop_xm_xqd", "vce_xload_xql"]
+    lets = probes["$VCE_LETS"].splitlines()
+    assert "let vce_xtop_xa_xq1 = v(xtop.ca) - v(xtop.em)" in lets
+    assert "let vce_xtop_xm_xqd = v(vcc) - v(xtop.em)" in lets
+    assert "let vce_xload_xql = v(lo) - 0" in lets
+    assert probes["$VCE_NODES"].split() == sorted(["v(xtop.ca)", "v(xtop.cb)", "v(xtop.em)", "v(vcc)", "v(lo)"])
+
+
+def test_probes_need_an_hbt():
+    with pytest.raises(MeasureError):
+        bench.vce_probes("xr a 0 0 rppd w=1u l=1u\n")
+
+
+def test_probes_refuse_unknown_cell():
+    with pytest.raises(MeasureError):
+        bench.vce_probes("xq c b e 0 npn13G2\nxk a b mystery\n")
+
+
+def test_probes_refuse_clashing_names():
+    text = """.subckt inner c
+xq c b 0 0 npn13G2
+.ends
+.subckt outer c
+xb c inner
+.ends
+xa_xb c1 inner
+xa c2 outer
+"""
+    with pytest.raises(MeasureError):
+        bench.vce_probes(text)
+
+
+def test_missing_include_fails():
+    with pytest.raises(MeasureError):
+        bench.deck_netlist(".include /no/such/file.spice\n", CELLS)
+
+
+def test_template_without_marker_fails():
+    text = bench.deck_netlist(deck_body(), CELLS)
+    with pytest.raises(MeasureError):
+        bench.fill_probes(deck_body().replace("$VCE_LETS", ""), text)
+
+
+def test_write_deck(tmp_path):
+    path = tmp_path / "probe.sp"
+    bench.write_deck(path, f"{CASES}/probe_deck.sp", ENV, {"bank": 8, "vtune": 0.6}, probes=True)
+    lines = path.read_text().splitlines()
+    assert lines[:4] == ["* probe_deck.sp at tt", ".include /kit/header.spice", f".include {CELLS}",
+                         ".param bank=8 vtune=0.6"]
+    text = "\n".join(lines)
+    assert "$" not in text.replace("$ROOT", "")
+    assert "wrdata probe.txt lo vce_xtop_xa_xq1 vce_xtop_xa_xq2 vce_xtop_xm_xqd vce_xload_xql" in lines
+    assert f".include {os.getcwd()}/tests/cases/probe_load.spice" in lines
+
+
+def test_write_deck_without_probes_keeps_markers(tmp_path):
+    path = tmp_path / "plain.sp"
+    bench.write_deck(path, f"{CASES}/probe_deck.sp", ENV, {"bank": 0, "vtune": 0})
+    assert "$VCE_NAMES" in path.read_text()
