@@ -44,7 +44,6 @@ Ikn xlo.cn 0 pulse(0 2u 0.1n 1p 1p 10p 1)
 
 .control
 set num_threads=1
-option klu
 set wr_vecnames
 set wr_singlescale
 save v(lop) v(lon) v(bp) v(bn) i(vcc) $VCE_NODES

@@ -29,7 +29,8 @@ Rt vtune_src vtune 1k
 aadc [clk rst_n en dec] [dclk drst den ddec] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 acal [dclk drst den ddec] [dgain2 dgain1 dgain0 ddone] cal_sar
-.model cal_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_sar.vvp"]
+* d_cosim delays its outputs by 1 ns unless told; 50 ps is a flop's clock-to-output.
+.model cal_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_sar.vvp"] delay=50p
 adac [dgain2 dgain1 dgain0 ddone] [gain2 gain1 gain0 done] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p
 

@@ -12,11 +12,11 @@ from kokako.measure import MeasureError
 
 EDGES = "benches/band_edges.toml"
 
-# Kit subcircuits other than the HBT, taken as leaves when the deck is searched for npn13G2.
+# Kit subcircuits taken as leaves when a deck is searched for npn13G2. The kit's other
+# bipolar devices are left out, so a deck that uses one fails instead of going unprobed.
 KIT_CELLS = (
     "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_hv_svaricap",
     "cap_cmim", "cap_rfcmim", "rppd", "rsil", "rhigh", "rparasitic", "cparasitic",
-    "npn13g2_5t", "npn13g2l", "npn13g2l_5t", "npn13g2v", "npn13g2v_5t", "pnpmpa",
     "dantenna", "dpantenna", "ddnwpsub", "dpwdnw", "schottky_nbl1", "isolbox",
     "ntap1", "ptap1", "nmoscl_2", "nmoscl_4", "bondpad",
     "diodevdd_2kv", "diodevdd_4kv", "diodevss_2kv", "diodevss_4kv",

@@ -30,10 +30,10 @@ xmt e nbuf vss vss sg13_lv_nmos w=1210u l=0.13u ng=121 as=100p ad=100p ps=1450u 
 cwe e vss 5f                                 $ wire
 
 * COLLECTOR FEEDS
-* The collectors take their current from vcc through chokes and pass only the
-* 60 GHz current to the cascode, so Vce sits near vcc - 0.1 V at every corner.
-* An nmos cascode in series under vcc left the HBTs at 0.2 to 0.4 V, because
-* its gate can't rise above vcc.
+* The collectors draw their bias from vcc through chokes and hand only the
+* signal current to the cascode, so the HBTs keep Vce above 0.65 V at every
+* corner. An nmos cascode in series under vcc left them at 0.2 to 0.4 V,
+* because its gate can't rise above vcc.
 xlc1 vcc c1 inductor l=120p f=60g q=10
 xlc2 vcc c2 inductor l=120p f=60g q=10
 xcc1 c1 s1 cap_cmim w=12u l=12u              $ 216 fF
@@ -42,9 +42,9 @@ cwc1 c1 vss 3f                               $ wire
 cwc2 c2 vss 3f                               $ wire
 
 * CASCODE
-* Its own current comes from a mirror slave behind the source chokes, which
-* hide the slave's drain capacitance at 60 GHz. This current, not the pair's,
-* limits the swing, so it sets the gain.
+* The cascode runs on its own current from a mirror slave behind the source
+* chokes, which hide the slave's drain capacitance at 60 GHz. That current
+* limits the 60 GHz swing and sets the gain more than the pair's tail does.
 xm1 d1 vcas s1 vss sg13_lv_nmos w=90u l=0.13u ng=18 as=13p ad=11p ps=117u pd=108u
 xm2 d2 vcas s2 vss sg13_lv_nmos w=90u l=0.13u ng=18 as=13p ad=11p ps=117u pd=108u
 xls1 s1 sk inductor l=120p f=60g q=10

@@ -44,6 +44,12 @@ def test_probes_refuse_unknown_cell():
         bench.vce_probes("xq c b e 0 npn13G2\nxk a b mystery\n")
 
 
+@pytest.mark.parametrize("device", ["npn13G2v", "npn13G2_5t", "pnpMPA"])
+def test_probes_refuse_other_bipolar_devices(device):
+    with pytest.raises(MeasureError):
+        bench.vce_probes(f"xq c b e 0 npn13G2\nxo c b e 0 {device}\n")
+
+
 def test_probes_refuse_clashing_names():
     text = """.subckt inner c
 xq c b 0 0 npn13G2
