@@ -86,7 +86,9 @@ cw2 bst vss 20f      $ wire
 cw3 bstb vss 20f      $ wire
 
 * tail lines (N squares carry N x 0.43 uA)
-xtail ntail enbuf enb bst bstb iref vbb vcc vss bias_line ws=30u cd=33f sm=1 sb=5 rz=60 ck=20f
+* The oscillator's sense is 25% wider, because its line ran 19 to 30% above 0.43 uA a square
+* at the three corners and took the pair under 0.4 V of Vce.
+xtail ntail enbuf enb bst bstb iref vbb vcc vss bias_line ws=37.5u cd=41f sm=1 sb=5 rz=60 ck=20f
 xbuf nbuf enbuf enb bst bstb iref vbb vcc vss bias_line ws=30u cd=5f sm=1 sb=6 rz=45 ck=20f
 xdrv ndrv enbuf enb bst bstb iref vbb vcc vss bias_line ws=30u cd=5f sm=10 sb=5 rz=40 ck=20f      $ 1 mA permanent master, the gain step kicks ndrv
 xdet ndet enbuf enb bst bstb iref vbb vcc vss bias_line ws=30u cd=5f sm=1 sb=2 rz=300 ck=20f

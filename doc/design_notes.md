@@ -51,3 +51,16 @@ showed them; every run here is a schematic simulation.
 - The comparator's input offset has a sigma of 3.6 mV (six samples at tt), about 11 mV at the quad,
   so the offset budget of 20 mV at three sigma is not met yet. Tripling the input pair's area helped
   only 1.5 times, which points at the latch. A preamplifier is the likely fix.
+
+## Whole circuit
+
+- The first whole-circuit run at tt did not finish in 30 minutes of CPU. The XSPICE bridges and the
+  d_cosim instance cut the simulator's trtol to 1 for the whole circuit, so the oscillating circuit
+  stepped well below the 0.4 ps limit. `set xtrtol=7` in the system deck restores the analog default
+  and the run took 843 s (32 ns, 82428 points at 0.4 ps, tt).
+- In that run each gain bit reached the driver 1 ns after its clock edge, because d_cosim delays its
+  outputs by 1 ns unless told, and the calibration ended at 30.04 ns, too late for the amplitude
+  window. The model now sets a 50 ps delay.
+- The same run settled at gain code 7 with 287 mV of 60 GHz at the quad (bank 8, vtune 0.6 V,
+  60.54 GHz). The amplitude grew from 220 mV at code 0 to 289 mV at code 4 and hardly moved at
+  codes 6 and 7, so the chain limits before the driver's tail does.
