@@ -1,7 +1,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl tank test unit signoff sim-tt clean
+.PHONY: all rtl tank band-edges test unit signoff sim-tt clean
 
 all: rtl
 
@@ -19,6 +19,13 @@ build/cal_sar.synth.v: rtl/cal_sar.sv
 # TANK EQUATIONS
 tank:
 	$(PYTHON) tank/tank.py
+
+# BAND EDGES
+# bank and vtune that put the output on 58.32 and 62.64 GHz at each corner
+band-edges:
+	for corner in tt slow_cold fast_hot; do \
+		signoff sim benches/edges.toml tune --corner $$corner --samples 0 || exit 1; \
+	done
 
 # TESTS
 unit: rtl

@@ -21,10 +21,20 @@ showed them; every run here is a schematic simulation.
 - The buffer lost gain at fast_hot (436 mV at code 7) because a fixed base drop put the emitter at
   0.40 V and the HBT near saturation. The base drop now grows with VCC - Vbe.
 - With Nx = 4 the driver emitter sat at 0.09 V at slow_cold (Vbe about 0.96 V). Nx = 6 gives 0.100 V.
-- The buffer HBT's Vce stays at 0.22 to 0.36 V at every corner, below the 0.55 V the review asks at
-  slow_cold. The nmos cascode's source sits at 0.28 to 0.40 V at slow_cold with its gate at VCC,
-  mostly through body effect, so no sizing of an nmos cascode under VCC can reach it. This case is
-  still open (listed as pending). A pmos folded cascode is the likely fix.
+- The buffer HBT's Vce stayed at 0.22 to 0.36 V at every corner, below the 0.55 V the review asks at
+  slow_cold, and in the whole chain at tt it fell to 0.16 to 0.22 V, saturated, with only 279 mV at
+  code 7. An nmos cascode in series under VCC can't lift the collector above vcas less a Vgs. The
+  cascode is now AC-coupled: each collector takes its bias from VCC through a 120 pH choke and passes
+  its signal through 216 fF to the cascode source, and the cascode runs on its own current from an
+  nbuf slave behind 120 pH chokes. The chain bench then shows the buffer HBT at 0.58 V or more at
+  every corner and band edge once settled (0.73 V at slow_cold) and 515 to 603 mV at code 7.
+- The KLU solver saved about 20% of a short chain run but failed the operating point at fast_hot on
+  the upper band edge (singular matrix at the bias enable node). The default solver is kept.
+- A start-up overshoot 3 to 4.5 ns after enable drives the quad to 760 to 870 mV and sets the peak
+  Vce of the driver (up to 1.384 V at tt). It is not fixed, and 0.2 V of margin to 1.6 V remains.
+- From enable on, the buffer and driver HBTs dip to 0.26 to 0.27 V at slow_cold about 1.2 ns after
+  enable, because nbuf and ndrv rising push the floating emitter node up through the tail's
+  gate-drain capacitance while the HBTs are still off. Not fixed yet.
 
 ## Bias network, detector and comparator
 
