@@ -32,8 +32,8 @@ below keeps the failing case, its severity, the fix, and the run or test that co
      - high
      - ndrv has its own master branch of at least 1 mA, and every bit is decided on the third clock
        after it is set.
-     - system bench prints the worst ndrv error at each decision; calibrated_amplitude at every corner
-       and in the mismatch run.
+     - ndrv_settled (worst ndrv error at a decision, at most 3 mV) from the system bench at every
+       corner; calibrated_amplitude at every corner and in the mismatch run.
    * - R3
      - A tail saturated at 100 mV puts 0.4 pF or more on the emitter node, which then cannot follow the
        40 GHz motion of the pair. The current becomes in-phase pulses, the collector waveform peaks,
@@ -49,8 +49,9 @@ below keeps the failing case, its severity, the fix, and the run or test that co
      - medium
      - Every tail reaches 90% of its current within 0.3 ns of en through a start-up path that charges
        the gate lines and lets go at the mirror voltage.
-     - startup bench prints the differential collector voltage when the tail crosses 90% (at least
-       0.1 mV).
+     - startup_kick (collector kick left when the tail crosses 90%, at least 0.1 mV) at both bank
+       ends and every corner. Not met yet: the tails take 2 to 3.4 ns, and the row stands in the
+       pending list.
    * - R5
      - A target made as iref times one rppd resistor moves from 436 to 570 mV at the crossings of the
        sheet resistance and temperature, which leaves the 350 to 550 mV window.
@@ -64,27 +65,33 @@ below keeps the failing case, its severity, the fix, and the run or test that co
      - medium
      - cal_sar synchronises en with two flops, holds gain at 0 and done low while en or rst_n is low,
        and restarts on every rising en.
-     - system bench raises en after rst_n; the logic bench and reset test (not built yet, listed as
-       pending).
+     - system bench raises en 0.15 ns after rst_n is released; the logic bench and the reset test
+       with a disable and a re-enable are not built yet and stand in the pending list.
    * - R7
      - At slow_cold a buffer HBT under a cascode at Vce 0.4 V sits outside the model's validated range
        once the cascode's ripple is added, where a passing simulation proves nothing.
      - medium
      - vcas keeps the buffer HBT at Vce 0.55 V or more at slow_cold. Every HBT keeps its least Vce at
        0.4 V or more.
-     - chain bench prints the least Vce of every npn13G2 at every corner beside hbt_vce.
+     - hbt_vce_least (least Vce of every npn13G2 from enable on, at least 0.4 V) from the chain bench
+       at every corner. The buffer is fixed with an AC-coupled cascode (0.58 V or more once settled).
+       The row is not met yet, at the bias network's reference and sense HBTs and at the oscillator
+       pair at fast_hot, and stands in the pending list.
    * - R8
      - The CPU budget of CI left out the planted faults, the drawn core's configuration and the longer
        system run.
      - medium
      - The budget counts runs per bench, corner and sample. The system run steps at 0.4 ps at most and
-       saves only measured nodes.
+       saves only measured nodes. The measured runs are longer than the plan's (the system run about
+       15 minutes, not 4), which the README records.
      - CI's run times, recorded in the README.
    * - S1
      - Amplitude, rejection and Vce are judged at one tuning setting. A driver load that resonates at
        58 GHz at slow_cold gives 430 mV at 60.48 GHz but 339 mV at 62.64 GHz at the top code, so a
        required channel misses the 350 mV floor with every row green.
      - high
-     - The chain and system benches run at the settings that give 58.32 and 62.64 GHz at each corner
-       and report the worst figure of each row.
-     - chain and system benches.
+     - The tuning bench finds the bank code and vtune that put the output on 58.32 and 62.64 GHz at
+       each corner. The locked rows judge chain and system at the lower edge, and the benches
+       chain_high and system_high feed the project's rows for the upper edge (rejection, peak Vce,
+       power, frequency ratio and calibrated amplitude).
+     - chain, chain_high, system and system_high at every corner.

@@ -81,8 +81,8 @@ echo "lop_pp_mv = $&a"
 echo "detn_v = $&dn"
 let vof = (vd-vo)*1000
 echo "voff_mv = $&vof"
-* 0.315 mV of output difference per mV of differential peak, read from two amplitudes at tt
-let th = la*1000 - (dp-dn)*1000/0.315
+* 0.266 mV of output difference per mV of differential peak, read from two amplitudes at tt
+let th = la*1000 - (dp-dn)*1000/0.266
 echo "threshold_mv = $&th"
 .endc
 .end

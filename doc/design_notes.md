@@ -58,9 +58,53 @@ showed them; every run here is a schematic simulation.
 - The rppd head resistance added about 17% to short resistors, so vbb sat 78 mV low. The resistors
   were shortened.
 - The comparator regenerated slowly at slow_cold. A larger latch and tail decide in 0.91 ns there.
-- The comparator's input offset has a sigma of 3.6 mV (six samples at tt), about 11 mV at the quad,
-  so the offset budget of 20 mV at three sigma is not met yet. Tripling the input pair's area helped
-  only 1.5 times, which points at the latch. A preamplifier is the likely fix.
+- The comparator's input offset had a sigma of 5.6 mV (eight samples at tt, comp_offset), about
+  18 mV at the quad. Tripling the input pair's area helped only 1.5 times, which pointed at the latch,
+  and a single preamplifier stage reached 1.9 mV. Two resistor-loaded pmos preamplifier stages in weak
+  inversion, about 3.5 each, bring it to 0.89 mV (2.9 mV at the quad). Decisions are no slower (600,
+  877 and 481 ps at tt, slow_cold and fast_hot) and the comparator draws 264 to 439 uA.
+- The kit gives every npn13G2 instance the same 10% area mismatch whatever its Nx, so the detector's
+  offset against its replica was set by single HBTs (4.45 mV sigma, 14 mV at the quad). Each follower
+  is now four separate Nx = 1 instances. The extra base capacitance cut the conversion and moved the
+  threshold to 581 mV at tt, so the coupling capacitors went from 40 to 61 fF: 6.7 mV sigma at the
+  quad, thresholds 511, 495 and 512 mV at tt, slow_cold and fast_hot (det_offset, det_threshold).
+- The offsets still add up to about 7.3 mV sigma at the quad (22 mV at three sigma) against the
+  budget of 20 mV. The vref branch is now the largest part (1.34 mV sigma at vref, 4.4 mV at the
+  quad), for the same reason as the detector. Separate HBT instances there are the likely fix.
+
+## Oscillator
+
+- H3/H1 fell to 22.5% at fast_hot with a 130 pH tail inductor (tune bench), while tt gave 32%.
+  cje falls by 17% at fast_hot, so the tail filter's resonance moved up. Changing the fixed primary
+  capacitor did not help (14.5 to 22.9%). 150 pH gives 27.7% at worst (fast_hot, code 2, vtune 0).
+- The oscillator's tail line ran 19 to 30% above its contract current (5.87, 5.64 and 6.16 mA at tt,
+  slow_cold and fast_hot, bank 0), and the pair's least Vce was 0.30 V at fast_hot. A wider sense
+  transistor in the bias loop gives 4.64, 4.44 and 4.86 mA.
+- The tails still take 2.0 to 3.4 ns to reach 90% (startup bench), so start-up grows from what is
+  left of the kick, not the kick itself. An nmos follower from a replica stack charged the line in
+  0.3 ns but then the main loop overshot to 13 to 17 mA, and two gate drops do not fit under 1.1 V at
+  -40 C. A 1 ns pulse into a tail-replica diode worked at tt (0.54 ns) but gave 57% of the final
+  current at slow_cold and 165% at fast_hot, because the diode runs with its drain at its gate
+  voltage while the tail runs at 0.15 to 0.35 V. Neither was adopted.
+- At fast_hot the pair's least Vce is 0.39 V in the last ns and 0.28 V during the start-up
+  overshoot. Vbe falls by about 0.2 V at 105 C at the same tail current, so the same swing leaves
+  less Vce. A tail current that falls with temperature is the likely fix.
+- The planted wrong-dot secondary did not oscillate at all, so the startup bench gave no figure, and
+  a crash is not a catch. The planted fault is a slipped decimal point in the fixed secondary
+  capacitor instead, which runs near 37 GHz at tt.
+- The startup measurement read the kick as an instantaneous value, which can land on a zero
+  crossing, and gave a frequency for a dead oscillator from solver noise. It now takes the largest
+  swing within a period and refuses a base amplitude under 10 mV.
+
+## Phase-noise estimate
+
+- The noise densities were never read: `echo $&vector[0]` prints nothing for a one-point vector.
+  The bench takes the mean of the vector instead.
+- The first ISF run had not settled by 8 ns, because the kick dies before the tails have current
+  (the start-up case above). The bench now starts from the operating point with en high and a 6 mV
+  kick, and spaces the 16 charge pulses 6 periods apart.
+- The injected charge was 10% low, because the pulse was sized for its full width rather than its
+  trapezoid area.
 
 ## Whole circuit
 
