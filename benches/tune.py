@@ -5,7 +5,6 @@ import os
 import re
 import resource
 import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -13,7 +12,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from kokako import measure  # noqa: E402
+from kokako import bench, measure  # noqa: E402
 from kokako.measure import MeasureError  # noqa: E402
 
 CODES = 16
@@ -162,16 +161,9 @@ set wr_singlescale
 
 
 def run(folder, name, deck):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
+    with open(os.path.join(folder, name + ".sp"), "w") as handle:
         handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"^\s*error|simulation interrupted|timestep too small",
-                                           log, re.I | re.M):
-        raise MeasureError(f"ngspice failed on {name} (exit {result.returncode}), see {name}.log")
+    bench.run_ngspice(folder, name + ".sp", name + ".log")
 
 
 def tail_gate(folder, vdd):

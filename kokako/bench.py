@@ -1,4 +1,4 @@
-"""Command benches that run one deck at each tuning setting of a corner's band edges."""
+"""Command benches that run one deck at one band edge of a corner, and the ngspice runner they share."""
 
 import os
 import re
@@ -22,6 +22,10 @@ KIT_CELLS = (
     "diodevdd_2kv", "diodevdd_4kv", "diodevss_2kv", "diodevss_4kv",
 )
 PROBE_MARKERS = ("$VCE_NODES", "$VCE_LETS", "$VCE_NAMES")
+
+# ngspice can exit 0 after a failed run, so its log decides too
+FAILURE = re.compile(r"^\s*error|error:|simulation interrupted|simulation\(s\) aborted|timestep too small",
+                     re.IGNORECASE | re.MULTILINE)
 
 
 def band_edges(corner, path=EDGES):
@@ -153,10 +157,15 @@ def run_ngspice(folder, deck, log):
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited {result.returncode} on {deck} (see {log})")
     with open(os.path.join(folder, log)) as handle:
-        text = handle.read()
-    for marker in ("Error:", "error:", "Timestep too small", "simulation(s) aborted"):
-        if marker in text:
-            raise MeasureError(f"ngspice reported '{marker}' on {deck} (see {log})")
+        failure = log_failure(handle.read())
+    if failure:
+        raise MeasureError(f"ngspice reported '{failure}' on {deck} (see {log})")
+
+
+def log_failure(text):
+    """The first sign of a failed simulation in an ngspice log, or None."""
+    match = FAILURE.search(text)
+    return match.group(0).strip() if match else None
 
 
 def main(argv):

@@ -91,3 +91,24 @@ def test_write_deck_without_probes_keeps_markers(tmp_path):
     path = tmp_path / "plain.sp"
     bench.write_deck(path, f"{CASES}/probe_deck.sp", ENV, {"bank": 0, "vtune": 0})
     assert "$VCE_NAMES" in path.read_text()
+
+
+# NGSPICE LOG
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector vb",
+    "ERROR: unknown subckt: x1 a b inductor",
+    "error on line 12",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09",
+    "simulation interrupted",
+    "ngspice.c: simulation(s) aborted",
+])
+def test_log_failure_finds_each_kind(line):
+    text = f"Circuit: deck\nDoing analysis at TEMP = 27\n{line}\nTotal analysis time = 3\n"
+    assert bench.log_failure(text)
+
+
+def test_log_failure_passes_a_clean_log():
+    text = ("Circuit: deck\nDoing analysis at TEMP = 27\nReducing trtol to 1 for xspice 'A' devices\n"
+            "Total analysis time (seconds) = 59.2\nNo. of Data Rows : 5034\n")
+    assert bench.log_failure(text) is None
