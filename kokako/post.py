@@ -78,10 +78,10 @@ def startup_figures(waves, t_en):
         "vc_h1_mv": swing[1] / 1e-3,
         "vc_h3_mv": swing[3] / 1e-3,
     }
-    devices = [name for name in waves if name.startswith("vce_")]
-    if devices:
-        figures["vce_min_v"] = min(measure.least(t, waves[name], t_en) for name in devices)
-        figures["vce_peak_v"] = max(measure.peak(t, waves[name], t_en) for name in devices)
+    if any(name.startswith("vce_") for name in waves):
+        vce = vce_figures(waves, t_en)
+        figures["vce_min_v"] = vce["vce_min_v"]
+        figures["vce_peak_v"] = vce["vce_peak_v"]
     return figures
 
 
