@@ -24,7 +24,7 @@ xrbp bb bp vss rppd w=1u l=4u                $ 1.1 kohm base feeds
 xrbn bb bn vss rppd w=1u l=4u
 
 * PAIR
-xq1 c1 bp e vss npn13G2 Nx=4
+xq1 c1 bp e vss npn13G2 Nx=4                 $ 0.5 mA a stripe at rest
 xq2 c2 bn e vss npn13G2 Nx=4
 xmt e nbuf vss vss sg13_lv_nmos w=1210u l=0.13u ng=121 as=100p ad=100p ps=1450u pd=1450u  $ 9300 squares, 4 mA
 cwe e vss 5f                                 $ wire
@@ -49,7 +49,7 @@ xm1 d1 vcas s1 vss sg13_lv_nmos w=90u l=0.13u ng=18 as=13p ad=11p ps=117u pd=108
 xm2 d2 vcas s2 vss sg13_lv_nmos w=90u l=0.13u ng=18 as=13p ad=11p ps=117u pd=108u
 xls1 s1 sk inductor l=120p f=60g q=10
 xls2 s2 sk inductor l=120p f=60g q=10
-xmk sk nbuf vss vss sg13_lv_nmos w=430u l=0.13u ng=43 as=37p ad=37p ps=516u pd=516u  $ 3300 squares
+xmk sk nbuf vss vss sg13_lv_nmos w=430u l=0.13u ng=43 as=37p ad=37p ps=516u pd=516u  $ 3300 squares, 1.4 mA for both cascodes
 xccas vcas vss cap_cmim w=20u l=20u          $ 0.6 pF, cascode gates
 cws1 s1 vss 4f                               $ wire
 cws2 s2 vss 4f                               $ wire
