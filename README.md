@@ -93,7 +93,8 @@ machine:
 | `bash .ci/run` | what CI runs: builds everything from source, then `make test`, which runs the unit tests and `signoff run` on every configuration in signoff/, and prints the pending list |
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
-with its reason, and the design is not signed off.
+with its reason, and the design is not signed off. The CI run at commit ff63026 ended with
+`SIGNOFF OPEN kokako (not signed off)`.
 
 ## Status
 
