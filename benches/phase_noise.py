@@ -38,6 +38,7 @@ BANK, VTUNE = 8, 0.6
 
 CIRCUIT = """
 .include $ROOT/spice/osc.spice
+.include $ROOT/benches/loads/mixer_quad.spice
 .include $ROOT/benches/loads/divider_input.spice
 Vcc vcc 0 {vdd}
 Iref 0 iref dc 100u
@@ -48,20 +49,24 @@ Vb1 b1 0 {vdd*(floor(bank/2)-2*floor(bank/4))}
 Vb2 b2 0 {vdd*(floor(bank/4)-2*floor(bank/8))}
 Vb3 b3 0 {vdd*floor(bank/8)}
 Vt vtune 0 {vtune}
-Xosc cp cn bp bn vtune b0 b1 b2 b3 ntail vbb vcc 0 osc
+Vgain gain_src 0 {vdd}
+Rgain0 gain_src g0 50
+Rgain1 gain_src g1 50
+Rgain2 gain_src g2 50
+Xosc cp cn bp bn vtune b0 b1 b2 b3 ntail en vbb vcc vcc 0 osc
 Xbuf cp cn dp dn vbb nbuf vcas vcc 0 buffer
-Cdp dp 0 30f
-Cdn dn 0 30f
+Xdrv dp dn lop lon vlo_cm g0 g1 g2 ndrv vcc 0 driver
+Xquad lop lon 0 mixer_quad
 Xdiv bp bn vcc 0 divider_input
 """
 
-# The transient starts from the operating point with en high, and a 6 mV kick starts the
-# oscillation at once, so that it settles in 2.5 ns. The injection source is in both runs, and the
-# runs stay identical up to the first pulse.
+# The transient starts from the operating point with en high, so the pair has its current
+# when the 1 mV kick comes. The injection source is in both runs, and the runs stay identical
+# up to the first pulse.
 TRANSIENT = """
 Ven en 0 {{vdd}}
-Ikp 0 cp pulse(0 100u 20p 1p 1p 10p 1)
-Ikn cn 0 pulse(0 100u 20p 1p 1p 10p 1)
+Ikp 0 cp pulse(0 16u 20p 1p 1p 10p 1)
+Ikn cn 0 pulse(0 16u 20p 1p 1p 10p 1)
 Iinj cp cn pwl({pulses})
 .control
 set num_threads=1

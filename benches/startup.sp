@@ -1,5 +1,6 @@
 oscillator start-up from enable with a 1 mV kick
 .include spice/osc.spice
+.include benches/loads/mixer_quad.spice
 .include benches/loads/divider_input.spice
 
 * SUPPLIES AND BENCH FEEDS
@@ -16,15 +17,23 @@ Vb2 b2 0 {vdd*(floor(bank/4)-2*floor(bank/8))}
 Vb3 b3 0 {vdd*floor(bank/8)}
 Vt vtune 0 {vdd/2}
 
+* GAIN CODE 7
+Vgain gain_src 0 {vdd}
+Rgain0 gain_src g0 50
+Rgain1 gain_src g1 50
+Rgain2 gain_src g2 50
+
 * CIRCUIT
-Xbias iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc 0 bias
-* The oscillator's vcc pin feeds only the primary center tap, so Vosc reads the tail current
+* The bias network's en is held high, so every line is up from the operating point and only
+* the oscillator's steering sees the bench's en.
+Xbias iref vcc ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc 0 bias
+* Vct reads the pair's own current at the primary center tap, Vosc the dummy and the inverters
+Vct vcc vct 0
 Vosc vcc vcc_osc 0
-Xosc cp cn bp bn vtune b0 b1 b2 b3 ntail vbb vcc_osc 0 osc
+Xosc cp cn bp bn vtune b0 b1 b2 b3 ntail en vbb vct vcc_osc 0 osc
 Xbuf cp cn dp dn vbb nbuf vcas vcc 0 buffer
-* driver input stand-in
-Cdp dp 0 30f
-Cdn dn 0 30f
+Xdrv dp dn lop lon vlo_cm g0 g1 g2 ndrv vcc 0 driver
+Xquad lop lon 0 mixer_quad
 Xdiv bp bn vcc 0 divider_input
 
 * KICK
@@ -36,14 +45,16 @@ Ikn cn 0 pulse(0 16u 0.1n 1p 1p 10p 1)
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(bp) v(bn) v(cp) v(cn) v(xosc.emitter) i(vosc)
-tran 1p 15n 0 1p
+save v(bp) v(bn) v(cp) v(cn) v(xosc.emitter) i(vct) i(vosc)
+tran 1p 10n 0 1p
+rusage all
 let vb = v(bp) - v(bn)
 let vc = v(cp) - v(cn)
-let itail = i(vosc)
+let itail = i(vct)
+let iosc = i(vct) + i(vosc)
 let ve = v(xosc.emitter)
 let vce_q1 = v(cp) - v(xosc.emitter)
 let vce_q2 = v(cn) - v(xosc.emitter)
-wrdata startup.txt vb vc itail ve vce_q1 vce_q2
+wrdata startup.txt vb vc itail iosc ve vce_q1 vce_q2
 .endc
 .end

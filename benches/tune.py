@@ -107,7 +107,7 @@ def common(vdd, code):
 Vcc vcc 0 {vdd}
 Vbb vbb 0 {vdd - 0.05}
 {sources}
-Xosc cp cn bp bn vtune b0 b1 b2 b3 ntail vbb vcc 0 osc
+Xosc cp cn bp bn vtune b0 b1 b2 b3 ntail vcc vbb vcc vcc 0 osc
 """
 
 

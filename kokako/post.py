@@ -38,12 +38,28 @@ def settled_window(t, span):
 STARTUP_FLOOR = 10e-3  # least final base amplitude of a running oscillator
 
 
+def standby_current(t, current, t_en):
+    """Mean supply current before en."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.shape != current.shape or t.ndim != 1:
+        raise MeasureError("time and current differ in shape")
+    before = t < t_en
+    if np.count_nonzero(before) < 4:
+        raise MeasureError(f"fewer than four points before en at {t_en:g} s")
+    standby = float(np.mean(current[before]))
+    if not standby > 0:
+        raise MeasureError(f"standby current {standby:g} A is not positive")
+    return standby
+
+
 def startup_figures(waves, t_en):
     t = measure.column(waves, "time")
     bases = measure.column(waves, "vb")
     collectors = measure.column(waves, "vc")
     tail = measure.column(waves, "itail")
     emitter = measure.column(waves, "ve")
+    standby = standby_current(t, measure.column(waves, "iosc"), t_en)
     t_last = settled_window(t, 1e-9)
 
     # A dead oscillator leaves solver noise at the bases, whose crossings mean nothing.
@@ -75,6 +91,7 @@ def startup_figures(waves, t_en):
         "kick_least_mv": float(before.min()) / 1e-3,
         "ripple40_mv": ripple / 1e-3,
         "itail_ma": tail_final / 1e-3,
+        "standby_ma": standby / 1e-3,
         "vc_h1_mv": swing[1] / 1e-3,
         "vc_h3_mv": swing[3] / 1e-3,
     }

@@ -5,7 +5,7 @@
 Xbias iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc vss bias
 
 * OSCILLATOR
-Xosc cp cn bp bn vtune b0 b1 b2 b3 ntail vbb vcc vss osc
+Xosc cp cn bp bn vtune b0 b1 b2 b3 ntail en vbb vcc vcc vss osc
 
 * EXTRACTION BUFFER AND DRIVER
 * The buffer secondary's center tap is the driver's base bias.

@@ -1,5 +1,5 @@
 * Oscillator core: cross-coupled npn13G2 pair, filtered tail, capacitor bank and varactor
-.subckt osc_core cp cn bp bn vtune b0 b1 b2 b3 ntail emitter tail_drain vss
+.subckt osc_core cp cn bp bn vtune b0 b1 b2 b3 ntail en emitter tail_drain vcc vss
 
 * PAIR
 * Nx=10 keeps the current density low: Vbe 0.89 V at 3 mA, slow_cold
@@ -87,4 +87,22 @@ Cwcn cn vss 2f
 Cwbp bp vss 3f
 Cwbn bn vss 3f
 Cwem emitter vss 5f
+
+* STEERING
+* The tail runs whenever its gate line is up. While en is low the dummy's base sits at VCC,
+* one vbb drop above the pair's, and takes most of the tail current, so the pair has too
+* little gain to oscillate. en pulls the base to 0 V and the current moves into the pair
+* within a few tens of ps, while the tail's drain barely moves.
+* Two Nx = 10 dummies: at slow_cold the pair keeps 0.5 mA in standby and the kick dies in
+* 0.26 ns. One of them leaves 1 mA and a loop gain near 0.8.
+XQd1 vcc dbase emitter vss npn13G2 Nx=10
+XQd2 vcc dbase emitter vss npn13G2 Nx=10
+XMi1n enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.7u ps=2.7u
+XMi1p enb en vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.7u ps=2.7u
+XMi2n enbuf enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.7u ps=2.7u
+XMi2p enbuf enb vcc vcc sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=10.7u ps=10.7u
+* the falling edge of dbase starts the pair, so the last nmos is the wide one
+XMi3n dbase enbuf vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.7p as=2.7p pd=21.4u ps=21.4u
+XMi3p dbase enbuf vcc vcc sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=10.7u ps=10.7u
+Cwdb dbase vss 3f
 .ends osc_core

@@ -42,6 +42,8 @@ def startup_waves(t_tail=1.0e-9, kick=0.5e-3, grow=0.4e-9):
         "vb": 0.4 * envelope * np.sin(w * t),
         "vc": envelope * np.cos(w * t),
         "itail": 5e-3 * np.clip(0.9 * (t - post.T_EN) / (t_tail - post.T_EN), 0, 1),
+        # 4.6 mA in standby, 5.2 mA once the pair has the tail
+        "iosc": np.where(t < post.T_EN, 4.6e-3, 5.2e-3),
         "ve": 0.33 + 0.02 * np.sin(2 * w * t),
         "vce_q1": 0.9 + 0.3 * np.sin(w * t),
         "vce_q2": 0.9 - 0.2 * np.sin(w * t),
@@ -59,6 +61,7 @@ def test_startup_known_answer():
     assert figures["kick_least_mv"] == pytest.approx(0.5 * np.exp(-0.9 / 0.4), rel=0.1)
     assert figures["ripple40_mv"] == pytest.approx(20.0, rel=0.01)
     assert figures["itail_ma"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["standby_ma"] == pytest.approx(4.6, rel=1e-6)
     assert figures["vce_min_v"] == pytest.approx(0.6, abs=1e-3)
     assert figures["vce_peak_v"] == pytest.approx(1.2, abs=1e-3)
 
@@ -76,11 +79,26 @@ def test_startup_late_tail_is_late():
     assert late["tail90_ns"] == pytest.approx(1.9, abs=0.01)
 
 
-@pytest.mark.parametrize("broken", ["no_tail", "no_emitter", "dead", "noise", "tail_off"])
+def test_standby_is_read_before_en_only():
+    t = record(stop=1e-9)
+    current = np.where(t < 0.3e-9, 2e-3, 7e-3)
+    assert post.standby_current(t, current, 0.3e-9) == pytest.approx(2e-3, rel=1e-6)
+    assert post.standby_current(t, current[::-1], 0.3e-9) == pytest.approx(7e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("broken", ["no_tail", "no_emitter", "dead", "noise", "tail_off",
+                                    "no_supply", "supply_reversed", "en_at_start"])
 def test_startup_fails_on_bad_records(broken):
     waves = startup_waves()
+    t_en = post.T_EN
     if broken == "no_tail":
         del waves["itail"]
+    elif broken == "no_supply":
+        del waves["iosc"]
+    elif broken == "supply_reversed":
+        waves["iosc"] = -waves["iosc"]
+    elif broken == "en_at_start":
+        t_en = 0.5e-12
     elif broken == "no_emitter":
         del waves["ve"]
     elif broken == "dead":
@@ -90,7 +108,7 @@ def test_startup_fails_on_bad_records(broken):
     else:
         waves["itail"] = np.zeros_like(waves["time"])
     with pytest.raises(MeasureError):
-        post.startup_figures(waves, t_en=post.T_EN)
+        post.startup_figures(waves, t_en=t_en)
 
 
 # CHAIN
