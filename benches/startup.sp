@@ -46,7 +46,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(bp) v(bn) v(cp) v(cn) v(xosc.emitter) i(vct) i(vosc)
-tran 1p 10n 0 1p
+tran 1p 4n 0 1p
 rusage all
 let vb = v(bp) - v(bn)
 let vc = v(cp) - v(cn)

@@ -25,7 +25,7 @@ Rgain2 gain_src g2 50
 * the oscillator takes the ideal vbb, the buffer and driver the bias network's own
 Xbias iref vcc ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc 0 bias
 Vct vcc vct 0
-Xosc cp cn bp bn vtune b0 b1 b2 b3 ntail en vbbo vct vcc 0 osc dnx={dnx} ltail={ltail}
+Xosc cp cn bp bn vtune b0 b1 b2 b3 ntail en vbbo vct vcc 0 osc
 Xbuf cp cn dp dn vbb nbuf vcas vcc 0 buffer
 Xdrv dp dn lop lon vlo_cm g0 g1 g2 ndrv vcc 0 driver
 Xquad lop lon 0 mixer_quad

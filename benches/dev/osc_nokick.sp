@@ -1,0 +1,56 @@
+oscillator start-up from enable without a kick
+.include spice/osc.spice
+.include benches/loads/mixer_quad.spice
+.include benches/loads/divider_input.spice
+
+* SUPPLIES AND BENCH FEEDS
+Vcc vcc 0 {vdd}
+Iref 0 iref dc 100u
+Rref iref 0 100k
+Ven en_src 0 pwl(0 0 0.1n 0 0.15n {vdd})
+Ren en_src en 50
+
+* BANK
+Vb0 b0 0 {vdd*(bank-2*floor(bank/2))}
+Vb1 b1 0 {vdd*(floor(bank/2)-2*floor(bank/4))}
+Vb2 b2 0 {vdd*(floor(bank/4)-2*floor(bank/8))}
+Vb3 b3 0 {vdd*floor(bank/8)}
+Vt vtune 0 {vdd/2}
+
+* GAIN CODE 7
+Vgain gain_src 0 {vdd}
+Rgain0 gain_src g0 50
+Rgain1 gain_src g1 50
+Rgain2 gain_src g2 50
+
+* CIRCUIT
+* The bias network's en is held high, so every line is up from the operating point and only
+* the oscillator's steering sees the bench's en.
+Xbias iref vcc ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc 0 bias
+* Vct reads the pair's own current at the primary center tap, Vosc the dummy and the inverters
+Vct vcc vct 0
+Vosc vcc vcc_osc 0
+Xosc cp cn bp bn vtune b0 b1 b2 b3 ntail en vbb vct vcc_osc 0 osc
+Xbuf cp cn dp dn vbb nbuf vcas vcc 0 buffer
+Xdrv dp dn lop lon vlo_cm g0 g1 g2 ndrv vcc 0 driver
+Xquad lop lon 0 mixer_quad
+Xdiv bp bn vcc 0 divider_input
+
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(bp) v(bn) v(cp) v(cn) v(xosc.emitter) i(vct) i(vosc)
+tran 1p 12n 0 1p
+rusage all
+let vb = v(bp) - v(bn)
+let vc = v(cp) - v(cn)
+let itail = i(vct)
+let iosc = i(vct) + i(vosc)
+let ve = v(xosc.emitter)
+let vce_q1 = v(cp) - v(xosc.emitter)
+let vce_q2 = v(cn) - v(xosc.emitter)
+wrdata startup.txt vb vc itail iosc ve vce_q1 vce_q2
+.endc
+.end
