@@ -89,12 +89,11 @@ Cwbn bn vss 3f
 Cwem emitter vss 5f
 
 * STEERING
-* The tail runs whenever its gate line is up. While en is low the dummy's base sits at VCC,
-* one vbb drop above the pair's, and takes most of the tail current, so the pair has too
-* little gain to oscillate. en pulls the base to 0 V and the current moves into the pair
-* within a few tens of ps, while the tail's drain barely moves.
-* Two Nx = 10 dummies: at slow_cold the pair keeps 0.5 mA in standby and the kick dies in
-* 0.26 ns. One of them leaves 1 mA and a loop gain near 0.8.
+* While en is low the dummies' base sits at VCC, one vbb drop above the pair's, and they take
+* most of the tail current, so the pair's loop gain stays under one. en pulls the base to 0 V
+* and the current moves into the pair within about 0.1 ns, while the tail's drain barely moves.
+* Two Nx = 10 dummies leave the pair 0.5 mA in standby at slow_cold (a kick decays with 0.27 ns);
+* one left 1 mA and 0.7 ns. A single Nx = 20 instance stalls the HBT model at fast_hot.
 XQd1 vcc dbase emitter vss npn13G2 Nx=10
 XQd2 vcc dbase emitter vss npn13G2 Nx=10
 XMi1n enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.7u ps=2.7u

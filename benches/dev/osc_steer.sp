@@ -52,6 +52,8 @@ meas tran ipair_final avg ipair from=3n to=4n
 meas tran vce1_min min vce1 from=3n to=4n
 meas tran vce2_min min vce2 from=3n to=4n
 meas tran vb_max max vb from=3n to=4n
+meas tran vce1_from_en min vce1 from=0.1n to=4n
+meas tran vce2_from_en min vce2 from=0.1n to=4n
 meas tran ten_periods trig vb val=0 rise=1 td=3n targ vb val=0 rise=11 td=3n
 .endc
 .end

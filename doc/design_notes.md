@@ -95,6 +95,40 @@ showed them; every run here is a schematic simulation.
 - The startup measurement read the kick as an instantaneous value, which can land on a zero
   crossing, and gave a frequency for a dead oscillator from solver noise. It now takes the largest
   swing within a period and refuses a base amplitude under 10 mV.
+- The pair now starts from the kick. Its tail runs with a static gate line, and two Nx = 10
+  dummy npn13G2 on the emitter node, collectors on VCC, take the current while en is low. Their
+  base sits at VCC, one vbb drop above the pair's, and three inverters from en pull it to 0 V. In
+  the startup bench (the bias network's en held high) the pair's current reached 90% 0.12, 0.094
+  and 0.078 ns after en at slow_cold, tt and fast_hot, at both bank ends. The kick left at that
+  moment was 0.22 to 0.50 mV, and the oscillator reached 90% of its amplitude in 1.25 to 1.78 ns
+  (6.34 ns before at slow_cold).
+- With the kick removed (osc_nokick, slow_cold, bank 0) the oscillator still starts, from the
+  solver's residue, in 3.02 ns against 1.35 ns with the kick, so it starts 1.67 ns later. The kick
+  left when the pair's current crosses 90% is then 5e-6 mV.
+- One Nx = 10 dummy left the pair 1.02 mA in standby at slow_cold, bank 0 (osc_steer, en held
+  low, ideal vbb 50 mV below VCC), and a kick decayed with about 0.7 ns, a standby loop gain
+  near 0.8. Two leave 0.50 mA (0.93 mA at bank 15) and 0.27 ns. At fast_hot with today's 50 mV
+  drop the pair keeps 0.99 and 1.64 mA at bank 0 and 15, and a kick still decays (0.3 to 0.4 ns).
+- A single Nx = 20 dummy stopped the tune bench at fast_hot. The HBT model's temperature limit
+  received a NaN at the operating point, and the transient ended with a timestep too small at
+  62 ps. Two Nx = 10 instances run cleanly, and so do one Nx = 10 and one Nx = 1.
+- The dummies add emitter capacitance and lower the tail filter's resonance. With the 150 pH
+  inductor kept, H3/H1 rose to 32.49% at worst at fast_hot (tune, code 15, vtune 0), against
+  27.7% before, and is 33.86% at worst at slow_cold, so the inductor was not changed.
+- The startup record was cut from 15 to 4 ns, since t90 is at most 1.78 ns. A run took 94 to
+  110 s of analysis time at slow_cold with the full bias network, the driver and the mixer quad.
+- The pair's least Vce at fast_hot is 0.309 V at bank 0 and 0.331 V at bank 15 (startup,
+  fast_hot, vbb from the bias network at about 50 mV below VCC). The least comes 1.5 to 3 ns
+  after en, where the amplitude overshoots by about 12% before it settles, and the last ns gives
+  0.36 and 0.38 V. With an ideal vbb for the
+  oscillator alone (osc_steer, fast_hot, 1 mV kick at en, least from en over 4 ns) a drop of
+  140 mV gives 0.453 and 0.479 V at bank 0 and 15, and 170 mV gives 0.497 and 0.530 V. The least
+  Vce moves by about 1.6 times the drop, so the pair needs at least 110 mV at fast_hot, and the
+  planned 140 to 170 mV is enough without fewer tail squares at the top codes. tt (0.451 V) and
+  slow_cold (0.575 V) already pass with about 50 mV.
+- The phase-noise deck now starts from the same 1 mV kick, with en high from the operating point,
+  and its buffer drives the driver at code 7 into the mixer quad. It gave -88.71 dBc/Hz at tt
+  (phase_noise, tt, with the driver added to the bench's cells in a scratch configuration).
 
 ## Phase-noise estimate
 
