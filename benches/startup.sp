@@ -27,7 +27,7 @@ Rgain2 gain_src g2 50
 * The bias network's en is held high, so every line is up from the operating point and only
 * the oscillator's steering sees the bench's en.
 Xbias iref vcc ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc 0 bias
-* Vct reads the pair's own current at the primary center tap, Vosc the dummy and the inverters
+* Vct reads the pair's own current at the primary center tap, Vosc the dummies and the inverters
 Vct vcc vct 0
 Vosc vcc vcc_osc 0
 Xosc cp cn bp bn vtune b0 b1 b2 b3 ntail en vbb vct vcc_osc 0 osc

@@ -3,8 +3,9 @@
 * s1 follows p1 at the lower resonance, so bn sits on s1 and each base swings
 * against its own collector
 Xtank cp cn vct bn bp vbb transformer lp=250p ls=25.99p k=0.6 fp=46.24g fs=21.43g q=10
-* 150 pH resonates with the emitter node (pair, dummies and wire) below 2f0. Before the dummies
-* it sat near 37 GHz at tt and 40 GHz at fast_hot, and 130 pH left H3/H1 at 22.5% at fast_hot.
+* Before the dummies, 150 pH resonated with the emitter node near 37 GHz at tt and 40 GHz at
+* fast_hot, and 130 pH left H3/H1 at 22.5% at fast_hot. The dummies' emitters lower the
+* resonance, and H3/H1 rose to 32.5% at worst (fast_hot), so 150 pH stays.
 Xtail emitter tail_drain inductor l=150p f=40g q=10
 Xcore cp cn bp bn vtune b0 b1 b2 b3 ntail en emitter tail_drain vcc vss osc_core
 .ends osc

@@ -114,7 +114,9 @@ showed them; every run here is a schematic simulation.
   62 ps. Two Nx = 10 instances run cleanly, and so do one Nx = 10 and one Nx = 1.
 - The dummies add emitter capacitance and lower the tail filter's resonance. With the 150 pH
   inductor kept, H3/H1 rose to 32.49% at worst at fast_hot (tune, code 15, vtune 0), against
-  27.7% before, and is 33.86% at worst at slow_cold, so the inductor was not changed.
+  27.7% before, and is 34.39% at tt and 33.86% at slow_cold, so the inductor was not changed.
+  The tuning rows hold: 55.28, 53.12 and 57.83 GHz at the bottom, 67.52, 64.85 and 70.45 GHz at
+  the top, and 849, 503 and 1178 MHz of code overlap at tt, slow_cold and fast_hot (tune).
 - The startup record was cut from 15 to 4 ns, since t90 is at most 1.78 ns. A run took 94 to
   110 s of analysis time at slow_cold with the full bias network, the driver and the mixer quad.
 - The pair's least Vce at fast_hot is 0.309 V at bank 0 and 0.331 V at bank 15 (startup,
