@@ -129,8 +129,9 @@ showed them; every run here is a schematic simulation.
   planned 140 to 170 mV is enough without fewer tail squares at the top codes. tt (0.451 V) and
   slow_cold (0.575 V) already pass with about 50 mV.
 - The phase-noise deck now starts from the same 1 mV kick, with en high from the operating point,
-  and its buffer drives the driver at code 7 into the mixer quad. It gave -88.71 dBc/Hz at tt
-  (phase_noise, tt, with the driver added to the bench's cells in a scratch configuration).
+  and its buffer drives the driver at code 7 into the mixer quad. It gave -88.71 dBc/Hz at tt and
+  -87.96 dBc/Hz at slow_cold (phase_noise, with the driver added to the bench's cells in a scratch
+  configuration), so the stretch row still misses by 0.04 dB at slow_cold.
 
 ## Phase-noise estimate
 
