@@ -95,3 +95,47 @@ below keeps the failing case, its severity, the fix, and the run or test that co
        chain_high and system_high feed the project's rows for the upper edge (rejection, peak Vce,
        power, frequency ratio and calibrated amplitude).
      - chain, chain_high, system and system_high at every corner.
+   * - R9
+     - Switching vbb at en cannot start the pair within 0.3 ns. vbb and the secondary's center tap hold
+       5.7 to 8.6 pF behind about 100 ohm, so at slow_cold the tail passes 90% only 0.7 to 1.3 ns after
+       en, when less than 13 uV of the 1 mV kick is left.
+     - high
+     - The oscillator's tail runs with a static gate line whenever iref is present, and en steers its
+       current from a dummy npn13G2 on the emitter node into the pair. The standby current this costs is
+       printed by the startup bench.
+     - startup_kick and the pair's 90% time (startup.tail90_ns) from the startup bench at both bank ends
+       and every corner.
+   * - R10
+     - With static gate lines and a switch at each tail, the tail's drain jumps by 0.11 to 0.53 V at en
+       and puts 0.12 to 0.56 pC on a line fed from the 0.1 mA reference. The tail current then
+       overshoots by 1.6 to 3.6 times for several ns.
+     - high
+     - The steering of R9 moves the tail's drain only by the difference of the dummy's and the pair's
+       emitter voltages, and no tail line is switched at en.
+     - startup (the pair's current and its 90% time), hbt_vce_least from the chain bench, and the
+       bias network's stability bench.
+   * - R11
+     - A decision on the second clock of a trial comes 1.9 ns after the trial reaches the driver, when
+       ndrv is still 7 to 20 mV off. The bench's own decision clock was a constant in Python, so it would
+       have judged ndrv at a clock the logic no longer used.
+     - high
+     - Every bit keeps three clocks, and only the wait before the first trial shrinks. The system bench
+       takes its decision clock and its record length from the constants of the calibration logic.
+     - ndrv_settled and calibrated_amplitude at every corner and in the mismatch run; unit tests of the
+       constants' parser.
+   * - R12
+     - The revised CPU budget summed to 280 minutes, not the 250 stated, and left out the larger tune
+       bench. About 310 to 350 CPU minutes, and CI 60 to 67 minutes on 8 cores, are expected.
+     - medium
+     - Budgets per run come from device count and record length (system 12, tune 8, chain 5, startup 2,
+       phase_noise 5 CPU minutes), and CI must finish within 60 minutes on 8 cores.
+     - The README's run-time table, from the last CI run.
+   * - R13
+     - A model bench that runs the transistors at the code the model chose never tests the model's
+       decisions. With its comparator sense swapped the model ends at code 0, 4 to 8 dB low, and still
+       agrees.
+     - medium
+     - The model bench runs its own transistor calibration at the lower band edge and compares the two
+       calibrated amplitudes, printing both codes.
+     - model_agreement at every corner. The model is not built yet, and the row stands in the pending
+       list.
