@@ -1,138 +1,120 @@
-* CONTROL LOGIC
+* LINE MASTER
+* A diode-connected tail copy under an nmos cascode. The cascode gate vc holds the copy's drain
+* at vbb less one Vbe, where the pairs' emitter nodes sit, so the copy runs at the tails' own
+* drain voltage and the line carries 0.43 uA a square. At fast_hot the emitter nodes sit above
+* the tail gate voltage; the cascode then runs in triode and the copy's drain sits just under
+* its gate, which is as close as a diode can come.
+* w is the copy's width at L = 0.13 um, 0.43 uA a square.
 
-.subckt bias_inv y a vcc vss wn=2u
-xp y a vcc vcc sg13_lv_pmos w={2*wn} l=0.13u ng={max(1,floor(wn))} ad={wn*0.34u} as={wn*0.34u} pd={2*wn} ps={2*wn}
-xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,floor(wn/2u))} ad={wn*0.17u} as={wn*0.17u} pd={wn} ps={wn}
-.ends
-
-.subckt bias_nand y a b vcc vss wn=4u
-xpa y a vcc vcc sg13_lv_pmos w={wn} l=0.13u ng={max(1,floor(wn/2u))} ad={wn*0.17u} as={wn*0.17u} pd={wn} ps={wn}
-xpb y b vcc vcc sg13_lv_pmos w={wn} l=0.13u ng={max(1,floor(wn/2u))} ad={wn*0.17u} as={wn*0.17u} pd={wn} ps={wn}
-xna y a mid vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,floor(wn/2u))} ad={wn*0.17u} as={wn*0.17u} pd={wn} ps={wn}
-xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,floor(wn/2u))} ad={wn*0.17u} as={wn*0.17u} pd={wn} ps={wn}
-.ends
-
-* MIRROR LOOP
-* One replica of the tail half circuit: the sense nmos sits under an npn13G2 with its base at vbb,
-* so its drain follows the slave's emitter node at every corner. The collector current is copied
-* by a wide pmos pair (weak inversion, so the collector stays 0.3 V above the emitter node at
-* slow_cold) and compared with the reference at node t, whose pmos diode drives the pull-up mpu
-* (k times wider). The extra 10% of reference current and the pull-down mpdn (k times that) keep
-* mpd conducting at rest and cancel in the equilibrium. mpd is sized so that t sits near x, which
-* gives both halves of the 1:1 pmos mirror the same drain voltage.
-* The equilibrium still moves by about +-12% from slow_cold to fast_hot. Most of it comes from the
-* sense npn running at a third of the density of the pairs (its emitter node sits higher, and the
-* L = 0.13 um sense gains more from DIBL when cold) and from the k ratio moving with drain voltage.
-* s scales every device; the start-up copy runs at s = 10 or more.
-* Switching a mirror slave moves charge on the shared iref gate line: a drain switch pushes it up
-* (triode to saturation) and a source switch pulls it down (cutoff to saturation). The dummies at
-* the iref pin take up what is left.
-
-.subckt bias_loop g on onb nref vbb vcc vss s=1 ws=30u cd=33f k=5 wps=40u ck=0
-* sense
-xqs x vbb d vss npn13G2 Nx={max(1,floor(s))}
-xcd d vss cap_cmim w={sqrt(max(s*cd,1f)/1.5f)*1u} l={sqrt(max(s*cd,1f)/1.5f)*1u}      $ scaled copy of the slave's drain capacitance
-xms d g vss vss sg13_lv_nmos w={s*ws} l=0.13u ng={max(1,floor(s*ws/5u))} ad={s*ws*0.17u} as={s*ws*0.17u} pd={s*ws} ps={s*ws}
-xmps x x vcc vcc sg13_lv_pmos w={s*wps} l=0.13u ng={max(1,floor(s*wps/5u))} ad={s*wps*0.17u} as={s*wps*0.17u} pd={s*wps} ps={s*wps}
-xmps2 t x vcc vcc sg13_lv_pmos w={s*wps} l=0.13u ng={max(1,floor(s*wps/5u))} ad={s*wps*0.17u} as={s*wps*0.17u} pd={s*wps} ps={s*wps}
-* reference, 0.1 mA plus 10% per unit, less 4% to centre the corners
-xmref s1 nref vss vss sg13_lv_nmos w={s*1.27u} l=0.3u ng={max(1,floor(s))} ad={s*0.43p} as={s*0.43p} pd={s*2u} ps={s*2u}
-xmen1 t on s1 vss sg13_lv_nmos w={s*16u} l=0.13u ng={max(1,floor(s*4))} ad={s*2.7p} as={s*2.7p} pd={s*16u} ps={s*16u}      $ wide, so mref sees the drain voltage of the iref diode
-* output
-xmpd t t vcc vcc sg13_lv_pmos w={s*wps/8} l=0.13u ng={max(1,floor(s*wps/40u))} ad={s*wps*0.02u} as={s*wps*0.02u} pd={s*wps/8} ps={s*wps/8}
-xmpu g t vcc vcc sg13_lv_pmos w={s*k*wps/8} l=0.13u ng={max(1,floor(s*k*wps/40u))} ad={s*k*wps*0.02u} as={s*k*wps*0.02u} pd={s*k*wps/8} ps={s*k*wps/8}
-xmoff t on vcc vcc sg13_lv_pmos w={s*1u} l=0.13u ng=1 ad={s*0.34p} as={s*0.34p} pd={s*1.7u} ps={s*1.7u}
-xck t onb cap_cmim w={sqrt(max(ck,1f)/1.5f)*1u} l={sqrt(max(ck,1f)/1.5f)*1u}      $ kicks t down at turn-on
-xmpdn g nref s2 vss sg13_lv_nmos w={s*k*0.12u} l=0.3u ng={max(1,floor(s))} ad={s*k*0.04p} as={s*k*0.04p} pd={s*k*0.6u} ps={s*k*0.6u}
-xmen2 s2 on vss vss sg13_lv_nmos w={s*4u} l=0.13u ng={max(1,floor(s))} ad={s*1.4p} as={s*1.4p} pd={s*4u} ps={s*4u}
-.ends
-
-* TAIL LINE
-* A permanent loop and a start-up copy sb times larger that is on for about 1 ns after en.
-* rz puts a zero in both loops against the line capacitance.
-
-.subckt bias_line g en enb bst bstb nref vbb vcc vss ws=30u cd=33f k=5 sm=1 sb=10 rz=30 ck=60f
-xrz gs g vss rppd w=20u l={20u*rz/260} b=0
-xmain gs en enb nref vbb vcc vss bias_loop s={sm} ck=0 ws={ws} cd={cd} k={k}
-xboost gs bst bstb nref vbb vcc vss bias_loop s={sb} ck={sb*ck} ws={ws} cd={cd} k={k}
-xmdn g enb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=10u ps=10u      $ holds the tail off
+.subckt bias_master line gate vc vss w=30u
+xm d gate vss vss sg13_lv_nmos w={w} l=0.13u ng={max(1,floor(w/5u))} ad={w*0.17u} as={w*0.17u} pd={w} ps={w}
+xc line vc d vss sg13_lv_nmos w={2*w} l=0.13u ng={max(1,floor(w/2.5u))} ad={w*0.34u} as={w*0.34u} pd={2*w} ps={2*w}      $ wide, so it drops little in triode
 .ends
 
 * BIAS NETWORK
+* Every line is static: it is on whenever iref is present, and en does not touch it.
 
-.subckt bias iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc vss ra=2.64k rb=17.36k r4=1.05k r2=8k iptat=6.7u wcen=4u wcbs=10u
+.subckt bias iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc vss ra=2.64k rb=17.36k r4=1.05k r2=8k
 
-* reference input, always on (the bench current has nowhere else to go)
-* Every nmos mirror runs at L = 0.3 um to keep the gate area on this 0.1 mA diode small: the
-* enable switches change the channel charge of the slaves and kick the line.
-xmr iref iref vss vss sg13_lv_nmos w=1.2u l=0.3u ng=1 ad=0.4p as=0.4p pd=1.9u ps=1.9u
-xmcen enb iref enb vss sg13_lv_nmos w={wcen} l=0.3u ng=1 ad=0.2p as=0.2p pd=1.3u ps=1.3u      $ channel charge against the en kick
-xmcbs bstb iref bstb vss sg13_lv_nmos w={wcbs} l=0.3u ng=1 ad=0.2p as=0.2p pd=1.3u ps=1.3u      $ same for the start-up copies
-cw1 iref vss 5f      $ wire
+* OSCILLATOR TAIL LINE
+* The bench current itself is the ntail master's current. The pin sits at one tail gate voltage,
+* so the bench's 100 kohm takes about 4.5 uA of the 100 uA.
+xri iref ntail vss rppd w=4u l=0.4u b=0      $ joins the pin to the line
+xmt ntail ntail vc vss bias_master w=28.9u      $ 222 squares at 95.5 uA
+xctl ntail vss cap_cmim w=20u l=20u      $ 0.6 pF, holds the line against the steering kick
 
-* enable and start-up pulse
-xi1 enb en vcc vss bias_inv wn=8u
-xi2 enbuf enb vcc vss bias_inv wn=8u
-xrd enbuf endl vss rppd w=0.5u l=15.4u b=0      $ 8 kohm
-xcd endl vss cap_cmim w=10u l=10u      $ with rd about 1 ns of start-up
-xi3 late1 endl vcc vss bias_inv wn=2u
-xi4 late2 late1 vcc vss bias_inv wn=2u
-xi5 lateb late2 vcc vss bias_inv wn=2u
-xn1 bstn en lateb vcc vss bias_nand wn=8u      $ straight from the pin, the buffered enables are slow
-xi6 bst bstn vcc vss bias_inv wn=16u
-xi7 bstb1 bstn vcc vss bias_inv wn=8u
-xi8 bstb bstb1 vcc vss bias_inv wn=32u
-cw2 bst vss 20f      $ wire
-cw3 bstb vss 20f      $ wire
+* CASCODE GATE REPLICA
+* qv is a pair emitter at the oscillator pair's current density (0.235 mA a stripe), and mcv
+* a cascode at the masters' density, so the masters' drains sit at vbb - Vbe.
+xqv vcc vbb ev vss npn13G2 Nx=1
+xmev ev ntail vss vss sg13_lv_nmos w=101u l=0.13u ng=20 ad=17.2p as=17.2p pd=101u ps=101u      $ 779 squares, 335 uA
+xmcv vc vc ev vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=10.2p as=10.2p pd=60u ps=60u      $ as a master's cascode at 100 uA
+xpvc vc pb vcc vcc sg13_lv_pmos w=16u l=1u ng=2 ad=2.7p as=2.7p pd=16u ps=16u      $ 100 uA
+xcvc vc vss cap_cmim w=20u l=20u
 
-* tail lines (N squares carry N x 0.43 uA)
-* The oscillator's sense is 25% wider, because its line ran 19 to 30% above 0.43 uA a square
-* at the three corners and took the pair under 0.4 V of Vce.
-xtail ntail enbuf enb bst bstb iref vbb vcc vss bias_line ws=37.5u cd=41f sm=1 sb=5 rz=60 ck=20f
-xbuf nbuf enbuf enb bst bstb iref vbb vcc vss bias_line ws=30u cd=5f sm=1 sb=6 rz=45 ck=20f
-xdrv ndrv enbuf enb bst bstb iref vbb vcc vss bias_line ws=30u cd=5f sm=10 sb=5 rz=40 ck=20f      $ 1 mA permanent master, the gain step kicks ndrv
-xdet ndet enbuf enb bst bstb iref vbb vcc vss bias_line ws=30u cd=5f sm=1 sb=2 rz=300 ck=20f
+* PMOS REFERENCE
+* 100 uA from a cascoded tail copy; L = 1 um keeps the pmos copies close while their drains
+* sit 0.2 to 0.5 V apart.
+xms ms ntail vss vss sg13_lv_nmos w=30.3u l=0.13u ng=6 ad=5.2p as=5.2p pd=30.3u ps=30.3u      $ 233 squares
+xmcs pb vc ms vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=10.2p as=10.2p pd=60u ps=60u
+xpb pb pb vcc vcc sg13_lv_pmos w=16u l=1u ng=2 ad=2.7p as=2.7p pd=16u ps=16u
+xcpb pb vcc cap_cmim w=20u l=20u
+
+* BUFFER, DRIVER AND DETECTOR LINES
+* ndrv's master carries 1.1 mA, so a driver unit's gate charge (about 1 pC) settles within a
+* clock. The line then carries 5 to 8 pF of gate.
+xpbuf nbuf pb vcc vcc sg13_lv_pmos w=32u l=1u ng=4 ad=5.4p as=5.4p pd=32u ps=32u      $ 200 uA
+xmbuf nbuf nbuf vc vss bias_master w=60.5u
+xpdrv ndrv pb vcc vcc sg13_lv_pmos w=176u l=1u ng=22 ad=30p as=30p pd=176u ps=176u      $ 1.1 mA
+xmdrv ndrv ndrv vc vss bias_master w=332.6u
+xpdet ndet pb vcc vcc sg13_lv_pmos w=16u l=1u ng=2 ad=2.7p as=2.7p pd=16u ps=16u      $ 100 uA
+xmdet ndet ndet vc vss bias_master w=30.3u
 cw4 ntail vss 50f      $ wire
 cw5 nbuf vss 50f      $ wire
 cw6 ndrv vss 50f      $ wire
 cw7 ndet vss 30f      $ wire
 
-* vbb and vcas string: 0.5 mA through 100 + 200 ohm (vcc - 50 mV, vcc - 150 mV)
-xra vcc vbb vss rppd w=4u l=1.15u b=0      $ 75 ohm drawn, 100 ohm with the heads
-xrb vbb vcas vss rppd w=2u l=1.2u b=0      $ 200 ohm with the heads, sets vcas
-xms1 sv1 iref vss vss sg13_lv_nmos w=6u l=0.3u ng=2 ad=1p as=1p pd=6u ps=6u
-xme1 vcas enbuf sv1 vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=10u ps=10u
+* PAIR BASE BIAS
+* The drop from vcc is 100 ohm times (vbb - Vbe)/rg less the pmos current, about 50 mV at
+* slow_cold and more as Vbe falls, so the oscillator pair keeps its Vce at fast_hot and its tail
+* keeps 100 mV at slow_cold.
+xra vcc vbb vss rppd w=4u l=1.15u b=0      $ 100 ohm with the heads
+xqb vbb vbb qbe vss npn13G2 Nx=4
+xrg qbe vss vss rppd w=2u l=1.6u b=0      $ 250 ohm
+xpvb qbe pb vcc vcc sg13_lv_pmos w=22.4u l=1u ng=3 ad=3.8p as=3.8p pd=22.4u ps=22.4u      $ 140 uA
 xcbb vbb vss cap_cmim w=50u l=50u      $ 3.75 pF
+
+* CASCODE GATES
+* vcc - 150 mV from 100 uA in 1.5 kohm
+xrcas vcc vcas vss rppd w=1u l=5.6u b=0
+xmsc sc ntail vss vss sg13_lv_nmos w=30.3u l=0.13u ng=6 ad=5.2p as=5.2p pd=30.3u ps=30.3u      $ 233 squares
+xmcc vcas vc sc vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=10.2p as=10.2p pd=60u ps=60u
 xccas vcas vss cap_cmim w=30u l=30u
 
-* vdb: 0.1 mA plus the 90 uA of the vref branch through 250 ohm
-xrdb vcc vdb vss rppd w=2u l=1.92u b=0      $ 250 ohm
-xms2 sv2 iref vss vss sg13_lv_nmos w=1.2u l=0.3u ng=1 ad=0.4p as=0.4p pd=1.9u ps=1.9u
-xme2 vdb enbuf sv2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.7u ps=2.7u
+* REPLICA BASES
+* vcc - 50 mV: 100 uA here and the 87 uA of the vref branch in 250 ohm
+xrdb vcc vdb vss rppd w=2u l=1.92u b=0
+xmsd sd ntail vss vss sg13_lv_nmos w=30.3u l=0.13u ng=6 ad=5.2p as=5.2p pd=30.3u ps=30.3u      $ 233 squares
+xmcd vdb vc sd vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=10.2p as=10.2p pd=60u ps=60u
 xcdb vdb vss cap_cmim w=30u l=30u
 
-* pmos reference for the vref stack and vlo_cm
-xmp0 pb pb vcc vcc sg13_lv_pmos w=8u l=1u ng=2 ad=1.4p as=1.4p pd=8u ps=8u
-xms3 sv3 iref vss vss sg13_lv_nmos w=1.2u l=0.3u ng=1 ad=0.4p as=0.4p pd=1.9u ps=1.9u
-xme3 pb enbuf sv3 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.7u ps=2.7u
-
-* vlo_cm: 80 uA in 6.2 kohm
-xmp1 vlo_cm pb vcc vcc sg13_lv_pmos w=8u l=1u ng=2 ad=1.4p as=1.4p pd=8u ps=8u
-xrlo vlo_cm vss vss rppd w=1u l=24u b=0      $ 6.2 kohm
+* QUAD GATE COMMON MODE
+* 80 uA in 6.2 kohm
+xplo vlo_cm pb vcc vcc sg13_lv_pmos w=12.8u l=1u ng=2 ad=2.2p as=2.2p pd=12.8u ps=12.8u
+xrlo vlo_cm vss vss rppd w=1u l=24u b=0
 xclo vlo_cm vss cap_cmim w=18u l=18u
 
-* vref = vdb - voff with voff = ra/(ra+rb) vbe + (r4 + ra||rb)/r2 dvbe
-* a diode below vdb with a divider across it gives the vbe part at node vt, and the dvbe current
-* of the 8:1 pair, pulled through r4, adds the ptat part
-xqd vdb vdb vm vss npn13G2 Nx=1
+* DETECTOR THRESHOLD
+* vref = vdb - voff with voff = ra/(ra+rb) vbe + (r4 + ra||rb)/r2 dvbe.
+* A diode under vdb with a divider across it gives the vbe part at vt, and the dvbe current of
+* the 8:1 pair, pulled through r4, adds the ptat part. The kit draws one area mismatch per
+* npn13G2 instance whatever its Nx, so the diode and both sides of the pair are separate
+* Nx = 1 instances (2 against 16), which cut the branch's offset at vref by about 2.
+xqd1 vdb vdb vm vss npn13G2 Nx=1
+xqd2 vdb vdb vm vss npn13G2 Nx=1
 xrva vdb vt vss rppd w=1u l={ra/260*1u} b=0
 xrvb vt vm vss rppd w=1u l={rb/260*1u} b=0
-xmsm sm iref vss vss sg13_lv_nmos w=0.96u l=0.3u ng=1 ad=0.33p as=0.33p pd=1.7u ps=1.7u      $ 80 uA
-xmem vm enbuf sm vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.7u ps=2.7u
+xmsm vm ntail vss vss sg13_lv_nmos w=24.2u l=0.13u ng=5 ad=4.1p as=4.1p pd=24.2u ps=24.2u      $ 186 squares, 80 uA
 xr4 vt vref vss rppd w=1u l={r4/260*1u} b=0
-xmp3 vp1 pb vcc vcc sg13_lv_pmos w={8u*iptat/100u} l=1u ng=1 ad=0.3p as=0.3p pd=1.5u ps=1.5u
-xq1 vp1 vp1 vss vss npn13G2 Nx=1
-xq8 vref vp1 ve8 vss npn13G2 Nx=8
+xpptat vp1 pb vcc vcc sg13_lv_pmos w=1.07u l=1u ng=1 ad=0.36p as=0.36p pd=1.8u ps=1.8u      $ 6.7 uA
+xq1a vp1 vp1 vss vss npn13G2 Nx=1
+xq1b vp1 vp1 vss vss npn13G2 Nx=1
+xq8a vref vp1 ve8 vss npn13G2 Nx=1
+xq8b vref vp1 ve8 vss npn13G2 Nx=1
+xq8c vref vp1 ve8 vss npn13G2 Nx=1
+xq8d vref vp1 ve8 vss npn13G2 Nx=1
+xq8e vref vp1 ve8 vss npn13G2 Nx=1
+xq8f vref vp1 ve8 vss npn13G2 Nx=1
+xq8g vref vp1 ve8 vss npn13G2 Nx=1
+xq8h vref vp1 ve8 vss npn13G2 Nx=1
+xq8i vref vp1 ve8 vss npn13G2 Nx=1
+xq8j vref vp1 ve8 vss npn13G2 Nx=1
+xq8k vref vp1 ve8 vss npn13G2 Nx=1
+xq8l vref vp1 ve8 vss npn13G2 Nx=1
+xq8m vref vp1 ve8 vss npn13G2 Nx=1
+xq8n vref vp1 ve8 vss npn13G2 Nx=1
+xq8o vref vp1 ve8 vss npn13G2 Nx=1
+xq8p vref vp1 ve8 vss npn13G2 Nx=1
 xr2 ve8 vss vss rppd w=1u l={r2/260*1u} b=0
 xcref vref vss cap_cmim w=12u l=12u
 .ends

@@ -2,8 +2,8 @@ bias lines through contract slaves
 
 * BENCH FEEDS
 vcc vcc 0 {vdd}
-iref vcc iref 100u
-rref vcc iref 100k
+iref 0 iref 100u
+rref iref 0 100k
 ven enp 0 pulse(0 {vdd} 0.2n 50p 50p 20n 40n)
 ren enp en 50
 
@@ -51,45 +51,22 @@ meas tran vcas_v find v(vcas) at=7.9n
 meas tran vdb_v find v(vdb) at=7.9n
 meas tran vref_v find v(vref) at=7.9n
 meas tran vlo_v find v(vlo_cm) at=7.9n
+meas tran vet find v(et) at=7.9n
+meas tran vc_v find v(xbias.vc) at=7.9n
+meas tran ev_v find v(xbias.ev) at=7.9n
 meas tran i_vcc find i(vcc) at=7.9n
 
-let t90_tail_lvl = 0.9*i_tail
-let t90_buf_lvl = 0.9*i_buf
-let t90_drv_lvl = 0.9*i_drv
-let t90_det_lvl = 0.9*i_det
-meas tran t_tail when i(vmt)=t90_tail_lvl rise=1
-meas tran t_buf when i(vmb)=t90_buf_lvl rise=1
-meas tran t_drv when i(vmd)=t90_drv_lvl rise=1
-meas tran t_det when i(vme1)=t90_det_lvl rise=1
-meas tran pk_tail max i(vmt) from=0.2n to=7.9n
-meas tran pk_buf max i(vmb) from=0.2n to=7.9n
-meas tran pk_drv max i(vmd) from=0.2n to=7.9n
-meas tran pk_det max i(vme1) from=0.2n to=7.9n
-let ten = 0.225n
+* contract: 0.43 uA a square
+let r = 100*(i_tail/(14000*0.43u)-1)
+echo "tail_err_pct = $&r"
+let r = 100*(i_buf/(18600*0.43u)-1)
+echo "buf_err_pct = $&r"
+let r = 100*(i_drv/(32600*0.43u)-1)
+echo "drv_err_pct = $&r"
+let r = 100*(i_det/(1163*0.43u)-1)
+echo "det_err_pct = $&r"
 let r = i_tail*1000
 echo "tail_ma = $&r"
-let r = i_buf*1000
-echo "buf_ma = $&r"
-let r = i_drv*1000
-echo "drv_ma = $&r"
-let r = i_det*1000
-echo "det_ma = $&r"
-let r = (t_tail-ten)*1e9
-echo "tail_t90_ns = $&r"
-let r = (t_buf-ten)*1e9
-echo "buf_t90_ns = $&r"
-let r = (t_drv-ten)*1e9
-echo "drv_t90_ns = $&r"
-let r = (t_det-ten)*1e9
-echo "det_t90_ns = $&r"
-let r = 100*(pk_tail/i_tail-1)
-echo "tail_overshoot_pct = $&r"
-let r = 100*(pk_buf/i_buf-1)
-echo "buf_overshoot_pct = $&r"
-let r = 100*(pk_drv/i_drv-1)
-echo "drv_overshoot_pct = $&r"
-let r = 100*(pk_det/i_det-1)
-echo "det_overshoot_pct = $&r"
 let r = (vcc_v-vbb_v)*1000
 echo "vbb_drop_mv = $&r"
 let r = (vcc_v-vcas_v)*1000
@@ -99,5 +76,10 @@ echo "vdb_drop_mv = $&r"
 let r = (vdb_v-vref_v)*1000
 echo "voff_mv = $&r"
 echo "vlo_cm_v = $&vlo_v"
+echo "tail_drain_v = $&vet"
+echo "master_drain_v = $&ev_v"
+echo "vc_v = $&vc_v"
+let r = -i_vcc*1000
+echo "supply_ma = $&r"
 .endc
 .end
