@@ -1,0 +1,138 @@
+bias network loop stability
+
+* BENCH FEEDS
+vcc vcc 0 {vdd}
+iref 0 iref 100u
+rref iref 0 100k
+ven en 0 {vdd}
+
+xbias iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc 0 bias
+
+* CONTRACT LOADS
+* ntail 14000 squares with the 2 pF tail bypass, nbuf 18600, ndrv 32600, ndet 2 x 1163
+xst et ntail 0 0 sg13_lv_nmos w=1820u l=0.13u ng=364 ad=309p as=309p pd=1820u ps=1820u
+xqt1 vcc vbb et 0 npn13G2 Nx=10
+xqt2 vcc vbb et 0 npn13G2 Nx=10
+xct et 0 cap_cmim w=36.5u l=36.5u
+xsb eb nbuf 0 0 sg13_lv_nmos w=2418u l=0.13u ng=484 ad=411p as=411p pd=2418u ps=2418u
+xqb1 vcc vbb eb 0 npn13G2 Nx=10
+xqb2 vcc vbb eb 0 npn13G2 Nx=10
+xqb3 vcc vbb eb 0 npn13G2 Nx=10
+xsd ed ndrv 0 0 sg13_lv_nmos w=4233u l=0.13u ng=846 ad=720p as=720p pd=4233u ps=4233u
+xqd1 vcc vbb ed 0 npn13G2 Nx=10
+xqd2 vcc vbb ed 0 npn13G2 Nx=10
+xqd3 vcc vbb ed 0 npn13G2 Nx=10
+xqd4 vcc vbb ed 0 npn13G2 Nx=10
+xqd5 vcc vbb ed 0 npn13G2 Nx=10
+xse ee ndet 0 0 sg13_lv_nmos w=302u l=0.13u ng=60 ad=52p as=52p pd=302u ps=302u
+xqe1 vcc vdb ee 0 npn13G2 Nx=2
+xqe2 vcc vdb ee 0 npn13G2 Nx=2
+
+* OPENED LOOPS
+* Each line master is a loop through its own gate. An opened copy of each master runs at the
+* operating point of the network above: its cascode gate and its feed come from the network,
+* its line carries the same load, and a 1 GH choke closes the loop at DC only. The test source
+* drives the master's gate through 1 F.
+evc vcr 0 xbias.vc 0 1
+evt etr 0 et 0 1
+evb ebr 0 eb 0 1
+evd edr 0 ed 0 1
+eve eer 0 ee 0 1
+epb pbr 0 xbias.pb 0 1
+
+* ntail: fed by the bench current as in the network
+irt 0 line_tail 100u
+rrt line_tail 0 100k
+xrt line_tail gate_tail vcr 0 bias_master w=28.9u
+xlt etr line_tail 0 0 sg13_lv_nmos w=1820u l=0.13u ng=364 ad=309p as=309p pd=1820u ps=1820u
+xclt line_tail 0 cap_cmim w=20u l=20u
+lbt line_tail gate_tail 1g
+cit gate_tail inj_tail 1
+vit inj_tail 0 dc 0 ac 1
+
+* nbuf, ndrv and ndet: fed by pmos copies of the network's reference
+xpb line_buf pbr vcc vcc sg13_lv_pmos w=32u l=1u ng=4 ad=5.4p as=5.4p pd=32u ps=32u
+xrb line_buf gate_buf vcr 0 bias_master w=60.5u
+xlb ebr line_buf 0 0 sg13_lv_nmos w=2418u l=0.13u ng=484 ad=411p as=411p pd=2418u ps=2418u
+lbb line_buf gate_buf 1g
+cib gate_buf inj_buf 1
+vib inj_buf 0 dc 0 ac 1
+
+xpd line_drv pbr vcc vcc sg13_lv_pmos w=176u l=1u ng=22 ad=30p as=30p pd=176u ps=176u
+xrd line_drv gate_drv vcr 0 bias_master w=332.6u
+xld edr line_drv 0 0 sg13_lv_nmos w=4233u l=0.13u ng=846 ad=720p as=720p pd=4233u ps=4233u
+lbd line_drv gate_drv 1g
+cid gate_drv inj_drv 1
+vid inj_drv 0 dc 0 ac 1
+
+xpe line_det pbr vcc vcc sg13_lv_pmos w=16u l=1u ng=2 ad=2.7p as=2.7p pd=16u ps=16u
+xre line_det gate_det vcr 0 bias_master w=30.3u
+xle eer line_det 0 0 sg13_lv_nmos w=302u l=0.13u ng=60 ad=52p as=52p pd=302u ps=302u
+lbe line_det gate_det 1g
+cie gate_det inj_det 1
+vie inj_det 0 dc 0 ac 1
+
+.control
+set num_threads=1
+op
+let r = 1000*(v(line_tail) - v(ntail))
+echo "op_error_tail_mv = $&r"
+let r = 1000*(v(line_drv) - v(ndrv))
+echo "op_error_drv_mv = $&r"
+let r = 1000*(v(line_det) - v(ndet))
+echo "op_error_det_mv = $&r"
+let r = 1000*(v(line_buf) - v(nbuf))
+echo "op_error_buf_mv = $&r"
+let r = v(vcr)
+echo "vc_copy_v = $&r"
+ac dec 40 1k 100g
+
+* return ratio of each loop, positive at DC
+let t_tail = -v(line_tail)/v(gate_tail)
+let t_buf = -v(line_buf)/v(gate_buf)
+let t_drv = -v(line_drv)/v(gate_drv)
+let t_det = -v(line_det)/v(gate_det)
+let m_tail = db(t_tail)
+let m_buf = db(t_buf)
+let m_drv = db(t_drv)
+let m_det = db(t_det)
+let p_tail = 180/pi*cph(t_tail)
+let p_buf = 180/pi*cph(t_buf)
+let p_drv = 180/pi*cph(t_drv)
+let p_det = 180/pi*cph(t_det)
+meas ac f_tail when m_tail=0 fall=1
+meas ac f_buf when m_buf=0 fall=1
+meas ac f_drv when m_drv=0 fall=1
+meas ac f_det when m_det=0 fall=1
+meas ac ph_tail find p_tail at=f_tail
+meas ac ph_buf find p_buf at=f_buf
+meas ac ph_drv find p_drv at=f_drv
+meas ac ph_det find p_det at=f_det
+meas ac g0_tail find m_tail at=1k
+meas ac g0_drv find m_drv at=1k
+
+let pm_tail = 180 + ph_tail
+let pm_buf = 180 + ph_buf
+let pm_drv = 180 + ph_drv
+let pm_det = 180 + ph_det
+let least = pm_tail
+if pm_buf < least
+  let least = pm_buf
+end
+if pm_drv < least
+  let least = pm_drv
+end
+if pm_det < least
+  let least = pm_det
+end
+echo "pm_tail_deg = $&pm_tail"
+echo "pm_buf_deg = $&pm_buf"
+echo "pm_drv_deg = $&pm_drv"
+echo "pm_det_deg = $&pm_det"
+echo "pm_least_deg = $&least"
+let r = f_tail/1e6
+echo "fu_tail_mhz = $&r"
+let r = f_drv/1e6
+echo "fu_drv_mhz = $&r"
+.endc
+.end
