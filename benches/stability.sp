@@ -10,15 +10,15 @@ xbias iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc 0 bias
 
 * CONTRACT LOADS
 * ntail 14000 squares with the 2 pF tail bypass, nbuf 18600, ndrv 32600, ndet 2 x 1163
-xst et ntail 0 0 sg13_lv_nmos w=1820u l=0.13u ng=364 ad=309p as=309p pd=1820u ps=1820u
+xst et ntail 0 0 sg13_lv_nmos w=1820u l=0.13u ng=182 ad=309p as=309p pd=1820u ps=1820u
 xqt1 vcc vbb et 0 npn13G2 Nx=10
 xqt2 vcc vbb et 0 npn13G2 Nx=10
 xct et 0 cap_cmim w=36.5u l=36.5u
-xsb eb nbuf 0 0 sg13_lv_nmos w=2418u l=0.13u ng=484 ad=411p as=411p pd=2418u ps=2418u
+xsb eb nbuf 0 0 sg13_lv_nmos w=2418u l=0.13u ng=242 ad=411p as=411p pd=2418u ps=2418u
 xqb1 vcc vbb eb 0 npn13G2 Nx=10
 xqb2 vcc vbb eb 0 npn13G2 Nx=10
 xqb3 vcc vbb eb 0 npn13G2 Nx=10
-xsd ed ndrv 0 0 sg13_lv_nmos w=4233u l=0.13u ng=846 ad=720p as=720p pd=4233u ps=4233u
+xsd ed ndrv 0 0 sg13_lv_nmos w=4233u l=0.13u ng=423 ad=720p as=720p pd=4233u ps=4233u
 xqd1 vcc vbb ed 0 npn13G2 Nx=10
 xqd2 vcc vbb ed 0 npn13G2 Nx=10
 xqd3 vcc vbb ed 0 npn13G2 Nx=10
@@ -40,33 +40,27 @@ evd edr 0 ed 0 1
 eve eer 0 ee 0 1
 epb pbr 0 xbias.pb 0 1
 
-* ntail: fed by the bench current as in the network
-irt 0 line_tail 100u
-rrt line_tail 0 100k
-xrt line_tail gate_tail vcr 0 bias_master w=28.9u
-xlt etr line_tail 0 0 sg13_lv_nmos w=1820u l=0.13u ng=364 ad=309p as=309p pd=1820u ps=1820u
+* every master is fed by a pmos copy of the network's reference
+xrt line_tail gate_tail vcr pbr vcc 0 bias_master w=30u
+xlt etr line_tail 0 0 sg13_lv_nmos w=1820u l=0.13u ng=182 ad=309p as=309p pd=1820u ps=1820u
 xclt line_tail 0 cap_cmim w=20u l=20u
 lbt line_tail gate_tail 1g
 cit gate_tail inj_tail 1
 vit inj_tail 0 dc 0 ac 1
 
-* nbuf, ndrv and ndet: fed by pmos copies of the network's reference
-xpb line_buf pbr vcc vcc sg13_lv_pmos w=32u l=1u ng=4 ad=5.4p as=5.4p pd=32u ps=32u
-xrb line_buf gate_buf vcr 0 bias_master w=60.5u
-xlb ebr line_buf 0 0 sg13_lv_nmos w=2418u l=0.13u ng=484 ad=411p as=411p pd=2418u ps=2418u
+xrb line_buf gate_buf vcr pbr vcc 0 bias_master w=60u
+xlb ebr line_buf 0 0 sg13_lv_nmos w=2418u l=0.13u ng=242 ad=411p as=411p pd=2418u ps=2418u
 lbb line_buf gate_buf 1g
 cib gate_buf inj_buf 1
 vib inj_buf 0 dc 0 ac 1
 
-xpd line_drv pbr vcc vcc sg13_lv_pmos w=176u l=1u ng=22 ad=30p as=30p pd=176u ps=176u
-xrd line_drv gate_drv vcr 0 bias_master w=332.6u
-xld edr line_drv 0 0 sg13_lv_nmos w=4233u l=0.13u ng=846 ad=720p as=720p pd=4233u ps=4233u
+xrd line_drv gate_drv vcr pbr vcc 0 bias_master w=330u
+xld edr line_drv 0 0 sg13_lv_nmos w=4233u l=0.13u ng=423 ad=720p as=720p pd=4233u ps=4233u
 lbd line_drv gate_drv 1g
 cid gate_drv inj_drv 1
 vid inj_drv 0 dc 0 ac 1
 
-xpe line_det pbr vcc vcc sg13_lv_pmos w=16u l=1u ng=2 ad=2.7p as=2.7p pd=16u ps=16u
-xre line_det gate_det vcr 0 bias_master w=30.3u
+xre line_det gate_det vcr pbr vcc 0 bias_master w=30u finger=5u
 xle eer line_det 0 0 sg13_lv_nmos w=302u l=0.13u ng=60 ad=52p as=52p pd=302u ps=302u
 lbe line_det gate_det 1g
 cie gate_det inj_det 1

@@ -11,19 +11,19 @@ xbias iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc 0 bias
 
 * CONTRACT SLAVES (emitter-node drains)
 * ntail: 14000 squares, 2 pF tail bypass
-xst et ntail 0 0 sg13_lv_nmos w=1820u l=0.13u ng=364 ad=309p as=309p pd=1820u ps=1820u
+xst et ntail 0 0 sg13_lv_nmos w=1820u l=0.13u ng=182 ad=309p as=309p pd=1820u ps=1820u
 vmt ets et 0
 xqt1 vcc vbb ets 0 npn13G2 Nx=10
 xqt2 vcc vbb ets 0 npn13G2 Nx=10
 xct ets 0 cap_cmim w=36.5u l=36.5u
 * nbuf: 18600 squares
-xsb eb nbuf 0 0 sg13_lv_nmos w=2418u l=0.13u ng=484 ad=411p as=411p pd=2418u ps=2418u
+xsb eb nbuf 0 0 sg13_lv_nmos w=2418u l=0.13u ng=242 ad=411p as=411p pd=2418u ps=2418u
 vmb ebs eb 0
 xqb1 vcc vbb ebs 0 npn13G2 Nx=10
 xqb2 vcc vbb ebs 0 npn13G2 Nx=10
 xqb3 vcc vbb ebs 0 npn13G2 Nx=10
 * ndrv: 32600 squares (top code)
-xsd ed ndrv 0 0 sg13_lv_nmos w=4233u l=0.13u ng=846 ad=720p as=720p pd=4233u ps=4233u
+xsd ed ndrv 0 0 sg13_lv_nmos w=4233u l=0.13u ng=423 ad=720p as=720p pd=4233u ps=4233u
 vmd eds ed 0
 xqd1 vcc vbb eds 0 npn13G2 Nx=10
 xqd2 vcc vbb eds 0 npn13G2 Nx=10
@@ -55,6 +55,10 @@ meas tran vet find v(et) at=7.9n
 meas tran vc_v find v(xbias.vc) at=7.9n
 meas tran ev_v find v(xbias.ev) at=7.9n
 meas tran i_vcc find i(vcc) at=7.9n
+meas tran vmd_v find v(xbias.xmtl.d) at=7.9n
+meas tran vnt find v(ntail) at=7.9n
+meas tran vir find v(iref) at=7.9n
+meas tran vpb find v(xbias.pb) at=7.9n
 
 * contract: 0.43 uA a square
 let r = 100*(i_tail/(14000*0.43u)-1)

@@ -5,8 +5,8 @@ detector threshold with an amplitude ramp
 
 * BENCH FEEDS
 vcc vcc 0 {vdd}
-iref vcc iref 100u
-rref vcc iref 100k
+iref 0 iref 100u
+rref iref 0 100k
 ven enp 0 pulse(0 {vdd} 0.2n 50p 50p 100n 200n)
 ren enp en 50
 xbias iref en ntail nbuf ndrv ndet vbb vcas vdb vrefb vlo_cm vcc 0 bias
