@@ -71,6 +71,45 @@ showed them; every run here is a schematic simulation.
 - The offsets still add up to about 7.3 mV sigma at the quad (22 mV at three sigma) against the
   budget of 20 mV. The vref branch is now the largest part (1.34 mV sigma at vref, 4.4 mV at the
   quad), for the same reason as the detector. Separate HBT instances there are the likely fix.
+- The replica loops and their start-up copies held 129 MOS devices and set the run time of every
+  whole-circuit bench. The network now has 26 MOS devices and no loop per line. Each line is a
+  diode-connected tail copy (L = 0.13 um, 0.433 uA a square) under an nmos cascode, fed by a pmos
+  copy of the reference, and every line is static. One replica sets all the cascode gates: an
+  npn13G2 under vbb at the oscillator pair's current density, with a cascode copy on its emitter,
+  puts each copy's drain at vbb - Vbe, where the pairs' emitter nodes sit. ndrv's master carries
+  1.1 mA.
+- A tail copy drawn in 5 um fingers carried 26% less current per square than the tails' 10 um
+  fingers at tt and 42% less at slow_cold (one-device runs at Vgs = 0.45 V, Vds = 0.25 V). The
+  masters are now whole 10 um fingers, 5 um for the detector's, as the tails they copy.
+- A plain long-channel copy of iref (L = 2 um) ran 6% high at tt and 13% at fast_hot, because its
+  drain sat at the pmos reference, up to 0.35 V above the diode's. The copy is now cascoded from a
+  two-diode stack on the iref pin.
+- At fast_hot the pairs' emitter nodes (0.40 V) sit above the tail gate voltage (0.34 V), so no
+  diode-connected master can reach the tails' drain voltage. The master cascodes run in triode
+  there and the masters see about 0.31 V, which leaves the lines 8% high (the L = 0.13 um tail
+  gains 11% from 0.32 to 0.40 V of drain at fast_hot). A master whose gate sits below its drain
+  needs a level shift of about 0.25 V with no DC gate current, which an nmos follower can't give
+  at slow_cold (its Vgs is 0.6 V under 1.1 V) and a resistor gives only with a slow line.
+- Lines against contract (bias_lines, schematic), in percent:
+
+  | Line | tt | slow_cold | fast_hot |
+  |---|---|---|---|
+  | ntail | -1.9 | -7.8 | +7.9 |
+  | nbuf | -0.9 | -7.0 | +8.9 |
+  | ndrv | -1.4 | -7.4 | +8.4 |
+  | ndet | +6.4 | -6.6 | +21.6 |
+
+  ndet runs high because the detector's emitters sit under vdb, 50 to 100 mV above the other
+  emitter nodes, and the L = 0.13 um tail follows its drain voltage.
+- vbb falls from vcc by 100 ohm times the current of an npn13G2 diode with 190 ohm under it, less
+  450 uA pushed into its emitter from a pmos copy, so the drop grows as Vbe falls: 52, 100 and
+  154 mV at slow_cold, tt and fast_hot (bias_lines). A diode and resistor alone gave 55, 88 and
+  125 mV, because vbb - Vbe moves about as much from slow_cold to tt as from tt to fast_hot.
+- Every line master was opened at its gate under its contract load (stability bench): the least
+  phase margin is 78.2, 77.9 and 87.6 degrees at tt, slow_cold and fast_hot, set by the ndet
+  master with its light load. Nothing in the network is self-biased.
+- The vref branch's 8:1 pair was one Nx = 1 diode against one Nx = 8 instance, each with one area
+  draw. It is now 2 against 16 separate Nx = 1 instances, and the diode under vdb is two.
 
 ## Oscillator
 
