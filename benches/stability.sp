@@ -69,16 +69,26 @@ vie inj_det 0 dc 0 ac 1
 .control
 set num_threads=1
 op
-let r = 1000*(v(line_tail) - v(ntail))
-echo "op_error_tail_mv = $&r"
-let r = 1000*(v(line_drv) - v(ndrv))
-echo "op_error_drv_mv = $&r"
-let r = 1000*(v(line_det) - v(ndet))
-echo "op_error_det_mv = $&r"
-let r = 1000*(v(line_buf) - v(nbuf))
-echo "op_error_buf_mv = $&r"
-let r = v(vcr)
-echo "vc_copy_v = $&r"
+* each opened copy must sit at the network's own operating point
+let e_tail = abs(v(line_tail) - v(ntail))
+let e_buf = abs(v(line_buf) - v(nbuf))
+let e_drv = abs(v(line_drv) - v(ndrv))
+let e_det = abs(v(line_det) - v(ndet))
+let op_error = e_tail
+if e_buf > op_error
+  let op_error = e_buf
+end
+if e_drv > op_error
+  let op_error = e_drv
+end
+if e_det > op_error
+  let op_error = e_det
+end
+let r = 1000*op_error
+echo "op_error_mv = $&r"
+if op_error < 1m
+  set op_ok = 1
+end
 ac dec 40 1k 100g
 
 * return ratio of each loop, positive at DC
@@ -123,7 +133,11 @@ echo "pm_tail_deg = $&pm_tail"
 echo "pm_buf_deg = $&pm_buf"
 echo "pm_drv_deg = $&pm_drv"
 echo "pm_det_deg = $&pm_det"
-echo "pm_least_deg = $&least"
+if $?op_ok
+  echo "pm_least_deg = $&least"
+else
+  echo "error: an opened loop is off the network's operating point, no margin printed"
+end
 let r = f_tail/1e6
 echo "fu_tail_mhz = $&r"
 let r = f_drv/1e6
