@@ -110,6 +110,14 @@ showed them; every run here is a schematic simulation.
   master with its light load. Nothing in the network is self-biased.
 - The vref branch's 8:1 pair was one Nx = 1 diode against one Nx = 8 instance, each with one area
   draw. It is now 2 against 16 separate Nx = 1 instances, and the diode under vdb is two.
+- The bias network's own HBTs no longer set the least Vce. With the slim network the chain bench
+  gives a least Vce of 0.499, 0.594 and 0.405 V at tt, slow_cold and fast_hot (oscillator pair,
+  from enable on; 0.560, 0.631 and 0.488 V once settled) and 37.0, 29.9 and 46.3 mW, and ngspice
+  took 427, 405 and 380 CPU seconds on a shared machine (chain, schematic, lower band edge). The
+  oscillator core in these runs has no steering yet, so its pair starts at iref, not at en.
+- A driver unit's gate charge still pulls ndrv down by 103, 95 and 67 mV at tt, slow_cold and
+  fast_hot when the 4Iu trial switches on, but 5.5 ns after each trial ndrv is within 0.08, 0.43
+  and 0.03 mV of its value before the first (ndrv_step, schematic).
 
 ## Oscillator
 
