@@ -1,16 +1,19 @@
 * LINE MASTER
-* A diode-connected tail copy under an nmos cascode, fed by a pmos copy of the reference. The cascode gate vc holds the copy's drain
-* at vbb less one Vbe, where the pairs' emitter nodes sit, so the copy runs at the tails' own
-* drain voltage and the line carries 0.43 uA a square. At fast_hot the emitter nodes sit above
+* A diode-connected tail copy under an nmos cascode, fed by a pmos copy of the reference. The
+* cascode gate vc holds the copy's drain near vbb less one Vbe, where the pairs' emitter nodes
+* sit, so the copy runs at the tails' own drain voltage. At fast_hot the emitter nodes sit above
 * the tail gate voltage; the cascode then runs in triode and the copy's drain sits just under
 * its gate, which is as close as a diode can come.
-* w is the copy's width at L = 0.13 um, 0.43 uA a square. The finger width must be the tails'
-* own (10 um, 5 um for the detector): the same squares in 5 um fingers carry about 20% less.
+* w is the copy's width at 0.433 uA a square. The finger width must be the tails' own: at
+* L = 0.13 um the same squares in 5 um fingers carry about a quarter less.
+* The cascode runs at twice the replica cascode's density, so the copy's drain sits 20 to 35 mV
+* under the emitter nodes at tt and slow_cold. That raises the lines there by about 3% and
+* narrows their spread over the corners.
 
-.subckt bias_master line gate vc pb vcc vss w=30u finger=10u
-xp line pb vcc vcc sg13_lv_pmos w={w*32/30} l=2u ng={max(1,floor(w*4/30u+0.5))} ad={w*0.18u} as={w*0.18u} pd={w*32/30} ps={w*32/30}      $ 100 uA for every 30 um of copy
-xm d gate vss vss sg13_lv_nmos w={w} l=0.13u ng={max(1,floor(w/finger+0.5))} ad={w*0.17u} as={w*0.17u} pd={w} ps={w}
-xc line vc d vss sg13_lv_nmos w={4*w} l=0.13u ng={max(1,floor(w/1.25u))} ad={w*0.68u} as={w*0.68u} pd={4*w} ps={4*w}      $ wide, so it drops little in triode
+.subckt bias_master line gate vc pb vcc vss w=30u length=0.13u finger=10u wp={w*32/30} wc={2*w}
+xp line pb vcc vcc sg13_lv_pmos w={wp} l=2u ng={max(1,floor(wp/8u+0.5))} ad={wp*0.17u} as={wp*0.17u} pd={wp} ps={wp}      $ 100 uA for every 32 um
+xm d gate vss vss sg13_lv_nmos w={w} l={length} ng={max(1,floor(w/finger+0.5))} ad={w*0.17u} as={w*0.17u} pd={w} ps={w}
+xc line vc d vss sg13_lv_nmos w={wc} l=0.13u ng={max(1,floor(wc/5u+0.5))} ad={wc*0.17u} as={wc*0.17u} pd={wc} ps={wc}      $ wide, so it drops little in triode
 .ends
 
 * BIAS NETWORK
@@ -22,32 +25,34 @@ xc line vc d vss sg13_lv_nmos w={4*w} l=0.13u ng={max(1,floor(w/1.25u))} ad={w*0
 * Long-channel mirrors (L = 2 um) copy iref to the pmos reference and the static sinks. The
 * copy to the pmos reference is cascoded from a two-diode stack, because its drain sits up to
 * 0.35 V above the diode's and a plain copy ran 6% high at tt and 13% at fast_hot. The bench's
-* 100 kohm takes about 8 uA of the 100 uA.
+* 100 kohm takes 4.5 to 7.4 uA of the 100 uA.
 xmrc iref iref rmid vss sg13_lv_nmos w=160u l=2u ng=16 ad=27.2p as=27.2p pd=160u ps=160u
 xmr rmid rmid vss vss sg13_lv_nmos w=80u l=2u ng=8 ad=13.6p as=13.6p pd=80u ps=80u
 xmrp rp rmid vss vss sg13_lv_nmos w=80u l=2u ng=8 ad=13.6p as=13.6p pd=80u ps=80u
 xmrpc pb iref rp vss sg13_lv_nmos w=160u l=2u ng=16 ad=27.2p as=27.2p pd=160u ps=160u
-xpb pb pb vcc vcc sg13_lv_pmos w=32.4u l=2u ng=4 ad=5.5p as=5.5p pd=32.4u ps=32.4u      $ 1% wide, centres the lines between slow_cold and fast_hot
+xpb pb pb vcc vcc sg13_lv_pmos w=32.55u l=2u ng=4 ad=5.5p as=5.5p pd=32.55u ps=32.55u      $ 2% wide, centres the lines between slow_cold and fast_hot
 xcpb pb vcc cap_cmim w=20u l=20u
 xcr rmid vss cap_cmim w=10u l=10u
 
 * CASCODE GATE REPLICA
-* qv is a pair emitter at the oscillator pair's current density (0.235 mA a stripe), and mcv
-* a cascode at the masters' density, so the masters' drains sit at vbb - Vbe.
+* qv is a pair emitter at the oscillator pair's current density (0.235 mA a stripe), so ev sits
+* where the pairs' emitter nodes do, and mcv puts one cascode Vgs on top of it.
 xqv vcc vbb ev vss npn13G2 Nx=1
 xmev ev rmid vss vss sg13_lv_nmos w=268u l=2u ng=26 ad=45.6p as=45.6p pd=268u ps=268u      $ 335 uA
-xmcv vc vc ev vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=20.4p as=20.4p pd=120u ps=120u      $ as a master's cascode at 100 uA
+xmcv vc vc ev vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=20.4p as=20.4p pd=120u ps=120u
 xpvc vc pb vcc vcc sg13_lv_pmos w=32u l=2u ng=4 ad=5.4p as=5.4p pd=32u ps=32u      $ 100 uA
 xcvc vc vss cap_cmim w=20u l=20u
 
 * TAIL LINES
-* Master widths are whole 10 um fingers (5 um for the detector) at 0.433 uA a square. ndrv's master carries 1.1 mA, so a
+* Master widths are whole 10 um fingers at 0.433 uA a square. ndrv's master carries 1.1 mA, so a
 * driver unit's gate charge (about 1 pC) settles within a clock; the line carries 5 to 8 pF.
 xmtl ntail ntail vc pb vcc vss bias_master w=30u
 xctl ntail vss cap_cmim w=20u l=20u      $ 0.6 pF, holds the line against the steering kick
 xmbuf nbuf nbuf vc pb vcc vss bias_master w=60u
 xmdrv ndrv ndrv vc pb vcc vss bias_master w=330u
-xmdet ndet ndet vc pb vcc vss bias_master w=30u finger=5u
+* The detector's tails run at L = 0.5 um, where the kit's 2 nm length mismatch moves their
+* current far less than at 0.13 um.
+xmdet ndet ndet vc pb vcc vss bias_master w=120u length=0.5u wp=33.1u wc=124u      $ 240 squares at 103 uA
 cw4 ntail vss 50f      $ wire
 cw5 nbuf vss 50f      $ wire
 cw6 ndrv vss 50f      $ wire

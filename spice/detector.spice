@@ -4,7 +4,8 @@
 * at VCC - 50 mV - Vbe when the quad swing is at the target.
 * Each follower is four separate Nx=1 instances, because the kit draws the npn13G2 area mismatch
 * (10%) once per instance whatever its Nx. Four halve the Vbe mismatch of the detector against
-* the replica.
+* the replica. The tails run at L = 0.5 um: at 0.13 um the kit's 2 nm length mismatch, which does
+* not shrink with area, set most of the offset.
 
 .subckt detector lop lon vdb vref ndet detp detn vcc vss
 
@@ -24,7 +25,7 @@ xqn2 vcc bn detp vss npn13G2 Nx=1
 xqn3 vcc bn detp vss npn13G2 Nx=1
 xqn4 vcc bn detp vss npn13G2 Nx=1
 xchp detp vss cap_cmim w=26u l=26u      $ 1 pF hold, 4 mV ripple at 0.5 mA
-xmtp detp ndet vss vss sg13_lv_nmos w=151u l=0.13u ng=30 ad=25.7p as=25.7p pd=151u ps=151u      $ 1163 squares, 0.5 mA
+xmtp detp ndet vss vss sg13_lv_nmos w=580u l=0.5u ng=58 ad=98.6p as=98.6p pd=580u ps=580u      $ 1160 squares, 0.5 mA
 cwd detp vss 5f      $ wire
 
 * replica
@@ -43,6 +44,6 @@ xqn6 vcc bn2 detn vss npn13G2 Nx=1
 xqn7 vcc bn2 detn vss npn13G2 Nx=1
 xqn8 vcc bn2 detn vss npn13G2 Nx=1
 xchn detn vss cap_cmim w=26u l=26u
-xmtn detn ndet vss vss sg13_lv_nmos w=151u l=0.13u ng=30 ad=25.7p as=25.7p pd=151u ps=151u
+xmtn detn ndet vss vss sg13_lv_nmos w=580u l=0.5u ng=58 ad=98.6p as=98.6p pd=580u ps=580u
 cwr detn vss 5f      $ wire
 .ends
