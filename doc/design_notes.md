@@ -73,52 +73,61 @@ showed them; every run here is a schematic simulation.
   quad), for the same reason as the detector. Separate HBT instances there are the likely fix.
 - The replica loops and their start-up copies held 129 MOS devices and set the run time of every
   whole-circuit bench. The network now has 26 MOS devices and no loop per line. Each line is a
-  diode-connected tail copy (L = 0.13 um, 0.433 uA a square) under an nmos cascode, fed by a pmos
-  copy of the reference, and every line is static. One replica sets all the cascode gates: an
-  npn13G2 under vbb at the oscillator pair's current density, with a cascode copy on its emitter,
-  puts each copy's drain at vbb - Vbe, where the pairs' emitter nodes sit. ndrv's master carries
-  1.1 mA.
+  diode-connected tail copy under an nmos cascode, fed by a pmos copy of the reference, and every
+  line is static. One replica sets all the cascode gates: an npn13G2 under vbb at the oscillator
+  pair's current density, with a cascode on its emitter, puts the copies' drains near vbb - Vbe,
+  where the pairs' emitter nodes sit. ndrv's master carries 1.1 mA.
 - A tail copy drawn in 5 um fingers carried 26% less current per square than the tails' 10 um
   fingers at tt and 42% less at slow_cold (one-device runs at Vgs = 0.45 V, Vds = 0.25 V). The
-  masters are now whole 10 um fingers, 5 um for the detector's, as the tails they copy.
+  masters are now whole 10 um fingers, as the tails they copy.
 - A plain long-channel copy of iref (L = 2 um) ran 6% high at tt and 13% at fast_hot, because its
   drain sat at the pmos reference, up to 0.35 V above the diode's. The copy is now cascoded from a
   two-diode stack on the iref pin.
-- At fast_hot the pairs' emitter nodes (0.40 V) sit above the tail gate voltage (0.34 V), so no
+- At fast_hot the pairs' emitter nodes (0.40 V) sit above the tail gate voltage (0.33 V), so no
   diode-connected master can reach the tails' drain voltage. The master cascodes run in triode
-  there and the masters see about 0.31 V, which leaves the lines 8% high (the L = 0.13 um tail
-  gains 11% from 0.32 to 0.40 V of drain at fast_hot). A master whose gate sits below its drain
-  needs a level shift of about 0.25 V with no DC gate current, which an nmos follower can't give
-  at slow_cold (its Vgs is 0.6 V under 1.1 V) and a resistor gives only with a slow line.
+  there and the masters see 0.31 V, which leaves the lines about 8% high (at fast_hot the
+  L = 0.13 um tail gains 11% from 0.32 to 0.40 V of drain). A master whose gate sits below its
+  drain needs a level shift of about 0.25 V with no DC gate current. An nmos follower can't give
+  it at slow_cold (its Vgs is 0.6 V under 1.1 V), and a resistor gives it only with a slow line.
+  We run the master cascodes at twice the replica's density instead, so the masters' drains sit
+  20 to 35 mV under the emitter nodes at tt and slow_cold, which narrows the spread.
 - Lines against contract (bias_lines, schematic), in percent:
 
   | Line | tt | slow_cold | fast_hot |
   |---|---|---|---|
-  | ntail | -1.9 | -7.8 | +7.9 |
-  | nbuf | -0.9 | -7.0 | +8.9 |
-  | ndrv | -1.4 | -7.4 | +8.4 |
-  | ndet | +6.4 | -6.6 | +21.6 |
+  | ntail | -1.5 | -8.3 | +8.4 |
+  | nbuf | -1.0 | -7.8 | +9.0 |
+  | ndrv | -1.3 | -8.0 | +8.7 |
+  | ndet | +3.5 | -8.9 | +30.7 |
 
-  ndet runs high because the detector's emitters sit under vdb, 50 to 100 mV above the other
-  emitter nodes, and the L = 0.13 um tail follows its drain voltage.
+  ndet runs high at fast_hot because the detector's emitters sit under vdb, 50 to 100 mV above the
+  other emitter nodes, and the master can't follow them. The detector's threshold stays at 510,
+  507 and 507 mV at tt, slow_cold and fast_hot (det_offset, schematic).
 - vbb falls from vcc by 100 ohm times the current of an npn13G2 diode with 190 ohm under it, less
   450 uA pushed into its emitter from a pmos copy, so the drop grows as Vbe falls: 52, 100 and
   154 mV at slow_cold, tt and fast_hot (bias_lines). A diode and resistor alone gave 55, 88 and
   125 mV, because vbb - Vbe moves about as much from slow_cold to tt as from tt to fast_hot.
 - Every line master was opened at its gate under its contract load (stability bench): the least
-  phase margin is 78.2, 77.9 and 87.6 degrees at tt, slow_cold and fast_hot, set by the ndet
-  master with its light load. Nothing in the network is self-biased.
+  phase margin is 84.0, 83.8 and 89.5 degrees at tt, slow_cold and fast_hot, set by the ndrv
+  master. Nothing in the network is self-biased.
 - The vref branch's 8:1 pair was one Nx = 1 diode against one Nx = 8 instance, each with one area
-  draw. It is now 2 against 16 separate Nx = 1 instances, and the diode under vdb is two.
-- The bias network's own HBTs no longer set the least Vce. With the slim network the chain bench
-  gives a least Vce of 0.499, 0.594 and 0.405 V at tt, slow_cold and fast_hot (oscillator pair,
-  from enable on; 0.560, 0.631 and 0.488 V once settled) and 37.0, 29.9 and 46.3 mW, and ngspice
-  took 427, 405 and 380 CPU seconds on a shared machine (chain, schematic, lower band edge). The
-  oscillator core in these runs has no steering yet, so its pair starts at iref, not at en.
-- A driver unit's gate charge still pulls ndrv down by 103, 95 and 67 mV at tt, slow_cold and
-  fast_hot when the 4Iu trial switches on, but 5.5 ns after each trial ndrv is within 0.08, 0.43
-  and 0.03 mV of its value before the first (ndrv_step, schematic).
-
+  draw. It is now 2 against 16 separate Nx = 1 instances, and the diode under vdb is two: 0.80 mV
+  sigma at vref (det_offset, eight samples at tt), against 1.34 mV.
+- With the vref branch fixed, the detector and vref together still gave 8.8 mV sigma at the quad
+  (det_offset, eight samples at tt), and 8.0 mV with the detector's HBT mismatch switched off, so
+  the HBTs were not the cause. The kit draws a 2 nm length mismatch per MOS instance whatever its
+  area, which is 1.5% of L at 0.13 um, and the detector's two tails were single instances at that
+  length. With both tails and the ndet master at L = 0.5 um the detector and vref give 3.8 mV sigma
+  at the quad. With the comparator's 0.89 mV (2.9 mV at the quad, comp_offset, eight samples at
+  tt) the untrimmed offsets add up to 4.8 mV sigma, 14.3 mV at three sigma, against 20 mV.
+- A driver unit's gate charge pulls ndrv down by 127, 119 and 88 mV at tt, slow_cold and fast_hot
+  when the 4Iu trial switches on, and 5.5 ns after each trial ndrv is within 0.08, 0.43 and
+  0.04 mV of its value before the first (ndrv_step, schematic).
+- The bias network's own HBTs no longer set the least Vce. The chain bench gives a least Vce of
+  0.596 V at slow_cold and 0.399 V at fast_hot, both on the oscillator pair in its start-up
+  transient (0.631 and 0.485 V once settled), 29.7 and 46.5 mW, and ngspice took 409 and 460 CPU
+  seconds on a shared machine (chain, schematic, lower band edge). The oscillator core in these
+  runs has no steering yet, so its pair starts when iref does, not at en.
 ## Oscillator
 
 - H3/H1 fell to 22.5% at fast_hot with a 130 pH tail inductor (tune bench), while tt gave 32%.
