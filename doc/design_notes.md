@@ -124,9 +124,9 @@ showed them; every run here is a schematic simulation.
   when the 4Iu trial switches on, and 5.5 ns after each trial ndrv is within 0.08, 0.43 and
   0.04 mV of its value before the first (ndrv_step, schematic).
 - The bias network's own HBTs no longer set the least Vce. The chain bench gives a least Vce of
-  0.596 V at slow_cold and 0.399 V at fast_hot, both on the oscillator pair in its start-up
-  transient (0.631 and 0.485 V once settled), 29.7 and 46.5 mW, and ngspice took 409 and 460 CPU
-  seconds on a shared machine (chain, schematic, lower band edge). The oscillator core in these
+  0.496, 0.596 and 0.399 V at tt, slow_cold and fast_hot, each on the oscillator pair in its
+  start-up transient (0.559, 0.631 and 0.485 V once settled), 37.0, 29.7 and 46.5 mW, and ngspice
+  took 330, 409 and 460 CPU seconds on a shared machine (chain, schematic, lower band edge). The oscillator core in these
   runs has no steering yet, so its pair starts when iref does, not at en.
 ## Oscillator
 
