@@ -1,138 +1,122 @@
-* CONTROL LOGIC
+* LINE MASTER
+* A diode-connected tail copy under an nmos cascode, fed by a pmos copy of the reference. The
+* cascode gate vc holds the copy's drain near vbb less one Vbe, where the pairs' emitter nodes
+* sit, so the copy runs at the tails' own drain voltage. At fast_hot the emitter nodes sit above
+* the tail gate voltage; the cascode then runs in triode and the copy's drain sits just under
+* its gate, which is as close as a diode can come.
+* w is the copy's width at 0.433 uA a square. The finger width must be the tails' own: at
+* L = 0.13 um the same squares in 5 um fingers carry about a quarter less.
+* The cascode runs at twice the replica cascode's density, so the copy's drain sits 20 to 35 mV
+* under the emitter nodes at tt and slow_cold. That raises the lines there by about 3% and
+* narrows their spread over the corners.
 
-.subckt bias_inv y a vcc vss wn=2u
-xp y a vcc vcc sg13_lv_pmos w={2*wn} l=0.13u ng={max(1,floor(wn))} ad={wn*0.34u} as={wn*0.34u} pd={2*wn} ps={2*wn}
-xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,floor(wn/2u))} ad={wn*0.17u} as={wn*0.17u} pd={wn} ps={wn}
-.ends
-
-.subckt bias_nand y a b vcc vss wn=4u
-xpa y a vcc vcc sg13_lv_pmos w={wn} l=0.13u ng={max(1,floor(wn/2u))} ad={wn*0.17u} as={wn*0.17u} pd={wn} ps={wn}
-xpb y b vcc vcc sg13_lv_pmos w={wn} l=0.13u ng={max(1,floor(wn/2u))} ad={wn*0.17u} as={wn*0.17u} pd={wn} ps={wn}
-xna y a mid vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,floor(wn/2u))} ad={wn*0.17u} as={wn*0.17u} pd={wn} ps={wn}
-xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u ng={max(1,floor(wn/2u))} ad={wn*0.17u} as={wn*0.17u} pd={wn} ps={wn}
-.ends
-
-* MIRROR LOOP
-* One replica of the tail half circuit: the sense nmos sits under an npn13G2 with its base at vbb,
-* so its drain follows the slave's emitter node at every corner. The collector current is copied
-* by a wide pmos pair (weak inversion, so the collector stays 0.3 V above the emitter node at
-* slow_cold) and compared with the reference at node t, whose pmos diode drives the pull-up mpu
-* (k times wider). The extra 10% of reference current and the pull-down mpdn (k times that) keep
-* mpd conducting at rest and cancel in the equilibrium. mpd is sized so that t sits near x, which
-* gives both halves of the 1:1 pmos mirror the same drain voltage.
-* The equilibrium still moves by about +-12% from slow_cold to fast_hot. Most of it comes from the
-* sense npn running at a third of the density of the pairs (its emitter node sits higher, and the
-* L = 0.13 um sense gains more from DIBL when cold) and from the k ratio moving with drain voltage.
-* s scales every device; the start-up copy runs at s = 10 or more.
-* Switching a mirror slave moves charge on the shared iref gate line: a drain switch pushes it up
-* (triode to saturation) and a source switch pulls it down (cutoff to saturation). The dummies at
-* the iref pin take up what is left.
-
-.subckt bias_loop g on onb nref vbb vcc vss s=1 ws=30u cd=33f k=5 wps=40u ck=0
-* sense
-xqs x vbb d vss npn13G2 Nx={max(1,floor(s))}
-xcd d vss cap_cmim w={sqrt(max(s*cd,1f)/1.5f)*1u} l={sqrt(max(s*cd,1f)/1.5f)*1u}      $ scaled copy of the slave's drain capacitance
-xms d g vss vss sg13_lv_nmos w={s*ws} l=0.13u ng={max(1,floor(s*ws/5u))} ad={s*ws*0.17u} as={s*ws*0.17u} pd={s*ws} ps={s*ws}
-xmps x x vcc vcc sg13_lv_pmos w={s*wps} l=0.13u ng={max(1,floor(s*wps/5u))} ad={s*wps*0.17u} as={s*wps*0.17u} pd={s*wps} ps={s*wps}
-xmps2 t x vcc vcc sg13_lv_pmos w={s*wps} l=0.13u ng={max(1,floor(s*wps/5u))} ad={s*wps*0.17u} as={s*wps*0.17u} pd={s*wps} ps={s*wps}
-* reference, 0.1 mA plus 10% per unit, less 4% to centre the corners
-xmref s1 nref vss vss sg13_lv_nmos w={s*1.27u} l=0.3u ng={max(1,floor(s))} ad={s*0.43p} as={s*0.43p} pd={s*2u} ps={s*2u}
-xmen1 t on s1 vss sg13_lv_nmos w={s*16u} l=0.13u ng={max(1,floor(s*4))} ad={s*2.7p} as={s*2.7p} pd={s*16u} ps={s*16u}      $ wide, so mref sees the drain voltage of the iref diode
-* output
-xmpd t t vcc vcc sg13_lv_pmos w={s*wps/8} l=0.13u ng={max(1,floor(s*wps/40u))} ad={s*wps*0.02u} as={s*wps*0.02u} pd={s*wps/8} ps={s*wps/8}
-xmpu g t vcc vcc sg13_lv_pmos w={s*k*wps/8} l=0.13u ng={max(1,floor(s*k*wps/40u))} ad={s*k*wps*0.02u} as={s*k*wps*0.02u} pd={s*k*wps/8} ps={s*k*wps/8}
-xmoff t on vcc vcc sg13_lv_pmos w={s*1u} l=0.13u ng=1 ad={s*0.34p} as={s*0.34p} pd={s*1.7u} ps={s*1.7u}
-xck t onb cap_cmim w={sqrt(max(ck,1f)/1.5f)*1u} l={sqrt(max(ck,1f)/1.5f)*1u}      $ kicks t down at turn-on
-xmpdn g nref s2 vss sg13_lv_nmos w={s*k*0.12u} l=0.3u ng={max(1,floor(s))} ad={s*k*0.04p} as={s*k*0.04p} pd={s*k*0.6u} ps={s*k*0.6u}
-xmen2 s2 on vss vss sg13_lv_nmos w={s*4u} l=0.13u ng={max(1,floor(s))} ad={s*1.4p} as={s*1.4p} pd={s*4u} ps={s*4u}
-.ends
-
-* TAIL LINE
-* A permanent loop and a start-up copy sb times larger that is on for about 1 ns after en.
-* rz puts a zero in both loops against the line capacitance.
-
-.subckt bias_line g en enb bst bstb nref vbb vcc vss ws=30u cd=33f k=5 sm=1 sb=10 rz=30 ck=60f
-xrz gs g vss rppd w=20u l={20u*rz/260} b=0
-xmain gs en enb nref vbb vcc vss bias_loop s={sm} ck=0 ws={ws} cd={cd} k={k}
-xboost gs bst bstb nref vbb vcc vss bias_loop s={sb} ck={sb*ck} ws={ws} cd={cd} k={k}
-xmdn g enb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=10u ps=10u      $ holds the tail off
+.subckt bias_master line gate vc pb vcc vss w=30u length=0.13u finger=10u wp={w*32/30} wc={2*w}
+xp line pb vcc vcc sg13_lv_pmos w={wp} l=2u ng={max(1,floor(wp/8u+0.5))} ad={wp*0.17u} as={wp*0.17u} pd={wp} ps={wp}      $ 100 uA for every 32 um
+xm d gate vss vss sg13_lv_nmos w={w} l={length} ng={max(1,floor(w/finger+0.5))} ad={w*0.17u} as={w*0.17u} pd={w} ps={w}
+xc line vc d vss sg13_lv_nmos w={wc} l=0.13u ng={max(1,floor(wc/5u+0.5))} ad={wc*0.17u} as={wc*0.17u} pd={wc} ps={wc}      $ wide, so it drops little in triode
 .ends
 
 * BIAS NETWORK
+* Every line is static: it is on whenever iref is present, and en does not touch it.
 
-.subckt bias iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc vss ra=2.64k rb=17.36k r4=1.05k r2=8k iptat=6.7u wcen=4u wcbs=10u
+.subckt bias iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc vss ra=2.64k rb=17.36k r4=1.05k r2=8k
 
-* reference input, always on (the bench current has nowhere else to go)
-* Every nmos mirror runs at L = 0.3 um to keep the gate area on this 0.1 mA diode small: the
-* enable switches change the channel charge of the slaves and kick the line.
-xmr iref iref vss vss sg13_lv_nmos w=1.2u l=0.3u ng=1 ad=0.4p as=0.4p pd=1.9u ps=1.9u
-xmcen enb iref enb vss sg13_lv_nmos w={wcen} l=0.3u ng=1 ad=0.2p as=0.2p pd=1.3u ps=1.3u      $ channel charge against the en kick
-xmcbs bstb iref bstb vss sg13_lv_nmos w={wcbs} l=0.3u ng=1 ad=0.2p as=0.2p pd=1.3u ps=1.3u      $ same for the start-up copies
-cw1 iref vss 5f      $ wire
+* REFERENCE
+* Long-channel mirrors (L = 2 um) copy iref to the pmos reference and the static sinks. The
+* copy to the pmos reference is cascoded from a two-diode stack, because its drain sits up to
+* 0.35 V above the diode's and a plain copy ran 6% high at tt and 13% at fast_hot. The bench's
+* 100 kohm takes 4.5 to 7.4 uA of the 100 uA.
+xmrc iref iref rmid vss sg13_lv_nmos w=160u l=2u ng=16 ad=27.2p as=27.2p pd=160u ps=160u
+xmr rmid rmid vss vss sg13_lv_nmos w=80u l=2u ng=8 ad=13.6p as=13.6p pd=80u ps=80u
+xmrp rp rmid vss vss sg13_lv_nmos w=80u l=2u ng=8 ad=13.6p as=13.6p pd=80u ps=80u
+xmrpc pb iref rp vss sg13_lv_nmos w=160u l=2u ng=16 ad=27.2p as=27.2p pd=160u ps=160u
+xpb pb pb vcc vcc sg13_lv_pmos w=32.55u l=2u ng=4 ad=5.5p as=5.5p pd=32.55u ps=32.55u      $ 2% wide, centres the lines between slow_cold and fast_hot
+xcpb pb vcc cap_cmim w=20u l=20u
+xcr rmid vss cap_cmim w=10u l=10u
 
-* enable and start-up pulse
-xi1 enb en vcc vss bias_inv wn=8u
-xi2 enbuf enb vcc vss bias_inv wn=8u
-xrd enbuf endl vss rppd w=0.5u l=15.4u b=0      $ 8 kohm
-xcd endl vss cap_cmim w=10u l=10u      $ with rd about 1 ns of start-up
-xi3 late1 endl vcc vss bias_inv wn=2u
-xi4 late2 late1 vcc vss bias_inv wn=2u
-xi5 lateb late2 vcc vss bias_inv wn=2u
-xn1 bstn en lateb vcc vss bias_nand wn=8u      $ straight from the pin, the buffered enables are slow
-xi6 bst bstn vcc vss bias_inv wn=16u
-xi7 bstb1 bstn vcc vss bias_inv wn=8u
-xi8 bstb bstb1 vcc vss bias_inv wn=32u
-cw2 bst vss 20f      $ wire
-cw3 bstb vss 20f      $ wire
+* CASCODE GATE REPLICA
+* qv is a pair emitter at the oscillator pair's current density (0.235 mA a stripe), so ev sits
+* where the pairs' emitter nodes do, and mcv puts one cascode Vgs on top of it.
+xqv vcc vbb ev vss npn13G2 Nx=1
+xmev ev rmid vss vss sg13_lv_nmos w=268u l=2u ng=26 ad=45.6p as=45.6p pd=268u ps=268u      $ 335 uA
+xmcv vc vc ev vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=20.4p as=20.4p pd=120u ps=120u
+xpvc vc pb vcc vcc sg13_lv_pmos w=32u l=2u ng=4 ad=5.4p as=5.4p pd=32u ps=32u      $ 100 uA
+xcvc vc vss cap_cmim w=20u l=20u
 
-* tail lines (N squares carry N x 0.43 uA)
-* The oscillator's sense is 25% wider, because its line ran 19 to 30% above 0.43 uA a square
-* at the three corners and took the pair under 0.4 V of Vce.
-xtail ntail enbuf enb bst bstb iref vbb vcc vss bias_line ws=37.5u cd=41f sm=1 sb=5 rz=60 ck=20f
-xbuf nbuf enbuf enb bst bstb iref vbb vcc vss bias_line ws=30u cd=5f sm=1 sb=6 rz=45 ck=20f
-xdrv ndrv enbuf enb bst bstb iref vbb vcc vss bias_line ws=30u cd=5f sm=10 sb=5 rz=40 ck=20f      $ 1 mA permanent master, the gain step kicks ndrv
-xdet ndet enbuf enb bst bstb iref vbb vcc vss bias_line ws=30u cd=5f sm=1 sb=2 rz=300 ck=20f
+* TAIL LINES
+* Master widths are whole 10 um fingers at 0.433 uA a square. ndrv's master carries 1.1 mA, so a
+* driver unit's gate charge (about 1 pC) settles within a clock; the line carries 5 to 8 pF.
+xmtl ntail ntail vc pb vcc vss bias_master w=30u
+xctl ntail vss cap_cmim w=20u l=20u      $ 0.6 pF, holds the line against the steering kick
+xmbuf nbuf nbuf vc pb vcc vss bias_master w=60u
+xmdrv ndrv ndrv vc pb vcc vss bias_master w=330u
+* The detector's tails run at L = 0.5 um, where the kit's 2 nm length mismatch moves their
+* current far less than at 0.13 um.
+xmdet ndet ndet vc pb vcc vss bias_master w=120u length=0.5u wp=33.1u wc=124u      $ 240 squares at 103 uA
 cw4 ntail vss 50f      $ wire
 cw5 nbuf vss 50f      $ wire
 cw6 ndrv vss 50f      $ wire
 cw7 ndet vss 30f      $ wire
 
-* vbb and vcas string: 0.5 mA through 100 + 200 ohm (vcc - 50 mV, vcc - 150 mV)
-xra vcc vbb vss rppd w=4u l=1.15u b=0      $ 75 ohm drawn, 100 ohm with the heads
-xrb vbb vcas vss rppd w=2u l=1.2u b=0      $ 200 ohm with the heads, sets vcas
-xms1 sv1 iref vss vss sg13_lv_nmos w=6u l=0.3u ng=2 ad=1p as=1p pd=6u ps=6u
-xme1 vcas enbuf sv1 vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=1.7p pd=10u ps=10u
+* PAIR BASE BIAS
+* The drop from vcc is 100 ohm times (vbb - Vbe)/rg less the pmos current, about 50 mV at
+* slow_cold and more as Vbe falls, so the oscillator pair keeps its Vce at fast_hot and its tail
+* keeps 100 mV at slow_cold.
+xra vcc vbb vss rppd w=4u l=1.15u b=0      $ 100 ohm with the heads
+xqb vbb vbb qbe vss npn13G2 Nx=4
+xrg qbe vss vss rppd w=2u l=1.2u b=0      $ 190 ohm
+xpvb qbe pb vcc vcc sg13_lv_pmos w=144u l=2u ng=18 ad=24.5p as=24.5p pd=144u ps=144u      $ 450 uA
 xcbb vbb vss cap_cmim w=50u l=50u      $ 3.75 pF
+
+* CASCODE GATES
+* vcc - 150 mV from 100 uA in 1.5 kohm
+xrcas vcc vcas vss rppd w=1u l=4.7u b=0
+xmsc vcas rmid vss vss sg13_lv_nmos w=80u l=2u ng=8 ad=13.6p as=13.6p pd=80u ps=80u
 xccas vcas vss cap_cmim w=30u l=30u
 
-* vdb: 0.1 mA plus the 90 uA of the vref branch through 250 ohm
-xrdb vcc vdb vss rppd w=2u l=1.92u b=0      $ 250 ohm
-xms2 sv2 iref vss vss sg13_lv_nmos w=1.2u l=0.3u ng=1 ad=0.4p as=0.4p pd=1.9u ps=1.9u
-xme2 vdb enbuf sv2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.7u ps=2.7u
+* REPLICA BASES
+* vcc - 50 mV: 65 uA here and the 87 uA of the vref branch in 250 ohm
+xrdb vcc vdb vss rppd w=2u l=1.92u b=0
+xmsd vdb rmid vss vss sg13_lv_nmos w=56u l=2u ng=6 ad=9.5p as=9.5p pd=56u ps=56u      $ 65 uA
 xcdb vdb vss cap_cmim w=30u l=30u
 
-* pmos reference for the vref stack and vlo_cm
-xmp0 pb pb vcc vcc sg13_lv_pmos w=8u l=1u ng=2 ad=1.4p as=1.4p pd=8u ps=8u
-xms3 sv3 iref vss vss sg13_lv_nmos w=1.2u l=0.3u ng=1 ad=0.4p as=0.4p pd=1.9u ps=1.9u
-xme3 pb enbuf sv3 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.7u ps=2.7u
-
-* vlo_cm: 80 uA in 6.2 kohm
-xmp1 vlo_cm pb vcc vcc sg13_lv_pmos w=8u l=1u ng=2 ad=1.4p as=1.4p pd=8u ps=8u
-xrlo vlo_cm vss vss rppd w=1u l=24u b=0      $ 6.2 kohm
+* QUAD GATE COMMON MODE
+* 80 uA in 6.2 kohm
+xplo vlo_cm pb vcc vcc sg13_lv_pmos w=25.6u l=2u ng=4 ad=4.4p as=4.4p pd=25.6u ps=25.6u
+xrlo vlo_cm vss vss rppd w=1u l=24u b=0
 xclo vlo_cm vss cap_cmim w=18u l=18u
 
-* vref = vdb - voff with voff = ra/(ra+rb) vbe + (r4 + ra||rb)/r2 dvbe
-* a diode below vdb with a divider across it gives the vbe part at node vt, and the dvbe current
-* of the 8:1 pair, pulled through r4, adds the ptat part
-xqd vdb vdb vm vss npn13G2 Nx=1
+* DETECTOR THRESHOLD
+* vref = vdb - voff with voff = ra/(ra+rb) vbe + (r4 + ra||rb)/r2 dvbe.
+* A diode under vdb with a divider across it gives the vbe part at vt, and the dvbe current of
+* the 8:1 pair, pulled through r4, adds the ptat part. The kit draws one area mismatch per
+* npn13G2 instance whatever its Nx, so the diode and both sides of the pair are separate
+* Nx = 1 instances (2 against 16), which cut the branch's offset at vref by about 2.
+xqd1 vdb vdb vm vss npn13G2 Nx=1
+xqd2 vdb vdb vm vss npn13G2 Nx=1
 xrva vdb vt vss rppd w=1u l={ra/260*1u} b=0
 xrvb vt vm vss rppd w=1u l={rb/260*1u} b=0
-xmsm sm iref vss vss sg13_lv_nmos w=0.96u l=0.3u ng=1 ad=0.33p as=0.33p pd=1.7u ps=1.7u      $ 80 uA
-xmem vm enbuf sm vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=2.7u ps=2.7u
+xmsm vm rmid vss vss sg13_lv_nmos w=64u l=2u ng=6 ad=10.8p as=10.8p pd=64u ps=64u      $ 80 uA
 xr4 vt vref vss rppd w=1u l={r4/260*1u} b=0
-xmp3 vp1 pb vcc vcc sg13_lv_pmos w={8u*iptat/100u} l=1u ng=1 ad=0.3p as=0.3p pd=1.5u ps=1.5u
-xq1 vp1 vp1 vss vss npn13G2 Nx=1
-xq8 vref vp1 ve8 vss npn13G2 Nx=8
+xpptat vp1 pb vcc vcc sg13_lv_pmos w=2.14u l=2u ng=1 ad=0.72p as=0.72p pd=3.6u ps=3.6u      $ 6.7 uA
+xq1a vp1 vp1 vss vss npn13G2 Nx=1
+xq1b vp1 vp1 vss vss npn13G2 Nx=1
+xq8a vref vp1 ve8 vss npn13G2 Nx=1
+xq8b vref vp1 ve8 vss npn13G2 Nx=1
+xq8c vref vp1 ve8 vss npn13G2 Nx=1
+xq8d vref vp1 ve8 vss npn13G2 Nx=1
+xq8e vref vp1 ve8 vss npn13G2 Nx=1
+xq8f vref vp1 ve8 vss npn13G2 Nx=1
+xq8g vref vp1 ve8 vss npn13G2 Nx=1
+xq8h vref vp1 ve8 vss npn13G2 Nx=1
+xq8i vref vp1 ve8 vss npn13G2 Nx=1
+xq8j vref vp1 ve8 vss npn13G2 Nx=1
+xq8k vref vp1 ve8 vss npn13G2 Nx=1
+xq8l vref vp1 ve8 vss npn13G2 Nx=1
+xq8m vref vp1 ve8 vss npn13G2 Nx=1
+xq8n vref vp1 ve8 vss npn13G2 Nx=1
+xq8o vref vp1 ve8 vss npn13G2 Nx=1
+xq8p vref vp1 ve8 vss npn13G2 Nx=1
 xr2 ve8 vss vss rppd w=1u l={r2/260*1u} b=0
 xcref vref vss cap_cmim w=12u l=12u
 .ends
