@@ -38,10 +38,9 @@ Xquad lop lon 0 mixer_quad
 Xdiv bp bn vload 0 divider_input
 
 * KICK
-* +-2 uA for 10 ps into the collectors at enable, an eighth of the 1 mV kick of the
-* startup and system benches
-Ikp 0 xlo.cp pulse(0 2u 0.1n 1p 1p 10p 1)
-Ikn xlo.cn 0 pulse(0 2u 0.1n 1p 1p 10p 1)
+* +-16 uA for 10 ps into the collectors at enable, as in the startup and system benches
+Ikp 0 xlo.cp pulse(0 16u 0.1n 1p 1p 10p 1)
+Ikn xlo.cn 0 pulse(0 16u 0.1n 1p 1p 10p 1)
 
 .control
 set num_threads=1

@@ -113,15 +113,19 @@ def included(text, folder):
 
 
 def vce_probes(text):
-    """Saved nodes, let lines and vector names that give Vce of every npn13G2 in a deck."""
+    """Saved vectors, let lines and vector names that give Vce and Ic of every npn13G2 in a deck.
+
+    The kit's npn13G2 is a subcircuit around the VBIC instance Qnpn13G2, which ngspice
+    names q.<path>.qnpn13g2 once flattened.
+    """
     found = netlist.find(text, "npn13G2", known=KIT_CELLS)
     if not found:
         raise MeasureError("the deck holds no npn13G2")
-    nodes, lets, names = set(), [], []
+    nodes, currents, lets, names = set(), [], [], []
     for path, ports in found:
-        name = "vce_" + path.replace(".", "_")
-        if name in names:
-            raise MeasureError(f"two HBTs both map to the vector {name}")
+        suffix = path.replace(".", "_")
+        if "vce_" + suffix in names:
+            raise MeasureError(f"two HBTs both map to the vector vce_{suffix}")
         terms = []
         for port in ("c", "e"):
             net = ports[port]
@@ -130,9 +134,12 @@ def vce_probes(text):
             else:
                 nodes.add(f"v({net})")
                 terms.append(f"v({net})")
-        names.append(name)
-        lets.append(f"let {name} = {terms[0]} - {terms[1]}")
-    return {"$VCE_NODES": " ".join(sorted(nodes)),
+        current = f"@q.{path}.qnpn13g2[ic]"
+        currents.append(current)
+        names += ["vce_" + suffix, "ic_" + suffix]
+        lets.append(f"let vce_{suffix} = {terms[0]} - {terms[1]}")
+        lets.append(f"let ic_{suffix} = {current}")
+    return {"$VCE_NODES": " ".join(sorted(nodes) + currents),
             "$VCE_LETS": "\n".join(lets),
             "$VCE_NAMES": " ".join(names)}
 

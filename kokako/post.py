@@ -87,13 +87,47 @@ def startup_figures(waves, t_en):
 
 # CHAIN
 
-def vce_figures(waves, t_from):
+# An HBT counts only while it carries at least 1% of its own settled collector current,
+# because a device with almost no current is in no model range and sets no figure. The
+# 0.1 uA floor keeps a device that ends off (the start-up copies of the bias network) from
+# counting its leakage. The least working current in the deck, 0.8 uA per unit of Nx in
+# the vref branch's 8:1 pair, is above it.
+IC_FRACTION = 0.01
+IC_FLOOR = 0.1e-6
+
+
+def conducting(t, current, t_from, t_settled):
+    """Mask of the samples from t_from on at which current exceeds the device's threshold."""
+    settled = float(np.mean(current[t >= t_settled]))
+    threshold = max(IC_FRACTION * settled, IC_FLOOR)
+    return (t >= t_from) & (current > threshold)
+
+
+def vce_figures(waves, t_from, t_settled=None):
+    """Peak and least Vce of every vce_ column from t_from on.
+
+    With t_settled, each device counts only while it conducts (its ic_ column, against
+    its own current settled after t_settled), and a device that never conducts is left out.
+    """
     t = measure.column(waves, "time")
     names = [name for name in waves if name.startswith("vce_")]
     if not names:
         raise MeasureError("no vce_ columns in the record")
-    peaks = {name: measure.peak(t, waves[name], t_from) for name in names}
-    leasts = {name: measure.least(t, waves[name], t_from) for name in names}
+    if t_settled is not None and not t[0] <= t_settled < t[-1]:
+        raise MeasureError(f"settling time {t_settled:g} s lies outside the record")
+    peaks, leasts = {}, {}
+    for name in names:
+        vce = np.asarray(waves[name], dtype=float)
+        if t_settled is None:
+            keep = t >= t_from
+        else:
+            keep = conducting(t, measure.column(waves, "ic_" + name[4:]), t_from, t_settled)
+        if np.count_nonzero(keep) == 0:
+            continue
+        peaks[name] = float(vce[keep].max())
+        leasts[name] = float(vce[keep].min())
+    if not peaks:
+        raise MeasureError(f"no HBT conducts after {t_from:g} s")
     peak_name, peak_value = measure.worst(peaks, max)
     least_name, least_value = measure.worst(leasts, min)
     return {
@@ -101,6 +135,7 @@ def vce_figures(waves, t_from):
         "vce_peak_device": peak_name[4:],
         "vce_min_v": least_value,
         "vce_min_device": least_name[4:],
+        "vce_idle": sorted(name[4:] for name in names if name not in peaks),
     }
 
 
@@ -122,13 +157,18 @@ def chain_figures(waves, vdd, t_en, clock_period=2e-9):
     keep = t >= t_power
     current = np.trapezoid(supply[keep], t[keep]) / (t[keep][-1] - t[keep][0])
 
-    # The least Vce from enable on includes devices still off during start-up, so the
-    # settled value over the last ns is printed beside it.
-    vce = vce_figures(waves, t_en)
-    settled = vce_figures(waves, t_last)
+    # Vce counts from enable on while each HBT conducts. The settled value over the last
+    # ns and the extremes with every device counted go to stderr beside it.
+    vce = vce_figures(waves, t_en, t_settled=t_last)
+    settled = vce_figures(waves, t_last, t_settled=t_last)
+    every = vce_figures(waves, t_en)
     print(f"vce_peak_v {vce['vce_peak_v']:.4g} V at {vce['vce_peak_device']}", file=sys.stderr)
     print(f"vce_min_v {vce['vce_min_v']:.4g} V at {vce['vce_min_device']}", file=sys.stderr)
     print(f"vce_min_settled_v {settled['vce_min_v']:.4g} V at {settled['vce_min_device']}", file=sys.stderr)
+    print(f"with no current threshold: peak {every['vce_peak_v']:.4g} V at {every['vce_peak_device']},"
+          f" least {every['vce_min_v']:.4g} V at {every['vce_min_device']}", file=sys.stderr)
+    if vce["vce_idle"]:
+        print(f"never conducting after enable: {', '.join(vce['vce_idle'])}", file=sys.stderr)
     return {
         "f_lo_ghz": 3 * f_osc / 1e9,
         "lo_amp_mv": tones[3] / 1e-3,

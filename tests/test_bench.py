@@ -25,13 +25,17 @@ def test_netlist_follows_nested_includes():
 
 def test_probes_known_answer():
     probes = bench.vce_probes(bench.deck_netlist(deck_body(), CELLS))
-    assert probes["$VCE_NAMES"].split() == [
-        "vce_xtop_xa_xq1", "vce_xtop_xa_xq2", "vce_xtop_xm_xqd", "vce_xload_xql"]
+    devices = ["xtop_xa_xq1", "xtop_xa_xq2", "xtop_xm_xqd", "xload_xql"]
+    assert probes["$VCE_NAMES"].split() == [f"{kind}_{name}" for name in devices for kind in ("vce", "ic")]
     lets = probes["$VCE_LETS"].splitlines()
     assert "let vce_xtop_xa_xq1 = v(xtop.ca) - v(xtop.em)" in lets
     assert "let vce_xtop_xm_xqd = v(vcc) - v(xtop.em)" in lets
     assert "let vce_xload_xql = v(lo) - 0" in lets
-    assert probes["$VCE_NODES"].split() == sorted(["v(xtop.ca)", "v(xtop.cb)", "v(xtop.em)", "v(vcc)", "v(lo)"])
+    assert "let ic_xtop_xa_xq2 = @q.xtop.xa.xq2.qnpn13g2[ic]" in lets
+    assert "let ic_xload_xql = @q.xload.xql.qnpn13g2[ic]" in lets
+    saved = probes["$VCE_NODES"].split()
+    assert saved[:5] == sorted(["v(xtop.ca)", "v(xtop.cb)", "v(xtop.em)", "v(vcc)", "v(lo)"])
+    assert saved[5:] == [f"@q.{name.replace('_', '.')}.qnpn13g2[ic]" for name in devices]
 
 
 def test_probes_need_an_hbt():
@@ -83,7 +87,8 @@ def test_write_deck(tmp_path):
                          ".param bank=8 vtune=0.6"]
     text = "\n".join(lines)
     assert "$" not in text.replace("$ROOT", "")
-    assert "wrdata probe.txt lo vce_xtop_xa_xq1 vce_xtop_xa_xq2 vce_xtop_xm_xqd vce_xload_xql" in lines
+    assert ("wrdata probe.txt lo vce_xtop_xa_xq1 ic_xtop_xa_xq1 vce_xtop_xa_xq2 ic_xtop_xa_xq2"
+            " vce_xtop_xm_xqd ic_xtop_xm_xqd vce_xload_xql ic_xload_xql") in lines
     assert f".include {os.getcwd()}/tests/cases/probe_load.spice" in lines
 
 

@@ -27,6 +27,7 @@ def chain_waves(a1=0.010, a3=0.45, vce=None):
     for name, (mean, swing) in (vce or {"q1": (0.9, 0.4), "q2": (0.6, 0.15)}).items():
         # a dip before enable that the figures must ignore
         waves[f"vce_{name}"] = np.where(t < 0.05e-9, 0.0, mean + swing * np.sin(w * t))
+        waves[f"ic_{name}"] = np.full_like(t, 1e-3)
     return waves
 
 
@@ -120,6 +121,12 @@ def test_chain_settled_vce_ignores_start_up():
     assert figures["vce_min_settled_v"] == pytest.approx(0.45, abs=1e-3)
 
 
+def test_chain_vce_ignores_an_idle_dip(capsys):
+    figures = post.chain_figures(idle_stretch(0.0), vdd=1.2, t_en=0.1e-9)
+    assert figures["vce_min_v"] == pytest.approx(0.45, abs=1e-3)
+    assert "least -0.05 V at q2" in capsys.readouterr().err
+
+
 def test_chain_rejection_sign():
     figures = post.chain_figures(chain_waves(a1=0.45, a3=0.010), vdd=1.2, t_en=0.1e-9)
     assert figures["hrr_db"] < -30
@@ -149,16 +156,90 @@ def test_chain_fails_on_a_short_record():
 def test_vce_worst_in_both_orders(order):
     table = {"q1": (0.9, 0.4), "q2": (0.6, 0.15)}
     waves = chain_waves(vce={name: table[name] for name in order})
-    figures = post.vce_figures(waves, t_from=0.1e-9)
-    assert figures["vce_peak_v"] == pytest.approx(1.3, abs=1e-3)
-    assert figures["vce_peak_device"] == "q1"
-    assert figures["vce_min_v"] == pytest.approx(0.45, abs=1e-3)
-    assert figures["vce_min_device"] == "q2"
+    for settled in (None, 3e-9):
+        figures = post.vce_figures(waves, t_from=0.1e-9, t_settled=settled)
+        assert figures["vce_peak_v"] == pytest.approx(1.3, abs=1e-3)
+        assert figures["vce_peak_device"] == "q1"
+        assert figures["vce_min_v"] == pytest.approx(0.45, abs=1e-3)
+        assert figures["vce_min_device"] == "q2"
 
 
 def test_vce_counts_from_enable():
     figures = post.vce_figures(chain_waves(), t_from=0.0)
     assert figures["vce_min_v"] == 0.0
+
+
+def idle_stretch(current, vce=-0.05):
+    """q2 dips to vce while carrying current, between 0.5 and 1 ns."""
+    waves = chain_waves()
+    stretch = (waves["time"] > 0.5e-9) & (waves["time"] < 1e-9)
+    waves["vce_q2"][stretch] = vce
+    waves["ic_q2"][stretch] = current
+    return waves
+
+
+@pytest.mark.parametrize("current, counted", [
+    (5e-6, False),      # 0.5% of the settled 1 mA
+    (20e-6, True),      # 2%
+    (-1e-3, False),     # reverse current
+    (0.0, False),
+])
+def test_vce_counts_a_device_only_while_it_conducts(current, counted):
+    figures = post.vce_figures(idle_stretch(current), t_from=0.1e-9, t_settled=3e-9)
+    if counted:
+        assert figures["vce_min_v"] == pytest.approx(-0.05)
+    else:
+        assert figures["vce_min_v"] == pytest.approx(0.45, abs=1e-3)
+    assert figures["vce_min_device"] == "q2"
+
+
+def test_vce_without_threshold_counts_the_idle_stretch():
+    figures = post.vce_figures(idle_stretch(0.0), t_from=0.1e-9)
+    assert figures["vce_min_v"] == pytest.approx(-0.05)
+
+
+def test_vce_of_a_switching_pair_counts_its_conducting_half():
+    # collector current flows only while Vce is below its mean, as in a current-switching pair
+    waves = chain_waves(vce={"q1": (0.9, 0.4)})
+    w = 2 * np.pi * F0
+    waves["ic_q1"] = 2e-3 * np.maximum(0.0, -np.sin(w * waves["time"]))
+    figures = post.vce_figures(waves, t_from=0.1e-9, t_settled=3e-9)
+    assert figures["vce_peak_v"] == pytest.approx(0.9, abs=2e-3)
+    assert figures["vce_min_v"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_vce_leaves_out_a_device_that_ends_off():
+    # a start-up copy: 1 mA and 0.2 V until 1 ns, then 50 nA of leakage at -0.05 V
+    waves = chain_waves()
+    late = waves["time"] > 1e-9
+    waves["vce_q3"] = np.where(late, -0.05, 0.2)
+    waves["ic_q3"] = np.where(late, 50e-9, 1e-3)
+    figures = post.vce_figures(waves, t_from=0.1e-9, t_settled=3e-9)
+    assert figures["vce_min_v"] == pytest.approx(0.2)
+    assert figures["vce_min_device"] == "q3"
+    settled = post.vce_figures(waves, t_from=3e-9, t_settled=3e-9)
+    assert settled["vce_idle"] == ["q3"]
+    assert settled["vce_min_device"] == "q2"
+
+
+def test_vce_fails_without_currents():
+    waves = chain_waves()
+    del waves["ic_q2"]
+    with pytest.raises(MeasureError):
+        post.vce_figures(waves, t_from=0.1e-9, t_settled=3e-9)
+
+
+def test_vce_fails_when_nothing_conducts():
+    waves = chain_waves()
+    for name in ("ic_q1", "ic_q2"):
+        waves[name] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        post.vce_figures(waves, t_from=0.1e-9, t_settled=3e-9)
+
+
+def test_vce_fails_with_settling_outside_the_record():
+    with pytest.raises(MeasureError):
+        post.vce_figures(chain_waves(), t_from=0.1e-9, t_settled=5e-9)
 
 
 def test_vce_needs_columns():
