@@ -11,9 +11,10 @@ Iref 0 iref dc 100u
 Rref iref 0 100k
 Vrst rst_src 0 pwl(0 {vdd} 0.02n {vdd} 0.07n 0 0.3n 0 0.35n {vdd})
 Rrst rst_src rst_n 50
-Ven en_src 0 pwl(0 0 0.5n 0 0.55n {vdd})
+* en, clock and record length come from the bench, which reads the logic's timing
+Ven en_src 0 pwl(0 0 {t_en} 0 {t_en+edge} {vdd})
 Ren en_src en 50
-Vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
+Vclk clk_src 0 pulse(0 {vdd} {t_clock} {edge} {edge} {period/2-edge} {period})
 Rclk clk_src clk 50
 
 * BAND SETTING
@@ -41,8 +42,8 @@ Xdiv bp bn vcc 0 divider_input
 
 * KICK
 * +-16 uA for 10 ps into the collectors at enable, as in the startup bench
-Ikp 0 xlo.cp pulse(0 16u 0.5n 1p 1p 10p 1)
-Ikn xlo.cn 0 pulse(0 16u 0.5n 1p 1p 10p 1)
+Ikp 0 xlo.cp pulse(0 16u {t_en} 1p 1p 10p 1)
+Ikn xlo.cn 0 pulse(0 16u {t_en} 1p 1p 10p 1)
 
 .control
 set num_threads=1
@@ -52,7 +53,7 @@ set xtrtol=7
 set wr_vecnames
 set wr_singlescale
 save v(lop) v(lon) v(xdiv.ca) v(xdiv.cb) v(done) v(gain0) v(gain1) v(gain2) v(xlo.ndrv) v(clk)
-tran 0.4p 32n 0 0.4p
+tran 0.4p $TSTOP 0 0.4p
 let lo = v(lop) - v(lon)
 let tap = v(xdiv.ca) - v(xdiv.cb)
 let done = v(done)

@@ -61,11 +61,15 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def write_deck(path, template, env, params, probes=False):
-    """Write a deck from a template; with probes, one vce_ vector for every npn13G2 in it."""
+def write_deck(path, template, env, params, probes=False, markers=None):
+    """Write a deck from a template; with probes, vce_ and ic_ vectors for every npn13G2 in it."""
     root = os.getcwd()
     with open(template) as handle:
         body = handle.read().replace("$ROOT", root)
+    for marker, value in (markers or {}).items():
+        if marker not in body:
+            raise MeasureError(f"{template} has no {marker}")
+        body = body.replace(marker, value)
     if probes:
         body = fill_probes(body, deck_netlist(body, env["SIGNOFF_NETLIST"]))
     lines = [f"* {os.path.basename(template)} at {env['SIGNOFF_CORNER']}",
@@ -189,15 +193,24 @@ def main(argv):
         bank, vtune = settings[edge]
         folder = os.path.join(env["SIGNOFF_DIR"], edge)
         os.makedirs(folder, exist_ok=True)
-        write_deck(os.path.join(folder, f"{bench}.sp"), f"benches/{bench}.sp", env,
-                   {"bank": bank, "vtune": vtune}, probes=bench == "chain")
+        params, markers = {"bank": bank, "vtune": vtune}, {}
+        if bench == "system":
+            timing = post.system_timing(post.logic_constants())
+            params.update(t_en=post.SYSTEM_EN, t_clock=post.CLOCK_DELAY, period=post.CLOCK_PERIOD,
+                          edge=post.EDGE)
+            markers["$TSTOP"] = f"{timing['t_stop'] / 1e-9:.4g}n"
+            print(f"calibration done by {timing['t_done'] / 1e-9:.4g} ns from the logic's constants,"
+                  f" decision on clock {timing['decision_clock']} of each trial", file=sys.stderr)
+        write_deck(os.path.join(folder, f"{bench}.sp"), f"benches/{bench}.sp", env, params,
+                   probes=bench == "chain", markers=markers)
         run_ngspice(folder, f"{bench}.sp", f"{bench}.log")
         waves = measure.read_wrdata(os.path.join(folder, f"{bench}.txt"))
         print(f"{bench} at the {edge} band edge: bank {bank}, vtune {vtune:g} V", file=sys.stderr)
         if bench == "chain":
             figures = post.chain_figures(waves, vdd, t_en=post.T_EN)
         else:
-            figures = post.system_figures(waves, vdd, t_done_expected=post.T_DONE_LIMIT)
+            figures = post.system_figures(waves, vdd, t_done_expected=timing["t_done_limit"],
+                                          decision_clock=timing["decision_clock"])
         post.print_figures(figures)
     except MeasureError as error:
         print(f"{bench}: {error}", file=sys.stderr)

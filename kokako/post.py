@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -9,8 +10,7 @@ import numpy as np
 from kokako import measure
 from kokako.measure import MeasureError
 
-T_EN = 0.1e-9          # en step in every deck
-T_DONE_LIMIT = 31e-9   # calibration must be done by then
+T_EN = 0.1e-9          # en step in the startup and chain decks
 
 
 def run_folder():
@@ -183,15 +183,76 @@ def chain_figures(waves, vdd, t_en, clock_period=2e-9):
 # SYSTEM
 
 T_SETTLE = 1e-9        # driver settling after the last gain change
-DECISION_CLOCK = 2     # the comparator fires on the clock edge before the logic samples it
+CAL_SAR = "rtl/cal_sar.sv"
+
+# System deck feeds, written into the deck by kokako.bench
+SYSTEM_EN = 0.5e-9         # start of the en ramp
+CLOCK_DELAY = 1e-9         # start of the first clock ramp
+CLOCK_PERIOD = 2e-9
+EDGE = 50e-12              # en and clock ramps
+RECORD_AFTER_DONE = 3e-9
 
 
-def decision_times(waves, vdd):
+def logic_constants(path=CAL_SAR):
+    """WAIT_CYCLES, TRIAL_CYCLES, the synchroniser's flops and the gain bits of the logic."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from error
+    patterns = {
+        "wait": r"localparam\s+(?:int\s+)?WAIT_CYCLES\s*=\s*(\d+)\s*;",
+        "trial": r"localparam\s+(?:int\s+)?TRIAL_CYCLES\s*=\s*(\d+)\s*;",
+        "sync": r"logic\s*\[\s*(\d+)\s*:\s*0\s*\]\s*en_sync\s*;",
+        "count": r"logic\s*\[\s*(\d+)\s*:\s*0\s*\]\s*count\s*;",
+        "bits": r"output\s+logic\s*\[\s*(\d+)\s*:\s*0\s*\]\s*gain\s*[,)]",
+    }
+    found = {}
+    for name, pattern in patterns.items():
+        matches = re.findall(pattern, text)
+        if len(matches) != 1:
+            raise MeasureError(f"{path}: {len(matches)} readable declarations of {name}, need exactly one")
+        found[name] = int(matches[0])
+    constants = {"wait": found["wait"], "trial": found["trial"], "sync": found["sync"] + 1,
+                 "bits": found["bits"] + 1}
+    limit = 2 ** (found["count"] + 1)
+    # The wait counter starts at 1 and the trial counter at 0, so both need two clocks at least.
+    for name in ("wait", "trial"):
+        if not 2 <= constants[name] <= limit:
+            raise MeasureError(f"{path}: {name} of {constants[name]} clocks is outside 2 to {limit}")
+    return constants
+
+
+def system_timing(constants):
+    """Decision clock, expected end of the calibration, its limit and the record length.
+
+    Clock edges are counted from the first one after en. The synchroniser's last flop is
+    set on edge sync, the wait starts on the next and the top bit is tried on edge
+    sync + wait. Each bit is sampled trial clocks later, and the comparator fires for
+    it on the edge before. done follows the last bit's sampling edge.
+    """
+    en_mid = SYSTEM_EN + EDGE / 2
+    first = CLOCK_DELAY + EDGE / 2
+    if en_mid >= first:
+        first += (math.floor((en_mid - first) / CLOCK_PERIOD) + 1) * CLOCK_PERIOD
+    done_edge = constants["sync"] + constants["wait"] + constants["bits"] * constants["trial"]
+    t_done = first + (done_edge - 1) * CLOCK_PERIOD
+    return {
+        "decision_clock": constants["trial"] - 1,
+        "t_done": t_done,
+        "t_done_limit": t_done + CLOCK_PERIOD / 2,
+        "t_stop": t_done + RECORD_AFTER_DONE,
+    }
+
+
+def decision_times(waves, vdd, decision_clock):
     """(trial, decision) times of each bit, top bit first.
 
     The trial is the rise of the bit at the driver; the decision is the clock edge
-    at which the comparator fires for it.
+    at which the comparator fires for it, decision_clock edges after the trial.
     """
+    if decision_clock < 1:
+        raise MeasureError(f"decision clock {decision_clock} is not after the trial")
     t = measure.column(waves, "time")
     clock = measure.column(waves, "clk")
     edges = measure.rising_crossings(t, clock - vdd / 2)
@@ -201,7 +262,7 @@ def decision_times(waves, vdd):
     times = []
     for bit in (2, 1, 0):
         trial = measure.first_crossing(t, measure.column(waves, f"g{bit}"), vdd / 2)
-        later = edges[edges > trial + (DECISION_CLOCK - 0.5) * period]
+        later = edges[edges > trial + (decision_clock - 0.5) * period]
         if len(later) == 0:
             raise MeasureError(f"no clock edge to decide bit {bit}")
         times.append((trial, float(later[0])))
@@ -220,7 +281,7 @@ def ndrv_error(waves, times, settle=0.2e-9):
     return measure.worst(errors, max)[1]
 
 
-def system_figures(waves, vdd, t_done_expected):
+def system_figures(waves, vdd, t_done_expected, decision_clock):
     t = measure.column(waves, "time")
     lo = measure.column(waves, "lo")
     tap = measure.column(waves, "tap")
@@ -237,7 +298,7 @@ def system_figures(waves, vdd, t_done_expected):
     amplitude = measure.harmonic_amplitudes(t, lo, f_lo, orders=(1,), t_from=t_from)[1]
     code = sum(int(measure.value_at(t, measure.column(waves, f"g{bit}"), t[-1]) > vdd / 2) << bit
                for bit in range(3))
-    times = decision_times(waves, vdd)
+    times = decision_times(waves, vdd, decision_clock)
     return {
         "lo_ratio": f_lo / f_tap,
         "lo_amp_mv": amplitude / 1e-3,
@@ -271,7 +332,9 @@ def main(argv):
         elif bench == "chain":
             figures = chain_figures(waves, supply_volts(), t_en=T_EN)
         else:
-            figures = system_figures(waves, supply_volts(), t_done_expected=T_DONE_LIMIT)
+            timing = system_timing(logic_constants())
+            figures = system_figures(waves, supply_volts(), t_done_expected=timing["t_done_limit"],
+                                     decision_clock=timing["decision_clock"])
     except MeasureError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1

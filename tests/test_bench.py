@@ -117,3 +117,16 @@ def test_log_failure_passes_a_clean_log():
     text = ("Circuit: deck\nDoing analysis at TEMP = 27\nReducing trtol to 1 for xspice 'A' devices\n"
             "Total analysis time (seconds) = 59.2\nNo. of Data Rows : 5034\n")
     assert bench.log_failure(text) is None
+
+
+def test_write_deck_fills_markers(tmp_path):
+    path = tmp_path / "marked.sp"
+    bench.write_deck(path, f"{CASES}/probe_deck.sp", ENV, {"bank": 0, "vtune": 0},
+                     markers={"tran 1p 1n": "tran 1p 7n"})
+    assert "tran 1p 7n" in path.read_text().splitlines()
+
+
+def test_write_deck_refuses_a_missing_marker(tmp_path):
+    with pytest.raises(MeasureError):
+        bench.write_deck(tmp_path / "marked.sp", f"{CASES}/probe_deck.sp", ENV, {"bank": 0, "vtune": 0},
+                         markers={"$TSTOP": "32n"})

@@ -1,4 +1,5 @@
 import math
+import subprocess
 
 import numpy as np
 import pytest
@@ -278,7 +279,7 @@ def system_waves(amplitude=0.42, done_at=29.05e-9, code=5, stop=32e-9, dips=(0.0
 
 
 def test_system_known_answer():
-    figures = post.system_figures(system_waves(), 1.2, t_done_expected=33e-9)
+    figures = post.system_figures(system_waves(), 1.2, t_done_expected=33e-9, decision_clock=2)
     assert figures["lo_ratio"] == pytest.approx(3.0, abs=1e-3)
     assert figures["lo_amp_mv"] == pytest.approx(420, rel=0.01)
     assert figures["gain_code"] == 5
@@ -286,7 +287,7 @@ def test_system_known_answer():
 
 
 def test_decision_times_known_answer():
-    times = post.decision_times(system_waves(), 1.2)
+    times = post.decision_times(system_waves(), 1.2, decision_clock=2)
     assert [trial for trial, _ in times] == pytest.approx(TRIALS, abs=2e-12)
     assert [decision for _, decision in times] == pytest.approx(DECISIONS, abs=2e-12)
 
@@ -298,7 +299,7 @@ def test_decision_times_known_answer():
 ])
 def test_ndrv_error_picks_the_worst_decision(dips, worst):
     waves = system_waves(dips=dips)
-    error = post.ndrv_error(waves, post.decision_times(waves, 1.2))
+    error = post.ndrv_error(waves, post.decision_times(waves, 1.2, decision_clock=2))
     # each dip has decayed for 3.975 ns at its decision
     assert error == pytest.approx(worst * np.exp(-3.975), rel=0.02)
 
@@ -307,22 +308,104 @@ def test_system_fails_without_a_clock():
     waves = system_waves()
     del waves["clk"]
     with pytest.raises(MeasureError):
-        post.system_figures(waves, 1.2, t_done_expected=33e-9)
+        post.system_figures(waves, 1.2, t_done_expected=33e-9, decision_clock=2)
 
 
 def test_system_fails_when_calibration_never_ends():
     with pytest.raises(MeasureError):
-        post.system_figures(system_waves(done_at=40e-9), 1.2, t_done_expected=33e-9)
+        post.system_figures(system_waves(done_at=40e-9), 1.2, t_done_expected=33e-9, decision_clock=2)
 
 
 def test_system_fails_when_late():
     with pytest.raises(MeasureError):
-        post.system_figures(system_waves(done_at=33.5e-9, stop=36e-9), 1.2, t_done_expected=33e-9)
+        post.system_figures(system_waves(done_at=33.5e-9, stop=36e-9), 1.2, t_done_expected=33e-9, decision_clock=2)
 
 
 def test_system_fails_with_too_little_record_after_done():
     with pytest.raises(MeasureError):
-        post.system_figures(system_waves(stop=30.5e-9), 1.2, t_done_expected=33e-9)
+        post.system_figures(system_waves(stop=30.5e-9), 1.2, t_done_expected=33e-9, decision_clock=2)
+
+
+def test_decision_clock_moves_the_decision():
+    later = post.decision_times(system_waves(), 1.2, decision_clock=3)
+    assert [decision for _, decision in later] == pytest.approx([d + CLOCK for d in DECISIONS], abs=2e-12)
+    with pytest.raises(MeasureError):
+        post.decision_times(system_waves(), 1.2, decision_clock=0)
+
+
+# LOGIC TIMING
+
+def test_logic_constants_of_a_known_file():
+    constants = post.logic_constants(f"{CASES}/cal_sar_short.sv")
+    assert constants == {"wait": 2, "trial": 4, "sync": 3, "bits": 3}
+
+
+def test_logic_constants_of_the_project_parse():
+    constants = post.logic_constants()
+    assert constants["sync"] == 2
+    assert constants["trial"] >= 2
+
+
+def test_system_timing_known_answer():
+    timing = post.system_timing(post.logic_constants(f"{CASES}/cal_sar_short.sv"))
+    # first edge after en at 1.025 ns, done on edge 3 + 2 + 3 * 4 = 17
+    assert timing["t_done"] == pytest.approx(33.025e-9, abs=1e-13)
+    assert timing["decision_clock"] == 3
+    assert timing["t_stop"] == pytest.approx(36.025e-9, abs=1e-13)
+    assert 33.1e-9 < timing["t_done_limit"] < 35e-9
+
+
+def test_system_timing_follows_the_wait():
+    short = post.system_timing({"wait": 2, "trial": 3, "sync": 2, "bits": 3})
+    long = post.system_timing({"wait": 4, "trial": 3, "sync": 2, "bits": 3})
+    assert long["t_stop"] - short["t_stop"] == pytest.approx(2 * post.CLOCK_PERIOD)
+    assert long["t_done"] == pytest.approx(29.025e-9, abs=1e-13)
+
+
+def icarus_times(source, tmp_path):
+    program = tmp_path / "timing.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), f"{CASES}/cal_sar_timing_tb.sv", source],
+                   check=True)
+    lines = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True,
+                           text=True).stdout.splitlines()
+    trials = [float(line.split()[1]) * 1e-9 for line in lines if line.startswith("trial")]
+    done = [float(line.split()[1]) * 1e-9 for line in lines if line.startswith("done")]
+    return trials, done
+
+
+@pytest.mark.parametrize("source", ["rtl/cal_sar.sv", f"{CASES}/cal_sar_short.sv"])
+def test_system_timing_agrees_with_the_logic(source, tmp_path):
+    constants = post.logic_constants(source)
+    timing = post.system_timing(constants)
+    trials, done = icarus_times(source, tmp_path)
+    assert done == pytest.approx([timing["t_done"]], abs=1e-12)
+    spacing = constants["trial"] * post.CLOCK_PERIOD
+    assert trials == pytest.approx([timing["t_done"] - k * spacing for k in (3, 2, 1)], abs=1e-12)
+
+
+@pytest.mark.parametrize("edit", [
+    ("localparam int WAIT_CYCLES  = 2;", ""),
+    ("localparam int TRIAL_CYCLES = 4;", ""),
+    ("localparam int WAIT_CYCLES  = 2;", "localparam int WAIT_CYCLES  = 2'bx1;"),
+    ("localparam int WAIT_CYCLES  = 2;", "localparam int WAIT_CYCLES  = 2;\nlocalparam int WAIT_CYCLES = 3;"),
+    ("logic [2:0] en_sync;", "logic en_sync;"),
+    ("localparam int TRIAL_CYCLES = 4;", "localparam int TRIAL_CYCLES = 1;"),
+    ("localparam int WAIT_CYCLES  = 2;", "localparam int WAIT_CYCLES  = 9;"),
+])
+def test_logic_constants_refuse_a_missing_or_garbled_constant(edit, tmp_path):
+    with open(f"{CASES}/cal_sar_short.sv") as handle:
+        text = handle.read()
+    assert edit[0] in text
+    path = tmp_path / "cal_sar.sv"
+    path.write_text(text.replace(edit[0], edit[1]))
+    with pytest.raises(MeasureError):
+        post.logic_constants(path)
+
+
+@pytest.mark.parametrize("name", ["cal_sar_garbled.sv", "no_such_file.sv"])
+def test_logic_constants_refuse_bad_files(name):
+    with pytest.raises(MeasureError):
+        post.logic_constants(f"{CASES}/{name}")
 
 
 # BAND EDGES

@@ -1,0 +1,94 @@
+// Start-up amplitude calibration: a three-bit successive approximation of the driver gain code.
+`timescale 1ns / 1ps
+
+module cal_sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       comp,   // 1: amplitude above target
+    output logic [2:0] gain,
+    output logic       done
+);
+
+    localparam int WAIT_CYCLES  = 2;
+    localparam int TRIAL_CYCLES = 4;
+
+    typedef enum logic [1:0] {IDLE, WAIT, TRIAL, FINISHED} state_t;
+
+    // ENABLE SYNCHRONISER
+    logic [2:0] en_sync;
+    logic       en_last;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en_sync <= 3'b000;
+            en_last <= 1'b0;
+        end else begin
+            en_sync <= {en_sync[1:0], en};
+            en_last <= en_sync[2];
+        end
+    end
+
+    wire enabled   = en_sync[2];
+    wire en_rising = en_sync[2] & ~en_last;
+
+    // SEARCH
+    // The clock that sees en_rising is the first of the wait, so the first trial
+    // bit is set WAIT_CYCLES clocks after the synchronised enable.
+    state_t     state;
+    logic [2:0] count;
+    logic [1:0] bit_index;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state     <= IDLE;
+            count     <= '0;
+            bit_index <= '0;
+            gain      <= '0;
+        end else if (!enabled) begin
+            state     <= IDLE;
+            count     <= '0;
+            bit_index <= '0;
+            gain      <= '0;
+        end else if (en_rising) begin
+            state     <= WAIT;
+            count     <= 3'd1;
+            bit_index <= '0;
+            gain      <= '0;
+        end else begin
+            case (state)
+                WAIT: begin
+                    if (count == 3'(WAIT_CYCLES - 1)) begin
+                        state     <= TRIAL;
+                        count     <= '0;
+                        bit_index <= 2'd2;
+                        gain      <= 3'b100;
+                    end else begin
+                        count <= count + 3'd1;
+                    end
+                end
+
+                TRIAL: begin
+                    if (count == 3'(TRIAL_CYCLES - 1)) begin
+                        count <= '0;
+                        if (bit_index == 2'd0) begin
+                            state   <= FINISHED;
+                            gain[0] <= gain[0] & ~comp;
+                        end else begin
+                            gain[bit_index]      <= gain[bit_index] & ~comp;
+                            gain[bit_index - 1]  <= 1'b1;
+                            bit_index            <= bit_index - 2'd1;
+                        end
+                    end else begin
+                        count <= count + 3'd1;
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    assign done = (state == FINISHED);
+
+endmodule
