@@ -16,13 +16,13 @@ from kokako import bench, measure  # noqa: E402
 from kokako.measure import MeasureError  # noqa: E402
 
 CODES = 16
-SQUARES_CODE0 = 11000          # XMtail W/L in osc_core
-CONTRACT_A_PER_SQUARE = 0.43e-6
-T_STOP = 2.5e-9
+T_STOP = 1.6e-9
 T_MEASURE = 0.8e-9             # the last part of the run, about 15 periods
 SETTLE_TOLERANCE = 0.005       # first and second half of the window
 BAND_GHZ = (58.32, 62.64)      # output band, three times the fundamental
 EDGE_POINTS = 6                # vtune points of the band-edge search
+EDGE_MARGIN = 2e-4             # aim this far outside a band edge, as a fraction
+EDGE_TRIES = 4                 # refinements of the vtune at a band edge
 EDGES = os.path.join(ROOT, "benches", "band_edges.toml")
 EDGES_COMMAND = "python3 benches/tune.py --edges"
 
@@ -104,28 +104,31 @@ def common(vdd, code):
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT}/spice/osc.spice
 .include {ROOT}/benches/loads/divider_input.spice
+.include {ROOT}/benches/loads/mixer_quad.spice
 Vcc vcc 0 {vdd}
-Vbb vbb 0 {vdd - 0.05}
 {sources}
+
+* bias network from the bench reference, enabled
+Iref 0 iref dc 100u
+Rref iref 0 100k
+Ven en_src 0 {vdd}
+Ren en_src en 50
+Xbias iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc 0 bias
+
 Xosc cp cn bp bn vtune b0 b1 b2 b3 ntail vbb vcc 0 osc
+
+* collector load: buffer, driver at gain code 7 and the mixer quad
+Xbuf cp cn dp dn vbb nbuf vcas vcc 0 buffer
+Vgain gain_src 0 {vdd}
+Rgain0 gain_src g0 50
+Rgain1 gain_src g1 50
+Rgain2 gain_src g2 50
+Xdrv dp dn lop lon vlo_cm g0 g1 g2 ndrv vcc 0 driver
+Xquad lop lon 0 mixer_quad
 """
 
 
-def bias_deck(vdd):
-    return f"""tune: tail gate for the bias contract
-{common(vdd, 0)}
-Vtn ntail 0 0.45
-Vt vtune 0 0
-.control
-set num_threads=1
-dc Vtn 0.3 0.7 0.002
-wrdata bias.txt -i(vcc)
-.endc
-.end
-"""
-
-
-def tran_deck(vdd, code, ntail, vtunes, name):
+def tran_deck(vdd, code, vtunes, name):
     vbb = vdd - 0.05
     runs = []
     for index, vtune in enumerate(vtunes):
@@ -140,13 +143,7 @@ wrdata {name}_{index}.txt vb vc vcp vcn""")
     body = "\n".join(runs)
     return f"""tune: code {code}
 {common(vdd, code)}
-Vtn ntail 0 {ntail:.6f}
 Vt vtune 0 0
-* buffer input stand-in: 15 fF and 5 kohm on each collector
-Cbufp cp 0 15f
-Cbufn cn 0 15f
-Rbufp cp 0 5k
-Rbufn cn 0 5k
 Xdiv bp bn vcc 0 divider_input
 * start near the final amplitude
 .ic v(bp)={vbb + 0.11:.4f} v(bn)={vbb - 0.11:.4f} v(cp)={vdd - 0.3:.4f} v(cn)={vdd + 0.3:.4f}
@@ -166,17 +163,6 @@ def run(folder, name, deck):
     bench.run_ngspice(folder, name + ".sp", name + ".log")
 
 
-def tail_gate(folder, vdd):
-    """ntail at which the code-0 tail carries the bias contract's current."""
-    run(folder, "bias", bias_deck(vdd))
-    data = np.loadtxt(os.path.join(folder, "bias.txt"), ndmin=2)
-    gate, current = data[:, 0], data[:, 1]
-    target = SQUARES_CODE0 * CONTRACT_A_PER_SQUARE
-    if not current.min() < target < current.max():
-        raise MeasureError(f"tail current never reaches {target * 1e3:.2f} mA")
-    return float(np.interp(target, current, gate)), target
-
-
 def measure_run(path, vdd):
     """Fundamental, H3/H1 at the collectors and the collectors' largest excursion from VCC."""
     waves = measure.read_wrdata(path)
@@ -191,9 +177,9 @@ def measure_run(path, vdd):
     return f0, tones[3] / tones[1], excursion
 
 
-def sweep_code(folder, vdd, code, ntail, vtunes):
-    name = f"code{code}"
-    run(folder, name, tran_deck(vdd, code, ntail, vtunes, name))
+def sweep_code(folder, vdd, code, vtunes, name=None):
+    name = name or f"code{code}"
+    run(folder, name, tran_deck(vdd, code, vtunes, name))
     return [measure_run(os.path.join(folder, f"{name}_{index}.txt"), vdd)
             for index in range(len(vtunes))]
 
@@ -205,10 +191,10 @@ def cpu_seconds():
 
 # TUNING RANGE
 
-def tuning(folder, vdd, ntail):
+def tuning(folder, vdd):
     low, high, ratio = [], [], []
     for code in range(CODES):
-        (f_a, r_a, x_a), (f_b, r_b, x_b) = sweep_code(folder, vdd, code, ntail, (0.0, vdd))
+        (f_a, r_a, x_a), (f_b, r_b, x_b) = sweep_code(folder, vdd, code, (0.0, vdd))
         low.append(f_a)
         high.append(f_b)
         ratio += [r_a, r_b]
@@ -220,7 +206,26 @@ def tuning(folder, vdd, ntail):
 
 # BAND EDGES
 
-def find_edges(folder, vdd, ntail, low, high):
+def beyond(label, reached, target):
+    """Whether a reached frequency lies on or outside the band edge it was aimed at."""
+    if label == "low":
+        return reached <= target
+    if label == "high":
+        return reached >= target
+    raise MeasureError(f"no band edge {label!r}")
+
+
+def edge_aim(label, target, points):
+    """vtune to try next: the target moved outward by EDGE_MARGIN, within the measured range."""
+    points = sorted(points)
+    vtunes = [vtune for vtune, _ in points]
+    frequencies = [frequency for _, frequency in points]
+    aim = target * (1 - EDGE_MARGIN if label == "low" else 1 + EDGE_MARGIN)
+    aim = min(max(aim, frequencies[0]), frequencies[-1])
+    return vtune_for(vtunes, frequencies, aim)
+
+
+def find_edges(folder, vdd, low, high):
     ranges = list(zip(low, high))
     vtunes = np.linspace(0.0, vdd, EDGE_POINTS)
     settings = {}
@@ -231,9 +236,19 @@ def find_edges(folder, vdd, ntail, low, high):
             vtune = 0.0 if end == "low" else vdd
             reached = ranges[code][0 if end == "low" else 1]
         else:
-            points = sweep_code(folder, vdd, code, ntail, vtunes)
-            vtune = vtune_for(vtunes, [point[0] for point in points], target)
-            reached = sweep_code(folder, vdd, code, ntail, (vtune,))[0][0]
+            sweep = sweep_code(folder, vdd, code, vtunes)
+            points = [(float(v), point[0]) for v, point in zip(vtunes, sweep)]
+            # Interpolation alone left the tt low edge 32 MHz inside the band, so each
+            # setting is simulated and refined until it lands on or outside the edge.
+            for attempt in range(EDGE_TRIES):
+                vtune = edge_aim(label, target, points)
+                reached = sweep_code(folder, vdd, code, (vtune,), name=f"{label}{attempt}")[0][0]
+                if beyond(label, reached, target):
+                    break
+                points.append((vtune, reached))
+            else:
+                raise MeasureError(f"{label} edge: bank {code} stays inside {target_ghz} GHz"
+                                   f" after {EDGE_TRIES} tries ({3 * reached / 1e9:.4f} GHz)")
         settings[label] = (code, vtune, 3 * reached / 1e9)
         print(f"{label} edge: bank {code}, vtune {vtune:.4f} V, {3 * reached / 1e9:.4f} GHz"
               f" (target {target_ghz} GHz)", file=sys.stderr, flush=True)
@@ -278,11 +293,7 @@ def main(argv):
         raise MeasureError("ngspice not found")
     shutil.copy(spiceinit(), os.path.join(folder, ".spiceinit"))
 
-    ntail, current = tail_gate(folder, vdd)
-    print(f"ntail {ntail:.4f} V for {current * 1e3:.2f} mA at code 0 (bias contract stand-in)",
-          file=sys.stderr)
-
-    low, high, ratio = tuning(folder, vdd, ntail)
+    low, high, ratio = tuning(folder, vdd)
     overlap = code_overlap(list(zip(low, high)))
     print(f"f_low_ghz = {3 * min(low) / 1e9:.4f}")
     print(f"f_high_ghz = {3 * max(high) / 1e9:.4f}")
@@ -291,7 +302,7 @@ def main(argv):
     print(f"tuning CPU {cpu_seconds():.0f} s", file=sys.stderr)
 
     if args.edges:
-        settings = find_edges(folder, vdd, ntail, low, high)
+        settings = find_edges(folder, vdd, low, high)
         write_edges(os.environ["SIGNOFF_CORNER"], settings)
         print(f"CPU with the band edges {cpu_seconds():.0f} s", file=sys.stderr)
 

@@ -309,6 +309,34 @@ def system_figures(waves, vdd, t_done_expected, decision_clock):
     }
 
 
+# QUIET QUAD
+
+def ringing(t, v, t_from):
+    """Largest deviation of v from a cubic fitted over the window.
+
+    The cubic takes out what is left of the bias settling (vlo_cm moves with a 3 ns time
+    constant after en), which is no oscillation.
+    """
+    t, v = measure._window(t, v, t_from)
+    scale = (t - t[0]) / (t[-1] - t[0])
+    fit = np.polyval(np.polyfit(scale, v, 3), scale)
+    return float(np.max(np.abs(v - fit)))
+
+
+def quiet_figures(waves, span=1e-9):
+    """Ringing at the quad and at the driver's bases over the last span of the record."""
+    t = measure.column(waves, "time")
+    t_last = settled_window(t, span)
+    figures = {}
+    for place in ("quad", "base"):
+        dm = ringing(t, measure.column(waves, f"{place}_dm"), t_last)
+        cm = ringing(t, measure.column(waves, f"{place}_cm"), t_last)
+        figures[f"{place}_dm_mv"] = dm / 1e-3
+        figures[f"{place}_cm_mv"] = cm / 1e-3
+    figures["quad_mv"] = max(figures["quad_dm_mv"], figures["quad_cm_mv"])
+    return figures
+
+
 # COMMAND LINE
 
 def print_figures(figures):
@@ -320,8 +348,8 @@ def print_figures(figures):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("startup", "chain", "system"):
-        print("usage: python3 -m kokako.post startup|chain|system", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("startup", "chain", "system", "quiet"):
+        print("usage: python3 -m kokako.post startup|chain|system|quiet", file=sys.stderr)
         return 2
     bench = argv[1]
     try:
@@ -331,6 +359,8 @@ def main(argv):
             figures = startup_figures(waves, t_en=T_EN)
         elif bench == "chain":
             figures = chain_figures(waves, supply_volts(), t_en=T_EN)
+        elif bench == "quiet":
+            figures = quiet_figures(waves)
         else:
             timing = system_timing(logic_constants())
             figures = system_figures(waves, supply_volts(), t_done_expected=timing["t_done_limit"],

@@ -333,6 +333,74 @@ def test_decision_clock_moves_the_decision():
         post.decision_times(system_waves(), 1.2, decision_clock=0)
 
 
+# QUIET QUAD
+
+F_CM = 62e9
+
+
+def quiet_waves(dm=3e-3, cm=7e-3, settle=0.3, stop=3e-9):
+    """Rings at 62 GHz over the whole record, with the common mode settling by settle
+    volts with a 3 ns time constant. The bases ring at a tenth of the quad's amplitude."""
+    t = record(stop=stop, step=1e-12)
+    w = 2 * np.pi * F_CM
+    drift = 0.55 - settle * np.exp(-t / 3e-9)
+    return {
+        "time": t,
+        "quad_dm": dm * np.sin(w * t + 0.4),
+        "quad_cm": drift + cm * np.cos(w * t),
+        "base_dm": 0.1 * dm * np.sin(w * t),
+        "base_cm": 0.9 - 0.1 * settle * np.exp(-t / 3e-9) + 0.1 * cm * np.sin(w * t),
+    }
+
+
+# The fitted cubic adds up to 5% to a 62 GHz sine at the ends of the window.
+def test_quiet_known_answer():
+    figures = post.quiet_figures(quiet_waves())
+    assert figures["quad_dm_mv"] == pytest.approx(3.0, rel=0.06)
+    assert figures["quad_cm_mv"] == pytest.approx(7.0, rel=0.06)
+    assert figures["quad_mv"] == pytest.approx(7.0, rel=0.06)
+    assert figures["base_dm_mv"] == pytest.approx(0.3, rel=0.06)
+    assert figures["base_cm_mv"] == pytest.approx(0.7, rel=0.06)
+
+
+@pytest.mark.parametrize("dm, cm", [(3e-3, 7e-3), (7e-3, 3e-3)])
+def test_quiet_takes_the_larger_mode(dm, cm):
+    figures = post.quiet_figures(quiet_waves(dm=dm, cm=cm))
+    assert figures["quad_mv"] == pytest.approx(7.0, rel=0.06)
+    assert figures["quad_dm_mv"] == pytest.approx(dm / 1e-3, rel=0.06)
+
+
+def test_quiet_reads_only_the_last_ns():
+    waves = quiet_waves(dm=0.0, cm=0.0, settle=0.0)
+    w = 2 * np.pi * F_CM
+    t = waves["time"]
+    # a kick that rings down with 50 ps, and an oscillation that grows to 20 mV at the end
+    waves["quad_dm"] = np.where(t > 0.5e-9, 0.1 * np.exp(-(t - 0.5e-9) / 50e-12), 0.0) * np.sin(w * t)
+    waves["quad_cm"] = 0.55 + 20e-3 * np.exp((t - t[-1]) / 0.5e-9) * np.sin(w * t)
+    figures = post.quiet_figures(waves)
+    assert figures["quad_dm_mv"] < 1e-3
+    assert figures["quad_cm_mv"] == pytest.approx(20.0, rel=0.06)
+
+
+def test_quiet_ignores_the_bias_settling():
+    # 0.3 V still settling with 3 ns left 2.4 mV of curvature about a straight line
+    figures = post.quiet_figures(quiet_waves(dm=0.0, cm=0.0, settle=0.3))
+    assert figures["quad_mv"] < 0.01
+
+
+@pytest.mark.parametrize("name", ["quad_dm", "quad_cm", "base_dm", "base_cm", "time"])
+def test_quiet_needs_every_column(name):
+    waves = quiet_waves()
+    del waves[name]
+    with pytest.raises(MeasureError):
+        post.quiet_figures(waves)
+
+
+def test_quiet_fails_on_a_short_record():
+    with pytest.raises(MeasureError):
+        post.quiet_figures(quiet_waves(stop=0.8e-9))
+
+
 # LOGIC TIMING
 
 def test_logic_constants_of_a_known_file():
