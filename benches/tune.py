@@ -16,8 +16,10 @@ from kokako import bench, measure  # noqa: E402
 from kokako.measure import MeasureError  # noqa: E402
 
 CODES = 16
-T_STOP = 1.6e-9
-T_MEASURE = 0.8e-9             # the last part of the run, about 15 periods
+T_STOP = 1.2e-9
+T_MEASURE = 0.6e-9             # the last part of the run, about 12 periods
+EDGE_STOP = 2.5e-9             # the band edges need the settled frequency
+EDGE_MEASURE = 0.8e-9
 SETTLE_TOLERANCE = 0.005       # first and second half of the window
 BAND_GHZ = (58.32, 62.64)      # output band, three times the fundamental
 EDGE_POINTS = 6                # vtune points of the band-edge search
@@ -25,6 +27,7 @@ EDGE_MARGIN = 2e-4             # aim this far outside a band edge, as a fraction
 EDGE_TRIES = 4                 # refinements of the vtune at a band edge
 EDGES = os.path.join(ROOT, "benches", "band_edges.toml")
 EDGES_COMMAND = "python3 benches/tune.py --edges"
+BLOCKS = ("osc_core", "bias", "buffer", "driver", "transformer", "inductor")
 
 
 # MEASUREMENT
@@ -86,6 +89,12 @@ def vtune_for(vtunes, frequencies, target):
 
 # DECKS
 
+def missing_blocks(text, blocks=BLOCKS):
+    """Blocks of the deck that a cell netlist does not define."""
+    defined = {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
+    return [block for block in blocks if block not in defined]
+
+
 def spiceinit():
     folder = os.environ["SIGNOFF_DIR"]
     while folder != os.path.dirname(folder):
@@ -128,12 +137,12 @@ Xquad lop lon 0 mixer_quad
 """
 
 
-def tran_deck(vdd, code, vtunes, name):
+def tran_deck(vdd, code, vtunes, name, t_stop=T_STOP):
     vbb = vdd - 0.05
     runs = []
     for index, vtune in enumerate(vtunes):
         runs.append(f"""alter Vt dc={vtune:.6f}
-tran 0.25p {T_STOP:.4g} 0 0.5p
+tran 0.25p {t_stop:.4g} 0 0.5p
 linearize v(bp) v(bn) v(cp) v(cn)
 let vb = v(bp) - v(bn)
 let vc = v(cp) - v(cn)
@@ -163,24 +172,27 @@ def run(folder, name, deck):
     bench.run_ngspice(folder, name + ".sp", name + ".log")
 
 
-def measure_run(path, vdd):
+def measure_run(path, vdd, span=T_MEASURE):
     """Fundamental, H3/H1 at the collectors and the collectors' largest excursion from VCC."""
     waves = measure.read_wrdata(path)
     t = measure.column(waves, "time")
-    f0 = settled_frequency(t, measure.column(waves, "vb"), t[-1] - T_MEASURE)
+    f0 = settled_frequency(t, measure.column(waves, "vb"), t[-1] - span)
     tones = measure.harmonic_amplitudes(t, measure.column(waves, "vc"), f0, (1, 3),
-                                        t_from=t[-1] - T_MEASURE)
+                                        t_from=t[-1] - span)
     if tones[1] < 0.05:
         raise MeasureError(f"{os.path.basename(path)}: no oscillation ({tones[1] * 1e3:.1f} mV)")
-    excursion = max(measure.peak(t, np.abs(measure.column(waves, name) - vdd), t[-1] - T_MEASURE)
+    excursion = max(measure.peak(t, np.abs(measure.column(waves, name) - vdd), t[-1] - span)
                     for name in ("vcp", "vcn"))
     return f0, tones[3] / tones[1], excursion
 
 
 def sweep_code(folder, vdd, code, vtunes, name=None):
+    """(frequency, H3/H1, excursion) at each vtune. A named sweep is a band-edge one, and
+    runs long enough for the settled frequency."""
+    t_stop, span = (T_STOP, T_MEASURE) if name is None else (EDGE_STOP, EDGE_MEASURE)
     name = name or f"code{code}"
-    run(folder, name, tran_deck(vdd, code, vtunes, name))
-    return [measure_run(os.path.join(folder, f"{name}_{index}.txt"), vdd)
+    run(folder, name, tran_deck(vdd, code, vtunes, name, t_stop))
+    return [measure_run(os.path.join(folder, f"{name}_{index}.txt"), vdd, span)
             for index in range(len(vtunes))]
 
 
@@ -236,7 +248,7 @@ def find_edges(folder, vdd, low, high):
             vtune = 0.0 if end == "low" else vdd
             reached = ranges[code][0 if end == "low" else 1]
         else:
-            sweep = sweep_code(folder, vdd, code, vtunes)
+            sweep = sweep_code(folder, vdd, code, vtunes, name=f"{label}_sweep")
             points = [(float(v), point[0]) for v, point in zip(vtunes, sweep)]
             # Interpolation alone left the tt low edge 32 MHz inside the band, so each
             # setting is simulated and refined until it lands on or outside the edge.
@@ -286,12 +298,18 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="tune.py")
     parser.add_argument("--edges", action="store_true",
                         help="also find the band-edge settings and write benches/band_edges.toml")
+    parser.add_argument("--edges-file", default=EDGES,
+                        help="where --edges writes the settings (default benches/band_edges.toml)")
     args = parser.parse_args(argv[1:])
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     if shutil.which("ngspice") is None:
         raise MeasureError("ngspice not found")
     shutil.copy(spiceinit(), os.path.join(folder, ".spiceinit"))
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        missing = missing_blocks(handle.read())
+    if missing:
+        raise MeasureError(f"the cell netlist lacks {', '.join(missing)}: list them in the bench's cell")
 
     low, high, ratio = tuning(folder, vdd)
     overlap = code_overlap(list(zip(low, high)))
@@ -303,7 +321,7 @@ def main(argv):
 
     if args.edges:
         settings = find_edges(folder, vdd, low, high)
-        write_edges(os.environ["SIGNOFF_CORNER"], settings)
+        write_edges(os.environ["SIGNOFF_CORNER"], settings, args.edges_file)
         print(f"CPU with the band edges {cpu_seconds():.0f} s", file=sys.stderr)
 
 

@@ -111,3 +111,70 @@ def test_write_edges_keeps_other_corners(tmp_path):
     assert "[fast_hot]\nlow = {bank = 3, vtune = 1.3}" in text
     assert "bank = 9" not in text
     assert bench.band_edges("tt", str(path)) == [("low", 12, 0.25), ("high", 1, 1.1)]
+
+
+# BLOCKS
+
+def test_missing_blocks_names_each_absent_block():
+    text = ".subckt osc_core a b\n.ends\n.SUBCKT Bias x\n.ends\n* .subckt buffer\n"
+    assert tune.missing_blocks(text, ("osc_core", "bias", "buffer", "driver")) == ["buffer", "driver"]
+
+
+def test_missing_blocks_of_a_full_netlist():
+    text = "\n".join(f".subckt {block} a\n.ends" for block in tune.BLOCKS)
+    assert tune.missing_blocks(text) == []
+
+
+# BAND-EDGE REFINEMENT
+
+def test_beyond_each_edge():
+    assert tune.beyond("low", 19.43e9, 19.44e9)
+    assert not tune.beyond("low", 19.45e9, 19.44e9)
+    assert tune.beyond("high", 20.89e9, 20.88e9)
+    assert not tune.beyond("high", 20.87e9, 20.88e9)
+    with pytest.raises(MeasureError):
+        tune.beyond("middle", 20e9, 20e9)
+
+
+def test_edge_aim_moves_outward():
+    points = [(0.0, 19.0e9), (1.2, 20.2e9)]
+    low = tune.edge_aim("low", 19.6e9, points)
+    high = tune.edge_aim("high", 19.6e9, points)
+    assert low < 0.6 < high
+    assert high - low == pytest.approx(2 * 19.6e9 * tune.EDGE_MARGIN / 1e9, rel=1e-6)
+    assert tune.edge_aim("low", 19.0e9, points[::-1]) == 0.0
+
+
+def curved(vtune, bend):
+    """A varactor curve, concave for bend 1 and convex for bend -1, that a linear
+    interpolation between six points misses by about 0.1%."""
+    x = 0.5 * np.pi * vtune / 1.2
+    return 19.0e9 + 2.4e9 * (np.sin(x) if bend > 0 else 1 - np.cos(x))
+
+
+# Concave misses the low edge on the inside and convex the high one.
+@pytest.mark.parametrize("label, target_ghz, bend", [("low", 58.32, 1), ("high", 62.64, -1)])
+def test_find_edges_lands_beyond_the_edge(monkeypatch, label, target_ghz, bend):
+    def fake_sweep(folder, vdd, code, vtunes, name=None):
+        return [(curved(v, bend), 0.3, 0.3) for v in vtunes]
+
+    monkeypatch.setattr(tune, "sweep_code", fake_sweep)
+    settings = tune.find_edges("/nonexistent", 1.2, [19.0e9], [21.4e9])
+    code, vtune, reached = settings[label]
+    target = target_ghz * 1e9 / 3
+    assert code == 0
+    assert tune.beyond(label, reached * 1e9 / 3, target)
+    assert abs(reached - target_ghz) < 0.05
+    vtunes = np.linspace(0.0, 1.2, tune.EDGE_POINTS)
+    plain = tune.vtune_for(vtunes, curved(vtunes, bend), target)
+    assert not tune.beyond(label, curved(plain, bend), target)
+
+
+def test_find_edges_fails_when_never_beyond(monkeypatch):
+    # every verification run reads the middle of the band
+    def fake_sweep(folder, vdd, code, vtunes, name=None):
+        return [(curved(v, 1) if name.endswith("_sweep") else 20.2e9, 0.3, 0.3) for v in vtunes]
+
+    monkeypatch.setattr(tune, "sweep_code", fake_sweep)
+    with pytest.raises(MeasureError):
+        tune.find_edges("/nonexistent", 1.2, [19.0e9], [21.4e9])
