@@ -38,18 +38,19 @@ Xquad lop lon 0 mixer_quad
 Xdiv bp bn vload 0 divider_input
 
 * KICKS AT THE DRIVER BASES
-* 100 uA for 10 ps (1 fC), about 10 mV on a base, first in common mode, then differential
-Icmp 0 dp pulse(0 100u 1.5n 1p 1p 10p 1)
-Icmn 0 dn pulse(0 100u 1.5n 1p 1p 10p 1)
-Idmp 0 dp pulse(0 100u 1.7n 1p 1p 10p 1)
-Idmn dn 0 pulse(0 100u 1.7n 1p 1p 10p 1)
+* 100 uA for 10 ps (1 fC), about 10 mV on a base, first in common mode, then differential.
+* They come 3 ns after enable, once the tails carry their current, and 2 ns before the last ns.
+Icmp 0 dp pulse(0 100u 3n 1p 1p 10p 1)
+Icmn 0 dn pulse(0 100u 3n 1p 1p 10p 1)
+Idmp 0 dp pulse(0 100u 3.2n 1p 1p 10p 1)
+Idmn dn 0 pulse(0 100u 3.2n 1p 1p 10p 1)
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(lop) v(lon) v(dp) v(dn)
-tran 1p 4n 0 1p
+tran 1p 6n 0 1p
 let quad_dm = v(lop) - v(lon)
 let quad_cm = 0.5 * (v(lop) + v(lon))
 let base_dm = v(dp) - v(dn)

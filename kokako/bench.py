@@ -198,7 +198,7 @@ def main(argv):
             timing = post.system_timing(post.logic_constants())
             params.update(t_en=post.SYSTEM_EN, t_clock=post.CLOCK_DELAY, period=post.CLOCK_PERIOD,
                           edge=post.EDGE)
-            markers["$TSTOP"] = f"{timing['t_stop'] / 1e-9:.4g}n"
+            markers["$TSTOP"] = f"{timing['t_stop'] / 1e-9:.6g}n"
             print(f"calibration done by {timing['t_done'] / 1e-9:.4g} ns from the logic's constants,"
                   f" decision on clock {timing['decision_clock']} of each trial", file=sys.stderr)
         write_deck(os.path.join(folder, f"{bench}.sp"), f"benches/{bench}.sp", env, params,

@@ -1,4 +1,5 @@
 import os
+import re
 
 import pytest
 
@@ -130,3 +131,18 @@ def test_write_deck_refuses_a_missing_marker(tmp_path):
     with pytest.raises(MeasureError):
         bench.write_deck(tmp_path / "marked.sp", f"{CASES}/probe_deck.sp", ENV, {"bank": 0, "vtune": 0},
                          markers={"$TSTOP": "32n"})
+
+
+# KICKS
+
+def kick_currents(deck):
+    with open(deck) as handle:
+        text = handle.read()
+    found = re.findall(r"^Ik[pn]\s+\S+\s+\S+\s+pulse\(0\s+(\S+)\s+\S+\s+1p\s+1p\s+(\S+)\s+1\)", text, re.MULTILINE)
+    assert len(found) == 2, deck
+    return found
+
+
+def test_chain_kicks_like_the_startup_and_system_benches():
+    kicks = {deck: kick_currents(f"benches/{deck}.sp") for deck in ("startup", "chain", "system")}
+    assert kicks["chain"] == kicks["startup"] == kicks["system"] == [("16u", "10p")] * 2

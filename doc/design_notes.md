@@ -58,6 +58,9 @@ showed them; every run here is a schematic simulation.
 - The rppd head resistance added about 17% to short resistors, so vbb sat 78 mV low. The resistors
   were shortened.
 - The comparator regenerated slowly at slow_cold. A larger latch and tail decide in 0.91 ns there.
+- The start-up copies of the mirror loops do not let go. Once settled, their sense HBTs still carry
+  185 to 556 uA each (chain bench, tt, lower band edge), about 1.7 mA in all, because the sense nmos
+  shares the line's gate and only the loop's pull-up is switched off. Not fixed yet.
 - The comparator's input offset had a sigma of 5.6 mV (eight samples at tt, comp_offset), about
   18 mV at the quad. Tripling the input pair's area helped only 1.5 times, which pointed at the latch,
   and a single preamplifier stage reached 1.9 mV. Two resistor-loaded pmos preamplifier stages in weak
@@ -118,3 +121,24 @@ showed them; every run here is a schematic simulation.
 - The same run settled at gain code 7 with 287 mV of 60 GHz at the quad (bank 8, vtune 0.6 V,
   60.54 GHz). The amplitude grew from 220 mV at code 0 to 289 mV at code 4 and hardly moved at
   codes 6 and 7, so the chain limits before the driver's tail does.
+- The chain bench kicked the collectors with 2 uA for 10 ps, an eighth of the startup and system
+  benches' kick, so its start-up was not the one the other benches see. All three now use 16 uA.
+- hbt_vce_least read -0.047 V at tt because it took the least Vce from enable on of every HBT,
+  including the vref diode before it carried current, which is in no model range. The chain bench
+  now saves each HBT's collector current and counts a device only while it carries more than 1% of
+  its own settled current (at least 0.1 uA). At tt on the lower band edge the figure is then 0.228 V,
+  set by the detector line's start-up sense HBT 0.97 ns after enable while it carries 2.3 mA. Once
+  settled, the least is 0.367 V at the sense HBTs of the bias lines, and the oscillator pair's least
+  while conducting is 0.469 V. Not fixed yet.
+
+## Quiet common mode
+
+The quiet bench biases the chain with the oscillator's tail off, kicks the driver's bases in common
+mode and then differentially, and reads the ringing at the quad over the last ns of a 6 ns record.
+
+- The first reading at tt gave 2.4 mV of common mode at the quad, all of it the curvature of vlo_cm
+  still settling (3 ns time constant after enable). The measurement now subtracts a cubic fitted over
+  the window, and tt reads 0.005 mV.
+- With the buffer's 80 ohm center tap shorted, the quad's common mode grows to 141 mV at 82 GHz
+  and the driver bases' to 244 mV (quiet bench, tt, scratch copy of the buffer), so the bench does
+  catch a common-mode oscillation.
