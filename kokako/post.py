@@ -90,8 +90,8 @@ def startup_figures(waves, t_en):
 # An HBT counts only while it carries at least 1% of its own settled collector current,
 # because a device with almost no current is in no model range and sets no figure. The
 # 0.1 uA floor keeps a device that ends off (the start-up copies of the bias network) from
-# counting its leakage. The least working current in the deck, 0.8 uA per unit of Nx in
-# the vref branch's 8:1 pair, is above it.
+# counting its leakage. The smallest working current, about 6 uA in the vref branch's
+# delta-Vbe pair, is well above it.
 IC_FRACTION = 0.01
 IC_FLOOR = 0.1e-6
 
