@@ -98,6 +98,17 @@ showed them; every run here is a schematic simulation.
 - The startup measurement read the kick as an instantaneous value, which can land on a zero
   crossing, and gave a frequency for a dead oscillator from solver noise. It now takes the largest
   swing within a period and refuses a base amplitude under 10 mV.
+- With the real bias network and the real buffer, driver and quad on its collectors (tune bench,
+  tt), the collectors' H3/H1 fell from 34.8% to 18.0% at bank 2, vtune 0. The same deck with the old
+  stand-in load (15 fF and 5 kohm a side) and the real bias network gives 34.8%, so the buffer's input
+  causes it: its 20 GHz trap loads the collectors at 60 GHz with 250 to 370 ohm a side. third_harmonic
+  (at least 25%) fails on the real load. Not fixed yet.
+- In a tune deck the second transient of a session stopped at its first timepoint (code 3 at
+  vtune = VCC, tt), after the first transient had left its state behind. Each transient now starts
+  from a `reset`.
+- The band-edge search interpolated vtune between six sweep points and took the result, so the tt
+  "58.32 GHz" setting gave 58.352 GHz, inside the band. The search now simulates its setting, moves
+  the aim 0.02% outside the edge and refines until the setting lands on or outside the edge.
 
 ## Phase-noise estimate
 
