@@ -103,6 +103,11 @@ showed them; every run here is a schematic simulation.
   stand-in load (15 fF and 5 kohm a side) and the real bias network gives 34.8%, so the buffer's input
   causes it: its 20 GHz trap loads the collectors at 60 GHz with 250 to 370 ohm a side. third_harmonic
   (at least 25%) fails on the real load. Not fixed yet.
+- The tune bench on real blocks took 1381 CPU s for the 16 codes at tt, against a budget of 8 CPU
+  minutes, with the record already cut from 2.5 to 1.2 ns (the frequency's halves agree within 0.1%
+  by then). The bias network takes 70% of it: one 1 ns transient of code 0 took 35.5 s, and 10.2 s
+  with ideal sources at the network's operating point in its place. With `--edges` the run passed
+  signoff's 30-minute limit. Open until the slimmed bias network lands.
 - In a tune deck the second transient of a session stopped at its first timepoint (code 3 at
   vtune = VCC, tt), after the first transient had left its state behind. Each transient now starts
   from a `reset`.
