@@ -61,11 +61,15 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def write_deck(path, template, env, params, probes=False):
-    """Write a deck from a template; with probes, one vce_ vector for every npn13G2 in it."""
+def write_deck(path, template, env, params, probes=False, markers=None):
+    """Write a deck from a template; with probes, vce_ and ic_ vectors for every npn13G2 in it."""
     root = os.getcwd()
     with open(template) as handle:
         body = handle.read().replace("$ROOT", root)
+    for marker, value in (markers or {}).items():
+        if marker not in body:
+            raise MeasureError(f"{template} has no {marker}")
+        body = body.replace(marker, value)
     if probes:
         body = fill_probes(body, deck_netlist(body, env["SIGNOFF_NETLIST"]))
     lines = [f"* {os.path.basename(template)} at {env['SIGNOFF_CORNER']}",
@@ -113,15 +117,19 @@ def included(text, folder):
 
 
 def vce_probes(text):
-    """Saved nodes, let lines and vector names that give Vce of every npn13G2 in a deck."""
+    """Saved vectors, let lines and vector names that give Vce and Ic of every npn13G2 in a deck.
+
+    The kit's npn13G2 is a subcircuit around the VBIC instance Qnpn13G2, which ngspice
+    names q.<path>.qnpn13g2 once flattened.
+    """
     found = netlist.find(text, "npn13G2", known=KIT_CELLS)
     if not found:
         raise MeasureError("the deck holds no npn13G2")
-    nodes, lets, names = set(), [], []
+    nodes, currents, lets, names = set(), [], [], []
     for path, ports in found:
-        name = "vce_" + path.replace(".", "_")
-        if name in names:
-            raise MeasureError(f"two HBTs both map to the vector {name}")
+        suffix = path.replace(".", "_")
+        if "vce_" + suffix in names:
+            raise MeasureError(f"two HBTs both map to the vector vce_{suffix}")
         terms = []
         for port in ("c", "e"):
             net = ports[port]
@@ -130,9 +138,12 @@ def vce_probes(text):
             else:
                 nodes.add(f"v({net})")
                 terms.append(f"v({net})")
-        names.append(name)
-        lets.append(f"let {name} = {terms[0]} - {terms[1]}")
-    return {"$VCE_NODES": " ".join(sorted(nodes)),
+        current = f"@q.{path}.qnpn13g2[ic]"
+        currents.append(current)
+        names += ["vce_" + suffix, "ic_" + suffix]
+        lets.append(f"let vce_{suffix} = {terms[0]} - {terms[1]}")
+        lets.append(f"let ic_{suffix} = {current}")
+    return {"$VCE_NODES": " ".join(sorted(nodes) + currents),
             "$VCE_LETS": "\n".join(lets),
             "$VCE_NAMES": " ".join(names)}
 
@@ -182,15 +193,24 @@ def main(argv):
         bank, vtune = settings[edge]
         folder = os.path.join(env["SIGNOFF_DIR"], edge)
         os.makedirs(folder, exist_ok=True)
-        write_deck(os.path.join(folder, f"{bench}.sp"), f"benches/{bench}.sp", env,
-                   {"bank": bank, "vtune": vtune}, probes=bench == "chain")
+        params, markers = {"bank": bank, "vtune": vtune}, {}
+        if bench == "system":
+            timing = post.system_timing(post.logic_constants())
+            params.update(t_en=post.SYSTEM_EN, t_clock=post.CLOCK_DELAY, period=post.CLOCK_PERIOD,
+                          edge=post.EDGE)
+            markers["$TSTOP"] = f"{timing['t_stop'] / 1e-9:.6g}n"
+            print(f"calibration done by {timing['t_done'] / 1e-9:.4g} ns from the logic's constants,"
+                  f" decision on clock {timing['decision_clock']} of each trial", file=sys.stderr)
+        write_deck(os.path.join(folder, f"{bench}.sp"), f"benches/{bench}.sp", env, params,
+                   probes=bench == "chain", markers=markers)
         run_ngspice(folder, f"{bench}.sp", f"{bench}.log")
         waves = measure.read_wrdata(os.path.join(folder, f"{bench}.txt"))
         print(f"{bench} at the {edge} band edge: bank {bank}, vtune {vtune:g} V", file=sys.stderr)
         if bench == "chain":
             figures = post.chain_figures(waves, vdd, t_en=post.T_EN)
         else:
-            figures = post.system_figures(waves, vdd, t_done_expected=post.T_DONE_LIMIT)
+            figures = post.system_figures(waves, vdd, t_done_expected=timing["t_done_limit"],
+                                          decision_clock=timing["decision_clock"])
         post.print_figures(figures)
     except MeasureError as error:
         print(f"{bench}: {error}", file=sys.stderr)

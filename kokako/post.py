@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -9,8 +10,7 @@ import numpy as np
 from kokako import measure
 from kokako.measure import MeasureError
 
-T_EN = 0.1e-9          # en step in every deck
-T_DONE_LIMIT = 31e-9   # calibration must be done by then
+T_EN = 0.1e-9          # en step in the startup and chain decks
 
 
 def run_folder():
@@ -104,13 +104,47 @@ def startup_figures(waves, t_en):
 
 # CHAIN
 
-def vce_figures(waves, t_from):
+# An HBT counts only while it carries at least 1% of its own settled collector current,
+# because a device with almost no current is in no model range and sets no figure. The
+# 0.1 uA floor keeps a device that ends off (the start-up copies of the bias network) from
+# counting its leakage. The smallest working current, about 6 uA in the vref branch's
+# delta-Vbe pair, is well above it.
+IC_FRACTION = 0.01
+IC_FLOOR = 0.1e-6
+
+
+def conducting(t, current, t_from, t_settled):
+    """Mask of the samples from t_from on at which current exceeds the device's threshold."""
+    settled = float(np.mean(current[t >= t_settled]))
+    threshold = max(IC_FRACTION * settled, IC_FLOOR)
+    return (t >= t_from) & (current > threshold)
+
+
+def vce_figures(waves, t_from, t_settled=None):
+    """Peak and least Vce of every vce_ column from t_from on.
+
+    With t_settled, each device counts only while it conducts (its ic_ column, against
+    its own current settled after t_settled), and a device that never conducts is left out.
+    """
     t = measure.column(waves, "time")
     names = [name for name in waves if name.startswith("vce_")]
     if not names:
         raise MeasureError("no vce_ columns in the record")
-    peaks = {name: measure.peak(t, waves[name], t_from) for name in names}
-    leasts = {name: measure.least(t, waves[name], t_from) for name in names}
+    if t_settled is not None and not t[0] <= t_settled < t[-1]:
+        raise MeasureError(f"settling time {t_settled:g} s lies outside the record")
+    peaks, leasts = {}, {}
+    for name in names:
+        vce = np.asarray(waves[name], dtype=float)
+        if t_settled is None:
+            keep = t >= t_from
+        else:
+            keep = conducting(t, measure.column(waves, "ic_" + name[4:]), t_from, t_settled)
+        if np.count_nonzero(keep) == 0:
+            continue
+        peaks[name] = float(vce[keep].max())
+        leasts[name] = float(vce[keep].min())
+    if not peaks:
+        raise MeasureError(f"no HBT conducts after {t_from:g} s")
     peak_name, peak_value = measure.worst(peaks, max)
     least_name, least_value = measure.worst(leasts, min)
     return {
@@ -118,6 +152,7 @@ def vce_figures(waves, t_from):
         "vce_peak_device": peak_name[4:],
         "vce_min_v": least_value,
         "vce_min_device": least_name[4:],
+        "vce_idle": sorted(name[4:] for name in names if name not in peaks),
     }
 
 
@@ -139,13 +174,18 @@ def chain_figures(waves, vdd, t_en, clock_period=2e-9):
     keep = t >= t_power
     current = np.trapezoid(supply[keep], t[keep]) / (t[keep][-1] - t[keep][0])
 
-    # The least Vce from enable on includes devices still off during start-up, so the
-    # settled value over the last ns is printed beside it.
-    vce = vce_figures(waves, t_en)
-    settled = vce_figures(waves, t_last)
+    # Vce counts from enable on while each HBT conducts. The settled value over the last
+    # ns and the extremes with every device counted go to stderr beside it.
+    vce = vce_figures(waves, t_en, t_settled=t_last)
+    settled = vce_figures(waves, t_last, t_settled=t_last)
+    every = vce_figures(waves, t_en)
     print(f"vce_peak_v {vce['vce_peak_v']:.4g} V at {vce['vce_peak_device']}", file=sys.stderr)
     print(f"vce_min_v {vce['vce_min_v']:.4g} V at {vce['vce_min_device']}", file=sys.stderr)
     print(f"vce_min_settled_v {settled['vce_min_v']:.4g} V at {settled['vce_min_device']}", file=sys.stderr)
+    print(f"with no current threshold: peak {every['vce_peak_v']:.4g} V at {every['vce_peak_device']},"
+          f" least {every['vce_min_v']:.4g} V at {every['vce_min_device']}", file=sys.stderr)
+    if vce["vce_idle"]:
+        print(f"never conducting after enable: {', '.join(vce['vce_idle'])}", file=sys.stderr)
     return {
         "f_lo_ghz": 3 * f_osc / 1e9,
         "lo_amp_mv": tones[3] / 1e-3,
@@ -160,15 +200,76 @@ def chain_figures(waves, vdd, t_en, clock_period=2e-9):
 # SYSTEM
 
 T_SETTLE = 1e-9        # driver settling after the last gain change
-DECISION_CLOCK = 2     # the comparator fires on the clock edge before the logic samples it
+CAL_SAR = "rtl/cal_sar.sv"
+
+# System deck feeds, written into the deck by kokako.bench
+SYSTEM_EN = 0.5e-9         # start of the en ramp
+CLOCK_DELAY = 1e-9         # start of the first clock ramp
+CLOCK_PERIOD = 2e-9
+EDGE = 50e-12              # en and clock ramps
+RECORD_AFTER_DONE = 3e-9
 
 
-def decision_times(waves, vdd):
+def logic_constants(path=CAL_SAR):
+    """WAIT_CYCLES, TRIAL_CYCLES, the synchroniser's flops and the gain bits of the logic."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from error
+    patterns = {
+        "wait": r"localparam\s+(?:int\s+)?WAIT_CYCLES\s*=\s*(\d+)\s*;",
+        "trial": r"localparam\s+(?:int\s+)?TRIAL_CYCLES\s*=\s*(\d+)\s*;",
+        "sync": r"logic\s*\[\s*(\d+)\s*:\s*0\s*\]\s*en_sync\s*;",
+        "count": r"logic\s*\[\s*(\d+)\s*:\s*0\s*\]\s*count\s*;",
+        "bits": r"output\s+logic\s*\[\s*(\d+)\s*:\s*0\s*\]\s*gain\s*[,)]",
+    }
+    found = {}
+    for name, pattern in patterns.items():
+        matches = re.findall(pattern, text)
+        if len(matches) != 1:
+            raise MeasureError(f"{path}: {len(matches)} readable declarations of {name}, need exactly one")
+        found[name] = int(matches[0])
+    constants = {"wait": found["wait"], "trial": found["trial"], "sync": found["sync"] + 1,
+                 "bits": found["bits"] + 1}
+    limit = 2 ** (found["count"] + 1)
+    # The wait counter starts at 1 and the trial counter at 0, so both need two clocks at least.
+    for name in ("wait", "trial"):
+        if not 2 <= constants[name] <= limit:
+            raise MeasureError(f"{path}: {name} of {constants[name]} clocks is outside 2 to {limit}")
+    return constants
+
+
+def system_timing(constants):
+    """Decision clock, expected end of the calibration, its limit and the record length.
+
+    Clock edges are counted from the first one after en. The synchroniser's last flop is
+    set on edge sync, the wait starts on the next and the top bit is tried on edge
+    sync + wait. Each bit is sampled trial clocks later, and the comparator fires for
+    it on the edge before. done follows the last bit's sampling edge.
+    """
+    en_mid = SYSTEM_EN + EDGE / 2
+    first = CLOCK_DELAY + EDGE / 2
+    if en_mid >= first:
+        first += (math.floor((en_mid - first) / CLOCK_PERIOD) + 1) * CLOCK_PERIOD
+    done_edge = constants["sync"] + constants["wait"] + constants["bits"] * constants["trial"]
+    t_done = first + (done_edge - 1) * CLOCK_PERIOD
+    return {
+        "decision_clock": constants["trial"] - 1,
+        "t_done": t_done,
+        "t_done_limit": t_done + CLOCK_PERIOD / 2,
+        "t_stop": t_done + RECORD_AFTER_DONE,
+    }
+
+
+def decision_times(waves, vdd, decision_clock):
     """(trial, decision) times of each bit, top bit first.
 
     The trial is the rise of the bit at the driver; the decision is the clock edge
-    at which the comparator fires for it.
+    at which the comparator fires for it, decision_clock edges after the trial.
     """
+    if decision_clock < 1:
+        raise MeasureError(f"decision clock {decision_clock} is not after the trial")
     t = measure.column(waves, "time")
     clock = measure.column(waves, "clk")
     edges = measure.rising_crossings(t, clock - vdd / 2)
@@ -178,7 +279,7 @@ def decision_times(waves, vdd):
     times = []
     for bit in (2, 1, 0):
         trial = measure.first_crossing(t, measure.column(waves, f"g{bit}"), vdd / 2)
-        later = edges[edges > trial + (DECISION_CLOCK - 0.5) * period]
+        later = edges[edges > trial + (decision_clock - 0.5) * period]
         if len(later) == 0:
             raise MeasureError(f"no clock edge to decide bit {bit}")
         times.append((trial, float(later[0])))
@@ -197,7 +298,7 @@ def ndrv_error(waves, times, settle=0.2e-9):
     return measure.worst(errors, max)[1]
 
 
-def system_figures(waves, vdd, t_done_expected):
+def system_figures(waves, vdd, t_done_expected, decision_clock):
     t = measure.column(waves, "time")
     lo = measure.column(waves, "lo")
     tap = measure.column(waves, "tap")
@@ -214,7 +315,7 @@ def system_figures(waves, vdd, t_done_expected):
     amplitude = measure.harmonic_amplitudes(t, lo, f_lo, orders=(1,), t_from=t_from)[1]
     code = sum(int(measure.value_at(t, measure.column(waves, f"g{bit}"), t[-1]) > vdd / 2) << bit
                for bit in range(3))
-    times = decision_times(waves, vdd)
+    times = decision_times(waves, vdd, decision_clock)
     return {
         "lo_ratio": f_lo / f_tap,
         "lo_amp_mv": amplitude / 1e-3,
@@ -223,6 +324,34 @@ def system_figures(waves, vdd, t_done_expected):
         "t_done_ns": t_done / 1e-9,
         "ndrv_error_mv": ndrv_error(waves, times) / 1e-3,
     }
+
+
+# QUIET QUAD
+
+def ringing(t, v, t_from):
+    """Largest deviation of v from a cubic fitted over the window.
+
+    The cubic takes out what is left of the bias settling (vlo_cm moves with a 3 ns time
+    constant after en), which is no oscillation.
+    """
+    t, v = measure._window(t, v, t_from)
+    scale = (t - t[0]) / (t[-1] - t[0])
+    fit = np.polyval(np.polyfit(scale, v, 3), scale)
+    return float(np.max(np.abs(v - fit)))
+
+
+def quiet_figures(waves, span=1e-9):
+    """Ringing at the quad and at the driver's bases over the last span of the record."""
+    t = measure.column(waves, "time")
+    t_last = settled_window(t, span)
+    figures = {}
+    for place in ("quad", "base"):
+        dm = ringing(t, measure.column(waves, f"{place}_dm"), t_last)
+        cm = ringing(t, measure.column(waves, f"{place}_cm"), t_last)
+        figures[f"{place}_dm_mv"] = dm / 1e-3
+        figures[f"{place}_cm_mv"] = cm / 1e-3
+    figures["quad_mv"] = max(figures["quad_dm_mv"], figures["quad_cm_mv"])
+    return figures
 
 
 # COMMAND LINE
@@ -236,8 +365,8 @@ def print_figures(figures):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("startup", "chain", "system"):
-        print("usage: python3 -m kokako.post startup|chain|system", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("startup", "chain", "system", "quiet"):
+        print("usage: python3 -m kokako.post startup|chain|system|quiet", file=sys.stderr)
         return 2
     bench = argv[1]
     try:
@@ -247,8 +376,12 @@ def main(argv):
             figures = startup_figures(waves, t_en=T_EN)
         elif bench == "chain":
             figures = chain_figures(waves, supply_volts(), t_en=T_EN)
+        elif bench == "quiet":
+            figures = quiet_figures(waves)
         else:
-            figures = system_figures(waves, supply_volts(), t_done_expected=T_DONE_LIMIT)
+            timing = system_timing(logic_constants())
+            figures = system_figures(waves, supply_volts(), t_done_expected=timing["t_done_limit"],
+                                     decision_clock=timing["decision_clock"])
     except MeasureError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1

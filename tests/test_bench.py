@@ -1,4 +1,5 @@
 import os
+import re
 
 import pytest
 
@@ -25,13 +26,17 @@ def test_netlist_follows_nested_includes():
 
 def test_probes_known_answer():
     probes = bench.vce_probes(bench.deck_netlist(deck_body(), CELLS))
-    assert probes["$VCE_NAMES"].split() == [
-        "vce_xtop_xa_xq1", "vce_xtop_xa_xq2", "vce_xtop_xm_xqd", "vce_xload_xql"]
+    devices = ["xtop_xa_xq1", "xtop_xa_xq2", "xtop_xm_xqd", "xload_xql"]
+    assert probes["$VCE_NAMES"].split() == [f"{kind}_{name}" for name in devices for kind in ("vce", "ic")]
     lets = probes["$VCE_LETS"].splitlines()
     assert "let vce_xtop_xa_xq1 = v(xtop.ca) - v(xtop.em)" in lets
     assert "let vce_xtop_xm_xqd = v(vcc) - v(xtop.em)" in lets
     assert "let vce_xload_xql = v(lo) - 0" in lets
-    assert probes["$VCE_NODES"].split() == sorted(["v(xtop.ca)", "v(xtop.cb)", "v(xtop.em)", "v(vcc)", "v(lo)"])
+    assert "let ic_xtop_xa_xq2 = @q.xtop.xa.xq2.qnpn13g2[ic]" in lets
+    assert "let ic_xload_xql = @q.xload.xql.qnpn13g2[ic]" in lets
+    saved = probes["$VCE_NODES"].split()
+    assert saved[:5] == sorted(["v(xtop.ca)", "v(xtop.cb)", "v(xtop.em)", "v(vcc)", "v(lo)"])
+    assert saved[5:] == [f"@q.{name.replace('_', '.')}.qnpn13g2[ic]" for name in devices]
 
 
 def test_probes_need_an_hbt():
@@ -83,7 +88,8 @@ def test_write_deck(tmp_path):
                          ".param bank=8 vtune=0.6"]
     text = "\n".join(lines)
     assert "$" not in text.replace("$ROOT", "")
-    assert "wrdata probe.txt lo vce_xtop_xa_xq1 vce_xtop_xa_xq2 vce_xtop_xm_xqd vce_xload_xql" in lines
+    assert ("wrdata probe.txt lo vce_xtop_xa_xq1 ic_xtop_xa_xq1 vce_xtop_xa_xq2 ic_xtop_xa_xq2"
+            " vce_xtop_xm_xqd ic_xtop_xm_xqd vce_xload_xql ic_xload_xql") in lines
     assert f".include {os.getcwd()}/tests/cases/probe_load.spice" in lines
 
 
@@ -112,3 +118,31 @@ def test_log_failure_passes_a_clean_log():
     text = ("Circuit: deck\nDoing analysis at TEMP = 27\nReducing trtol to 1 for xspice 'A' devices\n"
             "Total analysis time (seconds) = 59.2\nNo. of Data Rows : 5034\n")
     assert bench.log_failure(text) is None
+
+
+def test_write_deck_fills_markers(tmp_path):
+    path = tmp_path / "marked.sp"
+    bench.write_deck(path, f"{CASES}/probe_deck.sp", ENV, {"bank": 0, "vtune": 0},
+                     markers={"tran 1p 1n": "tran 1p 7n"})
+    assert "tran 1p 7n" in path.read_text().splitlines()
+
+
+def test_write_deck_refuses_a_missing_marker(tmp_path):
+    with pytest.raises(MeasureError):
+        bench.write_deck(tmp_path / "marked.sp", f"{CASES}/probe_deck.sp", ENV, {"bank": 0, "vtune": 0},
+                         markers={"$TSTOP": "32n"})
+
+
+# KICKS
+
+def kick_currents(deck):
+    with open(deck) as handle:
+        text = handle.read()
+    found = re.findall(r"^Ik[pn]\s+\S+\s+\S+\s+pulse\(0\s+(\S+)\s+\S+\s+1p\s+1p\s+(\S+)\s+1\)", text, re.MULTILINE)
+    assert len(found) == 2, deck
+    return found
+
+
+def test_chain_kicks_like_the_startup_and_system_benches():
+    kicks = {deck: kick_currents(f"benches/{deck}.sp") for deck in ("startup", "chain", "system")}
+    assert kicks["chain"] == kicks["startup"] == kicks["system"] == [("16u", "10p")] * 2

@@ -1,4 +1,5 @@
 import math
+import subprocess
 
 import numpy as np
 import pytest
@@ -27,6 +28,7 @@ def chain_waves(a1=0.010, a3=0.45, vce=None):
     for name, (mean, swing) in (vce or {"q1": (0.9, 0.4), "q2": (0.6, 0.15)}).items():
         # a dip before enable that the figures must ignore
         waves[f"vce_{name}"] = np.where(t < 0.05e-9, 0.0, mean + swing * np.sin(w * t))
+        waves[f"ic_{name}"] = np.full_like(t, 1e-3)
     return waves
 
 
@@ -138,6 +140,12 @@ def test_chain_settled_vce_ignores_start_up():
     assert figures["vce_min_settled_v"] == pytest.approx(0.45, abs=1e-3)
 
 
+def test_chain_vce_ignores_an_idle_dip(capsys):
+    figures = post.chain_figures(idle_stretch(0.0), vdd=1.2, t_en=0.1e-9)
+    assert figures["vce_min_v"] == pytest.approx(0.45, abs=1e-3)
+    assert "least -0.05 V at q2" in capsys.readouterr().err
+
+
 def test_chain_rejection_sign():
     figures = post.chain_figures(chain_waves(a1=0.45, a3=0.010), vdd=1.2, t_en=0.1e-9)
     assert figures["hrr_db"] < -30
@@ -167,16 +175,90 @@ def test_chain_fails_on_a_short_record():
 def test_vce_worst_in_both_orders(order):
     table = {"q1": (0.9, 0.4), "q2": (0.6, 0.15)}
     waves = chain_waves(vce={name: table[name] for name in order})
-    figures = post.vce_figures(waves, t_from=0.1e-9)
-    assert figures["vce_peak_v"] == pytest.approx(1.3, abs=1e-3)
-    assert figures["vce_peak_device"] == "q1"
-    assert figures["vce_min_v"] == pytest.approx(0.45, abs=1e-3)
-    assert figures["vce_min_device"] == "q2"
+    for settled in (None, 3e-9):
+        figures = post.vce_figures(waves, t_from=0.1e-9, t_settled=settled)
+        assert figures["vce_peak_v"] == pytest.approx(1.3, abs=1e-3)
+        assert figures["vce_peak_device"] == "q1"
+        assert figures["vce_min_v"] == pytest.approx(0.45, abs=1e-3)
+        assert figures["vce_min_device"] == "q2"
 
 
 def test_vce_counts_from_enable():
     figures = post.vce_figures(chain_waves(), t_from=0.0)
     assert figures["vce_min_v"] == 0.0
+
+
+def idle_stretch(current, vce=-0.05):
+    """q2 dips to vce while carrying current, between 0.5 and 1 ns."""
+    waves = chain_waves()
+    stretch = (waves["time"] > 0.5e-9) & (waves["time"] < 1e-9)
+    waves["vce_q2"][stretch] = vce
+    waves["ic_q2"][stretch] = current
+    return waves
+
+
+@pytest.mark.parametrize("current, counted", [
+    (5e-6, False),      # 0.5% of the settled 1 mA
+    (20e-6, True),      # 2%
+    (-1e-3, False),     # reverse current
+    (0.0, False),
+])
+def test_vce_counts_a_device_only_while_it_conducts(current, counted):
+    figures = post.vce_figures(idle_stretch(current), t_from=0.1e-9, t_settled=3e-9)
+    if counted:
+        assert figures["vce_min_v"] == pytest.approx(-0.05)
+    else:
+        assert figures["vce_min_v"] == pytest.approx(0.45, abs=1e-3)
+    assert figures["vce_min_device"] == "q2"
+
+
+def test_vce_without_threshold_counts_the_idle_stretch():
+    figures = post.vce_figures(idle_stretch(0.0), t_from=0.1e-9)
+    assert figures["vce_min_v"] == pytest.approx(-0.05)
+
+
+def test_vce_of_a_switching_pair_counts_its_conducting_half():
+    # collector current flows only while Vce is below its mean, as in a current-switching pair
+    waves = chain_waves(vce={"q1": (0.9, 0.4)})
+    w = 2 * np.pi * F0
+    waves["ic_q1"] = 2e-3 * np.maximum(0.0, -np.sin(w * waves["time"]))
+    figures = post.vce_figures(waves, t_from=0.1e-9, t_settled=3e-9)
+    assert figures["vce_peak_v"] == pytest.approx(0.9, abs=2e-3)
+    assert figures["vce_min_v"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_vce_leaves_out_a_device_that_ends_off():
+    # a start-up copy: 1 mA and 0.2 V until 1 ns, then 50 nA of leakage at -0.05 V
+    waves = chain_waves()
+    late = waves["time"] > 1e-9
+    waves["vce_q3"] = np.where(late, -0.05, 0.2)
+    waves["ic_q3"] = np.where(late, 50e-9, 1e-3)
+    figures = post.vce_figures(waves, t_from=0.1e-9, t_settled=3e-9)
+    assert figures["vce_min_v"] == pytest.approx(0.2)
+    assert figures["vce_min_device"] == "q3"
+    settled = post.vce_figures(waves, t_from=3e-9, t_settled=3e-9)
+    assert settled["vce_idle"] == ["q3"]
+    assert settled["vce_min_device"] == "q2"
+
+
+def test_vce_fails_without_currents():
+    waves = chain_waves()
+    del waves["ic_q2"]
+    with pytest.raises(MeasureError):
+        post.vce_figures(waves, t_from=0.1e-9, t_settled=3e-9)
+
+
+def test_vce_fails_when_nothing_conducts():
+    waves = chain_waves()
+    for name in ("ic_q1", "ic_q2"):
+        waves[name] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        post.vce_figures(waves, t_from=0.1e-9, t_settled=3e-9)
+
+
+def test_vce_fails_with_settling_outside_the_record():
+    with pytest.raises(MeasureError):
+        post.vce_figures(chain_waves(), t_from=0.1e-9, t_settled=5e-9)
 
 
 def test_vce_needs_columns():
@@ -215,7 +297,7 @@ def system_waves(amplitude=0.42, done_at=29.05e-9, code=5, stop=32e-9, dips=(0.0
 
 
 def test_system_known_answer():
-    figures = post.system_figures(system_waves(), 1.2, t_done_expected=33e-9)
+    figures = post.system_figures(system_waves(), 1.2, t_done_expected=33e-9, decision_clock=2)
     assert figures["lo_ratio"] == pytest.approx(3.0, abs=1e-3)
     assert figures["lo_amp_mv"] == pytest.approx(420, rel=0.01)
     assert figures["gain_code"] == 5
@@ -223,7 +305,7 @@ def test_system_known_answer():
 
 
 def test_decision_times_known_answer():
-    times = post.decision_times(system_waves(), 1.2)
+    times = post.decision_times(system_waves(), 1.2, decision_clock=2)
     assert [trial for trial, _ in times] == pytest.approx(TRIALS, abs=2e-12)
     assert [decision for _, decision in times] == pytest.approx(DECISIONS, abs=2e-12)
 
@@ -235,7 +317,7 @@ def test_decision_times_known_answer():
 ])
 def test_ndrv_error_picks_the_worst_decision(dips, worst):
     waves = system_waves(dips=dips)
-    error = post.ndrv_error(waves, post.decision_times(waves, 1.2))
+    error = post.ndrv_error(waves, post.decision_times(waves, 1.2, decision_clock=2))
     # each dip has decayed for 3.975 ns at its decision
     assert error == pytest.approx(worst * np.exp(-3.975), rel=0.02)
 
@@ -244,22 +326,172 @@ def test_system_fails_without_a_clock():
     waves = system_waves()
     del waves["clk"]
     with pytest.raises(MeasureError):
-        post.system_figures(waves, 1.2, t_done_expected=33e-9)
+        post.system_figures(waves, 1.2, t_done_expected=33e-9, decision_clock=2)
 
 
 def test_system_fails_when_calibration_never_ends():
     with pytest.raises(MeasureError):
-        post.system_figures(system_waves(done_at=40e-9), 1.2, t_done_expected=33e-9)
+        post.system_figures(system_waves(done_at=40e-9), 1.2, t_done_expected=33e-9, decision_clock=2)
 
 
 def test_system_fails_when_late():
     with pytest.raises(MeasureError):
-        post.system_figures(system_waves(done_at=33.5e-9, stop=36e-9), 1.2, t_done_expected=33e-9)
+        post.system_figures(system_waves(done_at=33.5e-9, stop=36e-9), 1.2, t_done_expected=33e-9, decision_clock=2)
 
 
 def test_system_fails_with_too_little_record_after_done():
     with pytest.raises(MeasureError):
-        post.system_figures(system_waves(stop=30.5e-9), 1.2, t_done_expected=33e-9)
+        post.system_figures(system_waves(stop=30.5e-9), 1.2, t_done_expected=33e-9, decision_clock=2)
+
+
+def test_decision_clock_moves_the_decision():
+    later = post.decision_times(system_waves(), 1.2, decision_clock=3)
+    assert [decision for _, decision in later] == pytest.approx([d + CLOCK for d in DECISIONS], abs=2e-12)
+    with pytest.raises(MeasureError):
+        post.decision_times(system_waves(), 1.2, decision_clock=0)
+
+
+# QUIET QUAD
+
+F_CM = 62e9
+
+
+def quiet_waves(dm=3e-3, cm=7e-3, settle=0.3, stop=3e-9):
+    """Rings at 62 GHz over the whole record, with the common mode settling by settle
+    volts with a 3 ns time constant. The bases ring at a tenth of the quad's amplitude."""
+    t = record(stop=stop, step=1e-12)
+    w = 2 * np.pi * F_CM
+    drift = 0.55 - settle * np.exp(-t / 3e-9)
+    return {
+        "time": t,
+        "quad_dm": dm * np.sin(w * t + 0.4),
+        "quad_cm": drift + cm * np.cos(w * t),
+        "base_dm": 0.1 * dm * np.sin(w * t),
+        "base_cm": 0.9 - 0.1 * settle * np.exp(-t / 3e-9) + 0.1 * cm * np.sin(w * t),
+    }
+
+
+# The fitted cubic adds up to 5% to a 62 GHz sine at the ends of the window.
+def test_quiet_known_answer():
+    figures = post.quiet_figures(quiet_waves())
+    assert figures["quad_dm_mv"] == pytest.approx(3.0, rel=0.06)
+    assert figures["quad_cm_mv"] == pytest.approx(7.0, rel=0.06)
+    assert figures["quad_mv"] == pytest.approx(7.0, rel=0.06)
+    assert figures["base_dm_mv"] == pytest.approx(0.3, rel=0.06)
+    assert figures["base_cm_mv"] == pytest.approx(0.7, rel=0.06)
+
+
+@pytest.mark.parametrize("dm, cm", [(3e-3, 7e-3), (7e-3, 3e-3)])
+def test_quiet_takes_the_larger_mode(dm, cm):
+    figures = post.quiet_figures(quiet_waves(dm=dm, cm=cm))
+    assert figures["quad_mv"] == pytest.approx(7.0, rel=0.06)
+    assert figures["quad_dm_mv"] == pytest.approx(dm / 1e-3, rel=0.06)
+
+
+def test_quiet_reads_only_the_last_ns():
+    waves = quiet_waves(dm=0.0, cm=0.0, settle=0.0)
+    w = 2 * np.pi * F_CM
+    t = waves["time"]
+    # a kick that rings down with 50 ps, and an oscillation that grows to 20 mV at the end
+    waves["quad_dm"] = np.where(t > 0.5e-9, 0.1 * np.exp(-(t - 0.5e-9) / 50e-12), 0.0) * np.sin(w * t)
+    waves["quad_cm"] = 0.55 + 20e-3 * np.exp((t - t[-1]) / 0.5e-9) * np.sin(w * t)
+    figures = post.quiet_figures(waves)
+    assert figures["quad_dm_mv"] < 1e-3
+    assert figures["quad_cm_mv"] == pytest.approx(20.0, rel=0.06)
+
+
+def test_quiet_ignores_the_bias_settling():
+    # 0.3 V still settling with 3 ns left 2.4 mV of curvature about a straight line
+    figures = post.quiet_figures(quiet_waves(dm=0.0, cm=0.0, settle=0.3))
+    assert figures["quad_mv"] < 0.01
+
+
+@pytest.mark.parametrize("name", ["quad_dm", "quad_cm", "base_dm", "base_cm", "time"])
+def test_quiet_needs_every_column(name):
+    waves = quiet_waves()
+    del waves[name]
+    with pytest.raises(MeasureError):
+        post.quiet_figures(waves)
+
+
+def test_quiet_fails_on_a_short_record():
+    with pytest.raises(MeasureError):
+        post.quiet_figures(quiet_waves(stop=0.8e-9))
+
+
+# LOGIC TIMING
+
+def test_logic_constants_of_a_known_file():
+    constants = post.logic_constants(f"{CASES}/cal_sar_short.sv")
+    assert constants == {"wait": 2, "trial": 4, "sync": 3, "bits": 3}
+
+
+def test_logic_constants_of_the_project_parse():
+    constants = post.logic_constants()
+    assert constants["sync"] == 2
+    assert constants["trial"] >= 2
+
+
+def test_system_timing_known_answer():
+    timing = post.system_timing(post.logic_constants(f"{CASES}/cal_sar_short.sv"))
+    # first edge after en at 1.025 ns, done on edge 3 + 2 + 3 * 4 = 17
+    assert timing["t_done"] == pytest.approx(33.025e-9, abs=1e-13)
+    assert timing["decision_clock"] == 3
+    assert timing["t_stop"] == pytest.approx(36.025e-9, abs=1e-13)
+    assert 33.1e-9 < timing["t_done_limit"] < 35e-9
+
+
+def test_system_timing_follows_the_wait():
+    short = post.system_timing({"wait": 2, "trial": 3, "sync": 2, "bits": 3})
+    long = post.system_timing({"wait": 4, "trial": 3, "sync": 2, "bits": 3})
+    assert long["t_stop"] - short["t_stop"] == pytest.approx(2 * post.CLOCK_PERIOD)
+    assert long["t_done"] == pytest.approx(29.025e-9, abs=1e-13)
+
+
+def icarus_times(source, tmp_path):
+    program = tmp_path / "timing.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), f"{CASES}/cal_sar_timing_tb.sv", source],
+                   check=True)
+    lines = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True,
+                           text=True).stdout.splitlines()
+    trials = [float(line.split()[1]) * 1e-9 for line in lines if line.startswith("trial")]
+    done = [float(line.split()[1]) * 1e-9 for line in lines if line.startswith("done")]
+    return trials, done
+
+
+@pytest.mark.parametrize("source", ["rtl/cal_sar.sv", f"{CASES}/cal_sar_short.sv"])
+def test_system_timing_agrees_with_the_logic(source, tmp_path):
+    constants = post.logic_constants(source)
+    timing = post.system_timing(constants)
+    trials, done = icarus_times(source, tmp_path)
+    assert done == pytest.approx([timing["t_done"]], abs=1e-12)
+    spacing = constants["trial"] * post.CLOCK_PERIOD
+    assert trials == pytest.approx([timing["t_done"] - k * spacing for k in (3, 2, 1)], abs=1e-12)
+
+
+@pytest.mark.parametrize("edit", [
+    ("localparam int WAIT_CYCLES  = 2;", ""),
+    ("localparam int TRIAL_CYCLES = 4;", ""),
+    ("localparam int WAIT_CYCLES  = 2;", "localparam int WAIT_CYCLES  = 2'bx1;"),
+    ("localparam int WAIT_CYCLES  = 2;", "localparam int WAIT_CYCLES  = 2;\nlocalparam int WAIT_CYCLES = 3;"),
+    ("logic [2:0] en_sync;", "logic en_sync;"),
+    ("localparam int TRIAL_CYCLES = 4;", "localparam int TRIAL_CYCLES = 1;"),
+    ("localparam int WAIT_CYCLES  = 2;", "localparam int WAIT_CYCLES  = 9;"),
+])
+def test_logic_constants_refuse_a_missing_or_garbled_constant(edit, tmp_path):
+    with open(f"{CASES}/cal_sar_short.sv") as handle:
+        text = handle.read()
+    assert edit[0] in text
+    path = tmp_path / "cal_sar.sv"
+    path.write_text(text.replace(edit[0], edit[1]))
+    with pytest.raises(MeasureError):
+        post.logic_constants(path)
+
+
+@pytest.mark.parametrize("name", ["cal_sar_garbled.sv", "no_such_file.sv"])
+def test_logic_constants_refuse_bad_files(name):
+    with pytest.raises(MeasureError):
+        post.logic_constants(f"{CASES}/{name}")
 
 
 # BAND EDGES
