@@ -10,7 +10,7 @@ module cal_sar (
     output logic       done
 );
 
-    localparam int WAIT_CYCLES  = 4;
+    localparam int WAIT_CYCLES  = 2;
     localparam int TRIAL_CYCLES = 3;
 
     typedef enum logic [1:0] {IDLE, WAIT, TRIAL, FINISHED} state_t;
