@@ -1,7 +1,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl tank band-edges test unit signoff sim-tt clean
+.PHONY: all rtl tank band-edges crossed-corners test unit signoff sim-tt clean
 
 all: rtl
 
@@ -23,9 +23,18 @@ tank:
 # BAND EDGES
 # bank and vtune that put the output on 58.32 and 62.64 GHz at each corner
 band-edges:
-	for corner in tt slow_cold fast_hot; do \
-		signoff sim benches/edges.toml tune --corner $$corner --samples 0 || exit 1; \
-	done
+	signoff sim benches/edges.toml tune --corner tt,slow_cold,fast_hot --samples 0 -j 3
+
+# CROSSED CORNERS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+# The edges bench adds each crossing's band-edge settings, which chain and chain_high then use.
+CROSSED := ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+
+crossed-corners:
+	signoff sim benches/crossed.toml edges startup stability quiet detector --corner $(CROSSED) --samples 0 -j 5 \
+		--out build/signoff/crossed
+	signoff sim benches/crossed.toml chain chain_high --corner $(CROSSED) --samples 0 -j 5 \
+		--out build/signoff/crossed_chain
 
 # TESTS
 unit: rtl
