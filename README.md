@@ -66,8 +66,8 @@ transient with .noise densities at the operating point.
 | Block | File | Ports |
 |---|---|---|
 | Transformer and inductor models (Q = 10) | spice/transformer.spice | p1 p2 pct s1 s2 sct; a b |
-| Oscillator core | spice/osc_core.spice | cp cn bp bn vtune b0 b1 b2 b3 ntail emitter tail_drain vss |
-| Oscillator with tank (wrapper) | spice/osc.spice | cp cn bp bn vtune b0 b1 b2 b3 ntail vbb vcc vss |
+| Oscillator core | spice/osc_core.spice | cp cn bp bn vtune b0 b1 b2 b3 ntail en emitter tail_drain vcc vss |
+| Oscillator with tank (wrapper) | spice/osc.spice | cp cn bp bn vtune b0 b1 b2 b3 ntail en vbb vct vcc vss |
 | Bias network | spice/bias.spice | iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc vss |
 | Extraction buffer | spice/buffer.spice | inp inn outp outn outct nbuf vcas vcc vss |
 | Driver | spice/driver.spice | inp inn lop lon loct g0 g1 g2 ndrv vcc vss |
