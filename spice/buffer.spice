@@ -1,17 +1,26 @@
 .subckt buffer inp inn outp outn outct nbuf vcas vcc vss
 
 * INPUT DIVIDER
-xcsp inp bp cap_cmim w=3.2u l=3.2u           $ 15 fF, light load on the oscillator tank
-xcsn inn bn cap_cmim w=3.2u l=3.2u
+* The base node must stay capacitive at 60 GHz, well off series resonance with
+* the coupling capacitor: a near series resonance (base node inductive through the
+* trap) loaded the tank's upper resonance with about 50 ohm a side and cut H3/H1
+* at the collectors to 11%. The divider's 60 GHz ratio is now about 0.4, with
+* about 1 kohm a side of loading.
+xcsp inp bp cap_cmim w=3.6u l=3.6u           $ 19 fF
+xcsn inn bn cap_cmim w=3.6u l=3.6u
+* The tank's upper resonance sits above three times the fundamental at vtune = 0.
+* About 10 fF more on each collector brings it down onto the third harmonic.
+xcap inp vss cap_cmim w=2.5u l=2.5u          $ 10 fF
+xcan inn vss cap_cmim w=2.5u l=2.5u
 cwip inp vss 3f                              $ wire
 cwin inn vss 3f                              $ wire
 
 * 20 GHZ TRAP
 * Series resonant at the fundamental across the bases, so the 20 GHz tone does
-* not compress the pair. At 60 GHz the branch is inductive and cancels part of
-* the base capacitance, which roughly doubles the divider's 60 GHz ratio.
-xlt bp tm inductor l=255p f=20g q=10
-xctr tm bn cap_cmim w=12.8u l=12.8u          $ 246 fF
+* not compress the pair. A high-impedance trap (large L, small C) is less
+* inductive at 60 GHz than the base capacitance, so the base node stays capacitive.
+xlt bp tm inductor l=1000p f=20g q=10
+xctr tm bn cap_cmim w=6.48u l=6.48u          $ 64 fF, resonant with 1 nH at 20 GHz
 
 * BASE BIAS
 * The bases sit below vcc by a drop that grows with vcc - Vbe, which keeps the
@@ -60,7 +69,7 @@ xtl d1 d2 vcc outp outn sct transformer lp=96p ls=58p k=0.7 fp=60g fs=60g
 * otherwise oscillates near 62 GHz against the driver's own load.
 xrct sct outct vss rppd w=2u l=0.5u          $ 80 ohm
 xct d1 d2 cap_cmim w=4u l=4u                 $ 24 fF
-xrq d1 d2 vss rppd w=2u l=4u                 $ 540 ohm, loaded Q
+xrq d1 d2 vss rppd w=2u l=16u                $ 2.1 kohm, loaded Q, raised to win back the gain of the lighter input divider
 cwd1 d1 vss 4f                               $ wire
 cwd2 d2 vss 4f                               $ wire
 .ends buffer
