@@ -9,9 +9,10 @@
 xcsp inp bp cap_cmim w=3.6u l=3.6u           $ 19 fF
 xcsn inn bn cap_cmim w=3.6u l=3.6u
 * The tank's upper resonance sits above three times the fundamental at vtune = 0.
-* About 10 fF more on each collector brings it down onto the third harmonic.
-xcap inp vss cap_cmim w=2.5u l=2.5u          $ 10 fF
-xcan inn vss cap_cmim w=2.5u l=2.5u
+* About 12 fF more on each collector brings it down onto the third harmonic
+* at the high bank codes, and more starts to cost the low codes at vtune = VCC.
+xcap inp vss cap_cmim w=2.8u l=2.8u          $ 12 fF
+xcan inn vss cap_cmim w=2.8u l=2.8u
 cwip inp vss 3f                              $ wire
 cwin inn vss 3f                              $ wire
 
@@ -54,11 +55,12 @@ cwc2 c2 vss 3f                               $ wire
 * The cascode runs on its own current from a mirror slave behind the source
 * chokes, which hide the slave's drain capacitance at 60 GHz. That current
 * limits the 60 GHz swing and sets the gain more than the pair's tail does.
+* It was doubled to win back the gain of the lighter input divider.
 xm1 d1 vcas s1 vss sg13_lv_nmos w=90u l=0.13u ng=18 as=13p ad=11p ps=117u pd=108u
 xm2 d2 vcas s2 vss sg13_lv_nmos w=90u l=0.13u ng=18 as=13p ad=11p ps=117u pd=108u
 xls1 s1 sk inductor l=120p f=60g q=10
 xls2 s2 sk inductor l=120p f=60g q=10
-xmk sk nbuf vss vss sg13_lv_nmos w=430u l=0.13u ng=43 as=37p ad=37p ps=516u pd=516u  $ 3300 squares, 1.4 mA for both cascodes
+xmk sk nbuf vss vss sg13_lv_nmos w=860u l=0.13u ng=86 as=74p ad=74p ps=1032u pd=1032u  $ 6600 squares, 2.8 mA for both cascodes
 xccas vcas vss cap_cmim w=20u l=20u          $ 0.6 pF, cascode gates
 cws1 s1 vss 4f                               $ wire
 cws2 s2 vss 4f                               $ wire
