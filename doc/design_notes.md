@@ -35,6 +35,31 @@ showed them; every run here is a schematic simulation.
 - From enable on, the buffer and driver HBTs dip to 0.26 to 0.27 V at slow_cold about 1.2 ns after
   enable, because nbuf and ndrv rising push the floating emitter node up through the tail's
   gate-drain capacitance while the HBTs are still off. Not fixed yet.
+- Loaded with the real buffer instead of the 15 fF and 5 kohm stand-in, the core's H3/H1 fell to
+  10.8 to 23.6% (tune, tt, schematic), and to 11.2% at bank 6, vtune 0 (buffer_tran dev deck, tt).
+  The 20 GHz trap across the bases (255 pH with 246 fF) was inductive at 60 GHz and left the base node
+  near series resonance with the 15 fF coupling capacitor. An AC run of the biased buffer with the
+  driver at code 7 (buffer_zin dev deck, tt) gave 40 - j22 ohm a side at 60.9 GHz, about 52 ohm
+  parallel-equivalent, with a divider gain of 1.6.
+- The base node's own loss (base resistance, trap, feeds) sets a product of about 150 ohm between
+  the divider's gain squared and its parallel loading, so any divider trades H3/H1 against drive.
+  We keep the node capacitive instead: a 1 nH trap with 64 fF (still resonant at 20 GHz) and 19 fF
+  coupling give about 1 kohm a side and a divider gain of 0.39 at 60.9 GHz. The lost drive comes back
+  from the buffer's load resistor (540 ohm to 2.1 kohm) and twice the cascode current (2.8 mA).
+- With the trap and coupling alone, bank 6 at vtune 0 reached 25.4% (tune, tt), and the dev deck
+  with a lossless 15 fF stand-in reached only 28.4% there, because the tank's upper resonance sits
+  above three times the fundamental at vtune 0. 10 to 12 fF more on each collector lifts the high
+  codes at vtune 0 and costs the low codes at vtune = VCC.
+- Failed on the way (buffer_tran dev deck): a smaller coupling capacitor with the old trap (24.6%,
+  with too little capacitance left on the tank); base feeds of 4.4 kohm (0.3 points, no drive gained);
+  three times the cascode current with wider cascodes (1.3 points of H3/H1 lost at slow_cold, bank 7).
+  More cascode current always cost H3/H1, about 1 point at doubling; the load resistor cost none.
+- Results with the trap, 10 fF of trim and the old cascode current: H3/H1 23.7 to 29.9%, worst at
+  bank 15, vtune 0 (tune, tt), and 356 mV at code 7 (chain, slow_cold). With the cascode current
+  doubled and 12 fF of trim, 464.7 mV at code 7 and 66.8 dB of rejection (chain, slow_cold). The
+  oscillator runs about 0.5 GHz lower at the band-edge settings (57.83 GHz at slow_cold), so the
+  band-edge table must be regenerated. H3/H1 still misses 25% at the high bank codes at vtune 0,
+  which only a tank whose upper resonance tracks the bank can fix.
 
 ## Bias network, detector and comparator
 
