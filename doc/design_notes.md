@@ -54,12 +54,26 @@ showed them; every run here is a schematic simulation.
   with too little capacitance left on the tank); base feeds of 4.4 kohm (0.3 points, no drive gained);
   three times the cascode current with wider cascodes (1.3 points of H3/H1 lost at slow_cold, bank 7).
   More cascode current always cost H3/H1, about 1 point at doubling; the load resistor cost none.
-- Results with the trap, 10 fF of trim and the old cascode current: H3/H1 23.7 to 29.9%, worst at
-  bank 15, vtune 0 (tune, tt), and 356 mV at code 7 (chain, slow_cold). With the cascode current
-  doubled and 12 fF of trim, 464.7 mV at code 7 and 66.8 dB of rejection (chain, slow_cold). The
-  oscillator runs about 0.5 GHz lower at the band-edge settings (57.83 GHz at slow_cold), so the
-  band-edge table must be regenerated. H3/H1 still misses 25% at the high bank codes at vtune 0,
-  which only a tank whose upper resonance tracks the bank can fix.
+- With the new trap, 10 fF of trim and the old cascode current, H3/H1 was 23.7 to 29.9%, worst at
+  bank 15, vtune 0 (tune, tt), with 356 mV at code 7 (chain, slow_cold). That is too little for the
+  calibration, so we doubled the cascode current and took 12 fF of trim.
+- Results, all on the schematic:
+
+| Figure | Value | Run |
+|---|---|---|
+| H3/H1, worst (bank 15, vtune 0) | 23.5% | tune, tt |
+| H3/H1, bank 0 at vtune = VCC | 24.9% | tune, tt |
+| Amplitude at code 7 | 464.7 mV at 57.83 GHz | chain, slow_cold |
+| Amplitude at code 7 | 431.1 mV at 62.01 GHz | chain_high, slow_cold |
+| Fundamental rejection | 66.8 / 57.5 dB | chain / chain_high, slow_cold |
+| Least HBT Vce | 0.619 / 0.571 V | chain / chain_high, slow_cold |
+| Quad, quiet | 3.0e-7 mV | quiet, tt |
+
+- The oscillator runs about 0.5 GHz lower at the band-edge settings (57.83 and 62.01 GHz at
+  slow_cold), so the band-edge table must be regenerated before the chain and system figures count.
+- H3/H1 still misses 25% at the high bank codes at vtune 0, and the 27% aim everywhere. A lossless
+  load does not reach 27% there either (28.4% at bank 6), so the tank's upper resonance must track
+  the bank better before the buffer can be made lighter.
 
 ## Bias network, detector and comparator
 
