@@ -50,10 +50,13 @@ showed them; every run here is a schematic simulation.
   with a lossless 15 fF stand-in reached only 28.4% there, because the tank's upper resonance sits
   above three times the fundamental at vtune 0. 10 to 12 fF more on each collector lifts the high
   codes at vtune 0 and costs the low codes at vtune = VCC.
-- Failed on the way (buffer_tran dev deck): a smaller coupling capacitor with the old trap (24.6%,
-  with too little capacitance left on the tank); base feeds of 4.4 kohm (0.3 points, no drive gained);
-  three times the cascode current with wider cascodes (1.3 points of H3/H1 lost at slow_cold, bank 7).
-  More cascode current always cost H3/H1, about 1 point at doubling; the load resistor cost none.
+- Failed on the way (buffer_tran dev deck):
+  - a smaller coupling capacitor with the old trap, 24.6% at bank 6 (tt), with too little
+    capacitance left on the tank
+  - base feeds of 4.4 kohm, 0.3 points gained and no drive
+  - three times the cascode current with wider cascodes, 1.3 points of H3/H1 lost (slow_cold, bank 7)
+- More cascode current always cost H3/H1, about 1 point for doubling it, while the larger load
+  resistor cost none.
 - With the new trap, 10 fF of trim and the old cascode current, H3/H1 was 23.7 to 29.9%, worst at
   bank 15, vtune 0 (tune, tt), with 356 mV at code 7 (chain, slow_cold). That is too little for the
   calibration, so we doubled the cascode current and took 12 fF of trim.
