@@ -35,6 +35,48 @@ showed them; every run here is a schematic simulation.
 - From enable on, the buffer and driver HBTs dip to 0.26 to 0.27 V at slow_cold about 1.2 ns after
   enable, because nbuf and ndrv rising push the floating emitter node up through the tail's
   gate-drain capacitance while the HBTs are still off. Not fixed yet.
+- Loaded with the real buffer instead of the 15 fF and 5 kohm stand-in, the core's H3/H1 fell to
+  10.8 to 23.6% (tune, tt, schematic), and to 11.2% at bank 6, vtune 0 (buffer_tran dev deck, tt).
+  The 20 GHz trap across the bases (255 pH with 246 fF) was inductive at 60 GHz and left the base node
+  near series resonance with the 15 fF coupling capacitor. An AC run of the biased buffer with the
+  driver at code 7 (buffer_zin dev deck, tt) gave 40 - j22 ohm a side at 60.9 GHz, about 52 ohm
+  parallel-equivalent, with a divider gain of 1.6.
+- The base node's own loss (base resistance, trap, feeds) sets a product of about 150 ohm between
+  the divider's gain squared and its parallel loading, so any divider trades H3/H1 against drive.
+  We keep the node capacitive instead: a 1 nH trap with 64 fF (still resonant at 20 GHz) and 19 fF
+  coupling give about 1 kohm a side and a divider gain of 0.39 at 60.9 GHz. The lost drive comes back
+  from the buffer's load resistor (540 ohm to 2.1 kohm) and twice the cascode current (2.8 mA).
+- With the trap and coupling alone, bank 6 at vtune 0 reached 25.4% (tune, tt), and the dev deck
+  with a lossless 15 fF stand-in reached only 28.4% there, because the tank's upper resonance sits
+  above three times the fundamental at vtune 0. 10 to 12 fF more on each collector lifts the high
+  codes at vtune 0 and costs the low codes at vtune = VCC.
+- Failed on the way (buffer_tran dev deck):
+  - a smaller coupling capacitor with the old trap, 24.6% at bank 6 (tt), with too little
+    capacitance left on the tank
+  - base feeds of 4.4 kohm, 0.3 points gained and no drive
+  - three times the cascode current with wider cascodes, 1.3 points of H3/H1 lost (slow_cold, bank 7)
+- More cascode current always cost H3/H1, about 1 point for doubling it, while the larger load
+  resistor cost none.
+- With the new trap, 10 fF of trim and the old cascode current, H3/H1 was 23.7 to 29.9%, worst at
+  bank 15, vtune 0 (tune, tt), with 356 mV at code 7 (chain, slow_cold). That is too little for the
+  calibration, so we doubled the cascode current and took 12 fF of trim.
+- Results, all on the schematic:
+
+| Figure | Value | Run |
+|---|---|---|
+| H3/H1, worst (bank 15, vtune 0) | 23.5% | tune, tt |
+| H3/H1, bank 0 at vtune = VCC | 24.9% | tune, tt |
+| Amplitude at code 7 | 464.7 mV at 57.83 GHz | chain, slow_cold |
+| Amplitude at code 7 | 431.1 mV at 62.01 GHz | chain_high, slow_cold |
+| Fundamental rejection | 66.8 / 57.5 dB | chain / chain_high, slow_cold |
+| Least HBT Vce | 0.619 / 0.571 V | chain / chain_high, slow_cold |
+| Quad, quiet | 3.0e-7 mV | quiet, tt |
+
+- The oscillator runs about 0.5 GHz lower at the band-edge settings (57.83 and 62.01 GHz at
+  slow_cold), so the band-edge table must be regenerated before the chain and system figures count.
+- H3/H1 still misses 25% at the high bank codes at vtune 0, and the 27% aim everywhere. A lossless
+  load does not reach 27% there either (28.4% at bank 6), so the tank's upper resonance must track
+  the bank better before the buffer can be made lighter.
 
 ## Bias network, detector and comparator
 
