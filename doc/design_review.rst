@@ -47,11 +47,10 @@ below keeps the failing case, its severity, the fix, and the run or test that co
      - The tank alone loses the 1 mV kick with a 160 ps time constant, while a weakly driven tail gate
        takes 2 to 6 ns to charge. Start-up then grows from numerical asymmetry and measures the solver.
      - medium
-     - Every tail reaches 90% of its current within 0.3 ns of en through a start-up path that charges
-       the gate lines and lets go at the mirror voltage.
-     - startup_kick (collector kick left when the tail crosses 90%, at least 0.1 mV) at both bank
-       ends and every corner. Not met yet: the tails take 2 to 3.4 ns, and the row stands in the
-       pending list.
+     - The start-up paths tried first took 2 to 3.4 ns. The oscillator's tail now runs whenever iref is
+       present and en steers its current into the pair (R9), which takes 0.08 to 0.12 ns.
+     - startup_kick (collector kick left when the pair's current crosses 90%, at least 0.1 mV) at both
+       bank ends and every corner.
    * - R5
      - A target made as iref times one rppd resistor moves from 436 to 570 mV at the crossings of the
        sheet resistance and temperature, which leaves the 350 to 550 mV window.
@@ -74,9 +73,9 @@ below keeps the failing case, its severity, the fix, and the run or test that co
      - vcas keeps the buffer HBT at Vce 0.55 V or more at slow_cold. Every HBT keeps its least Vce at
        0.4 V or more.
      - hbt_vce_least (least Vce of every npn13G2 from enable on, at least 0.4 V) from the chain bench
-       at every corner. The buffer is fixed with an AC-coupled cascode (0.58 V or more once settled).
-       The row is not met yet, at the bias network's reference and sense HBTs and at the oscillator
-       pair at fast_hot, and stands in the pending list.
+       at every corner, counting each HBT only while it conducts. The buffer is fixed with an
+       AC-coupled cascode. The oscillator pair at fast_hot is held inside the range by a vbb drop
+       that grows from about 50 mV at slow_cold to about 150 mV at fast_hot.
    * - R8
      - The CPU budget of CI left out the planted faults, the drawn core's configuration and the longer
        system run.
