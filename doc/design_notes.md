@@ -66,6 +66,11 @@ showed them; every run here is a schematic simulation.
 |---|---|---|
 | H3/H1, worst (bank 15, vtune 0) | 23.5% | tune, tt |
 | H3/H1, bank 0 at vtune = VCC | 24.9% | tune, tt |
+| H3/H1, worst (bank 15, vtune 0) | 25.5% | tune, slow_cold |
+| H3/H1, worst (bank 0, vtune = VCC) | 23.8% | tune, fast_hot |
+| Tuning range, code overlap | 54.97 to 66.69 GHz, 781 MHz | tune, tt |
+| Tuning range, code overlap | 52.73 to 64.02 GHz, 472 MHz | tune, slow_cold |
+| Tuning range, code overlap | 57.58 to 69.36 GHz, 964 MHz | tune, fast_hot |
 | Amplitude at code 7 | 464.7 mV at 57.83 GHz | chain, slow_cold |
 | Amplitude at code 7 | 431.1 mV at 62.01 GHz | chain_high, slow_cold |
 | Fundamental rejection | 66.8 / 57.5 dB | chain / chain_high, slow_cold |
@@ -74,7 +79,8 @@ showed them; every run here is a schematic simulation.
 
 - The oscillator runs about 0.5 GHz lower at the band-edge settings (57.83 and 62.01 GHz at
   slow_cold), so the band-edge table must be regenerated before the chain and system figures count.
-- H3/H1 still misses 25% at the high bank codes at vtune 0, and the 27% aim everywhere. A lossless
+- H3/H1 still misses 25% at tt (high bank codes, vtune 0) and at fast_hot (bank 0, vtune = VCC),
+  and the 27% aim at every corner. A lossless
   load does not reach 27% there either (28.4% at bank 6), so the tank's upper resonance must track
   the bank better before the buffer can be made lighter.
 
