@@ -174,12 +174,13 @@ def chain_figures(waves, vdd, t_en, clock_period=2e-9):
     keep = t >= t_power
     current = np.trapezoid(supply[keep], t[keep]) / (t[keep][-1] - t[keep][0])
 
-    # Vce counts from enable on while each HBT conducts. The settled value over the last
-    # ns and the extremes with every device counted go to stderr beside it.
+    # The least Vce counts from enable on while each HBT conducts, because a device with no
+    # current is in no model range. The peak counts every device from enable on, whether it
+    # conducts or not, because breakdown does not wait for current.
     vce = vce_figures(waves, t_en, t_settled=t_last)
     settled = vce_figures(waves, t_last, t_settled=t_last)
     every = vce_figures(waves, t_en)
-    print(f"vce_peak_v {vce['vce_peak_v']:.4g} V at {vce['vce_peak_device']}", file=sys.stderr)
+    print(f"vce_peak_v {every['vce_peak_v']:.4g} V at {every['vce_peak_device']}", file=sys.stderr)
     print(f"vce_min_v {vce['vce_min_v']:.4g} V at {vce['vce_min_device']}", file=sys.stderr)
     print(f"vce_min_settled_v {settled['vce_min_v']:.4g} V at {settled['vce_min_device']}", file=sys.stderr)
     print(f"with no current threshold: peak {every['vce_peak_v']:.4g} V at {every['vce_peak_device']},"
@@ -191,7 +192,7 @@ def chain_figures(waves, vdd, t_en, clock_period=2e-9):
         "lo_amp_mv": tones[3] / 1e-3,
         "hrr_db": 20 * math.log10(tones[3] / tones[1]),
         "power_mw": vdd * float(current) / 1e-3,
-        "vce_peak_v": vce["vce_peak_v"],
+        "vce_peak_v": every["vce_peak_v"],
         "vce_min_v": vce["vce_min_v"],
         "vce_min_settled_v": settled["vce_min_v"],
     }

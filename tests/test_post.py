@@ -212,6 +212,18 @@ def test_vce_counts_a_device_only_while_it_conducts(current, counted):
     assert figures["vce_min_device"] == "q2"
 
 
+def test_chain_peak_vce_counts_a_device_that_is_off(capsys):
+    # q1 carries no current while its Vce reaches 1.7 V, as a device held off at start-up would
+    waves = chain_waves()
+    t = waves["time"]
+    spike = (t > 1e-9) & (t < 1.2e-9)
+    waves["vce_q1"] = np.where(spike, 1.7, waves["vce_q1"])
+    waves["ic_q1"] = np.where(spike, 0.0, waves["ic_q1"])
+    figures = post.chain_figures(waves, vdd=1.2, t_en=0.1e-9)
+    assert figures["vce_peak_v"] == pytest.approx(1.7, abs=1e-3)
+    assert "vce_peak_v 1.7 V at q1" in capsys.readouterr().err
+
+
 def test_vce_without_threshold_counts_the_idle_stretch():
     figures = post.vce_figures(idle_stretch(0.0), t_from=0.1e-9)
     assert figures["vce_min_v"] == pytest.approx(-0.05)
