@@ -9,9 +9,16 @@ driver with a 3-bit gain step delivers a calibrated swing to the mixer's switchi
 successive-approximation calibration picks the gain code from a detector, a replica and a latched
 comparator. The clean 20 GHz sinusoid at the oscillator's bases is the tap for the PLL divider.
 
+The bias network's tail lines are static: they run whenever iref is present. The oscillator's tail
+current runs in standby too, into two dummy npn13G2 on the emitter node whose bases sit at VCC, one
+vbb drop above the pair's. en pulls the dummies' bases to 0 V, and the current moves into the pair
+within about 0.1 ns, so the pair has gain while the stated 1 mV start-up kick is still in the tank.
+Removing iref powers the IP down.
+
 ```
- iref, en ──► BIAS ──► tail gates, vbb, vcas, vdb, vref, vlo_cm
+ iref ──► BIAS ──► static tail lines, vbb, vcas, vdb, vref, vlo_cm
                         │
+ en ──────────────► steering dummies on the emitter node
  bank[3:0], vtune ──► OSC: npn13G2 pair, filtered tail, dual-resonance transformer tank
                         │ collectors: 20 + 60 GHz ──► BUFFER (CE npn13G2, CG sg13_lv, 60 GHz load)
                         │ bases: 20 GHz ──► divider tap                            │

@@ -288,9 +288,20 @@ showed them; every run here is a schematic simulation.
   settled, the least is 0.367 V at the sense HBTs of the bias lines, and the oscillator pair's least
   while conducting is 0.469 V. Not fixed yet.
 
+- With the slim bias network and the steered core, the system bench at tt ended at gain code 7 with
+  459 mV at the quad (58.58 GHz, ndrv within 0.17 mV at each decision, 687 CPU s for 28 ns). Before
+  it the calibration ended at code 5 with 498 mV. The old lines ran about 10% above their contract
+  at tt and the new ones sit on it, so the buffer and driver lost gain, and code 7 gave only 383 mV
+  at slow_cold on the upper band edge (chain_high, schematic). The buffer's doubled cascode current
+  (Extraction buffer and driver, above) brought code 7 back to 431 mV there.
+- The oscillator now reaches 90% of its amplitude within 1.3 to 1.8 ns, so the calibration waits two
+  clocks instead of four before its first trial. Each bit keeps its three clocks. The calibration
+  is done 25 ns after the first clock, and the system record is 28 ns instead of 32.
+
 ## Quiet common mode
 
-The quiet bench biases the chain with the oscillator's tail off, kicks the driver's bases in common
+The quiet bench biases the chain with the oscillator's en low, so that its tail current runs into the
+steering dummies and the pair has too little gain to start. It kicks the driver's bases in common
 mode and then differentially, and reads the ringing at the quad over the last ns of a 6 ns record.
 
 - The first reading at tt gave 2.4 mV of common mode at the quad, all of it the curvature of vlo_cm
