@@ -233,8 +233,13 @@ def beyond(label, reached, target):
 def edge_aim(label, target, points):
     """vtune to try next: the target moved outward by EDGE_MARGIN, within the measured range."""
     points = sorted(points)
-    vtunes = [vtune for vtune, _ in points]
-    frequencies = [frequency for _, frequency in points]
+    # At fast_hot the top codes' frequency falls again near vtune = VCC, so the aim is taken on
+    # the part that rises from vtune = 0.
+    rising = 1
+    while rising < len(points) and points[rising][1] > points[rising - 1][1]:
+        rising += 1
+    vtunes = [vtune for vtune, _ in points[:rising]]
+    frequencies = [frequency for _, frequency in points[:rising]]
     aim = target * (1 - EDGE_MARGIN if label == "low" else 1 + EDGE_MARGIN)
     aim = min(max(aim, frequencies[0]), frequencies[-1])
     return vtune_for(vtunes, frequencies, aim)

@@ -145,6 +145,23 @@ def test_edge_aim_moves_outward():
     assert tune.edge_aim("low", 19.0e9, points[::-1]) == 0.0
 
 
+def test_edge_aim_uses_the_rising_part_of_a_sweep_that_falls_at_the_top():
+    # the fast_hot sweep of code 15: 57.55 to 59.13 GHz up to 1.04 V, then 58.97 GHz at 1.3 V
+    volts = [0.0, 0.26, 0.52, 0.78, 1.04, 1.3]
+    output_ghz = [57.550, 58.063, 58.727, 59.025, 59.126, 58.973]
+    points = [(v, f * 1e9 / 3) for v, f in zip(volts, output_ghz)]
+    vtune = tune.edge_aim("low", 58.32e9 / 3, points)
+    assert 0.26 < vtune < 0.52
+    expected = 0.26 + 0.26 * (58.32 * (1 - tune.EDGE_MARGIN) - 58.063) / (58.727 - 58.063)
+    assert vtune == pytest.approx(expected, rel=1e-6)
+
+
+def test_edge_aim_refuses_a_sweep_that_never_rises():
+    points = [(0.0, 19.5e9), (0.6, 19.4e9), (1.2, 19.3e9)]
+    with pytest.raises(MeasureError):
+        tune.edge_aim("low", 19.44e9, points)
+
+
 def curved(vtune, bend):
     """A varactor curve, concave for bend 1 and convex for bend -1, that a linear
     interpolation between six points misses by about 0.1%."""

@@ -43,3 +43,56 @@ The target moves from 469 to 554 mV at the crossings, against 507 to 510 mV at t
 the estimate lies 4 mV above the 550 mV limit of calibrated_amplitude, so a gain code that gives between 500 and
 554 mV there could be kept. The delta-Vbe term of vref follows the detector's loss with temperature, but the
 resistor corner against the HBTs' moves the target by about 10%, as R5 of the design review feared.
+
+## Oscillator start-up
+
+Startup bench at both bank ends. The pair's 90% time and the kick left at it are the figures of startup_kick.
+
+| Crossing | Fundamental (GHz), bank 0 / 15 | t90 (ns) | Pair at 90% (ns) | Kick left (mV) | Pair's least Vce (V) | Standby (mA) |
+|---|---|---|---|---|---|---|
+| ff_hot_low | 23.13 / 19.64 | 1.60 / 2.09 | 0.10 / 0.10 | 0.32 / 0.26 | **0.329** / 0.473 | 5.4 / 8.4 |
+| ss_bcs_cold | 23.10 / 19.58 | 1.17 / 1.43 | 0.12 / 0.12 | 0.32 / 0.26 | 0.408 / 0.538 | 4.6 / 7.3 |
+| ss_bcs_hot | 22.92 / 19.50 | 1.96 / 2.82 | 1.43 / 2.26 | 228 / 228 | **0.387** / 0.543 | 5.1 / 7.9 |
+| ff_wcs_cold | 21.41 / 17.93 | 1.45 / 1.90 | 0.08 / 0.08 | 0.57 / 0.40 | 0.559 / 0.655 | 5.3 / 8.4 |
+| ff_wcs_hot | 21.32 / 17.90 | 2.16 / 3.07 | 0.08 / 0.08 | 0.40 / 0.38 | 0.483 / 0.615 | 6.0 / 9.4 |
+
+- The oscillator starts at the fundamental within 3.1 ns at every crossing, and its pair's current
+  reaches 90% within 0.12 ns at four of them.
+- At ss_bcs_hot the pair carries 3 mA 0.2 ns after en and 3.7 mA at 0.6 ns, when the collectors still
+  hold 0.5 to 2 mV of the kick, but the 90% mark is taken from the pair's mean current over the last
+  ns, which the oscillation itself raises. The mark then falls after the oscillation has grown, and
+  the kick figure reads 228 mV of oscillation. The start-up does grow from the kick there, but the two
+  figures do not show it.
+- The pair's least Vce (startup bench, from en on) falls under the npn13G2 model's 0.4 V at bank 0 at
+  ff_hot_low (0.329 V) and ss_bcs_hot (0.387 V). Both are hot at 1.1 V, where the vbb drop, which grows
+  with VCC less Vbe, is smaller than at fast_hot while Vbe is just as low.
+
+## Tuning and third harmonic
+
+Tune bench, the core loaded by the buffer, the driver and the quad, with the bias network.
+
+| Crossing | tuning_low (GHz) | tuning_high (GHz) | code_overlap (MHz) | third_harmonic (%) |
+|---|---|---|---|---|
+| ff_hot_low | 57.84 | 69.57 | 799 | 23.9 |
+| ss_bcs_cold | 57.61 | 69.50 | 774 | 25.3 |
+| ss_bcs_hot | 57.50 | 69.04 | 748 | **13.9** |
+| ff_wcs_cold | 52.67 | 64.40 | 814 | 29.1 |
+| ff_wcs_hot | 52.73 | 64.01 | 667 | **16.3** |
+
+- The band is covered at every crossing, with adjacent codes overlapping. The lowest frequency at
+  ff_hot_low is 0.8% under 58.32 GHz, short of the 1% margin that R1 of the design review asks.
+- H3/H1 at the collectors misses 25% at three crossings, and badly at the two hot ones with slow
+  transistors or worst-case passives against fast transistors. It misses at tt and fast_hot as well
+  (third_harmonic stands in the pending list), so the tank's upper resonance must follow the bank
+  before these crossings can hold.
+
+## Quiet common mode
+
+The quad stays quiet with the oscillator's en low and the chain biased, at 0.0003 mV or less after the
+kicks at every crossing (quiet bench).
+
+## Not run
+
+chain and system were not run at the crossings, because each needs the crossing's band-edge
+settings, which only the edges bench finds (about 20 CPU minutes a crossing). The rejection, peak
+Vce, calibrated amplitude and the 554 mV target estimate at ss_bcs_hot are therefore not judged there.
