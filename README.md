@@ -32,37 +32,46 @@ The IP runs from one supply, VCC, of 1.1 to 1.3 V, from -40 to 105 C.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit ff63026,
+Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit 4320478,
 on the schematic netlists with estimated wire loads (nothing is drawn yet). chain and system run
-at the bank and vtune that put the output on 58.32 GHz; chain_high and system_high run at
-62.64 GHz. Where a row runs at both bank ends, the worse value is given.
+at the bank and vtune that put the output on or just outside 58.32 GHz; chain_high and system_high
+run at or just outside 62.64 GHz (benches/band_edges.toml). Where a row runs at both bank ends,
+both values are given, bank 0 first.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| fundamental (GHz) | 16 to 24 | 18.79, 22.29 | 17.97, 21.44 | 19.69, 23.18 | startup, bank 15 and 0 |
-| startup_time (ns) | at most 10 | 4.79 | 6.34 | 3.25 | startup |
-| tuning_low (GHz) | at most 58.32 | 55.24 | 53.08 | 57.81 | tune |
-| tuning_high (GHz) | at least 62.64 | 67.42 | 64.74 | 70.39 | tune |
-| code_overlap (MHz) | at least 0 | 827 | 491 | 1147 | tune |
-| third_harmonic (%) | at least 25 | 33.4 | 33.4 | 27.7 | tune |
-| fundamental_rejection (dB) | at least 25 | 64.6 / 64.5 | 60.6 / 71.1 | 66.1 / 59.6 | chain / chain_high |
-| hbt_vce (V) | at most 1.6 | 1.273 / 1.265 | 1.261 / 1.232 | 1.300 / 1.300 | chain / chain_high |
-| power (mW) | at most 50, tt | 42.05 / 40.65 | | | chain / chain_high |
-| lo_tripled_typical, lo_tripled | 2.99 to 3.01 | 3.0000 | 2.9999 | 3.0000 | system |
-| calibrated_amplitude (mV) | 350 to 550 | 497.6 (code 5) | 510.4 (code 7) | 488.3 (code 6) | system |
-| calibrated_amplitude_mismatch (mV) | 350 to 550 | 425.0 to 519.4 (8 samples) | | | system |
-| phase_noise, stretch (dBc/Hz, estimate) | at most -88 | -88.48 | -87.88 | -89.17 | phase_noise |
+| fundamental (GHz) | 16 to 24 | 22.16, 18.68 | 21.29, 17.85 | 23.12, 19.63 | startup, bank 0 and 15 |
+| startup_time (ns) | at most 10 | 1.58, 2.09 | 1.41, 1.85 | 1.82, 2.34 | startup |
+| tuning_low (GHz) | at most 58.32 | 54.97 | 52.73 | 57.58 | tune |
+| tuning_high (GHz) | at least 62.64 | 66.69 | 64.02 | 69.36 | tune |
+| code_overlap (MHz) | at least 0 | 781 | 472 | 964 | tune |
+| third_harmonic (%) | at least 25 | **23.53** | 25.52 | **23.81** | tune, missed |
+| fundamental_rejection (dB) | at least 25 | 65.3 / 61.8 | 69.2 / 56.0 | 65.2 / 66.3 | chain / chain_high |
+| hbt_vce (V) | at most 1.6 | 1.242 / 1.212 | 1.209 / 1.185 | 1.261 / 1.247 | chain / chain_high |
+| power (mW) | at most 50, tt | 38.64 / 37.36 | | | chain / chain_high |
+| lo_tripled_typical, lo_tripled | 2.99 to 3.01 | 3.0000 | 3.0000 | 3.0000 | system |
+| calibrated_amplitude (mV) | 350 to 550 | 492.5 (code 4) | 461.3 (code 7) | 480.9 (code 3) | system |
+| calibrated_amplitude_mismatch (mV) | 350 to 550 | 477.4 to 538.4 (8 samples, codes 3 to 7) | | | system |
+| phase_noise, stretch (dBc/Hz, estimate) | at most -88 | -89.32 | -88.27 | -90.33 | phase_noise |
 | model_agreement and the logic rows | | not built | | | pending |
 
-Project rows from the design review:
+Project rows from the design review and the corners work:
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| startup_kick (mV) | at least 0.1 | 4.5e-4 | 2.6e-6 | 0.100 | startup, worse bank |
-| hbt_vce_least (V) | at least 0.4 | -0.047 | -0.048 | -0.043 | chain |
-| ndrv_settled (mV) | at most 3 | 0.17 | 1.45 | 0.48 | system |
+| startup_kick (mV) | at least 0.1 | 0.317, 0.234 | 0.328, 0.211 | 0.329, 0.422 | startup, bank 0 and 15 |
+| hbt_vce_least (V) | at least 0.4 | 0.557 | 0.616 | 0.485 | chain |
+| ndrv_settled (mV) | at most 3 | 0.17 | 1.17 | 0.14 | system |
+| bias_phase_margin (deg) | at least 45 | 84.0 | 83.8 | 89.5 | stability |
+| quad_quiet (mV) | at most 5 | 3.0e-7 | 1.3e-7 | 2.7e-7 | quiet |
 | lo_tripled_high_edge | 2.99 to 3.01 | 3.0000 | 3.0000 | 3.0000 | system_high |
-| calibrated_amplitude_high_edge (mV) | 350 to 550 | 498.4 (code 5) | 457.4 (code 7) | 485.2 (code 4) | system_high |
+| calibrated_amplitude_high_edge (mV) | 350 to 550 | 510.8 (code 5) | 420.8 (code 7) | 466.5 (code 2) | system_high |
+
+third_harmonic is measured with the real buffer, driver and quad on the collectors. It misses at tt
+and fast_hot and stands in signoff/pending, with the attempts made so far in the design notes.
+The standby supply current of the oscillator alone (en low, startup bench of the same CI run) is
+4.6 to 9.4 mA with the bank code and corner. The buffer, driver and detector draw their currents in standby as well,
+because every tail line is static.
 
 The phase-noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
 silent in transient, so the bench combines an impulse sensitivity found by charge injection in
@@ -98,46 +107,50 @@ machine:
 |---|---|
 | `make sim-tt` | builds the calibration logic and runs the whole circuit at the typical corner, with the logic acting inside ngspice through d_cosim |
 | `bash .ci/run` | what CI runs: builds everything from source, then `make test`, which runs the unit tests and `signoff run` on every configuration in signoff/, and prints the pending list |
+| `make band-edges` | finds the bank and vtune that put the output on or just outside 58.32 and 62.64 GHz at each corner, and writes benches/band_edges.toml, which chain and system read |
+| `make crossed-corners` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (Crossed corners notes) |
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
-with its reason, and the design is not signed off. The CI run at commit ff63026 ended with
-`SIGNOFF OPEN kokako (not signed off)`.
+with its reason, and the design is not signed off. The CI run at commit 4320478 ended with
+`SIGNOFF OPEN kokako (not signed off)` and `SIGNOFF OPEN osc_core (not signed off)`.
 
 ## Status
 
-The whole circuit works at every corner as first-cut transistors, with cal_sar acting inside
-ngspice. Nothing is drawn yet. These parts stand in signoff/pending, which CI prints, each with its
-reason:
+The whole circuit works at every corner and in the mismatch run as first-cut transistors, with
+cal_sar acting inside ngspice. The bias network holds 26 MOS devices with static lines, the
+oscillator starts from the stated 1 mV kick, and the untrimmed offsets add up to 14.3 mV at three
+sigma (eight-sample runs at tt, design notes). Nothing is drawn yet. These parts stand in
+signoff/pending, which CI prints, each with its reason:
 
+- third_harmonic, which misses at tt and fast_hot on the real buffer load, because the tank's upper
+  resonance does not follow the bank at vtune 0;
 - the real-number model and its agreement row, the logic's self-checking bench and reset test, the
   OpenROAD flow of cal_sar, and the planted faults in the model, the layout and the logic;
-- the oscillator core's layout, so the tuning rows are judged on the schematic;
-- two rows of the review's cases, startup_kick (the tails are too slow for the 1 mV kick) and
-  hbt_vce_least (bias reference and sense HBTs, and the oscillator pair at fast_hot);
-- the offset budget, the crossed corners, the stability of the bias loops, the datasheet, the
-  length of the system run, and the phase-noise estimate at slow_cold (a stretch row).
+- the oscillator core's layout, so the tuning rows are judged on the schematic, and the core's own
+  configuration of kind analog has no extracted core yet;
+- the crossed corners, which found misses that are not mended yet (Crossed corners notes);
+- the datasheet, and the CPU budgets of tune, chain, chain_high and system_high.
 
 The review of the plan is in doc/design_review.rst, and each design failure met so far, with its
 cause and fix, is in doc/design_notes.md.
 
 ## Run times
 
-CPU times of one ngspice run each, from the CI run at commit ff63026 on 8 cores (startup from the
-design runs of `signoff sim ... startup`, whose CI logs do not record it):
+CPU times of one ngspice run each, from the CI run at commit 4320478 on 8 cores:
 
 | Bench | Runs in CI | CPU per run (min) | Plan's budget per run (min) |
 |---|---|---|---|
-| system (32 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 19.7 to 23.8 | 4 |
-| system_high | 3 | 24.1 to 26.9 | |
-| chain (15 ns) | 3 | 6.9 to 8.5 | 2 |
-| chain_high | 3 | 9.6 to 10.4 | |
-| phase_noise (reference, injected and .noise runs) | 3 | 7.2 to 7.8 | 2 |
-| tune (16 codes at both vtune ends) | 3 | 3.4 to 3.5, and the tail bias run | 5 |
-| startup (15 ns) | 6, and 6 more for the planted fault | 3.5 to 5.3 | 1 |
+| system (28 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 8.1 to 11.2 | 12 |
+| system_high | 3 | 13.3 to 13.7 | 12 |
+| chain (15 ns) | 3 | 5.4 to 6.7 | 5 |
+| chain_high | 3 | 7.0 to 7.4 | 5 |
+| phase_noise (reference, injected and .noise runs) | 3 | about 4 | 5 |
+| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 10.0 to 11.5 | 8 |
+| startup (4 ns) | 6, and 6 more for the planted fault | 0.6 to 1.1 | 2 |
+| stability, quiet | 3 each | under 1 | 1 |
 
-In all, CI spends about 450 CPU minutes against the plan's 145. The specification check took
-4432 s of wall time, and CI as a whole took 5011 s (83.5 minutes) on 8 cores, over its 30-minute
-aim and inside the 120-minute limit. A system run holds about 230 MOS devices and 37 HBTs. More
-than half of the IP's MOS devices are in the bias network's start-up and mirror loops, so a
-slimmer bias network is the first place to cut. The step is held at 0.4 ps because gear
-integration at 0.8 ps shifts a 60 GHz resonance by 2.7% and damps it by 3.5% a period.
+A system deck now holds 142 MOS devices and 49 npn13G2 with its loads, against about 230 and 37 before the bias
+network was slimmed. In the same CI run the specification check of signoff/kokako.toml took 2203 s
+of wall time and its planted fault 88 s, the core's configuration took 822 s, and CI as a whole took
+3125 s (52 minutes) on 8 cores: inside 60 minutes and the 120-minute limit, over the 30-minute aim.
+The two configurations run one after the other, so the core's three tune runs leave five cores idle.
