@@ -66,10 +66,7 @@ def write_deck(path, template, env, params, probes=False, markers=None):
     root = os.getcwd()
     with open(template) as handle:
         body = handle.read().replace("$ROOT", root)
-    for marker, value in (markers or {}).items():
-        if marker not in body:
-            raise MeasureError(f"{template} has no {marker}")
-        body = body.replace(marker, value)
+    body = fill_markers(body, markers or {}, template)
     if probes:
         body = fill_probes(body, deck_netlist(body, env["SIGNOFF_NETLIST"]))
     lines = [f"* {os.path.basename(template)} at {env['SIGNOFF_CORNER']}",
@@ -152,7 +149,15 @@ def fill_probes(body, text):
     missing = [marker for marker in PROBE_MARKERS if marker not in body]
     if missing:
         raise MeasureError(f"the template has no {', '.join(missing)}")
-    for marker, value in vce_probes(text).items():
+    return fill_markers(body, vce_probes(text), "the template")
+
+
+def fill_markers(body, values, source):
+    """Replace each marker by its value; every marker must stand in the body."""
+    missing = [marker for marker in values if marker not in body]
+    if missing:
+        raise MeasureError(f"{source} has no {', '.join(missing)}")
+    for marker, value in values.items():
         body = body.replace(marker, value)
     return body
 
