@@ -12,7 +12,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from kokako import bench, measure  # noqa: E402
+from kokako import bench, measure, netlist  # noqa: E402
 from kokako.measure import MeasureError  # noqa: E402
 
 CODES = 16
@@ -91,7 +91,7 @@ def vtune_for(vtunes, frequencies, target):
 
 def missing_blocks(text, blocks=BLOCKS):
     """Blocks of the deck that a cell netlist does not define."""
-    defined = {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
+    defined = netlist.parse(text)[0]
     return [block for block in blocks if block not in defined]
 
 
