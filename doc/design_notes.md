@@ -256,6 +256,13 @@ showed them; every run here is a schematic simulation.
   "58.32 GHz" setting gave 58.352 GHz, inside the band. The search now simulates its setting, moves
   the aim 0.02% outside the edge and refines until the setting lands on or outside the edge.
 
+- The band-edge search stopped at fast_hot with "frequency does not rise with vtune" (make band-edges,
+  after the buffer change). At bank 15 the output rose from 57.55 GHz at vtune 0 to 59.13 GHz at
+  1.04 V and fell back to 58.97 GHz at 1.3 V, because the varactor's capacitance turns back at the top
+  of the range there. The search now takes its aim on the part of the sweep that rises from vtune 0,
+  and found bank 15 at 0.350 V (58.308 GHz). The tuning rows read each code at vtune 0 and VCC, so
+  they give the top of such a code about 0.15 GHz low, which is the safe side for code_overlap.
+
 ## Phase-noise estimate
 
 - The noise densities were never read: `echo $&vector[0]` prints nothing for a one-point vector.
