@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import fcntl
+import math
 import os
 import re
 import resource
@@ -16,11 +17,16 @@ from kokako import bench, measure, netlist  # noqa: E402
 from kokako.measure import MeasureError  # noqa: E402
 
 CODES = 16
-T_STOP = 1.2e-9
-T_MEASURE = 0.6e-9             # the last part of the run, about 12 periods
-EDGE_STOP = 2.5e-9             # the band edges need the settled frequency
+T_STOP = 1.0e-9
+T_MEASURE = 0.4e-9             # the last part of the run, about 8 periods
+EDGE_STOP = 1.6e-9             # the band edges take a longer window
 EDGE_MEASURE = 0.8e-9
 SETTLE_TOLERANCE = 0.005       # first and second half of the window
+H3_TOLERANCE = 0.01            # H3/H1 of the window's halves, absolute
+HEAT_TOLERANCE = 0.25          # K, start temperature against the settled one
+DRAIN_TOLERANCE = 3e-3         # V, tail drain's start against its settled mean
+HEAT_TRIES = 3
+KICK = 5e-3                    # A for 10 ps into each collector
 BAND_GHZ = (58.32, 62.64)      # output band, three times the fundamental
 EDGE_POINTS = 6                # vtune points of the band-edge search
 EDGE_MARGIN = 2e-4             # aim this far outside a band edge, as a fraction
@@ -28,6 +34,13 @@ EDGE_TRIES = 4                 # refinements of the vtune at a band edge
 EDGES = os.path.join(ROOT, "benches", "band_edges.toml")
 EDGES_COMMAND = "python3 benches/tune.py --edges"
 BLOCKS = ("osc_core", "bias", "buffer", "driver", "transformer", "inductor")
+# HBTs whose dissipation changes once the core oscillates. Their thermal time constant is
+# about 5 ns, so each run starts them at their settled temperature rise.
+HEATED = ("xosc.xcore.xq1", "xosc.xcore.xq2", "xbuf.xq1", "xbuf.xq2", "xdrv.xq1", "xdrv.xq2")
+# The emitter's mean rises by about 35 mV once the core oscillates, and a tail drain that
+# follows from the operating point kicks ntail through the tail's Cgd. The line then takes
+# several ns to recover, so each run starts the drain at its settled mean as well.
+DRAIN = "xosc.tail_drain"
 
 
 # MEASUREMENT
@@ -40,6 +53,18 @@ def settled_frequency(t, v, t_from):
     if abs(first / second - 1) > SETTLE_TOLERANCE:
         raise MeasureError(f"frequency not settled: {first / 1e9:.4f} then {second / 1e9:.4f} GHz")
     return measure.base_frequency(t, v, t_from)
+
+
+def settled_h3(t, v, f0, t_from):
+    """H3/H1 and H1 over the window, after checking that both halves agree."""
+    middle = 0.5 * (t_from + t[-1])
+    halves = [measure.harmonic_amplitudes(t, v, f0, (1, 3), t_from=a, t_to=b)
+              for a, b in ((t_from, middle), (middle, None))]
+    ratios = [h[3] / h[1] for h in halves]
+    if abs(ratios[0] - ratios[1]) > H3_TOLERANCE:
+        raise MeasureError(f"H3/H1 not settled: {100 * ratios[0]:.2f} then {100 * ratios[1]:.2f} %")
+    tones = measure.harmonic_amplitudes(t, v, f0, (1, 3), t_from=t_from)
+    return tones[3] / tones[1], tones[1]
 
 
 def code_overlap(ranges):
@@ -137,36 +162,89 @@ Xquad lop lon 0 mixer_quad
 """
 
 
-def tran_deck(vdd, code, vtunes, name, t_stop=T_STOP):
-    vbb = vdd - 0.05
-    # Each run starts from a reset: a second transient in the same session once stopped at
-    # its first timepoint (code 3 at vtune = VCC, tt).
-    runs = []
-    for index, vtune in enumerate(vtunes):
-        runs.append(f"""reset
-alter Vt dc={vtune:.6f}
-tran 0.25p {t_stop:.4g} 0 0.5p
-linearize v(bp) v(bn) v(cp) v(cn)
-let vb = v(bp) - v(bn)
-let vc = v(cp) - v(cn)
-let vcp = v(cp)
-let vcn = v(cn)
-wrdata {name}_{index}.txt vb vc vcp vcn""")
-    body = "\n".join(runs)
-    return f"""tune: code {code}
+def probes():
+    return " ".join(f"@q.{device}.qnpn13g2[p] v({device}.t)" for device in HEATED) + f" v({DRAIN})"
+
+
+def op_deck(vdd, code, vtune, name):
+    return f"""tune: operating point of code {code}, vtune {vtune:.6f}
 {common(vdd, code)}
-Vt vtune 0 0
+Vt vtune 0 {vtune:.6f}
 Xdiv bp bn vcc 0 divider_input
-* start near the final amplitude
-.ic v(bp)={vbb + 0.11:.4f} v(bn)={vbb - 0.11:.4f} v(cp)={vdd - 0.3:.4f} v(cn)={vdd + 0.3:.4f}
+.control
+set num_threads=1
+op
+print {probes()} > {name}.txt
+.endc
+.end
+"""
+
+
+def tran_deck(vdd, code, vtune, name, start, t_stop=T_STOP):
+    """One transient kicked at 10 ps, from start: each heated HBT's temperature rise (K) and
+    the tail drain's voltage."""
+    nodes = [f"{device}.t" for device in HEATED] + [DRAIN]
+    if len(start) != len(nodes):
+        raise MeasureError(f"start holds {len(start)} values for {len(nodes)} nodes")
+    ics = " ".join(f"v({node})={value:.5f}" for node, value in zip(nodes, start))
+    lets = "\n".join(f"let p{i} = @q.{device}.qnpn13g2[p]" for i, device in enumerate(HEATED))
+    heat = " ".join(f"p{i}" for i in range(len(HEATED)))
+    return f"""tune: code {code}, vtune {vtune:.6f}
+{common(vdd, code)}
+Vt vtune 0 {vtune:.6f}
+Xdiv bp bn vcc 0 divider_input
+Ikp 0 cp pulse(0 {KICK:g} 10p 2p 2p 10p 1)
+Ikn cn 0 pulse(0 {KICK:g} 10p 2p 2p 10p 1)
+.ic {ics}
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-{body}
+save v(bp) v(bn) v(cp) v(cn) {probes()}
+tran 0.25p {t_stop:.4g} 0 0.5p
+linearize v(bp) v(bn) v(cp) v(cn) v({DRAIN}) {" ".join(f"@q.{device}.qnpn13g2[p]" for device in HEATED)}
+let vb = v(bp) - v(bn)
+let vc = v(cp) - v(cn)
+let vcp = v(cp)
+let vcn = v(cn)
+let drain = v({DRAIN})
+{lets}
+wrdata {name}.txt vb vc vcp vcn drain {heat}
 .endc
 .end
 """
+
+
+def read_op(path):
+    """Thermal resistance (K/W) of each heated HBT and the operating point's start state
+    (temperature rises, then the tail drain's voltage)."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"operating point missing: {error}") from error
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    keys = [(f"@q.{device}.qnpn13g2[p]", f"v({device}.t)") for device in HEATED]
+    missing = [key for pair in keys for key in pair if key not in values]
+    missing += [f"v({DRAIN})"] if f"v({DRAIN})" not in values else []
+    if missing:
+        raise MeasureError(f"{os.path.basename(path)}: operating point lacks {', '.join(missing)}")
+    rth = []
+    for power, rise in keys:
+        if not values[power] > 0 or not values[rise] > 0:
+            raise MeasureError(f"{os.path.basename(path)}: {power} dissipates {values[power]!r} W"
+                               f" at a rise of {values[rise]!r} K")
+        rth.append(values[rise] / values[power])
+    return rth, [values[rise] for _, rise in keys] + [values[f"v({DRAIN})"]]
+
+
+def operating_point(folder, vdd, code, vtune, name):
+    run(folder, name, op_deck(vdd, code, vtune, name))
+    return read_op(os.path.join(folder, name + ".txt"))
 
 
 def run(folder, name, deck):
@@ -179,24 +257,82 @@ def measure_run(path, vdd, span=T_MEASURE):
     """Fundamental, H3/H1 at the collectors and the collectors' largest excursion from VCC."""
     waves = measure.read_wrdata(path)
     t = measure.column(waves, "time")
-    f0 = settled_frequency(t, measure.column(waves, "vb"), t[-1] - span)
-    tones = measure.harmonic_amplitudes(t, measure.column(waves, "vc"), f0, (1, 3),
-                                        t_from=t[-1] - span)
-    if tones[1] < 0.05:
-        raise MeasureError(f"{os.path.basename(path)}: no oscillation ({tones[1] * 1e3:.1f} mV)")
-    excursion = max(measure.peak(t, np.abs(measure.column(waves, name) - vdd), t[-1] - span)
+    t_from = t[-1] - span
+    f0 = settled_frequency(t, measure.column(waves, "vb"), t_from)
+    ratio, first = settled_h3(t, measure.column(waves, "vc"), f0, t_from)
+    if first < 0.05:
+        raise MeasureError(f"{os.path.basename(path)}: no oscillation ({first * 1e3:.1f} mV)")
+    excursion = max(measure.peak(t, np.abs(measure.column(waves, name) - vdd), t_from)
                     for name in ("vcp", "vcn"))
-    return f0, tones[3] / tones[1], excursion
+    return f0, ratio, excursion
 
 
-def sweep_code(folder, vdd, code, vtunes, name=None):
-    """(frequency, H3/H1, excursion) at each vtune. A named sweep is a band-edge one, and
-    runs long enough for the settled frequency."""
+def period_mean(t, v, f0, t_from):
+    """Mean of v over the last whole periods of f0 after t_from."""
+    periods = math.floor((t[-1] - t_from) * f0 + 1e-9)
+    if periods < 1:
+        raise MeasureError(f"window holds no whole period of {f0:g} Hz")
+    grid = np.linspace(t[-1] - periods / f0, t[-1], 64 * periods, endpoint=False)
+    return float(np.mean(np.interp(grid, t, v)))
+
+
+def settled_start(path, rth, span=T_MEASURE):
+    """Each heated HBT's settled temperature rise, its thermal resistance times its mean
+    dissipation over the window's whole periods, and the tail drain's mean there."""
+    waves = measure.read_wrdata(path)
+    t = measure.column(waves, "time")
+    t_from = t[-1] - span
+    f0 = measure.base_frequency(t, measure.column(waves, "vb"), t_from)
+    values = [resistance * period_mean(t, measure.column(waves, f"p{i}"), f0, t_from)
+              for i, resistance in enumerate(rth)]
+    values.append(period_mean(t, measure.column(waves, "drain"), f0, t_from))
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{os.path.basename(path)}: dissipation or tail drain garbled")
+    return values
+
+
+def start_error(start, settled):
+    """Largest miss of a run's start against its settled state, in tolerances."""
+    if len(start) != len(settled) or len(start) < 2:
+        raise MeasureError(f"start holds {len(start)} values, settled state {len(settled)}")
+    misses = [abs(a - b) / HEAT_TOLERANCE for a, b in zip(start[:-1], settled[:-1])]
+    return max(misses + [abs(start[-1] - settled[-1]) / DRAIN_TOLERANCE])
+
+
+def run_point(folder, vdd, code, vtune, name, start, rth, t_stop, span):
+    """One setting, run again from its settled state until it started there.
+    Returns (frequency, H3/H1, excursion, settled state)."""
+    for _ in range(HEAT_TRIES):
+        run(folder, name, tran_deck(vdd, code, vtune, name, start, t_stop))
+        path = os.path.join(folder, name + ".txt")
+        settled = settled_start(path, rth, span)
+        error = start_error(start, settled)
+        if error <= 1:
+            return (*measure_run(path, vdd, span), settled)
+        start = settled
+    raise MeasureError(f"{name}: started {error:.1f} tolerances from its settled state"
+                       f" after {HEAT_TRIES} runs")
+
+
+def sweep_code(folder, vdd, code, vtunes, name=None, starts=None, rth=None):
+    """(frequency, H3/H1, excursion, settled state) at each vtune, and the HBTs' thermal
+    resistances. A named sweep is a band-edge one, and runs long enough for the settled
+    frequency. starts holds a start state for each vtune, usually a neighbouring setting's
+    settled one. Without it the sweep starts from the operating point at its first vtune and
+    carries each settled state to the next."""
     t_stop, span = (T_STOP, T_MEASURE) if name is None else (EDGE_STOP, EDGE_MEASURE)
     name = name or f"code{code}"
-    run(folder, name, tran_deck(vdd, code, vtunes, name, t_stop))
-    return [measure_run(os.path.join(folder, f"{name}_{index}.txt"), vdd, span)
-            for index in range(len(vtunes))]
+    carried = None
+    if rth is None or not starts:
+        rth, carried = operating_point(folder, vdd, code, vtunes[0], f"{name}_op")
+    starts = list(starts) if starts else [None] * len(vtunes)
+    points = []
+    for index, (vtune, start) in enumerate(zip(vtunes, starts)):
+        point = run_point(folder, vdd, code, vtune, f"{name}_{index}",
+                          carried if start is None else start, rth, t_stop, span)
+        carried = point[3]
+        points.append(point)
+    return points, rth
 
 
 def cpu_seconds():
@@ -206,10 +342,22 @@ def cpu_seconds():
 
 # TUNING RANGE
 
+def next_starts(settled):
+    """Start states for the next code: the last code's settled states carried on by the change
+    from the code before, because the drain and the temperatures move steadily with the code."""
+    if not settled:
+        return None
+    if len(settled) == 1:
+        return settled[-1]
+    return [[2 * a - b for a, b in zip(last, before)] for last, before in zip(settled[-1], settled[-2])]
+
+
 def tuning(folder, vdd):
-    low, high, ratio = [], [], []
+    low, high, ratio, settled, rth = [], [], [], [], None
     for code in range(CODES):
-        (f_a, r_a, x_a), (f_b, r_b, x_b) = sweep_code(folder, vdd, code, (0.0, vdd))
+        points, rth = sweep_code(folder, vdd, code, (0.0, vdd), starts=next_starts(settled), rth=rth)
+        (f_a, r_a, x_a, _), (f_b, r_b, x_b, _) = points
+        settled.append([point[3] for point in points])
         low.append(f_a)
         high.append(f_b)
         ratio += [r_a, r_b]
@@ -256,13 +404,17 @@ def find_edges(folder, vdd, low, high):
             vtune = 0.0 if end == "low" else vdd
             reached = ranges[code][0 if end == "low" else 1]
         else:
-            sweep = sweep_code(folder, vdd, code, vtunes, name=f"{label}_sweep")
+            sweep, rth = sweep_code(folder, vdd, code, vtunes, name=f"{label}_sweep")
             points = [(float(v), point[0]) for v, point in zip(vtunes, sweep)]
+            settled = [point[3] for point in sweep]
             # Interpolation alone left the tt low edge 32 MHz inside the band, so each
             # setting is simulated and refined until it lands on or outside the edge.
             for attempt in range(EDGE_TRIES):
                 vtune = edge_aim(label, target, points)
-                reached = sweep_code(folder, vdd, code, (vtune,), name=f"{label}{attempt}")[0][0]
+                # each try starts from the settled state of the nearest sweep point
+                nearest = int(np.argmin(np.abs(vtunes - vtune)))
+                reached = sweep_code(folder, vdd, code, (vtune,), name=f"{label}{attempt}",
+                                     starts=[settled[nearest]], rth=rth)[0][0][0]
                 if beyond(label, reached, target):
                     break
                 points.append((vtune, reached))

@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import tune  # noqa: E402
 
 F0 = 20.16e9
+CASES = os.path.join(ROOT, "tests", "cases")
 
 
 # FREQUENCY
@@ -172,8 +173,8 @@ def curved(vtune, bend):
 # Concave misses the low edge on the inside and convex the high one.
 @pytest.mark.parametrize("label, target_ghz, bend", [("low", 58.32, 1), ("high", 62.64, -1)])
 def test_find_edges_lands_beyond_the_edge(monkeypatch, label, target_ghz, bend):
-    def fake_sweep(folder, vdd, code, vtunes, name=None):
-        return [(curved(v, bend), 0.3, 0.3) for v in vtunes]
+    def fake_sweep(folder, vdd, code, vtunes, name=None, starts=None, rth=None):
+        return [(curved(v, bend), 0.3, 0.3, [4.0] * 7) for v in vtunes], [1400] * 6
 
     monkeypatch.setattr(tune, "sweep_code", fake_sweep)
     settings = tune.find_edges("/nonexistent", 1.2, [19.0e9], [21.4e9])
@@ -189,9 +190,119 @@ def test_find_edges_lands_beyond_the_edge(monkeypatch, label, target_ghz, bend):
 
 def test_find_edges_fails_when_never_beyond(monkeypatch):
     # every verification run reads the middle of the band
-    def fake_sweep(folder, vdd, code, vtunes, name=None):
-        return [(curved(v, 1) if name.endswith("_sweep") else 20.2e9, 0.3, 0.3) for v in vtunes]
+    def fake_sweep(folder, vdd, code, vtunes, name=None, starts=None, rth=None):
+        return [(curved(v, 1) if name.endswith("_sweep") else 20.2e9, 0.3, 0.3, [4.0] * 7)
+                for v in vtunes], [1400] * 6
 
     monkeypatch.setattr(tune, "sweep_code", fake_sweep)
     with pytest.raises(MeasureError):
         tune.find_edges("/nonexistent", 1.2, [19.0e9], [21.4e9])
+
+
+# THIRD HARMONIC AND SETTLED START
+
+def test_settled_h3_known_answer():
+    t = np.arange(0, 1.0e-9, 0.25e-12)
+    v = 0.5 * np.sin(2 * np.pi * F0 * t) + 0.175 * np.sin(6 * np.pi * F0 * t + 0.4)
+    ratio, first = tune.settled_h3(t, v, F0, 0.6e-9)
+    assert ratio == pytest.approx(0.35, abs=1e-3)
+    assert first == pytest.approx(0.5, rel=1e-3)
+
+
+def test_settled_h3_rejects_a_growing_third():
+    t = np.arange(0, 1.0e-9, 0.25e-12)
+    third = 0.15 + 0.1 * (t - 0.6e-9) / 0.4e-9
+    v = 0.5 * np.sin(2 * np.pi * F0 * t) + third * np.sin(6 * np.pi * F0 * t)
+    with pytest.raises(MeasureError):
+        tune.settled_h3(t, v, F0, 0.6e-9)
+
+
+def write_run(path, powers, drain, t_stop=1.0e-9):
+    t = np.arange(0, t_stop, 1e-12)
+    names = ["time", "vb", "vc", "vcp", "vcn", "drain"] + [f"p{i}" for i in range(len(powers))]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for when in t:
+            # the operating point's dissipation before 0.5 ns, the oscillation's after
+            late = when >= 0.5e-9
+            row = [when, 0.2 * np.sin(2 * np.pi * F0 * when), 0, 1.2, 1.2, drain if late else drain - 0.03]
+            row += [power if late else 2 * power for power in powers]
+            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+
+
+def test_settled_start_known_answer(tmp_path):
+    powers = [3e-3, 3.1e-3, 1.8e-3, 1.8e-3, 6e-3, 6e-3]
+    rth = [1400, 1400, 3200, 3200, 2100, 2100]
+    write_run(tmp_path / "run.txt", powers, 0.277)
+    settled = tune.settled_start(tmp_path / "run.txt", rth)
+    assert settled[:-1] == pytest.approx([r * p for r, p in zip(rth, powers)], rel=1e-9)
+    assert settled[-1] == pytest.approx(0.277)
+
+
+def test_settled_start_fails_on_a_missing_or_garbled_run(tmp_path):
+    with pytest.raises(MeasureError):
+        tune.settled_start(tmp_path / "absent.txt", [1400] * 6)
+    with pytest.raises(MeasureError):
+        tune.settled_start(f"{CASES}/wrdata_garbled.txt", [1400] * 6)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_start_error_in_both_orders(flip):
+    start = [4.0, 4.0, 5.0, 5.0, 12.0, 12.0, 0.270]
+    settled = [4.0, 4.5, 5.0, 5.0, 12.0, 12.0, 0.271]
+    if flip:
+        start, settled = settled, start
+    assert tune.start_error(start, settled) == pytest.approx(0.5 / tune.HEAT_TOLERANCE)
+
+
+def test_start_error_counts_the_drain():
+    start = [4.0] * 6 + [0.270]
+    assert tune.start_error(start, [4.0] * 6 + [0.270 + 2 * tune.DRAIN_TOLERANCE]) == pytest.approx(2)
+    with pytest.raises(MeasureError):
+        tune.start_error(start, start[:-1])
+
+
+def op_text(power=3.3e-3, rise=4.71, drain=0.2424, skip=None):
+    lines = []
+    for device in tune.HEATED:
+        if device != skip:
+            lines += [f"@q.{device}.qnpn13g2[p] = {power:.10e}", f"v({device}.t) = {rise:.10e}"]
+    return "\n".join(lines + [f"v({tune.DRAIN}) = {drain:.10e}"]) + "\n"
+
+
+def test_read_op_known_answer(tmp_path):
+    (tmp_path / "op.txt").write_text(op_text())
+    rth, start = tune.read_op(tmp_path / "op.txt")
+    assert rth == pytest.approx([4.71 / 3.3e-3] * len(tune.HEATED))
+    assert start == pytest.approx([4.71] * len(tune.HEATED) + [0.2424])
+
+
+@pytest.mark.parametrize("text", [op_text(skip=tune.HEATED[2]), op_text(power=0.0), "garbled\n"])
+def test_read_op_rejects_missing_or_dead_devices(tmp_path, text):
+    (tmp_path / "op.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        tune.read_op(tmp_path / "op.txt")
+    with pytest.raises(MeasureError):
+        tune.read_op(tmp_path / "absent.txt")
+
+
+def test_settled_start_averages_whole_periods(tmp_path):
+    # a dissipation that alternates at 2 f0 averages to its mean over whole periods only
+    t = np.arange(0, 1.0e-9, 0.25e-12)
+    names = ["time", "vb", "drain"] + [f"p{i}" for i in range(6)]
+    swing = 1e-3 * np.sign(np.sin(4 * np.pi * F0 * t))
+    columns = [t, 0.2 * np.sin(2 * np.pi * F0 * t), np.full_like(t, 0.3)] + [3e-3 + swing] * 6
+    with open(tmp_path / "run.txt", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.12g}" for value in row) + "\n")
+    settled = tune.settled_start(tmp_path / "run.txt", [1000] * 6)
+    assert settled[:-1] == pytest.approx([3.0] * 6, abs=0.01)
+
+
+def test_next_starts_carries_the_trend_on():
+    first = [[2.4, 0.310], [2.3, 0.318]]
+    second = [[2.6, 0.306], [2.4, 0.313]]
+    assert tune.next_starts([]) is None
+    assert tune.next_starts([first]) == first
+    assert tune.next_starts([first, second]) == [pytest.approx([2.8, 0.302]), pytest.approx([2.5, 0.308])]

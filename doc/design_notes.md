@@ -263,6 +263,41 @@ showed them; every run here is a schematic simulation.
   and found bank 15 at 0.350 V (58.308 GHz). The tuning rows read each code at vtune 0 and VCC, so
   they give the top of such a code about 0.15 GHz low, which is the safe side for code_overlap.
 
+## Settled third harmonic
+
+The tune bench read H3/H1 over 0.6 to 1.2 ns of a run that started from an `.ic` on the collectors
+and bases. That state was far from the settled one, and two slow states hid it:
+
+- The `.ic` forced the pair apart in the operating point, so one HBT started 4.9 K warmer than the
+  other. The npn13G2 Nx = 10 has a thermal time constant of about 5.5 ns (rth 1.43 K/mW, cth 3.8 pF).
+- Once the core oscillates, the emitter's mean rises by about 35 mV and the 2 pF tail drain follows.
+  The tail's gate-drain capacitance kicks ntail by about 8 mV, and the line then takes about 10 ns
+  to recover, with the tail current and the amplitude following it.
+
+Run for 25 ns at tt, bank 15, vtune 0 (tune deck, schematic), the landed core settles at 35.35%,
+where the bench had read 23.5%. Every third_harmonic miss recorded above, and the buffer-input work
+it drove, came from this unsettled reading. The frequency was not affected beyond 0.1%.
+
+The bench now starts each run at the setting's settled state, with the kick of the other benches
+scaled up (5 mA for 10 ps into each collector):
+
+- each heated HBT (the pair, the buffer and the driver) at its thermal resistance, from the
+  operating point, times its mean dissipation over whole periods of the measured window
+- the tail drain at its mean over the same window
+
+A run whose start misses its own settled state by more than 0.25 K or 3 mV is run again from the
+settled state, at most three times, and each code starts from the trend of the two codes before.
+H3/H1 must also agree within 0.5 points between the halves of the window. At tt, bank 15, vtune 0
+this reads 35.5% against the 35.35% of the 25 ns run, and the same point of the core with a
+varactor bank below reads 39.7% against 39.19%.
+
+We also tried a primary bank of pmos varactors (gate on the collector, well on the inverted bit, with
+a vtune varactor on each collector), because a cmim unit with its nmos switch keeps 65% of its
+capacitance when off (AC run at 60 GHz, tt) and the upper resonance followed the bank poorly. Settled,
+it gave 39.19% at tt, bank 15, vtune 0 (25 ns run), against 35.35% for the landed bank. It is not
+taken, because the landed core meets the row once settled, the plan aims H3/H1 at 30 to 40%, and it
+adds six MOS devices to every run.
+
 ## Phase-noise estimate
 
 - The noise densities were never read: `echo $&vector[0]` prints nothing for a one-point vector.
