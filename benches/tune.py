@@ -26,6 +26,7 @@ H3_TOLERANCE = 0.01            # H3/H1 of the window's halves, absolute
 HEAT_TOLERANCE = 0.25          # K, start temperature against the settled one
 DRAIN_TOLERANCE = 3e-3         # V, tail drain's start against its settled mean
 HEAT_TRIES = 3
+LONGER = 1.6                   # record of a setting that has not settled by T_STOP, relative
 KICK = 5e-3                    # A for 10 ps into each collector
 BAND_GHZ = (58.32, 62.64)      # output band, three times the fundamental
 EDGE_POINTS = 6                # vtune points of the band-edge search
@@ -45,13 +46,17 @@ DRAIN = "xosc.tail_drain"
 
 # MEASUREMENT
 
+class NotSettled(MeasureError):
+    pass
+
+
 def settled_frequency(t, v, t_from):
     """Frequency over the window, after checking that both halves agree."""
     middle = 0.5 * (t_from + t[-1])
     first = measure.base_frequency(t, v, t_from, middle)
     second = measure.base_frequency(t, v, middle)
     if abs(first / second - 1) > SETTLE_TOLERANCE:
-        raise MeasureError(f"frequency not settled: {first / 1e9:.4f} then {second / 1e9:.4f} GHz")
+        raise NotSettled(f"frequency not settled: {first / 1e9:.4f} then {second / 1e9:.4f} GHz")
     return measure.base_frequency(t, v, t_from)
 
 
@@ -62,7 +67,7 @@ def settled_h3(t, v, f0, t_from):
               for a, b in ((t_from, middle), (middle, None))]
     ratios = [h[3] / h[1] for h in halves]
     if abs(ratios[0] - ratios[1]) > H3_TOLERANCE:
-        raise MeasureError(f"H3/H1 not settled: {100 * ratios[0]:.2f} then {100 * ratios[1]:.2f} %")
+        raise NotSettled(f"H3/H1 not settled: {100 * ratios[0]:.2f} then {100 * ratios[1]:.2f} %")
     tones = measure.harmonic_amplitudes(t, v, f0, (1, 3), t_from=t_from)
     return tones[3] / tones[1], tones[1]
 
@@ -302,13 +307,21 @@ def start_error(start, settled):
 def run_point(folder, vdd, code, vtune, name, start, rth, t_stop, span):
     """One setting, run again from its settled state until it started there.
     Returns (frequency, H3/H1, excursion, settled state)."""
-    for _ in range(HEAT_TRIES):
+    longer = False
+    for _ in range(HEAT_TRIES + 1):
         run(folder, name, tran_deck(vdd, code, vtune, name, start, t_stop))
         path = os.path.join(folder, name + ".txt")
         settled = settled_start(path, rth, span)
         error = start_error(start, settled)
         if error <= 1:
-            return (*measure_run(path, vdd, span), settled)
+            try:
+                return (*measure_run(path, vdd, span), settled)
+            except NotSettled as problem:
+                # once, a longer record from the settled state
+                if longer:
+                    raise
+                print(f"{name}: {problem}, run again for {LONGER * t_stop:.3g} s", file=sys.stderr)
+                longer, t_stop = True, LONGER * t_stop
         start = settled
     raise MeasureError(f"{name}: started {error:.1f} tolerances from its settled state"
                        f" after {HEAT_TRIES} runs")

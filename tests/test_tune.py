@@ -306,3 +306,34 @@ def test_next_starts_carries_the_trend_on():
     assert tune.next_starts([]) is None
     assert tune.next_starts([first]) == first
     assert tune.next_starts([first, second]) == [pytest.approx([2.8, 0.302]), pytest.approx([2.5, 0.308])]
+
+
+def fake_point(monkeypatch, outcomes):
+    stops = []
+    monkeypatch.setattr(tune, "tran_deck", lambda vdd, code, vtune, name, start, t_stop: f"tran 0.25p {t_stop:.4g} 0 0.5p")
+    monkeypatch.setattr(tune, "run", lambda folder, name, deck: stops.append(float(deck.split("tran 0.25p ")[1].split()[0])))
+    monkeypatch.setattr(tune, "settled_start", lambda path, rth, span: [4.0] * 6 + [0.3])
+
+    def measure_run(path, vdd, span):
+        outcome = outcomes.pop(0)
+        if outcome is None:
+            raise tune.NotSettled("H3/H1 not settled")
+        return outcome
+
+    monkeypatch.setattr(tune, "measure_run", measure_run)
+    return stops
+
+
+def test_run_point_runs_an_unsettled_setting_once_longer(monkeypatch):
+    stops = fake_point(monkeypatch, [None, (20e9, 0.3, 0.35)])
+    point = tune.run_point("/nonexistent", 1.2, 0, 0.0, "code0_0", [4.0] * 6 + [0.3], [1400] * 6,
+                           1e-9, 0.4e-9)
+    assert point[:3] == (20e9, 0.3, 0.35)
+    assert stops == pytest.approx([1e-9, tune.LONGER * 1e-9])
+
+
+def test_run_point_fails_when_the_longer_run_has_not_settled_either(monkeypatch):
+    fake_point(monkeypatch, [None, None])
+    with pytest.raises(tune.NotSettled):
+        tune.run_point("/nonexistent", 1.2, 0, 0.0, "code0_0", [4.0] * 6 + [0.3], [1400] * 6,
+                       1e-9, 0.4e-9)
