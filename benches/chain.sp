@@ -47,7 +47,8 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(lop) v(lon) v(bp) v(bn) i(vcc) $VCE_NODES
-tran 1p 15n 0 1p
+tran 1p 9n 0 1p
+rusage all
 let lo = v(lop) - v(lon)
 let vb = v(bp) - v(bn)
 let isupply = -i(vcc)

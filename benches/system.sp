@@ -54,6 +54,7 @@ set wr_vecnames
 set wr_singlescale
 save v(lop) v(lon) v(xdiv.ca) v(xdiv.cb) v(done) v(gain0) v(gain1) v(gain2) v(xlo.ndrv) v(clk)
 tran 0.4p $TSTOP 0 0.4p
+rusage all
 let lo = v(lop) - v(lon)
 let tap = v(xdiv.ca) - v(xdiv.cb)
 let done = v(done)

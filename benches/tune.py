@@ -12,12 +12,17 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from kokako import bench, measure, netlist  # noqa: E402
+from kokako import bench, measure, netlist, post  # noqa: E402
 from kokako.measure import MeasureError  # noqa: E402
 
 CODES = 16
 T_STOP = 1.2e-9
 T_MEASURE = 0.6e-9             # the last part of the run, about 12 periods
+STEP_LIMIT = "0.35p"           # below the error-controlled step, so hardly a step is rejected
+START_KICK = 0.004             # each base's .ic from vbb (V)
+SETTLING_STOP = 2.4e-9         # long record that --settling compares with
+SETTLING_CODES = (0, 8, 15)
+SETTLING_TOLERANCE = {"frequency": 3e-4, "h3_ratio": 0.01, "excursion": 0.025}
 EDGE_STOP = 2.5e-9             # the band edges need the settled frequency
 EDGE_MEASURE = 0.8e-9
 SETTLE_TOLERANCE = 0.005       # first and second half of the window
@@ -145,7 +150,8 @@ def tran_deck(vdd, code, vtunes, name, t_stop=T_STOP):
     for index, vtune in enumerate(vtunes):
         runs.append(f"""reset
 alter Vt dc={vtune:.6f}
-tran 0.25p {t_stop:.4g} 0 0.5p
+save v(bp) v(bn) v(cp) v(cn)
+tran 0.25p {t_stop:.4g} 0 {STEP_LIMIT}
 linearize v(bp) v(bn) v(cp) v(cn)
 let vb = v(bp) - v(bn)
 let vc = v(cp) - v(cn)
@@ -157,8 +163,12 @@ wrdata {name}_{index}.txt vb vc vcp vcn""")
 {common(vdd, code)}
 Vt vtune 0 0
 Xdiv bp bn vcc 0 divider_input
-* start near the final amplitude
-.ic v(bp)={vbb + 0.11:.4f} v(bn)={vbb - 0.11:.4f} v(cp)={vdd - 0.3:.4f} v(cn)={vdd + 0.3:.4f}
+* START
+* The operating point holds an .ic node against its winding, so the winding's DC current
+* is the kick at release. 0.3 V at the collectors and 0.11 V at the bases rang the tank
+* at 4 V and left the amplitude 20% low 1 ns later. A few mV at the bases alone grows to
+* the amplitude within 0.4 ns.
+.ic v(bp)={vbb + START_KICK:.4f} v(bn)={vbb - START_KICK:.4f}
 .control
 set num_threads=1
 set wr_vecnames
@@ -175,9 +185,14 @@ def run(folder, name, deck):
     bench.run_ngspice(folder, name + ".sp", name + ".log")
 
 
-def measure_run(path, vdd, span=T_MEASURE):
-    """Fundamental, H3/H1 at the collectors and the collectors' largest excursion from VCC."""
+def measure_run(path, vdd, span=T_MEASURE, t_stop=None):
+    """Fundamental, H3/H1 at the collectors and the collectors' largest excursion from VCC.
+
+    With t_stop, the record is read as if the run had stopped there.
+    """
     waves = measure.read_wrdata(path)
+    if t_stop is not None:
+        waves = post.record_until(waves, t_stop)
     t = measure.column(waves, "time")
     f0 = settled_frequency(t, measure.column(waves, "vb"), t[-1] - span)
     tones = measure.harmonic_amplitudes(t, measure.column(waves, "vc"), f0, (1, 3),
@@ -217,6 +232,40 @@ def tuning(folder, vdd):
               f" H3/H1 {100 * r_a:.1f} / {100 * r_b:.1f} %,"
               f" collector excursion {x_a:.3f} / {x_b:.3f} V", file=sys.stderr, flush=True)
     return low, high, ratio
+
+
+# SETTLING OF THE RECORD
+
+def settling_rows(short, long):
+    """(figure, short, long, change, tolerance, within) for one run's (f0, H3/H1, excursion).
+
+    The frequency changes relatively, H3/H1 and the excursion absolutely.
+    """
+    rows = []
+    for (name, tolerance), a, b in zip(SETTLING_TOLERANCE.items(), short, long):
+        if not (np.isfinite(a) and np.isfinite(b)) or (name == "frequency" and b <= 0):
+            raise MeasureError(f"{name}: {a:g} against {b:g} is garbled")
+        change = a / b - 1 if name == "frequency" else a - b
+        rows.append((name, a, b, change, tolerance, abs(change) <= tolerance))
+    return rows
+
+
+def settling(folder, vdd, codes=SETTLING_CODES):
+    """Each code at both vtune ends over the long record, read at T_STOP against its end."""
+    settled = True
+    for code in codes:
+        name = f"settle{code}"
+        run(folder, name, tran_deck(vdd, code, (0.0, vdd), name, SETTLING_STOP))
+        for index, vtune in enumerate((0.0, vdd)):
+            path = os.path.join(folder, f"{name}_{index}.txt")
+            rows = settling_rows(measure_run(path, vdd, T_MEASURE, T_STOP), measure_run(path, vdd))
+            for figure, short, long, change, tolerance, within in rows:
+                settled &= within
+                print(f"code {code:2d}, vtune {vtune:.2f} V, {figure}: {short:.6g} at"
+                      f" {T_STOP / 1e-9:g} ns, {long:.6g} at {SETTLING_STOP / 1e-9:g} ns,"
+                      f" change {change:+.2e} ({'within' if within else 'OUTSIDE'} {tolerance:g})",
+                      file=sys.stderr, flush=True)
+    return settled
 
 
 # BAND EDGES
@@ -308,6 +357,9 @@ def main(argv):
                         help="also find the band-edge settings and write benches/band_edges.toml")
     parser.add_argument("--edges-file", default=EDGES,
                         help="where --edges writes the settings (default benches/band_edges.toml)")
+    parser.add_argument("--settling", action="store_true",
+                        help=f"only compare the record at {T_STOP / 1e-9:g} ns with a"
+                             f" {SETTLING_STOP / 1e-9:g} ns one at codes {SETTLING_CODES}")
     args = parser.parse_args(argv[1:])
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -318,6 +370,13 @@ def main(argv):
         missing = missing_blocks(handle.read())
     if missing:
         raise MeasureError(f"the cell netlist lacks {', '.join(missing)}: list them in the bench's cell")
+
+    if args.settling:
+        settled = settling(folder, vdd)
+        print(f"settling CPU {cpu_seconds():.0f} s", file=sys.stderr)
+        if not settled:
+            raise MeasureError(f"a figure at {T_STOP / 1e-9:g} ns is outside its tolerance")
+        return
 
     low, high, ratio = tuning(folder, vdd)
     overlap = code_overlap(list(zip(low, high)))

@@ -112,6 +112,22 @@ def startup_figures(waves, t_en):
 IC_FRACTION = 0.01
 IC_FLOOR = 0.1e-6
 
+CHAIN_SETTLED = 0.005      # LO amplitude, last ns against the ns before
+
+# Largest change of a chain figure between a shortened record and the long one
+# (absolute, in the figure's unit, or relative). The 20 GHz residue behind hrr_db is
+# near 0.3 mV and reads 65.3 to 66.95 dB in settled one-ns windows of one run, so it
+# gets 2 dB.
+CHAIN_SETTLING = {
+    "f_lo_ghz": ("relative", 1e-4),
+    "lo_amp_mv": ("relative", 0.005),
+    "hrr_db": ("absolute", 2.0),
+    "power_mw": ("relative", 0.005),
+    "vce_peak_v": ("absolute", 0.005),
+    "vce_min_v": ("absolute", 0.005),
+    "vce_min_settled_v": ("absolute", 0.005),
+}
+
 
 def conducting(t, current, t_from, t_settled):
     """Mask of the samples from t_from on at which current exceeds the device's threshold."""
@@ -169,6 +185,14 @@ def chain_figures(waves, vdd, t_en, clock_period=2e-9):
     if not tones[1] > 0:
         raise MeasureError("no 20 GHz tone at all at the driver output: record is suspect")
 
+    # The record stops soon after the amplitude settles, so the ns before the window must agree.
+    before = measure.harmonic_amplitudes(t, lo, f_osc, orders=(3,), t_from=t_last - 1e-9,
+                                         t_to=t_last)[3]
+    drift = tones[3] / before - 1
+    print(f"lo_amp drift over the last ns {100 * drift:+.3f} %", file=sys.stderr)
+    if abs(drift) > CHAIN_SETTLED:
+        raise MeasureError(f"LO amplitude not settled: {before / 1e-3:.1f} mV, then {tones[3] / 1e-3:.1f} mV")
+
     # Supply current is averaged over one whole comparator clock period.
     t_power = settled_window(t, clock_period)
     keep = t >= t_power
@@ -198,6 +222,46 @@ def chain_figures(waves, vdd, t_en, clock_period=2e-9):
     }
 
 
+def record_until(waves, t_stop):
+    """The record up to t_stop, as a run that stopped there would have written it."""
+    t = measure.column(waves, "time")
+    if not t[0] < t_stop <= t[-1]:
+        raise MeasureError(f"{t_stop:g} s lies outside the record ({t[0]:g} to {t[-1]:g} s)")
+    keep = t <= t_stop
+    return {name: np.asarray(values)[keep] for name, values in waves.items()}
+
+
+def settling(short, long, tolerances):
+    """(name, short, long, change, tolerance, within) for every figure with a tolerance.
+
+    change is absolute or relative as the tolerance is. A figure missing from either side fails.
+    """
+    rows = []
+    for name, (kind, tolerance) in tolerances.items():
+        if name not in short or name not in long:
+            raise MeasureError(f"figure {name} missing from a record")
+        a, b = float(short[name]), float(long[name])
+        if kind == "absolute":
+            change = a - b
+        elif kind == "relative":
+            if b == 0:
+                raise MeasureError(f"figure {name} is zero on the long record")
+            change = a / b - 1
+        else:
+            raise MeasureError(f"figure {name}: no tolerance kind {kind!r}")
+        if not math.isfinite(change):
+            raise MeasureError(f"figure {name}: change is not finite")
+        rows.append((name, a, b, change, tolerance, abs(change) <= tolerance))
+    return rows
+
+
+def chain_settling(waves, vdd, t_en, t_short):
+    """Chain figures of the record cut at t_short against those of the whole record."""
+    long = chain_figures(waves, vdd, t_en)
+    short = chain_figures(record_until(waves, t_short), vdd, t_en)
+    return settling(short, long, CHAIN_SETTLING)
+
+
 # SYSTEM
 
 T_SETTLE = 1e-9        # driver settling after the last gain change
@@ -208,7 +272,7 @@ SYSTEM_EN = 0.5e-9         # start of the en ramp
 CLOCK_DELAY = 1e-9         # start of the first clock ramp
 CLOCK_PERIOD = 2e-9
 EDGE = 50e-12              # en and clock ramps
-RECORD_AFTER_DONE = 3e-9
+RECORD_AFTER_DONE = 2.2e-9     # T_SETTLE, a 1 ns window and the lag of done, with margin
 
 
 def logic_constants(path=CAL_SAR):
@@ -365,7 +429,35 @@ def print_figures(figures):
             print(f"{name} = {value:.6g}")
 
 
+def print_settling(rows, t_short):
+    for name, short, long, change, tolerance, within in rows:
+        verdict = "within" if within else "OUTSIDE"
+        print(f"{name}: {short:.6g} at {t_short / 1e-9:g} ns, {long:.6g} on the whole record,"
+              f" change {change:+.3g} ({verdict} {tolerance:g})")
+    return all(row[-1] for row in rows)
+
+
+def settling_main(argv):
+    """python3 -m kokako.post settling CHAIN_TXT VDD NS [NS ...]"""
+    if len(argv) < 5:
+        print("usage: python3 -m kokako.post settling CHAIN_TXT VDD NS [NS ...]", file=sys.stderr)
+        return 2
+    try:
+        waves = measure.read_wrdata(argv[2])
+        vdd = float(argv[3])
+        settled = True
+        for text in argv[4:]:
+            t_short = float(text) * 1e-9
+            settled &= print_settling(chain_settling(waves, vdd, T_EN, t_short), t_short)
+    except (MeasureError, ValueError) as error:
+        print(f"settling: {error}", file=sys.stderr)
+        return 1
+    return 0 if settled else 1
+
+
 def main(argv):
+    if len(argv) > 1 and argv[1] == "settling":
+        return settling_main(argv)
     if len(argv) != 2 or argv[1] not in ("startup", "chain", "system", "quiet"):
         print("usage: python3 -m kokako.post startup|chain|system|quiet", file=sys.stderr)
         return 2

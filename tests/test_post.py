@@ -171,6 +171,92 @@ def test_chain_fails_on_a_short_record():
         post.chain_figures(waves, vdd=1.2, t_en=0.1e-9)
 
 
+def test_chain_fails_while_the_amplitude_still_grows():
+    waves = chain_waves()
+    waves["lo"] = waves["lo"] * (1 + 0.01 * waves["time"] / 1e-9)     # 1% a ns
+    with pytest.raises(MeasureError, match="not settled"):
+        post.chain_figures(waves, vdd=1.2, t_en=0.1e-9)
+
+
+def test_chain_passes_a_slow_creep():
+    waves = chain_waves()
+    waves["lo"] = waves["lo"] * (1 + 0.002 * waves["time"] / 1e-9)
+    assert post.chain_figures(waves, vdd=1.2, t_en=0.1e-9)["lo_amp_mv"] == pytest.approx(450 * 1.007, rel=0.003)
+
+
+# SETTLING OF A SHORTER RECORD
+
+def long_chain_waves():
+    """8 ns chain record whose LO amplitude settles from 400 to 450 mV with a 1 ns time constant."""
+    t = record(stop=8e-9)
+    w = 2 * np.pi * F0
+    waves = chain_waves()
+    waves = {name: np.resize(values, t.shape) for name, values in waves.items()}
+    waves["time"] = t
+    waves["vb"] = 0.15 * np.sin(w * t)
+    waves["lo"] = 0.010 * np.sin(w * t + 0.3) + (0.45 - 0.05 * np.exp(-t / 1e-9)) * np.sin(3 * w * t)
+    waves["isupply"] = np.where(t % 2e-9 < 0.5e-9, 50e-3, 25e-3)
+    for name in ("q1", "q2"):
+        waves[f"vce_{name}"] = np.where(t < 0.05e-9, 0.0, (0.9 if name == "q1" else 0.6)
+                                        + (0.4 if name == "q1" else 0.15) * np.sin(w * t))
+        waves[f"ic_{name}"] = np.full_like(t, 1e-3)
+    return waves
+
+
+def test_record_until_cuts_every_column():
+    cut = post.record_until(long_chain_waves(), 5e-9)
+    assert cut["time"][-1] == pytest.approx(5e-9, abs=0.3e-12)
+    assert all(len(values) == len(cut["time"]) for values in cut.values())
+
+
+@pytest.mark.parametrize("t_stop", [0.0, 9e-9])
+def test_record_until_refuses_a_time_outside(t_stop):
+    with pytest.raises(MeasureError):
+        post.record_until(long_chain_waves(), t_stop)
+
+
+def test_chain_settling_known_answer():
+    rows = {row[0]: row for row in post.chain_settling(long_chain_waves(), 1.2, 0.1e-9, 6e-9)}
+    assert set(rows) == set(post.CHAIN_SETTLING)
+    # 50 mV * (exp(-5.5) - exp(-7.5)) between the two windows' middles, about 0.2 mV
+    name, short, long, change, tolerance, within = rows["lo_amp_mv"]
+    assert long == pytest.approx(450, rel=0.002)
+    assert change == pytest.approx((short - long) / long)
+    assert -0.001 < change < 0
+    assert within
+    assert rows["power_mw"][3] == pytest.approx(0, abs=1e-4)
+
+
+def test_chain_settling_refuses_a_record_cut_too_early():
+    # 50 mV * (exp(-1.5) - exp(-2.5)) between the last two ns, 1.5%
+    with pytest.raises(MeasureError, match="not settled"):
+        post.chain_settling(long_chain_waves(), 1.2, 0.1e-9, 3e-9)
+
+
+@pytest.mark.parametrize("short, long", [(101.0, 100.0), (100.0, 101.0)])
+def test_settling_judges_both_signs(short, long):
+    rows = post.settling({"a": short, "b": 1.0}, {"a": long, "b": 1.3},
+                         {"a": ("relative", 0.005), "b": ("absolute", 0.2)})
+    assert [row[5] for row in rows] == [False, False]
+    assert rows[0][3] == pytest.approx(short / long - 1)
+    assert rows[1][3] == pytest.approx(-0.3)
+
+
+@pytest.mark.parametrize("short, long, tolerances", [
+    ({}, {"a": 1.0}, {"a": ("absolute", 0.1)}),
+    ({"a": 1.0}, {"a": 0.0}, {"a": ("relative", 0.1)}),
+    ({"a": 1.0}, {"a": 1.0}, {"a": ("percent", 0.1)}),
+    ({"a": float("nan")}, {"a": 1.0}, {"a": ("absolute", 0.1)}),
+])
+def test_settling_refuses_missing_or_garbled_figures(short, long, tolerances):
+    with pytest.raises(MeasureError):
+        post.settling(short, long, tolerances)
+
+
+def test_settling_command_fails_on_a_missing_record(tmp_path):
+    assert post.main(["post", "settling", str(tmp_path / "chain.txt"), "1.2", "9"]) == 1
+
+
 @pytest.mark.parametrize("order", [("q1", "q2"), ("q2", "q1")])
 def test_vce_worst_in_both_orders(order):
     table = {"q1": (0.9, 0.4), "q2": (0.6, 0.15)}
@@ -449,7 +535,7 @@ def test_system_timing_known_answer():
     # first edge after en at 1.025 ns, done on edge 3 + 2 + 3 * 4 = 17
     assert timing["t_done"] == pytest.approx(33.025e-9, abs=1e-13)
     assert timing["decision_clock"] == 3
-    assert timing["t_stop"] == pytest.approx(36.025e-9, abs=1e-13)
+    assert timing["t_stop"] == pytest.approx(35.225e-9, abs=1e-13)
     assert 33.1e-9 < timing["t_done_limit"] < 35e-9
 
 

@@ -195,3 +195,72 @@ def test_find_edges_fails_when_never_beyond(monkeypatch):
     monkeypatch.setattr(tune, "sweep_code", fake_sweep)
     with pytest.raises(MeasureError):
         tune.find_edges("/nonexistent", 1.2, [19.0e9], [21.4e9])
+
+
+# START AND SETTLING
+
+def test_deck_starts_from_a_small_base_kick(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = tune.tran_deck(1.2, 5, (0.0, 1.2), "code5")
+    lines = [line for line in deck.splitlines() if line.startswith(".ic")]
+    assert lines == [".ic v(bp)=1.1540 v(bn)=1.1460"]
+    assert deck.count(f"tran 0.25p {tune.T_STOP:.4g} 0 {tune.STEP_LIMIT}") == 2
+
+
+def write_run(path, f0=F0, a1=0.5, a3=0.16, grow=None, stop=2.4e-9):
+    """A tune record: bases at f0, collectors with H1 and H3 about VCC; grow scales H1 over time."""
+    t = np.arange(0, stop, 0.25e-12)
+    w = 2 * np.pi * f0 * t
+    h1 = a1 * (1 + (grow or 0) * t / 1e-9)
+    vc = h1 * np.sin(w) + a3 * np.sin(3 * w)
+    columns = {"time": t, "vb": 0.2 * np.sin(w), "vc": vc, "vcp": 1.2 + vc / 2, "vcn": 1.2 - vc / 2}
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_measure_run_known_answer(tmp_path):
+    write_run(tmp_path / "run.txt")
+    f0, ratio, excursion = tune.measure_run(str(tmp_path / "run.txt"), 1.2)
+    assert f0 == pytest.approx(F0, rel=1e-4)
+    assert ratio == pytest.approx(0.32, rel=0.01)
+    assert excursion == pytest.approx(0.5 * max(abs(0.5 * np.sin(x) + 0.16 * np.sin(3 * x))
+                                                for x in np.linspace(0, 2 * np.pi, 4001)), rel=0.01)
+
+
+def test_measure_run_cut_reads_the_earlier_window(tmp_path):
+    write_run(tmp_path / "run.txt", grow=0.1)
+    early = tune.measure_run(str(tmp_path / "run.txt"), 1.2, tune.T_MEASURE, tune.T_STOP)
+    late = tune.measure_run(str(tmp_path / "run.txt"), 1.2)
+    # H1 grows 10% a ns, so H3/H1 falls by the growth between the windows' middles
+    assert early[1] / late[1] == pytest.approx((1 + 0.1 * 2.1) / (1 + 0.1 * 0.9), rel=0.01)
+
+
+def test_settling_rows_known_answer():
+    rows = tune.settling_rows((20.002e9, 0.30, 0.41), (20.0e9, 0.32, 0.40))
+    assert [row[0] for row in rows] == ["frequency", "h3_ratio", "excursion"]
+    assert rows[0][3] == pytest.approx(1e-4)
+    assert rows[1][3] == pytest.approx(-0.02)
+    assert rows[2][3] == pytest.approx(0.01)
+    assert [row[5] for row in rows] == [True, False, True]
+
+
+@pytest.mark.parametrize("short, long", [((20.0e9, 0.32, 0.4), (20.01e9, 0.32, 0.4)),
+                                         ((20.01e9, 0.32, 0.4), (20.0e9, 0.32, 0.4))])
+def test_settling_rows_judge_both_signs(short, long):
+    assert not tune.settling_rows(short, long)[0][5]
+
+
+@pytest.mark.parametrize("short, long", [((20e9, np.nan, 0.4), (20e9, 0.32, 0.4)),
+                                         ((20e9, 0.32, 0.4), (0.0, 0.32, 0.4))])
+def test_settling_rows_refuse_garbled_figures(short, long):
+    with pytest.raises(MeasureError):
+        tune.settling_rows(short, long)
+
+
+def test_measure_run_refuses_a_cut_outside_the_record(tmp_path):
+    write_run(tmp_path / "run.txt", stop=0.8e-9)
+    with pytest.raises(MeasureError):
+        tune.measure_run(str(tmp_path / "run.txt"), 1.2, tune.T_MEASURE, tune.T_STOP)

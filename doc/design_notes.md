@@ -317,3 +317,112 @@ mode and then differentially, and reads the ringing at the quad over the last ns
 - With the buffer's 80 ohm center tap shorted, the quad's common mode grows to 141 mV at 82 GHz
   and the driver bases' to 244 mV (quiet bench, tt, scratch copy of the buffer), so the bench does
   catch a common-mode oscillation.
+
+## Run time
+
+CPU per run is read from the bench's command.log ("ngspice CPU" or "tuning CPU") of a
+`signoff sim` run at tt with one core. Every run below is on the schematic. The machine was shared,
+so the same deck gave 825 and 736 s in two system_high runs with exactly the same iterations
+(314361 and 314364). The iteration counts from `rusage all` are therefore given beside the CPU.
+
+### Why a step at bank 4 costs more
+
+| Run (tt) | Bank | Accepted points | Rejected points | Iterations | CPU (s) |
+|---|---|---|---|---|---|
+| system, before | 10 | 72506 | 2975 | 263056 | 705 |
+| system_high, before | 4 | 77720 | 14413 | 313798 | 825 |
+
+Both records are 28 ns at a 0.4 ps step. Matrix load (device evaluation) takes 81% of the analysis
+time in both, so the cost follows the iteration count. At 62.7 GHz the error-controlled step of the
+gear integration falls just below 0.4 ps over part of each cycle, so one point in six is computed
+and then rejected, and the shorter steps after a rejection add 7% more accepted points. The
+rejections are spread evenly over the record from 2 ns on (about 1500 a ns), so no single event in
+the calibration causes them. At 58.3 GHz the error-controlled step stays above 0.4 ps nearly
+everywhere.
+
+### system_high
+
+- `.options maxord=3` in the system deck changed nothing: 314364 iterations and the same figures
+  (system_high, tt). ngspice raises the order of gear integration only from 1 to 2.
+- `.options method=trap` in the system deck removed the rejections (11 left, 70307 accepted points)
+  and cut the iterations by 20% to 251301, 565 CPU s (system_high, tt). The figures moved: the
+  fundamental rose by 0.045%, the LO amplitude at a given code by about 2%, and the calibration
+  ended at code 4 with 497.0 mV instead of code 5 with 510.8 mV. The project uses gear because the
+  kit's MOS stopped on "timestep too small" under the default integration, and trap was run at tt
+  only, so it is not kept. Its first record also had repeated time stamps after the breakpoint at
+  20 ns, because wrdata writes ten digits, and the bench refused it.
+- The record after done was cut from 3 to 2.2 ns (T_SETTLE, the 1 ns window and the 0.07 ns by
+  which done lags its clock edge). On the records of the runs before, the figures of the record cut
+  at 27.2 ns against the whole 28.03 ns agree within 0.07% in LO amplitude, exactly in gain code and
+  fundamental, and within 0.04 mV in ndrv_error (system and system_high, tt).
+
+### chain and chain_high
+
+The chain deck now records 9 ns instead of 15. The amplitude's rise after enable is over by then,
+and the power figure still averages one whole 2 ns comparator clock period. On the 15 ns records
+of the runs before, `python3 -m kokako.post settling` gives the figures of the record cut at 9 and
+10 ns against the whole record:
+
+| Figure | Tolerance | chain, 10 ns | chain, 9 ns | chain_high, 10 ns | chain_high, 9 ns |
+|---|---|---|---|---|---|
+| lo_amp_mv | 0.5% | -0.09% | -0.15% | -0.03% | -0.08% |
+| hrr_db | 2 dB | +0.82 | +1.62 | -0.08 | -0.45 |
+| power_mw | 0.5% | -0.02% | -0.03% | -0.01% | 0.00% |
+| vce_peak_v | 5 mV | -0.6 | -0.6 | -0.3 | -0.4 |
+| vce_min_v | 5 mV | +0.6 | +0.9 | +0.5 | +0.8 |
+| f_lo_ghz | 0.01% | 0.00% | 0.00% | 0.00% | 0.00% |
+
+The 20 GHz residue behind hrr_db is about 0.3 mV, and in the one-ns windows from 5 to 15 ns of
+the same chain run it reads 65.3 to 66.95 dB, so its tolerance is the spread of a settled record
+rather than a settling error. Every run of the
+bench now also compares the LO amplitude of its last ns with the ns before, and fails above 0.5%.
+
+| Attempt | Run (tt) | Iterations | CPU (s) | Figures |
+|---|---|---|---|---|
+| before, 15 ns | chain | 159964 | 400 | 580.1 mV, 65.32 dB, 38.64 mW, Vce 1.242 / 0.557 V |
+| 1: 10 ns | chain | 100975 | 271 | 579.6 mV, 66.14 dB, 38.63 mW, Vce 1.242 / 0.558 V |
+| 2: 9 ns | chain | | | |
+| before, 15 ns | chain_high | 170712 | 380 | 539.0 mV, 61.78 dB, 37.36 mW, Vce 1.212 / 0.511 V |
+| 1: 10 ns | chain_high | 109930 | 253 | 538.8 mV, 61.70 dB, 37.36 mW, Vce 1.212 / 0.512 V |
+| 2: 9 ns | chain_high | 97772 | 216 | 538.6 mV, 61.33 dB, 37.36 mW, Vce 1.212 / 0.512 V |
+
+We keep 9 ns: from the 5.4 to 7.4 minutes of the CI run at 4320478 it scales to about 3.3 to
+4.4 minutes, and 10 ns would leave chain_high at slow_cold near 4.9.
+
+### tune
+
+Each run of the tune bench is an LTE-limited transient: over the 1.2 ns record the step averages
+0.37 ps against the 0.5 ps limit, and a quarter of the points were rejected (code 0, vtune 0, tt:
+3347 accepted, 1083 rejected, 14230 iterations). The operating point took 417 iterations, 3% of the
+run, so it was left alone.
+
+The start was not near the final amplitude. The operating point holds each .ic node against its
+winding, so the old .ic (collectors 0.3 V and bases 0.11 V from their rest) left a DC current in
+each winding that rang the tank at 4.1 V differential at the collectors. The amplitude then fell to
+0.46 V at 1 ns and grew again for several ns: H1 at the collectors read 414 mV over 0.6 to 1.2 ns
+and 491 mV over 2.6 to 3.2 ns of one 3.2 ns run, and H3/H1 27.7% and 31.3% (code 0, vtune 0, tt).
+The window's frequency halves agreed within 0.05% all the while, so the bench's own check did not
+see it.
+
+| Attempt | Run | Iterations, code 0 at vtune 0 | CPU (s) | Figures (tuning_low, tuning_high, code_overlap, third_harmonic) |
+|---|---|---|---|---|
+| before | tune, tt | 14230 | 655 | 54.967 GHz, 66.691 GHz, 780.9 MHz, 23.53% |
+| 1: .ic of 4 mV at the bases only | single runs, tt | 12311 | | |
+| 2: step limit 0.35 ps, four vectors saved | tune, tt | 11182 | 535 | 54.922 GHz, 66.725 GHz, 795.7 MHz, 28.54% |
+| 3: record 0.9 ns, 0.5 ns window | settling check, tt | | | not settled, dropped |
+| 2, closing run | tune, fast_hot | | | |
+
+- A base .ic of 4 mV from vbb, with no .ic at the collectors, grows to the amplitude within 0.4 ns,
+  overshoots by up to 8% at 0.5 ns and settles from above. The figures moved by more than the run
+  time: the least H3/H1 at tt rose from 23.53% (code 15, vtune 0) to 28.54% (code 0, vtune VCC),
+  because the old start read every code on an amplitude still recovering from its ring.
+- A step limit of 0.35 ps lies below the error-controlled step, so 14 points were rejected instead
+  of 690 (code 0, vtune 0, tt), and the collector amplitude was the same within 1 mV every 0.1 ns.
+  The deck now saves only the four nodes it writes.
+- `python3 benches/tune.py --settling` runs codes 0, 8 and 15 at both vtune ends for 2.4 ns and reads
+  each at the bench's record against the end of the long one. At 1.2 ns with a 0.6 ns window every
+  figure is within its tolerance at tt: frequency within 0.022% (tolerance 0.03%), H3/H1 within 0.88
+  points (1 point), collector excursion within 22 mV (25 mV). The 1.2 ns reading of H3/H1 is the
+  higher one, by 0.3 to 0.9 points at codes 8 and 15, because the overshoot has not quite decayed.
+- A 0.9 ns record with a 0.5 ns window read H3/H1 up to 1.41 points high and the frequency 0.059%
+  low (code 15, tt, against the 2.4 ns record of the same run), so the record stays at 1.2 ns.
