@@ -144,12 +144,12 @@ Xquad lop lon 0 mixer_quad
 
 def tran_deck(vdd, code, vtunes, name, t_stop=T_STOP):
     vbb = vdd - 0.05
-    # Each run starts from a reset: a second transient in the same session once stopped at
-    # its first timepoint (code 3 at vtune = VCC, tt).
+    # Each later run starts from a reset: a second transient in the same session once stopped
+    # at its first timepoint (code 3 at vtune = VCC, tt). A reset parses the deck again, so the
+    # first run goes without.
     runs = []
     for index, vtune in enumerate(vtunes):
-        runs.append(f"""reset
-alter Vt dc={vtune:.6f}
+        runs.append(("reset\n" if index else "") + f"""alter Vt dc={vtune:.6f}
 save v(bp) v(bn) v(cp) v(cn)
 tran 0.25p {t_stop:.4g} 0 {STEP_LIMIT}
 linearize v(bp) v(bn) v(cp) v(cn)

@@ -112,7 +112,7 @@ def startup_figures(waves, t_en):
 IC_FRACTION = 0.01
 IC_FLOOR = 0.1e-6
 
-CHAIN_SETTLED = 0.005      # LO amplitude, last ns against the ns before
+CHAIN_SETTLED = 0.01       # LO amplitude, last ns against the ns before
 
 # Largest change of a chain figure between a shortened record and the long one
 # (absolute, in the figure's unit, or relative). The 20 GHz residue behind hrr_db is

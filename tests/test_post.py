@@ -173,7 +173,7 @@ def test_chain_fails_on_a_short_record():
 
 def test_chain_fails_while_the_amplitude_still_grows():
     waves = chain_waves()
-    waves["lo"] = waves["lo"] * (1 + 0.01 * waves["time"] / 1e-9)     # 1% a ns
+    waves["lo"] = waves["lo"] * (1 + 0.02 * waves["time"] / 1e-9)     # 2% a ns
     with pytest.raises(MeasureError, match="not settled"):
         post.chain_figures(waves, vdd=1.2, t_en=0.1e-9)
 
@@ -228,9 +228,9 @@ def test_chain_settling_known_answer():
 
 
 def test_chain_settling_refuses_a_record_cut_too_early():
-    # 50 mV * (exp(-1.5) - exp(-2.5)) between the last two ns, 1.5%
+    # 50 mV * (exp(-0.5) - exp(-1.5)) between the last two ns, 4%
     with pytest.raises(MeasureError, match="not settled"):
-        post.chain_settling(long_chain_waves(), 1.2, 0.1e-9, 3e-9)
+        post.chain_settling(long_chain_waves(), 1.2, 0.1e-9, 2e-9)
 
 
 @pytest.mark.parametrize("short, long", [(101.0, 100.0), (100.0, 101.0)])

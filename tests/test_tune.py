@@ -206,6 +206,10 @@ def test_deck_starts_from_a_small_base_kick(monkeypatch):
     lines = [line for line in deck.splitlines() if line.startswith(".ic")]
     assert lines == [".ic v(bp)=1.1540 v(bn)=1.1460"]
     assert deck.count(f"tran 0.25p {tune.T_STOP:.4g} 0 {tune.STEP_LIMIT}") == 2
+    # only the second run needs a reset
+    control = deck.splitlines()
+    assert control.count("reset") == 1
+    assert control.index("reset") > control.index("wrdata code5_0.txt vb vc vcp vcn")
 
 
 def write_run(path, f0=F0, a1=0.5, a3=0.16, grow=None, stop=2.4e-9):

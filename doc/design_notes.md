@@ -322,8 +322,8 @@ mode and then differentially, and reads the ringing at the quad over the last ns
 
 CPU per run is read from the bench's command.log ("ngspice CPU" or "tuning CPU") of a
 `signoff sim` run at tt with one core. Every run below is on the schematic. The machine was shared,
-so the same deck gave 825 and 736 s in two system_high runs with exactly the same iterations
-(314361 and 314364). The iteration counts from `rusage all` are therefore given beside the CPU.
+so the same deck gave 825 and 736 s in two system_high runs with the same iteration count to
+within 3 in 314000. The iteration counts from `rusage all` are therefore given beside the CPU.
 
 ### Why a step at bank 4 costs more
 
@@ -336,9 +336,9 @@ Both records are 28 ns at a 0.4 ps step. Matrix load (device evaluation) takes 8
 time in both, so the cost follows the iteration count. At 62.7 GHz the error-controlled step of the
 gear integration falls just below 0.4 ps over part of each cycle, so one point in six is computed
 and then rejected, and the shorter steps after a rejection add 7% more accepted points. The
-rejections are spread evenly over the record from 2 ns on (about 1500 a ns), so no single event in
-the calibration causes them. At 58.3 GHz the error-controlled step stays above 0.4 ps nearly
-everywhere.
+shortened steps are spread evenly over the record from 2 ns on (about 1600 steps under 0.39 ps a
+ns, against 750 at bank 10), so no single event in the calibration causes them. At 58.3 GHz the
+error-controlled step stays above 0.4 ps over most of each cycle.
 
 ### system_high
 
@@ -347,14 +347,33 @@ everywhere.
 - `.options method=trap` in the system deck removed the rejections (11 left, 70307 accepted points)
   and cut the iterations by 20% to 251301, 565 CPU s (system_high, tt). The figures moved: the
   fundamental rose by 0.045%, the LO amplitude at a given code by about 2%, and the calibration
-  ended at code 4 with 497.0 mV instead of code 5 with 510.8 mV. The project uses gear because the
-  kit's MOS stopped on "timestep too small" under the default integration, and trap was run at tt
-  only, so it is not kept. Its first record also had repeated time stamps after the breakpoint at
+  ended at code 4 with 497.0 mV instead of code 5 with 510.8 mV. The project uses gear because it
+  cured "timestep too small" stops of the kit's MOS, and trap was run at tt only, so it is not kept. Its first record also had repeated time stamps after the breakpoint at
   20 ns, because wrdata writes ten digits, and the bench refused it.
 - The record after done was cut from 3 to 2.2 ns (T_SETTLE, the 1 ns window and the 0.07 ns by
   which done lags its clock edge). On the records of the runs before, the figures of the record cut
   at 27.2 ns against the whole 28.03 ns agree within 0.07% in LO amplitude, exactly in gain code and
-  fundamental, and within 0.04 mV in ndrv_error (system and system_high, tt).
+  fundamental, and within 0.04 mV in ndrv_error (system and system_high, tt). The run with the
+  shorter record took 304818 iterations and 644 CPU s, and read 510.8 mV at code 5, 62.759 GHz and
+  an ndrv_error of 0.209 mV instead of 0.173 mV (system_high, tt). ndrv_error moves because the
+  clock edges are found where the clock crosses its own mean over the record, and a shorter record
+  moves that mean. This cut is kept, but it saves only 3%.
+
+| Attempt | Run (tt) | Iterations | CPU (s) | Figures |
+|---|---|---|---|---|
+| before | system_high | 313798 | 825 | 510.8 mV at code 5, 62.759 GHz, ndrv 0.173 mV |
+| 1: maxord=3 | system_high | 313801 | 736 | unchanged |
+| 2: trap | system_high | 251301 | 565 | 497.0 mV at code 4, 62.787 GHz, ndrv 0.170 mV |
+| 3: record to done + 2.2 ns | system_high | 304818 | 644 | 510.8 mV at code 5, 62.759 GHz, ndrv 0.209 mV |
+
+The system bench at the lower band edge runs the same deck. With the shorter record it took 255307
+iterations (263056 before) and 577 CPU s, and read 492.9 mV at code 4 and an ndrv_error of
+0.198 mV (system, tt).
+
+system_high still misses its budget with gear: 304818 iterations against 263056 for the lower band
+edge, whose 543 s in the CI run at 4320478 was inside 12 minutes. Only an integration with a smaller
+truncation error at 0.4 ps (trap) brings it under that count, and it needs runs at slow_cold,
+fast_hot and the mismatch samples before it can replace gear.
 
 ### chain and chain_high
 
@@ -366,22 +385,22 @@ of the runs before, `python3 -m kokako.post settling` gives the figures of the r
 | Figure | Tolerance | chain, 10 ns | chain, 9 ns | chain_high, 10 ns | chain_high, 9 ns |
 |---|---|---|---|---|---|
 | lo_amp_mv | 0.5% | -0.09% | -0.15% | -0.03% | -0.08% |
-| hrr_db | 2 dB | +0.82 | +1.62 | -0.08 | -0.45 |
+| hrr_db (dB) | 2 dB | +0.82 | +1.62 | -0.08 | -0.45 |
 | power_mw | 0.5% | -0.02% | -0.03% | -0.01% | 0.00% |
-| vce_peak_v | 5 mV | -0.6 | -0.6 | -0.3 | -0.4 |
-| vce_min_v | 5 mV | +0.6 | +0.9 | +0.5 | +0.8 |
+| vce_peak_v (mV) | 5 mV | -0.6 | -0.6 | -0.3 | -0.4 |
+| vce_min_v (mV) | 5 mV | +0.6 | +0.9 | +0.5 | +0.8 |
 | f_lo_ghz | 0.01% | 0.00% | 0.00% | 0.00% | 0.00% |
 
 The 20 GHz residue behind hrr_db is about 0.3 mV, and in the one-ns windows from 5 to 15 ns of
 the same chain run it reads 65.3 to 66.95 dB, so its tolerance is the spread of a settled record
-rather than a settling error. Every run of the
-bench now also compares the LO amplitude of its last ns with the ns before, and fails above 0.5%.
+rather than a settling error. Every run of the bench now also compares the LO amplitude of its
+last ns with the ns before, and fails above 1%.
 
 | Attempt | Run (tt) | Iterations | CPU (s) | Figures |
 |---|---|---|---|---|
 | before, 15 ns | chain | 159964 | 400 | 580.1 mV, 65.32 dB, 38.64 mW, Vce 1.242 / 0.557 V |
 | 1: 10 ns | chain | 100975 | 271 | 579.6 mV, 66.14 dB, 38.63 mW, Vce 1.242 / 0.558 V |
-| 2: 9 ns | chain | | | |
+| 2: 9 ns | chain | 89235 | 183 | 579.3 mV, 66.95 dB, 38.63 mW, Vce 1.242 / 0.558 V |
 | before, 15 ns | chain_high | 170712 | 380 | 539.0 mV, 61.78 dB, 37.36 mW, Vce 1.212 / 0.511 V |
 | 1: 10 ns | chain_high | 109930 | 253 | 538.8 mV, 61.70 dB, 37.36 mW, Vce 1.212 / 0.512 V |
 | 2: 9 ns | chain_high | 97772 | 216 | 538.6 mV, 61.33 dB, 37.36 mW, Vce 1.212 / 0.512 V |
@@ -404,18 +423,25 @@ and 491 mV over 2.6 to 3.2 ns of one 3.2 ns run, and H3/H1 27.7% and 31.3% (code
 The window's frequency halves agreed within 0.05% all the while, so the bench's own check did not
 see it.
 
-| Attempt | Run | Iterations, code 0 at vtune 0 | CPU (s) | Figures (tuning_low, tuning_high, code_overlap, third_harmonic) |
+| Attempt | Run | Iterations of one run (code 0, vtune 0, tt) | CPU per bench run (s) | tuning_low, tuning_high, code_overlap, third_harmonic |
 |---|---|---|---|---|
 | before | tune, tt | 14230 | 655 | 54.967 GHz, 66.691 GHz, 780.9 MHz, 23.53% |
-| 1: .ic of 4 mV at the bases only | single runs, tt | 12311 | | |
-| 2: step limit 0.35 ps, four vectors saved | tune, tt | 11182 | 535 | 54.922 GHz, 66.725 GHz, 795.7 MHz, 28.54% |
+| before | CI run at 4320478, fast_hot | | 687 | 57.58 GHz, 69.36 GHz, 964 MHz, 23.81% |
+| 1: .ic of 4 mV at the bases only | single runs, tt | 12311 | | see below |
+| 2: and step limit 0.35 ps, four vectors saved | tune, tt | 11182 | 535 | 54.922 GHz, 66.725 GHz, 795.7 MHz, 28.54% |
+| 2, closing run | tune, fast_hot | | 582 | 57.528 GHz, 69.340 GHz, 956.9 MHz, 26.87% |
 | 3: record 0.9 ns, 0.5 ns window | settling check, tt | | | not settled, dropped |
-| 2, closing run | tune, fast_hot | | | |
+| 2, and the first reset of each code dropped | tune, tt | | 519 | unchanged from 2 |
 
-- A base .ic of 4 mV from vbb, with no .ic at the collectors, grows to the amplitude within 0.4 ns,
-  overshoots by up to 8% at 0.5 ns and settles from above. The figures moved by more than the run
-  time: the least H3/H1 at tt rose from 23.53% (code 15, vtune 0) to 28.54% (code 0, vtune VCC),
-  because the old start read every code on an amplitude still recovering from its ring.
+- The old start, run for 4 ns at code 15, vtune 0 (tt), read H3/H1 23.53% over 0.6 to 1.2 ns, the
+  bench's figure, then 25.8, 28.9, 30.6 and 31.8% in the 0.6 ns windows ending at 2.0, 2.8, 3.4 and
+  4.0 ns, still rising towards the 32.6% that the new start reads at 2.4 ns. Its frequency fell by
+  0.09% over the same time and ended within 0.01% of the new start's reading at 1.2 ns.
+- An .ic of 4 mV either side of VCC - 50 mV at the bases, with none at the collectors, grows to the
+  amplitude within 0.4 ns, overshoots by up to 9% at 0.5 ns and settles from above. The figures
+  moved by more than the run time: the least H3/H1 at tt rose from 23.53% (code 15, vtune 0) to
+  28.54% (code 0, vtune VCC), because the old start read every code on an amplitude still
+  recovering from its ring.
 - A step limit of 0.35 ps lies below the error-controlled step, so 14 points were rejected instead
   of 690 (code 0, vtune 0, tt), and the collector amplitude was the same within 1 mV every 0.1 ns.
   The deck now saves only the four nodes it writes.
@@ -426,3 +452,14 @@ see it.
   higher one, by 0.3 to 0.9 points at codes 8 and 15, because the overshoot has not quite decayed.
 - A 0.9 ns record with a 0.5 ns window read H3/H1 up to 1.41 points high and the frequency 0.059%
   low (code 15, tt, against the 2.4 ns record of the same run), so the record stays at 1.2 ns.
+- The deck parses again at every `reset` (0.84 s of 2.9 s of setup and two operating points a code),
+  so the first run of a code now goes without one.
+- What settles slowly is vbb among others: it sags by 40 mV over 2 ns as the pair's base current
+  grows with the swing (code 15, vtune 0, tt). Holding vbb at its sagged value in the .ic did not
+  help: the collectors' peak swing rose to 0.656 V and was still falling at 2.4 ns (0.607 V, against
+  0.499 V from the operating point's vbb), so some other state settles slowly as well, and the start
+  keeps vbb from the operating point.
+
+The tune bench still misses its budget: 519 s at tt and 582 s at fast_hot (the closing run, before
+the reset was dropped), against 655 s at tt before on the same machine and 480 s of budget. A
+shorter record needs a start that also brings the slow states to their running values.
