@@ -352,3 +352,134 @@ mode and then differentially, and reads the ringing at the quad over the last ns
 - With the buffer's 80 ohm center tap shorted, the quad's common mode grows to 141 mV at 82 GHz
   and the driver bases' to 244 mV (quiet bench, tt, scratch copy of the buffer), so the bench does
   catch a common-mode oscillation.
+
+## Run time
+
+CPU per run is read from the bench's command.log ("ngspice CPU" or "tuning CPU") of a
+`signoff sim` run at tt with one core. Every run below is on the schematic. The machine was shared,
+so the same deck gave 825 and 736 s in two system_high runs with the same iteration count to
+within 3 in 314000. The iteration counts from `rusage all` are therefore given beside the CPU.
+
+### Why a step at bank 4 costs more
+
+| Run (tt) | Bank | Accepted points | Rejected points | Iterations | CPU (s) |
+|---|---|---|---|---|---|
+| system, before | 10 | 72506 | 2975 | 263056 | 705 |
+| system_high, before | 4 | 77720 | 14413 | 313798 | 825 |
+
+Both records are 28 ns at a 0.4 ps step. Matrix load (device evaluation) takes 81% of the analysis
+time in both, so the cost follows the iteration count. At 62.7 GHz the error-controlled step of the
+gear integration falls just below 0.4 ps over part of each cycle, so one point in six is computed
+and then rejected, and the shorter steps after a rejection add 7% more accepted points. The
+shortened steps are spread evenly over the record from 2 ns on (about 1600 steps under 0.39 ps a
+ns, against 750 at bank 10), so no single event in the calibration causes them. At 58.3 GHz the
+error-controlled step stays above 0.4 ps over most of each cycle.
+
+### system_high
+
+- `.options maxord=3` in the system deck changed nothing: 314364 iterations and the same figures
+  (system_high, tt). ngspice raises the order of gear integration only from 1 to 2.
+- `.options method=trap` in the system deck removed the rejections (11 left, 70307 accepted points)
+  and cut the iterations by 20% to 251301, 565 CPU s (system_high, tt). The figures moved: the
+  fundamental rose by 0.045%, the LO amplitude at a given code by about 2%, and the calibration
+  ended at code 4 with 497.0 mV instead of code 5 with 510.8 mV. The project uses gear because it
+  cured "timestep too small" stops of the kit's MOS, and trap was run at tt only, so it is not kept. Its first record also had repeated time stamps after the breakpoint at
+  20 ns, because wrdata writes ten digits, and the bench refused it.
+- The record after done was cut from 3 to 2.2 ns (T_SETTLE, the 1 ns window and the 0.07 ns by
+  which done lags its clock edge). On the records of the runs before, the figures of the record cut
+  at 27.2 ns against the whole 28.03 ns agree within 0.07% in LO amplitude, exactly in gain code and
+  fundamental, and within 0.04 mV in ndrv_error (system and system_high, tt). The run with the
+  shorter record took 304818 iterations and 644 CPU s, and read 510.8 mV at code 5, 62.759 GHz and
+  an ndrv_error of 0.209 mV instead of 0.173 mV (system_high, tt). ndrv_error moves because the
+  clock edges are found where the clock crosses its own mean over the record, and a shorter record
+  moves that mean. This cut is kept, but it saves only 3%.
+
+| Attempt | Run (tt) | Iterations | CPU (s) | Figures |
+|---|---|---|---|---|
+| before | system_high | 313798 | 825 | 510.8 mV at code 5, 62.759 GHz, ndrv 0.173 mV |
+| 1: maxord=3 | system_high | 313801 | 736 | unchanged |
+| 2: trap | system_high | 251301 | 565 | 497.0 mV at code 4, 62.787 GHz, ndrv 0.170 mV |
+| 3: record to done + 2.2 ns | system_high | 304818 | 644 | 510.8 mV at code 5, 62.759 GHz, ndrv 0.209 mV |
+
+The system bench at the lower band edge runs the same deck. With the shorter record it took 255307
+iterations (263056 before) and 577 CPU s, and read 492.9 mV at code 4 and an ndrv_error of
+0.198 mV (system, tt).
+
+system_high still misses its budget with gear: 304818 iterations against 263056 for the lower band
+edge, whose 543 s in the CI run at 4320478 was inside 12 minutes. Only an integration with a smaller
+truncation error at 0.4 ps (trap) brings it under that count, and it needs runs at slow_cold,
+fast_hot and the mismatch samples before it can replace gear.
+
+### chain and chain_high
+
+The chain deck now records 9 ns instead of 15. The amplitude's rise after enable is over by then,
+and the power figure still averages one whole 2 ns comparator clock period. On the 15 ns records
+of the runs before, `python3 -m kokako.post settling` gives the figures of the record cut at 9 and
+10 ns against the whole record:
+
+| Figure | Tolerance | chain, 10 ns | chain, 9 ns | chain_high, 10 ns | chain_high, 9 ns |
+|---|---|---|---|---|---|
+| lo_amp_mv | 0.5% | -0.09% | -0.15% | -0.03% | -0.08% |
+| hrr_db (dB) | 2 dB | +0.82 | +1.62 | -0.08 | -0.45 |
+| power_mw | 0.5% | -0.02% | -0.03% | -0.01% | 0.00% |
+| vce_peak_v (mV) | 5 mV | -0.6 | -0.6 | -0.3 | -0.4 |
+| vce_min_v (mV) | 5 mV | +0.6 | +0.9 | +0.5 | +0.8 |
+| f_lo_ghz | 0.01% | 0.00% | 0.00% | 0.00% | 0.00% |
+
+The 20 GHz residue behind hrr_db is about 0.3 mV, and in the one-ns windows from 5 to 15 ns of
+the same chain run it reads 65.3 to 66.95 dB, so its tolerance is the spread of a settled record
+rather than a settling error. Every run of the bench now also compares the LO amplitude of its
+last ns with the ns before, and fails above 1%.
+
+| Attempt | Run (tt) | Iterations | CPU (s) | Figures |
+|---|---|---|---|---|
+| before, 15 ns | chain | 159964 | 400 | 580.1 mV, 65.32 dB, 38.64 mW, Vce 1.242 / 0.557 V |
+| 1: 10 ns | chain | 100975 | 271 | 579.6 mV, 66.14 dB, 38.63 mW, Vce 1.242 / 0.558 V |
+| 2: 9 ns | chain | 89235 | 183 | 579.3 mV, 66.95 dB, 38.63 mW, Vce 1.242 / 0.558 V |
+| before, 15 ns | chain_high | 170712 | 380 | 539.0 mV, 61.78 dB, 37.36 mW, Vce 1.212 / 0.511 V |
+| 1: 10 ns | chain_high | 109930 | 253 | 538.8 mV, 61.70 dB, 37.36 mW, Vce 1.212 / 0.512 V |
+| 2: 9 ns | chain_high | 97772 | 216 | 538.6 mV, 61.33 dB, 37.36 mW, Vce 1.212 / 0.512 V |
+
+We keep 9 ns: from the 5.4 to 7.4 minutes of the CI run at 4320478 it scales to about 3.3 to
+4.4 minutes, and 10 ns would leave chain_high at slow_cold near 4.9.
+
+### tune
+
+Each run of the tune bench is an LTE-limited transient: over the 1.2 ns record the step averaged
+0.37 ps against the 0.5 ps limit, and a quarter of the points were rejected (code 0, vtune 0, tt:
+3347 accepted, 1083 rejected, 14230 iterations).
+
+The first attempts kept the bench's 1.2 ns record and changed its start:
+
+| Attempt | Run | Iterations of one run (code 0, vtune 0, tt) | CPU per bench run (s) | tuning_low, tuning_high, code_overlap, third_harmonic |
+|---|---|---|---|---|
+| before | tune, tt | 14230 | 655 | 54.967 GHz, 66.691 GHz, 780.9 MHz, 23.53% |
+| before | CI run at 4320478, fast_hot | | 687 | 57.58 GHz, 69.36 GHz, 964 MHz, 23.81% |
+| 1: .ic of 4 mV at the bases only | single runs, tt | 12311 | | |
+| 2: and step limit 0.35 ps, four vectors saved | tune, tt | 11182 | 535 | 54.922 GHz, 66.725 GHz, 795.7 MHz, 28.54% |
+| 2, closing run | tune, fast_hot | | 582 | 57.528 GHz, 69.340 GHz, 956.9 MHz, 26.87% |
+| 3: record 0.9 ns, 0.5 ns window | against a 2.4 ns run, tt | | | H3/H1 up to 1.41 points high, dropped |
+
+- The old .ic (collectors 0.3 V and bases 0.11 V from rest) left a DC current in each winding that
+  rang the tank at 4.1 V differential, and H3/H1 was still rising at 4 ns (23.53% over 0.6 to
+  1.2 ns, 31.8% at 4 ns, code 15, vtune 0, tt).
+- These attempts compared the 1.2 ns reading with a 2.4 ns run, which is not settled either,
+  because the pair's temperatures and the tail line take more than 10 ns (Settled third harmonic,
+  above).
+
+The bench we keep starts each run at its settled temperatures and tail drain, with a 1.0 ns record
+and a 0.4 ns window, and each code starts from the trend of the two before it.
+
+| Attempt | Run | Transient runs | CPU per bench run (s) | tuning_low, tuning_high, code_overlap, third_harmonic |
+|---|---|---|---|---|
+| 4: settled start, 1.0 ns | tune, tt | 37 | 503 | 54.890 GHz, 66.731 GHz, 783.9 MHz, 29.28% |
+| 4 | tune, slow_cold | 36 | 463 | 52.664 GHz, 64.033 GHz, 493.6 MHz, 30.56% |
+| 4 | tune, fast_hot | 37 | 552 | 57.491 GHz, 69.311 GHz, 857.6 MHz, 28.57% |
+| 5: 0.8 ns record, 0.35 ns window | codes 0 and 15, tt | | | H3/H1 halves 33.82 then 35.46% at code 15, dropped |
+
+- The three runs of attempt 4 shared the machine with five other runs. Five of the 37 transient
+  runs at each corner are second runs, at codes 0 and 1, whose start is not yet carried by a trend.
+- A step limit of 0.35 ps on the deck of attempt 4 took 15.3 CPU s against 13.3 s with 0.5 ps
+  (code 10, vtune 0, tt), so the limit stays at 0.5 ps.
+
+The tune bench still misses its budget at tt and fast_hot by 5 to 15%, and meets it at slow_cold.
