@@ -69,22 +69,26 @@ Startup bench at both bank ends. The pair's 90% time and the kick left at it are
 
 ## Tuning and third harmonic
 
-Tune bench, the core loaded by the buffer, the driver and the quad, with the bias network.
+Tune bench with the settled start (edges bench of benches/crossed.toml, which also finds each
+crossing's band-edge settings), the core loaded by the buffer, the driver and the quad, with the
+bias network.
 
 | Crossing | tuning_low (GHz) | tuning_high (GHz) | code_overlap (MHz) | third_harmonic (%) |
 |---|---|---|---|---|
-| ff_hot_low | 57.84 | 69.57 | 799 | 23.9 |
-| ss_bcs_cold | 57.61 | 69.50 | 774 | 25.3 |
-| ss_bcs_hot | 57.50 | 69.04 | 748 | **13.9** |
-| ff_wcs_cold | 52.67 | 64.40 | 814 | 29.1 |
-| ff_wcs_hot | 52.73 | 64.01 | 667 | **16.3** |
+| ff_hot_low | 57.75 | 69.54 | 772 | 26.95 |
+| ss_bcs_cold | 57.57 | 69.51 | 800 | 26.13 |
+| ss_bcs_hot | 57.44 | 69.05 | 738 | **19.00** |
+| ff_wcs_cold | 52.60 | 64.45 | 797 | 40.54 |
+| ff_wcs_hot | 52.66 | 63.98 | 578 | 29.40 |
 
 - The band is covered at every crossing, with adjacent codes overlapping. The lowest frequency at
-  ff_hot_low is 0.8% under 58.32 GHz, short of the 1% margin that R1 of the design review asks.
-- H3/H1 at the collectors misses 25% at three crossings, and badly at the two hot ones with slow
-  transistors or worst-case passives against fast transistors. It misses at tt and fast_hot as well
-  (third_harmonic stands in the pending list), so the tank's upper resonance must follow the bank
-  before these crossings can hold.
+  ff_hot_low is 0.97% under 58.32 GHz, just short of the 1% margin that R1 of the design review asks.
+- H3/H1 at the collectors misses 25% at ss_bcs_hot, worst at bank 0 with vtune at VCC (21.6% at
+  vtune 0, 19.0% at VCC) and about 25% from bank 8 up. Slow transistors load the collectors more
+  while best-case cmim shrinks the secondary, so the upper resonance falls below three times the
+  fundamental at the top of the band. The locked corners keep 28.6% or more.
+- The first reading of this table, with the tune bench's old start, gave 13.9% at ss_bcs_hot and
+  16.3% at ff_wcs_hot. That start had not settled (Settled third harmonic, design notes).
 
 ## Quiet common mode
 
