@@ -95,8 +95,32 @@ bias network.
 The quad stays quiet with the oscillator's en low and the chain biased, at 0.0003 mV or less after the
 kicks at every crossing (quiet bench).
 
+## Chain and calibration
+
+chain and chain_high (9 ns record, gain code 7) and system (the calibration at the lower band edge)
+at each crossing's band-edge settings, from benches/band_edges.toml.
+
+| Crossing | LO at code 7 (mV), low / high edge | Rejection (dB) | Peak Vce (V) | Least Vce (V) | Power (mW) | Calibrated (mV) | Code |
+|---|---|---|---|---|---|---|---|
+| ff_hot_low | 559.0 / 570.9 | 79.0 / 68.7 | 1.144 / 1.135 | 0.476 | 37.6 / 36.2 | 488.7 | 5 |
+| ss_bcs_cold | 538.8 / 513.5 | 61.2 / 65.4 | 1.251 / 1.234 | 0.549 | 33.1 / 31.8 | 525.2 | 7 |
+| ss_bcs_hot | **180.0 / 188.7** | 62.5 / 60.5 | 1.091 / 1.091 | 0.536 | 34.4 / 33.0 | **182.1** | 7 |
+| ff_wcs_cold | 951.2 / 871.1 | 61.3 / 65.2 | 1.444 / 1.415 | 0.510 | 42.6 / 41.6 | 474.2 | 1 |
+| ff_wcs_hot | 567.3 / 567.1 | 68.3 / 59.3 | 1.207 / 1.193 | 0.521 | 45.6 / 44.4 | 486.2 | 4 |
+
+- The calibration ends inside 350 to 550 mV at four crossings, at most 525 mV (ss_bcs_cold, whose
+  target estimate above was 530 mV). At ss_bcs_hot, whose estimate was 554 mV, no code reaches the
+  target, so that estimate is not tested by a calibration.
+- At ss_bcs_hot code 7 gives only 180 mV, so the calibration keeps every bit and ends at 182 mV,
+  far under 350 mV. Both halves of the chain lose: the collectors' 60 GHz component is 124 mV there
+  against 218 mV at ss_bcs_cold (H3/H1 25.2% against 40.1%), and the buffer and driver turn it into
+  1.45 times as much at the quad against 2.47 times (chain bench, bank 15, vtune 0.39 V). The same
+  slow HBTs keep a gain of 2.47 when cold, and hot HBTs of the fast corner keep 2.81 (ff_hot_low), so
+  we suspect the 60 GHz loads are detuned by slow HBTs at 105 C against best-case cmim. No AC run
+  has shown it yet, and it is not mended.
+- The rejection, peak and least Vce and power rows hold at every crossing.
+
 ## Not run
 
-chain and system were not run at the crossings, because each needs the crossing's band-edge
-settings, which only the edges bench finds (about 20 CPU minutes a crossing). The rejection, peak
-Vce, calibrated amplitude and the 554 mV target estimate at ss_bcs_hot are therefore not judged there.
+system_high was not run at the crossings. The startup figures above come from the startup bench
+before the tune bench's start was changed, which the startup bench does not use.
