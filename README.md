@@ -32,7 +32,7 @@ The IP runs from one supply, VCC, of 1.1 to 1.3 V, from -40 to 105 C.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit 4320478,
+Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit e06cfae,
 on the schematic netlists with estimated wire loads (nothing is drawn yet). chain and system run
 at the bank and vtune that put the output on or just outside 58.32 GHz; chain_high and system_high
 run at or just outside 62.64 GHz (benches/band_edges.toml). Where a row runs at both bank ends,
@@ -42,16 +42,16 @@ both values are given, bank 0 first.
 |---|---|---|---|---|---|
 | fundamental (GHz) | 16 to 24 | 22.16, 18.68 | 21.29, 17.85 | 23.12, 19.63 | startup, bank 0 and 15 |
 | startup_time (ns) | at most 10 | 1.58, 2.09 | 1.41, 1.85 | 1.82, 2.34 | startup |
-| tuning_low (GHz) | at most 58.32 | 54.97 | 52.73 | 57.58 | tune |
-| tuning_high (GHz) | at least 62.64 | 66.69 | 64.02 | 69.36 | tune |
-| code_overlap (MHz) | at least 0 | 781 | 472 | 964 | tune |
-| third_harmonic (%) | at least 25 | **23.53** | 25.52 | **23.81** | tune, missed |
-| fundamental_rejection (dB) | at least 25 | 65.3 / 61.8 | 69.2 / 56.0 | 65.2 / 66.3 | chain / chain_high |
-| hbt_vce (V) | at most 1.6 | 1.242 / 1.212 | 1.209 / 1.185 | 1.261 / 1.247 | chain / chain_high |
-| power (mW) | at most 50, tt | 38.64 / 37.36 | | | chain / chain_high |
-| lo_tripled_typical, lo_tripled | 2.99 to 3.01 | 3.0000 | 3.0000 | 3.0000 | system |
-| calibrated_amplitude (mV) | 350 to 550 | 492.5 (code 4) | 461.3 (code 7) | 480.9 (code 3) | system |
-| calibrated_amplitude_mismatch (mV) | 350 to 550 | 477.4 to 538.4 (8 samples, codes 3 to 7) | | | system |
+| tuning_low (GHz) | at most 58.32 | 54.89 | 52.66 | 57.49 | tune |
+| tuning_high (GHz) | at least 62.64 | 66.73 | 64.03 | 69.31 | tune |
+| code_overlap (MHz) | at least 0 | 784 | 494 | 858 | tune |
+| third_harmonic (%) | at least 25 | 29.28 | 30.56 | 28.57 | tune |
+| fundamental_rejection (dB) | at least 25 | 66.3 / 61.4 | 69.2 / 56.0 | 66.0 / 68.7 | chain / chain_high |
+| hbt_vce (V) | at most 1.6 | 1.242 / 1.212 | 1.209 / 1.185 | 1.261 / 1.242 | chain / chain_high |
+| power (mW) | at most 50, tt | 38.63 / 37.36 | | | chain / chain_high |
+| lo_tripled_typical, lo_tripled | 2.99 to 3.01 | 3.0000 | 2.9999 | 3.0000 | system |
+| calibrated_amplitude (mV) | 350 to 550 | 493.1 | 460.9 | 482.7 | system |
+| calibrated_amplitude_mismatch (mV) | 350 to 550 | 477.6 to 539.0 (8 samples) | | | system |
 | phase_noise, stretch (dBc/Hz, estimate) | at most -88 | -89.32 | -88.27 | -90.33 | phase_noise |
 | model_agreement and the logic rows | | not built | | | pending |
 
@@ -60,18 +60,25 @@ Project rows from the design review and the corners work:
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | startup_kick (mV) | at least 0.1 | 0.317, 0.234 | 0.328, 0.211 | 0.329, 0.422 | startup, bank 0 and 15 |
-| hbt_vce_least (V) | at least 0.4 | 0.557 | 0.616 | 0.485 | chain |
-| ndrv_settled (mV) | at most 3 | 0.17 | 1.17 | 0.14 | system |
+| hbt_vce_least (V) | at least 0.4 | 0.558 | 0.616 | 0.486 | chain |
+| ndrv_settled (mV) | at most 3 | 0.16 | 1.17 | 0.12 | system |
 | bias_phase_margin (deg) | at least 45 | 84.0 | 83.8 | 89.5 | stability |
 | quad_quiet (mV) | at most 5 | 3.0e-7 | 1.3e-7 | 2.7e-7 | quiet |
-| lo_tripled_high_edge | 2.99 to 3.01 | 3.0000 | 3.0000 | 3.0000 | system_high |
-| calibrated_amplitude_high_edge (mV) | 350 to 550 | 510.8 (code 5) | 420.8 (code 7) | 466.5 (code 2) | system_high |
+| lo_tripled_high_edge | 2.99 to 3.01 | 3.0000 | 2.9999 | 3.0000 | system_high |
+| calibrated_amplitude_high_edge (mV) | 350 to 550 | 510.9 | 420.7 | 461.7 | system_high |
 
-third_harmonic is measured with the real buffer, driver and quad on the collectors. It misses at tt
-and fast_hot and stands in signoff/pending, with the attempts made so far in the design notes.
-The standby supply current of the oscillator alone (en low, startup bench of the same CI run) is
-4.6 to 9.4 mA with the bank code and corner. The buffer, driver and detector draw their currents in standby as well,
-because every tail line is static.
+The tune bench starts each run at the setting's settled state: the HBTs' temperatures, from their
+thermal resistance and their dissipation in the oscillation, and the tail drain's mean. Its old start
+read H3/H1 on an oscillation still drifting with the pair's temperatures and the tail line, which take
+more than 10 ns, and gave 23.5% where a 25 ns run settles at 35.4% (Settled third harmonic, design
+notes). The standby supply current of the oscillator alone (en low, startup bench) is 4.6 to 9.4 mA
+with the bank code and corner. The buffer, driver and detector draw their currents in standby as
+well, because every tail line is static.
+
+At the crossings of the specification's ranges (outside CI, Crossed corners notes), the calibration
+ends at 182 mV at ss_bcs_hot (slow transistors at 1.1 V and 105 C, best-case passives), where code 7
+gives only 180 mV at the quad, and third_harmonic falls to 19.0%. The other four crossings calibrate
+to 474 to 525 mV.
 
 The phase-noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
 silent in transient, so the bench combines an impulse sensitivity found by charge injection in
@@ -111,46 +118,48 @@ machine:
 | `make crossed-corners` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (Crossed corners notes) |
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
-with its reason, and the design is not signed off. The CI run at commit 4320478 ended with
+with its reason, and the design is not signed off. The CI run at commit e06cfae ended with
 `SIGNOFF OPEN kokako (not signed off)` and `SIGNOFF OPEN osc_core (not signed off)`.
 
 ## Status
 
-The whole circuit works at every corner and in the mismatch run as first-cut transistors, with
-cal_sar acting inside ngspice. The bias network holds 26 MOS devices with static lines, the
-oscillator starts from the stated 1 mV kick, and the untrimmed offsets add up to 14.3 mV at three
-sigma (eight-sample runs at tt, design notes). Nothing is drawn yet. These parts stand in
-signoff/pending, which CI prints, each with its reason:
+The whole circuit works at every locked corner and in the mismatch run as first-cut transistors,
+with cal_sar acting inside ngspice, and meets every locked transistor row there. The bias network
+holds 26 MOS devices with static lines, the oscillator starts from the stated 1 mV kick, and the
+untrimmed offsets add up to 14.3 mV at three sigma (eight-sample runs at tt, design notes). Nothing
+is drawn yet. These parts stand in signoff/pending, which CI prints, each with its reason:
 
-- third_harmonic, which misses at tt and fast_hot on the real buffer load, because the tank's upper
-  resonance does not follow the bank at vtune 0;
 - the real-number model and its agreement row, the logic's self-checking bench and reset test, the
   OpenROAD flow of cal_sar, and the planted faults in the model, the layout and the logic;
 - the oscillator core's layout, so the tuning rows are judged on the schematic, and the core's own
   configuration of kind analog has no extracted core yet;
-- the crossed corners, which found misses that are not mended yet (Crossed corners notes);
-- the datasheet, and the CPU budgets of tune, chain, chain_high and system_high.
+- the crossed corners, whose misses are not mended yet, above all the calibration at ss_bcs_hot
+  (Crossed corners notes);
+- the datasheet, and the CPU budgets of tune and system_high, still missed after three recorded
+  attempts each (Run time, design notes).
 
 The review of the plan is in doc/design_review.rst, and each design failure met so far, with its
 cause and fix, is in doc/design_notes.md.
 
 ## Run times
 
-CPU times of one ngspice run each, from the CI run at commit 4320478 on 8 cores:
+CPU times of one ngspice run each, from the CI run at commit e06cfae on 8 cores:
 
 | Bench | Runs in CI | CPU per run (min) | Plan's budget per run (min) |
 |---|---|---|---|
-| system (28 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 8.1 to 11.2 | 12 |
-| system_high | 3 | 13.3 to 13.7 | 12 |
-| chain (15 ns) | 3 | 5.4 to 6.7 | 5 |
-| chain_high | 3 | 7.0 to 7.4 | 5 |
-| phase_noise (reference, injected and .noise runs) | 3 | about 4 | 5 |
-| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 10.0 to 11.5 | 8 |
-| startup (4 ns) | 6, and 6 more for the planted fault | 0.6 to 1.1 | 2 |
-| stability, quiet | 3 each | under 1 | 1 |
+| system (28 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 9.9 to 11.7 | 12 |
+| system_high | 3 | 12.4 to 13.8 | 12 |
+| chain (9 ns) | 3 | 3.7 to 4.1 | 5 |
+| chain_high | 3 | 3.9 to 4.2 | 5 |
+| phase_noise (reference, injected and .noise runs) | 3 | 3.7 to 4.5 | 5 |
+| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 9.1 to 10.8, and 8.3 to 9.7 | 8 |
+| startup (4 ns) | 6, and 6 more for the planted fault | 0.7 to 1.2 | 2 |
+| stability, quiet | 3 each | under 1 (6 s and 79 s for the three corners, signoff sim after the CI run) | 1 |
 
-A system deck now holds 142 MOS devices and 49 npn13G2 with its loads, against about 230 and 37 before the bias
-network was slimmed. In the same CI run the specification check of signoff/kokako.toml took 2203 s
-of wall time and its planted fault 88 s, the core's configuration took 822 s, and CI as a whole took
-3125 s (52 minutes) on 8 cores: inside 60 minutes and the 120-minute limit, over the 30-minute aim.
-The two configurations run one after the other, so the core's three tune runs leave five cores idle.
+A system deck holds 142 MOS devices and 49 npn13G2 with its loads. In the same CI run the
+specification check of signoff/kokako.toml took 2269 s of wall time and its planted fault 99 s, the
+core's configuration took 589 s, and CI as a whole took 2967 s (49 minutes) on 8 cores: inside
+60 minutes and the 120-minute limit, over the 30-minute aim. The two configurations run one after
+the other, so the core's three tune runs leave five cores idle. The tune runs took 17 to 20% more CPU
+in CI than in the three signoff sim runs before it (463 to 552 s), which shared the machine with
+fewer runs.

@@ -83,6 +83,9 @@ showed them; every run here is a schematic simulation.
   and the 27% aim at every corner. A lossless
   load does not reach 27% there either (28.4% at bank 6), so the tank's upper resonance must track
   the bank better before the buffer can be made lighter.
+- Every H3/H1 figure of this section came from the tune bench's old start, which had not settled
+  (Settled third harmonic, below). Settled, the same buffer gives 28.57% or more at the three
+  corners (tune, CI run at e06cfae).
 
 ## Bias network, detector and comparator
 
@@ -483,3 +486,5 @@ and a 0.4 ns window, and each code starts from the trend of the two before it.
   (code 10, vtune 0, tt), so the limit stays at 0.5 ps.
 
 The tune bench still misses its budget at tt and fast_hot by 5 to 15%, and meets it at slow_cold.
+In the CI run at e06cfae, with eight runs sharing the cores, the same bench took 546 to 648 CPU s,
+and 497 to 584 s in the core's configuration.
