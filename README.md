@@ -32,8 +32,8 @@ The IP runs from one supply, VCC, of 1.1 to 1.3 V, from -40 to 105 C.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit e06cfae,
-on the schematic netlists with estimated wire loads (nothing is drawn yet). chain and system run
+Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit e06cfae
+(the CI run at b5abc52 gave the same figures), on the schematic netlists with estimated wire loads (nothing is drawn yet). chain and system run
 at the bank and vtune that put the output on or just outside 58.32 GHz; chain_high and system_high
 run at or just outside 62.64 GHz (benches/band_edges.toml). Where a row runs at both bank ends,
 both values are given, bank 0 first.
@@ -118,7 +118,7 @@ machine:
 | `make crossed-corners` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (Crossed corners notes) |
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
-with its reason, and the design is not signed off. The CI run at commit e06cfae ended with
+with its reason, and the design is not signed off. The CI run at commit b5abc52 ended with
 `SIGNOFF OPEN kokako (not signed off)` and `SIGNOFF OPEN osc_core (not signed off)`.
 
 ## Status
@@ -136,30 +136,32 @@ is drawn yet. These parts stand in signoff/pending, which CI prints, each with i
 - the crossed corners, whose misses are not mended yet, above all the calibration at ss_bcs_hot
   (Crossed corners notes);
 - the datasheet, and the CPU budgets of tune and system_high, still missed after three recorded
-  attempts each (Run time, design notes).
+  attempts each, and of system in one of its eleven runs (Run time, design notes).
 
 The review of the plan is in doc/design_review.rst, and each design failure met so far, with its
 cause and fix, is in doc/design_notes.md.
 
 ## Run times
 
-CPU times of one ngspice run each, from the CI run at commit e06cfae on 8 cores:
+CPU times of one ngspice run each, from the CI run at commit b5abc52 on 8 cores:
 
 | Bench | Runs in CI | CPU per run (min) | Plan's budget per run (min) |
 |---|---|---|---|
-| system (28 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 9.9 to 11.7 | 12 |
-| system_high | 3 | 12.4 to 13.8 | 12 |
-| chain (9 ns) | 3 | 3.7 to 4.1 | 5 |
-| chain_high | 3 | 3.9 to 4.2 | 5 |
-| phase_noise (reference, injected and .noise runs) | 3 | 3.7 to 4.5 | 5 |
-| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 9.1 to 10.8, and 8.3 to 9.7 | 8 |
-| startup (4 ns) | 6, and 6 more for the planted fault | 0.7 to 1.2 | 2 |
-| stability, quiet | 3 each | under 1 (6 s and 79 s for the three corners, signoff sim after the CI run) | 1 |
+| system (28 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 9.2 to 12.2 | 12 |
+| system_high | 3 | 11.5 to 12.3 | 12 |
+| chain (9 ns) | 3 | 3.8 to 4.3 | 5 |
+| chain_high | 3 | 3.5 to 3.6 | 5 |
+| phase_noise (reference, injected and .noise runs) | 3 | 3.5 to 4.0 | 5 |
+| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 9.4 to 11.0, and 7.8 to 9.8 | 8 |
+| startup (4 ns) | 6, and 6 more for the planted fault | 0.8 to 1.3 | 2 |
+| stability, quiet | 3 each | under 1 (6 s and 79 s for the three corners, signoff sim after the CI run at e06cfae) | 1 |
 
-A system deck holds 142 MOS devices and 49 npn13G2 with its loads. In the same CI run the
-specification check of signoff/kokako.toml took 2269 s of wall time and its planted fault 99 s, the
-core's configuration took 589 s, and CI as a whole took 2967 s (49 minutes) on 8 cores: inside
-60 minutes and the 120-minute limit, over the 30-minute aim. The two configurations run one after
-the other, so the core's three tune runs leave five cores idle. The tune runs took 17 to 20% more CPU
-in CI than in the three signoff sim runs before it (463 to 552 s), which shared the machine with
-fewer runs.
+One system run (tt, mismatch sample 2, 729 s) and the fast_hot system_high run (735 s) passed
+12 minutes. The same decks took 703 s at most and 744 to 825 s in the CI run at e06cfae, so a run's
+CPU time moves by about 5% from one CI run to the next. A system deck holds 142 MOS devices and
+49 npn13G2 with its loads. In the CI run at b5abc52 the specification check of signoff/kokako.toml
+took 2180 s of wall time and its planted fault 85 s, the core's configuration took 594 s, and CI as
+a whole took 2868 s (48 minutes) on 8 cores: inside 60 minutes and the 120-minute limit, over the
+30-minute aim. The two configurations run one after the other, so the core's three tune runs leave
+five cores idle. The tune runs took 19 to 22% more CPU in CI than in the three signoff sim runs
+before it (463 to 552 s), which shared the machine with fewer runs.
