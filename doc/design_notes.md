@@ -343,6 +343,14 @@ adds six MOS devices to every run.
   clocks instead of four before its first trial. Each bit keeps its three clocks. The calibration
   is done 25 ns after the first clock, and the system record is 28 ns instead of 32.
 
+## Crossed corners
+
+- At ss_bcs_hot (ss transistors at 1.1 V and 105 C, best-case passives, slow HBTs) code 7 gives only
+  180 mV at the quad, so the calibration keeps every bit and ends at 182 mV (system, schematic,
+  Crossed corners notes). The collectors' 60 GHz component falls to 124 mV against 218 mV at
+  ss_bcs_cold, and the buffer and driver's gain to 1.45 against 2.47. We suspect 60 GHz loads detuned
+  by slow HBTs at 105 C against best-case cmim, but no AC run has shown it yet. Not fixed.
+
 ## Quiet common mode
 
 The quiet bench biases the chain with the oscillator's en low, so that its tail current runs into the
