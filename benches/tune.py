@@ -308,7 +308,7 @@ def run_point(folder, vdd, code, vtune, name, start, rth, t_stop, span):
     """One setting, run again from its settled state until it started there.
     Returns (frequency, H3/H1, excursion, settled state)."""
     longer = False
-    for _ in range(HEAT_TRIES + 1):
+    for runs in range(1, HEAT_TRIES + 2):
         run(folder, name, tran_deck(vdd, code, vtune, name, start, t_stop))
         path = os.path.join(folder, name + ".txt")
         settled = settled_start(path, rth, span)
@@ -324,7 +324,7 @@ def run_point(folder, vdd, code, vtune, name, start, rth, t_stop, span):
                 longer, t_stop = True, LONGER * t_stop
         start = settled
     raise MeasureError(f"{name}: started {error:.1f} tolerances from its settled state"
-                       f" after {HEAT_TRIES} runs")
+                       f" after {runs} runs")
 
 
 def sweep_code(folder, vdd, code, vtunes, name=None, starts=None, rth=None):

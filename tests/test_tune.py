@@ -337,3 +337,13 @@ def test_run_point_fails_when_the_longer_run_has_not_settled_either(monkeypatch)
     with pytest.raises(tune.NotSettled):
         tune.run_point("/nonexistent", 1.2, 0, 0.0, "code0_0", [4.0] * 6 + [0.3], [1400] * 6,
                        1e-9, 0.4e-9)
+
+
+def test_run_point_fails_when_the_start_never_settles(monkeypatch):
+    stops = fake_point(monkeypatch, [])
+    drift = iter(range(1, 100))
+    monkeypatch.setattr(tune, "settled_start", lambda path, rth, span: [4.0 + next(drift)] * 6 + [0.3])
+    with pytest.raises(MeasureError, match=f"after {tune.HEAT_TRIES + 1} runs"):
+        tune.run_point("/nonexistent", 1.2, 0, 0.0, "code0_0", [4.0] * 6 + [0.3], [1400] * 6,
+                       1e-9, 0.4e-9)
+    assert len(stops) == tune.HEAT_TRIES + 1
