@@ -10,7 +10,9 @@ XQ2 cn bn emitter vss npn13G2 Nx=10
 * W/L = 11000 carries 4.7 mA under the bias contract at code 0. R1 falls by half
 * from code 0 to code 15, so binary segments switched with the bank add 0.2 mA
 * per code step and hold the collector swing near 0.35 V across the band.
-XMtail tail_drain ntail vss vss sg13_lv_nmos w=1430u l=0.13u ng=143 ad=214.5p as=214.5p pd=1430u ps=1430u
+* drawn in two halves, one on each side of the axis
+XMtaila tail_drain ntail vss vss sg13_lv_nmos w=715u l=0.13u ng=65 ad=107.25p as=107.25p pd=715u ps=715u
+XMtailb tail_drain ntail vss vss sg13_lv_nmos w=715u l=0.13u ng=65 ad=107.25p as=107.25p pd=715u ps=715u
 XMt0 t0 ntail vss vss sg13_lv_nmos w=60u l=0.13u ng=6 ad=9.0p as=9.0p pd=60u ps=60u
 XMt0s tail_drain b0 t0 vss sg13_lv_nmos w=60u l=0.13u ng=6 ad=9.0p as=9.0p pd=60u ps=60u
 XMt1 t1 ntail vss vss sg13_lv_nmos w=120u l=0.13u ng=12 ad=18.0p as=18.0p pd=120u ps=120u
@@ -20,11 +22,14 @@ XMt2s tail_drain b2 t2 vss sg13_lv_nmos w=240u l=0.13u ng=24 ad=36.0p as=36.0p p
 XMt3 t3 ntail vss vss sg13_lv_nmos w=480u l=0.13u ng=48 ad=72.0p as=72.0p pd=480u ps=480u
 XMt3s tail_drain b3 t3 vss sg13_lv_nmos w=480u l=0.13u ng=48 ad=72.0p as=72.0p pd=480u ps=480u
 * 2 pF bypass, so the tail inductor alone sets the emitter node impedance near 40 GHz
-XCtail tail_drain vss cap_cmim w=36.5u l=36.5u
+XCtaila tail_drain vss cap_cmim w=25.75u l=25.75u
+XCtailb tail_drain vss cap_cmim w=25.75u l=25.75u
 
 * FIXED TANK CAPACITORS
 XCpfix cp cn cap_cmim w=1.71u l=1.71u
-XCsfix bp bn cap_cmim w=30.46u l=30.46u
+* in two halves with their plates crossed, so each base sees a top and a bottom plate
+XCsfixa bp bn cap_cmim w=21.47u l=21.47u
+XCsfixb bn bp cap_cmim w=21.47u l=21.47u
 
 * PRIMARY BANK
 * One unit on each side per bit, with a differential switch and two pull-downs.
@@ -80,14 +85,6 @@ XMs3b s3b b3 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.2p as=1.2p pd=8u ps=8u
 XMvp vtune bp vtune vtune sg13_lv_pmos w=71.6u l=0.5u ng=10 ad=10.7p as=10.7p pd=71.6u ps=71.6u
 XMvn vtune bn vtune vtune sg13_lv_pmos w=71.6u l=0.5u ng=10 ad=10.7p as=10.7p pd=71.6u ps=71.6u
 
-* WIRE
-* wire
-Cwcp cp vss 2f
-Cwcn cn vss 2f
-Cwbp bp vss 3f
-Cwbn bn vss 3f
-Cwem emitter vss 5f
-
 * STEERING
 * While en is low the dummies' base sits at VCC, one vbb drop above the pair's, and they take
 * most of the tail current, so the pair's loop gain stays under one. en pulls the base to 0 V
@@ -103,5 +100,4 @@ XMi2p enbuf enb vcc vcc sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=10.7
 * the falling edge of dbase starts the pair, so the last nmos is the wide one
 XMi3n dbase enbuf vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.7p as=2.7p pd=21.4u ps=21.4u
 XMi3p dbase enbuf vcc vcc sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=1.36p pd=10.7u ps=10.7u
-Cwdb dbase vss 3f
 .ends osc_core
