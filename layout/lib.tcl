@@ -1,0 +1,78 @@
+# DRAWING HELPERS
+# Coordinates in um. The differential axis is x = 0; "mirror" draws a box and its image across it.
+
+proc rect {layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc mirror {layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    rect $layer [expr {-$x1}] $y0 [expr {-$x0}] $y1
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name FreeSans 0.2 0 0 0 c $layer
+    port make
+}
+
+# metals lo..hi and the vias between them over one box
+set metals {m1 m2 m3 m4 m5 m6 m7}
+set vias {via1 via2 via3 via4 via5 via6}
+proc stack {lo hi x0 y0 x1 y1} {
+    global metals vias
+    for {set i $lo} {$i <= $hi} {incr i} {
+        rect [lindex $metals [expr {$i - 1}]] $x0 $y0 $x1 $y1
+    }
+    for {set i $lo} {$i < $hi} {incr i} {
+        rect [lindex $vias [expr {$i - 1}]] $x0 $y0 $x1 $y1
+    }
+}
+proc mstack {lo hi x0 y0 x1 y1} {
+    stack $lo $hi $x0 $y0 $x1 $y1
+    stack $lo $hi [expr {-$x1}] $y0 [expr {-$x0}] $y1
+}
+
+# MOS DEVICE
+# The generator's fingers all carry full-height Metal2. Even stripes (counted from the
+# left) are strapped by a Metal3 bar in the lower band, odd stripes by one in the upper
+# band, and the gate by the generator's Metal2 bars at the top and bottom. With flip the
+# parity is counted from the right, so a device and its mirror image are strapped alike.
+proc mos {name model wf l nf x y {flip 0}} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$model $name w $wf l $l nf $nf guard 0 conn_gates 1 \
+        viasrc 100 viadrn 100 topc 1 botc 1
+    set pitch [expr {0.38 + $l}]
+    set width [expr {$pitch * $nf + 0.3}]
+    set band [expr {min(0.25 * $wf, 3.0)}]
+    if {$band < 0.25} {set band 0.25}
+    set lo [list [expr {$y + 0.55}] [expr {$y + 0.55 + $band}]]
+    set hi [list [expr {$y + $wf + 0.2 - $band}] [expr {$y + $wf + 0.2}]]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xc [expr {$x + 0.15 + $pitch * $k}]
+        set parity [expr {($flip ? $nf - $k : $k) % 2}]
+        set yy [expr {$parity ? $hi : $lo}]
+        rect via2 [expr {$xc - 0.1}] [lindex $yy 0] [expr {$xc + 0.1}] [lindex $yy 1]
+    }
+    rect m3 [expr {$x + 0.05}] {*}[list [lindex $lo 0]] [expr {$x + $width - 0.05}] [lindex $lo 1]
+    rect m3 [expr {$x + 0.05}] [lindex $hi 0] [expr {$x + $width - 0.05}] [lindex $hi 1]
+    return [dict create x0 $x x1 [expr {$x + $width}] y0 $y y1 [expr {$y + $wf + 0.74}] \
+        lo $lo hi $hi gbot [list [expr {$y + 0.005}] [expr {$y + 0.295}]] \
+        gtop [list [expr {$y + $wf + 0.445}] [expr {$y + $wf + 0.735}]]]
+}
+
+# MIM CAPACITOR
+# The cell is the Metal5 bottom plate, 0.6 um around the MIM; the top plate is TopMetal1,
+# at least 1.64 um wide, centred. A unit under 2 um keeps its TopVia1 only with no surround.
+proc mim {name w x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    set surround [expr {$w < 2.0 ? 0.0 : 0.2}]
+    magic::gencell sg13g2::cap_cmim $name w $w l $w lmin 1.14 wmin 1.14 cap_surround $surround
+    set size [expr {$w + 1.2}]
+    set top [expr {max($w - 2 * $surround, 1.64)}]
+    set c [expr {$size / 2.0}]
+    return [dict create x0 $x y0 $y x1 [expr {$x + $size}] y1 [expr {$y + $size}] \
+        tx0 [expr {$x + $c - $top / 2.0}] ty0 [expr {$y + $c - $top / 2.0}] \
+        tx1 [expr {$x + $c + $top / 2.0}] ty1 [expr {$y + $c + $top / 2.0}]]
+}
