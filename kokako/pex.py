@@ -1,4 +1,4 @@
-"""Magic's extracted netlist with parallel MOS fingers and MIM capacitor units merged."""
+"""Magic's extracted netlist with equal parallel MOS fingers folded into m and MIM capacitor units merged."""
 
 import math
 import re
@@ -15,7 +15,7 @@ NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?
 # Only MOS transistors merge, because other sg13_ cells (the svaricap) have no drain and source.
 MOS = re.compile(r"sg13_\w*[np]mos", re.IGNORECASE)
 MIM = "cap_cmim"
-SUMMED = ("w", "ad", "pd", "as", "ps", "ng")
+JUNCTIONS = ("ad", "pd", "as", "ps")
 ELEMENTS = "xcr"
 
 
@@ -40,6 +40,11 @@ def engineering(number):
     exponent = min(max(3 * math.floor(number.adjusted() / 3), -18), 12)
     mantissa = number.scaleb(-exponent).normalize()
     return format(mantissa, "f") + SUFFIXES[exponent]
+
+
+def rounded(number):
+    """Nine significant digits, enough for a junction area and short to print."""
+    return Decimal(format(number, ".9g"))
 
 
 # CARDS
@@ -104,8 +109,9 @@ def read_instance(card, subckt):
                 raise MeasureError(f"{model} {name} has no {needed}")
         drain, gate, source, bulk = nodes
         card.kind = "mos"
-        card.key = (subckt, model.lower(), value(parameters["l"]), gate, bulk, frozenset((drain, source)))
-        for known in SUMMED:
+        card.key = (subckt, model.lower(), value(parameters["w"]), value(parameters["l"]),
+                    value(parameters.get("ng", "1")), gate, bulk, frozenset((drain, source)))
+        for known in ("w", "l", "ng", "m") + JUNCTIONS:
             if known in parameters:
                 value(parameters[known])
     elif model.lower() == MIM:
@@ -194,41 +200,45 @@ def agreed(group, skip, optional):
 
 
 def merged_mos(group):
-    agreed(group, SUMMED, ("ng",))
+    """Equal fingers as one device with m, each finger keeping its w and ng.
+
+    The kit's MOS model scales its outer fringe capacitance with 1/ng, so folding the fingers
+    into one wider device would drop most of that capacitance; m copies it exactly. Junction
+    areas and perimeters become the mean per finger on each net, which keeps their totals.
+    """
+    agreed(group, JUNCTIONS + ("m",), ("m",))
     first = group[0]
-    width = sum(value(card.parameters["w"]) for card in group)
-    fingers = sum(value(card.parameters.get("ng", "1")) for card in group)
+    copies = sum(value(card.parameters.get("m", "1")) for card in group)
 
     # Areas and perimeters per net, whichever way round each finger is listed.
     per_net = {}
     for card in group:
         drain, _, source, _ = card.nodes
+        many = value(card.parameters.get("m", "1"))
         for node, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
             totals = per_net.setdefault(node, {"area": Decimal(0), "perimeter": Decimal(0)})
-            if area in card.parameters:
-                totals["area"] += value(card.parameters[area])
-            if perimeter in card.parameters:
-                totals["perimeter"] += value(card.parameters[perimeter])
+            totals["area"] += many * value(card.parameters.get(area, "0"))
+            totals["perimeter"] += many * value(card.parameters.get(perimeter, "0"))
 
     drain, _, source, _ = first.nodes
     if drain == source:
-        summed = {name: sum(value(card.parameters[name]) for card in group)
-                  for name in ("ad", "pd", "as", "ps") if name in first.parameters}
+        mean = {name: sum(value(card.parameters.get("m", "1")) * value(card.parameters.get(name, "0"))
+                          for card in group) / copies for name in JUNCTIONS}
     else:
-        summed = {"ad": per_net[drain]["area"], "pd": per_net[drain]["perimeter"],
-                  "as": per_net[source]["area"], "ps": per_net[source]["perimeter"]}
+        mean = {"ad": per_net[drain]["area"] / copies, "pd": per_net[drain]["perimeter"] / copies,
+                "as": per_net[source]["area"] / copies, "ps": per_net[source]["perimeter"] / copies}
 
     settings = []
     for name, setting in first.parameters.items():
-        if name == "w":
-            setting = engineering(width)
-        elif name == "ng":
-            setting = engineering(fingers)
-        elif name in summed:
-            setting = engineering(summed[name])
+        if name in mean:
+            setting = engineering(rounded(mean[name]))
+        elif name == "m":
+            setting = engineering(copies)
         settings.append((name, setting))
-        if name == "l" and "ng" not in first.parameters:
-            settings.append(("ng", engineering(fingers)))
+    present = {name for name, _ in settings}
+    settings += [(name, engineering(rounded(mean[name]))) for name in JUNCTIONS if name not in present and mean[name]]
+    if "m" not in present:
+        settings.append(("m", engineering(copies)))
     return element_line(first, settings)
 
 

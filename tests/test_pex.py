@@ -49,19 +49,25 @@ def test_fingers_known_answer():
     found = elements(merged)
     nodes, parameters = found["X0"]
     assert nodes == ["d", "g", "s", "vss", "sg13_lv_nmos"]
-    # X2 is listed source first, so its ad and pd belong to s
-    assert parameters == {"w": "12u", "l": "0.13u", "ng": "3", "ad": "18p", "pd": "30u",
-                          "as": "38p", "ps": "50u", "pre_layout": "0"}
+    # X2 is listed source first, so its ad and pd belong to s; each net keeps its total over m
+    assert parameters == {"w": "4u", "l": "0.13u", "m": "3", "ad": "6p", "pd": "10u",
+                          "as": "12.6666667p", "ps": "16.6666667u", "pre_layout": "0"}
     assert "X2" not in found and "X3" not in found
     assert found["X7"][1]["l"] == "0.26u"
     assert counts == {"mos": (6, 3), "mim": (4, 3)}
 
 
-def test_fingers_with_ng_add_up():
+def test_devices_with_ng_become_copies():
     nodes, parameters = elements(pex.merge(cell())[0])["X8"]
     assert nodes == ["o", "g", "vdd", "vdd", "sg13_lv_pmos"]
-    assert (parameters["w"], parameters["ng"]) == ("4u", "4")
-    assert (parameters["ad"], parameters["as"]) == ("1p", "1.8p")
+    assert (parameters["w"], parameters["ng"], parameters["m"]) == ("2u", "2", "2")
+    assert (parameters["ad"], parameters["as"]) == ("500f", "900f")
+
+
+def test_fingers_of_other_width_stay_apart():
+    text = (".subckt two d g s b\nX0 d g s b sg13_lv_nmos w=4u l=0.13u ad=1p\n"
+            "X1 d g s b sg13_lv_nmos w=2u l=0.13u ad=1p\n.ends\n")
+    assert pex.merge(text)[0] == text
 
 
 def test_mim_units_merge_with_plates_in_order():
