@@ -1,9 +1,9 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl tank band-edges crossed-corners test unit signoff sim-tt clean
+.PHONY: all rtl layout tank band-edges crossed-corners test unit signoff sim-tt clean
 
-all: rtl
+all: rtl layout
 
 # LOGIC
 rtl: build/cal_sar.vvp build/cal_sar.synth.v
@@ -15,6 +15,28 @@ build/cal_sar.vvp: rtl/cal_sar.sv
 build/cal_sar.synth.v: rtl/cal_sar.sv
 	@mkdir -p build
 	yosys -q -p "read_slang $<; synth -top cal_sar; check -assert; write_verilog -noattr $@"
+
+# LAYOUT
+# The drawn oscillator core, and the netlist that the benches simulate: Magic's extraction
+# with equal fingers folded into m.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_TCL := $(wildcard layout/*.tcl)
+
+layout: build/pex/osc_core.spice
+
+build/layout/npn13g2_nx10.gds: layout/npn.py
+	@mkdir -p build/layout
+	klayout -b -r layout/npn.py -rd out=$@
+
+build/layout/osc_core.gds: $(LAYOUT_TCL) build/layout/npn13g2_nx10.gds
+	rm -f build/layout/*.mag build/layout/osc_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/osc_core.tcl > magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+build/pex/osc_core.spice: build/layout/osc_core.gds spice/osc_core.spice
+	@mkdir -p build/pex
+	signoff extract signoff/osc_core.toml osc_core
+	$(PYTHON) -m kokako.pex build/extracted/osc_core.spice $@
 
 # TANK EQUATIONS
 tank:

@@ -2,6 +2,8 @@
 # Coordinates in um. The differential axis is x = 0; "mirror" draws a box and its image across it.
 
 proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
     box ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer
 }
@@ -45,8 +47,11 @@ proc mos {name model wf l nf x y {flip 0}} {
         viasrc 100 viadrn 100 topc 1 botc 1
     set pitch [expr {0.38 + $l}]
     set width [expr {$pitch * $nf + 0.3}]
-    set band [expr {min(0.25 * $wf, 3.0)}]
-    if {$band < 0.25} {set band 0.25}
+    # a pmos cell carries its n-well 0.31 um beyond the diffusion on each side
+    set well [expr {[string match *pmos $model] ? 0.31 : 0.0}]
+    set x [expr {$x + $well}]
+    set band [expr {min(0.25 * $wf, 3.0, ($wf - 0.56) / 2.0)}]
+    if {$band < 0.2} {error "mos $name: a finger of $wf um leaves no room for two Metal3 bars"}
     set lo [list [expr {$y + 0.55}] [expr {$y + 0.55 + $band}]]
     set hi [list [expr {$y + $wf + 0.2 - $band}] [expr {$y + $wf + 0.2}]]
     for {set k 0} {$k <= $nf} {incr k} {
@@ -55,9 +60,12 @@ proc mos {name model wf l nf x y {flip 0}} {
         set yy [expr {$parity ? $hi : $lo}]
         rect via2 [expr {$xc - 0.1}] [lindex $yy 0] [expr {$xc + 0.1}] [lindex $yy 1]
     }
-    rect m3 [expr {$x + 0.05}] {*}[list [lindex $lo 0]] [expr {$x + $width - 0.05}] [lindex $lo 1]
-    rect m3 [expr {$x + 0.05}] [lindex $hi 0] [expr {$x + $width - 0.05}] [lindex $hi 1]
-    return [dict create x0 $x x1 [expr {$x + $width}] y0 $y y1 [expr {$y + $wf + 0.74}] \
+    rect m3 [expr {$x - 0.05}] {*}[list [lindex $lo 0]] [expr {$x + $width + 0.05}] [lindex $lo 1]
+    rect m3 [expr {$x - 0.05}] [lindex $hi 0] [expr {$x + $width + 0.05}] [lindex $hi 1]
+    # the generator's gate bars are notched around their vias: fill them
+    rect m2 [expr {$x + 0.1}] [expr {$y + 0.005}] [expr {$x + $width - 0.1}] [expr {$y + 0.295}]
+    rect m2 [expr {$x + 0.1}] [expr {$y + $wf + 0.445}] [expr {$x + $width - 0.1}] [expr {$y + $wf + 0.735}]
+    return [dict create x0 [expr {$x - $well}] x1 [expr {$x + $width + $well}] y0 $y y1 [expr {$y + $wf + 0.74}] \
         lo $lo hi $hi gbot [list [expr {$y + 0.005}] [expr {$y + 0.295}]] \
         gtop [list [expr {$y + $wf + 0.445}] [expr {$y + $wf + 0.735}]]]
 }
