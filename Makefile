@@ -35,7 +35,7 @@ build/layout/osc_core.gds: $(LAYOUT_TCL) build/layout/npn13g2_nx10.gds
 
 build/pex/osc_core.spice: build/layout/osc_core.gds spice/osc_core.spice
 	@mkdir -p build/pex
-	signoff extract signoff/osc_core.toml osc_core
+	signoff extract layout/extract.toml osc_core
 	$(PYTHON) -m kokako.pex build/extracted/osc_core.spice $@
 
 # TANK EQUATIONS

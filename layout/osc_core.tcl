@@ -2,13 +2,28 @@
 set here [file dirname [file normalize [info script]]]
 source $here/lib.tcl
 source $here/upper.tcl
-foreach block {bank_block tail_block} {
-    if {[file exists $here/$block.tcl]} {source $here/$block.tcl}
-}
+source $here/bank_block.tcl
+source $here/tail_block.tcl
 
 gds readonly true
 gds read npn13g2_nx10.gds
+
+# BLOCKS
+# Each is drawn with its top edge at y = 0 and placed below the pair row.
+set bank_top -4.8
+set tail_top -126.0
+load bank
+bank_block 0
+save bank
+load tail
+tail_block 0
+save tail
+
 load osc_core
+box 0 0 0 0
+getcell bank child 0 0 parent 0um ${bank_top}um
+box 0 0 0 0
+getcell tail child 0 0 parent 0um ${tail_top}um
 
 pair_row
 primary_bank
@@ -17,7 +32,7 @@ lassign [steering] en_column dbase_column
 # B AND VSS LINES ABOVE THE BANK
 foreach name {b0 b1 b2 b3 vss} {
     lassign [line_y $name] y0 y1
-    rect m3 -60.0 $y0 25.0 $y1
+    rect m3 -60.0 $y0 25.8 $y1
 }
 
 # VCC
@@ -40,19 +55,32 @@ rect m4 $dx0 $dy1 $dx1 55.0
 rect via3 $dx0 54.5 $dx1 55.0
 rect m3 -50.0 54.5 $dx1 55.0
 rect via2 -50.0 54.5 -49.6 55.0
-rect m2 -50.0 -3.1 -49.6 55.0
+rect m2 -50.0 -4.3 -49.6 55.0
 
 # TRUNKS
 # Metal4 down the left edge; the lines above the bank and the blocks' Metal3 stubs meet them.
-set trunks {b0 -51.5 b1 -52.5 b2 -53.5 b3 -54.5 ntail -55.5 vtune -56.5 vss -58.0}
+set trunks {b0 -51.5 b1 -52.5 b2 -53.5 b3 -54.5 ntail -55.5 vtune -56.5 vss -58.5}
 proc trunk_x {name} {
     global trunks
     return [dict get $trunks $name]
 }
-set bottom -3.5
-if {[info procs bank_block] ne ""} {set bottom -200.0}
+# stubs at x = -50: name, block top, y0 and y1 in the block's frame
+set stubs [list \
+    vtune $bank_top -16.28 -15.28  b3 $bank_top -60.83 -60.33  b2 $bank_top -79.96 -79.46 \
+    b1 $bank_top -99.09 -98.59  b0 $bank_top -118.22 -117.72  vss $bank_top -61.83 -61.23 \
+    b0 $tail_top -1.605 -1.005  b1 $tail_top -46.955 -46.355  b2 $tail_top -48.165 -47.565 \
+    b3 $tail_top -93.515 -92.915  ntail $tail_top -94.725 -94.125]
+set lowest 36.0
+foreach {name top y0 y1} $stubs {
+    set y0 [expr {$top + $y0}]
+    set y1 [expr {$top + $y1}]
+    set x [trunk_x $name]
+    rect m3 [expr {$x - 0.1}] $y0 -49.9 $y1
+    rect via3 $x $y0 [expr {$x + 0.5}] $y1
+    set lowest [expr {min($lowest, $y0)}]
+}
 foreach {name x} $trunks {
-    rect m4 $x $bottom [expr {$x + 0.5}] 36.0
+    if {$name ne "vss"} {rect m4 $x [expr {$lowest - 0.5}] [expr {$x + 0.5}] 36.0}
 }
 foreach name {b0 b1 b2 b3 vss} {
     lassign [line_y $name] y0 y1
@@ -60,18 +88,28 @@ foreach name {b0 b1 b2 b3 vss} {
     rect via3 $x $y0 [expr {$x + 0.5}] $y1
 }
 
+# vss trunk down to the tail's bus, which carries the tail current to the vss port
+set bus0 [expr {$tail_top - 112.46}]
+set bus1 [expr {$tail_top - 106.46}]
+set x [trunk_x vss]
+rect m4 $x [expr {$bus0 + 0.5}] [expr {$x + 1.0}] 36.0
+rect m3 $x [expr {$bus0 + 0.5}] -49.9 [expr {$bus0 + 2.5}]
+rect via3 $x [expr {$bus0 + 0.5}] [expr {$x + 1.0}] [expr {$bus0 + 2.5}]
+
 # PORTS
 lassign [span $pair_x] p0 p1
-pin cp m6 [expr {-$p1 - 0.05}] 0.9 [expr {-$p1 + 2.0}] 3.9
-pin cn m6 [expr {$p1 - 2.0}] 0.9 [expr {$p1 + 0.05}] 3.9
+pin cp m6 [expr {-$p1 - 0.05}] 1.5 [expr {-$p1 + 2.0}] 4.5
+pin cn m6 [expr {$p1 - 2.0}] 1.5 [expr {$p1 + 0.05}] 4.5
 pin bp m6 [expr {-$p1 + 0.1}] -5.8 [expr {-$p1 + 2.0}] -3.5
 pin bn m6 [expr {$p1 - 2.0}] -5.8 [expr {$p1 - 0.1}] -3.5
 pin emitter m3 -1.0 -0.785 1.0 0.77
 pin en m2 {*}$en_column
 pin vcc m4 -10.0 36.0 10.0 37.0
 foreach {name x} $trunks {
-    pin $name m4 $x 35.0 [expr {$x + 0.5}] 36.0
+    if {$name ne "vss"} {pin $name m4 $x 35.0 [expr {$x + 0.5}] 36.0}
 }
+pin vss m4 -10.0 [expr {$bus0 + 0.5}] 10.0 [expr {$bus1 - 0.5}]
+pin tail_drain m6 -3.0 [expr {$tail_top - 1.0}] 3.0 $tail_top
 
 save osc_core
 gds write osc_core.gds

@@ -33,9 +33,10 @@ proc pair_row {} {
     lassign [span $dummy_x] d0 d1
     mirror m2 0 -0.785 $d1 0.77
     rect m2 [expr {-$p0}] -0.785 $p0 0.77
-    mirror via2 [expr {$p0 + 0.3}] -0.6 [expr {$d1 - 0.3}] 0.6
+    mirror via2 [expr {$p1 + 0.3}] -0.6 [expr {$d1 - 0.3}] 0.6
     rect via2 -[expr {$p0 - 0.3}] -0.6 [expr {$p0 - 0.3}] 0.6
-    mirror m3 0 -0.785 $d1 0.77
+    rect m3 -$p0 -0.785 $p0 0.77
+    mirror m3 $p1 -0.785 $d1 0.77
     # Magic does not take the PCell's own Via1 from emitter to strap: draw them again, on
     # the same places
     foreach x [list $pair_x $dummy_x] {
@@ -45,18 +46,20 @@ proc pair_row {} {
         }
     }
 
-    # collectors up to TopMetal1, 3 um wide for the tail current
-    mstack 2 5 [expr {$p0 + 0.1}] 1.02 [expr {$p1 - 0.1}] 1.46
-    mirror via1 [expr {$p0 + 0.1}] 1.06 [expr {$p1 - 0.1}] 1.42
-    mirror m5 [expr {$p0 + 0.1}] 1.02 [expr {$p1 - 0.1}] 2.3
-    mirror via5 [expr {$p0 + 0.45}] 1.35 [expr {$p1 - 0.45}] 2.1
-    mirror m6 [expr {$p0 - 0.05}] 0.9 [expr {$p1 + 0.05}] 3.9
+    # collectors up to TopMetal1, 3 um wide for the tail current. Metal3 and above start
+    # 1.1 um clear of the emitter strap, which would otherwise load each collector.
+    mirror m1 [expr {$p0 + 0.1}] 1.02 [expr {$p1 - 0.1}] 2.3
+    mirror via1 [expr {$p0 + 0.1}] 1.8 [expr {$p1 - 0.1}] 2.25
+    mstack 2 5 [expr {$p0 + 0.1}] 1.8 [expr {$p1 - 0.1}] 2.75
+    mirror m5 [expr {$p0 + 0.1}] 1.8 [expr {$p1 - 0.1}] 3.0
+    mirror via5 [expr {$p0 + 0.45}] 2.2 [expr {$p1 - 0.45}] 2.9
+    mirror m6 [expr {$p0 - 0.05}] 1.75 [expr {$p1 + 0.05}] 4.75
 
     # bases down to TopMetal1, which meets the bank's base sheet
-    mirror m1 [expr {$p0 - 0.05}] -2.3 [expr {$p1 + 0.05}] -1.02
-    mstack 1 5 [expr {$p0 + 0.2}] -2.2 [expr {$p1 - 0.2}] -1.35
-    mirror via5 [expr {$p0 + 0.3}] -2.1 [expr {$p1 - 0.3}] -1.45
-    mirror m6 [expr {$p0 - 0.15}] -5.8 [expr {$p1 + 0.15}] -1.0
+    mirror m1 [expr {$p0 - 0.05}] -3.1 [expr {$p1 + 0.05}] -1.02
+    mstack 1 5 [expr {$p0 + 0.2}] -3.0 [expr {$p1 - 0.2}] -2.15
+    mirror via5 [expr {$p0 + 0.3}] -2.9 [expr {$p1 - 0.3}] -2.25
+    mirror m6 [expr {$p0 - 0.15}] -5.8 [expr {$p1 + 0.15}] -1.8
 
     # dummy collectors to a vcc rail on Metal3, dummy bases down to the dbase line
     mirror m1 [expr {$d0 + 0.1}] 1.02 [expr {$d1 - 0.1}] 1.46
@@ -64,20 +67,25 @@ proc pair_row {} {
     mirror via2 [expr {$d0 + 0.1}] 1.06 [expr {$d1 - 0.1}] 1.42
     mirror m3 [expr {$d0 + 0.1}] 1.02 [expr {$d1 - 0.1}] 2.9
     mirror m3 [expr {$d0 + 0.1}] 1.9 48.5 2.9
-    mirror m1 [expr {$d0 + 0.1}] -3.1 [expr {$d1 - 0.1}] -1.02
-    mirror via1 [expr {$d0 + 0.2}] -3.05 [expr {$d1 - 0.2}] -2.85
-    mirror m2 [expr {$d0 + 0.1}] -3.1 [expr {$d1 - 0.1}] -2.8
-    rect m2 -50.0 -3.1 [expr {$d1 - 0.1}] -2.8
+    mirror m1 [expr {$d0 + 0.1}] -4.3 [expr {$d1 - 0.1}] -1.02
+    mirror via1 [expr {$d0 + 0.2}] -4.25 [expr {$d1 - 0.2}] -4.05
+    mirror m2 [expr {$d0 + 0.1}] -4.3 [expr {$d1 - 0.1}] -4.0
+    rect m2 -50.0 -4.3 [expr {$d1 - 0.1}] -4.0
 }
 
 # PRIMARY BANK
-# One row per bit above the collectors: the a and b units against the collector sheets,
-# the differential switch on the axis, the pull-downs outboard of the units. Every gate
-# and pull-down source rises on Metal4 to the b and vss lines above the bank.
+# The units sit in one row on the collector sheet, so their top plates add no wire. The
+# switches sit on the axis in rows above, narrowest first, with their pull-downs beside
+# them; each unit's bottom plate rises on Metal4 to its row. Pull-down sources and the
+# gates leave each row outward on Metal3 to tracks beyond the units.
 set bank_units {1.31 1.86 2.63 3.71}
 set bank_fingers {6 12 24 48}
-set row_pitch 6.0
 set lines_y 30.0
+set units_y 5.0
+set rows_y 11.5
+set row_pitch 3.2
+set vss_track 21.5
+set gate_track 22.5
 
 proc line_y {name} {
     global lines_y
@@ -95,86 +103,81 @@ proc riser {x0 y0 name} {
 }
 
 proc primary_bank {} {
-    global bank_units bank_fingers row_pitch
-    foreach bit {0 1 2 3} unit $bank_units nf $bank_fingers {
-        set row [expr {5.0 + $row_pitch * $bit}]
+    global bank_units bank_fingers units_y rows_y row_pitch vss_track gate_track
+
+    # units in a row on each side, bit 0 nearest the axis
+    set x 4.4
+    foreach bit {0 1 2 3} unit $bank_units {
         set size [expr {$unit + 1.2}]
+        mim cpa$bit $unit [expr {-$x - $size}] $units_y
+        mim cpb$bit $unit $x $units_y
+        set riser_x($bit) [expr {$x + $size - 0.55}]
+        set riser_y($bit) [expr {$units_y + $size - 0.55}]
+        set x [expr {$x + $size + 0.8}]
+    }
+    set units_end [expr {$x - 0.8}]
 
-        # units, inner edge 14 um from the axis
-        set cy [expr {$row + (5.0 - $size) / 2.0}]
-        mim cpa$bit $unit [expr {-14.0 - $size}] $cy
-        mim cpb$bit $unit 14.0 $cy
+    # collector sheet over the units
+    mirror m6 3.375 1.75 [expr {$units_end + 0.05}] [expr {$units_y + 3.71 + 0.6 + 0.45}]
 
-        # switch on the axis; lower bar to the a unit, upper bar to the b unit
+    foreach bit {0 1 2 3} nf $bank_fingers {
         set width [expr {0.51 * $nf + 0.3}]
-        set y0 [expr {$row + 1.5}]
-        set sw [mos mp$bit sg13_lv_nmos 1.2 0.13 $nf [expr {-$width / 2.0}] $y0]
+        set y0 [expr {$rows_y + $row_pitch * $bit}]
+        set half [expr {$width / 2.0}]
+        set sw [mos mp$bit sg13_lv_nmos 1.2 0.13 $nf [expr {-$half}] $y0]
+        set pda [mos mpa$bit sg13_lv_nmos 1.0 0.13 1 [expr {-$half - 0.6 - 0.81}] $y0 0]
+        set pdb [mos mpb$bit sg13_lv_nmos 1.0 0.13 1 [expr {$half + 0.6}] $y0 1]
         lassign [dict get $sw lo] lo0 lo1
         lassign [dict get $sw hi] hi0 hi1
-        rect m3 -14.6 $lo0 [expr {-$width / 2.0 + 0.3}] $lo1
-        rect m3 [expr {$width / 2.0 - 0.3}] $hi0 14.6 $hi1
-        stack 3 5 -14.6 [expr {$lo0 - 0.1}] -14.1 [expr {$lo0 + 0.4}]
-        stack 3 5 14.1 [expr {$hi1 - 0.4}] 14.6 [expr {$hi1 + 0.1}]
+        lassign [dict get $pda lo] alo0 alo1
+        lassign [dict get $pda hi] ahi0 ahi1
+        lassign [dict get $pdb lo] blo0 blo1
+        lassign [dict get $pdb hi] bhi0 bhi1
+        set ax0 [expr {-$half - 0.6 - 0.81}]
+        set bx1 [expr {$half + 0.6 + 0.81}]
 
-        # switch gate from its top bar, right-hand end
-        lassign [dict get $sw gtop] g0 g1
-        set gx [expr {$width / 2.0}]
-        rect m2 [expr {$gx - 0.3}] $g0 [expr {$gx + 0.9}] $g1
-        rect via2 [expr {$gx + 0.35}] $g0 [expr {$gx + 0.85}] $g1
-        rect m3 [expr {$gx + 0.35}] $g0 [expr {$gx + 0.85}] [expr {$g0 + 0.5}]
-        riser [expr {$gx + 0.35}] $g0 b$bit
+        # node a: switch lower bar through pull-down a's lower bar (its drain) out to the unit
+        set ux $riser_x($bit)
+        rect m3 [expr {-$ux - 0.5}] $alo0 [expr {-$half + 0.3}] $alo1
+        rect m4 [expr {-$ux - 0.5}] $riser_y($bit) [expr {-$ux}] $alo1
+        stack 3 5 [expr {-$ux - 0.5}] $riser_y($bit) [expr {-$ux}] [expr {$riser_y($bit) + 0.5}]
+        rect via3 [expr {-$ux - 0.5}] $alo0 [expr {-$ux}] $alo1
+        # node b: switch upper bar through pull-down b's upper bar (its drain)
+        rect m3 [expr {$half - 0.3}] $hi0 [expr {$ux + 0.5}] $hi1
+        rect m4 $ux $riser_y($bit) [expr {$ux + 0.5}] $hi1
+        stack 3 5 $ux $riser_y($bit) [expr {$ux + 0.5}] [expr {$riser_y($bit) + 0.5}]
+        rect via3 $ux $hi0 [expr {$ux + 0.5}] $hi1
 
-        # pull-downs in one column outboard of the largest unit, mirror images; their
-        # vss risers share one track, their gate risers step out by bit
-        set outer [expr {14.0 + 4.91 + 0.8}]
-        set ux [expr {14.0 + $size - 0.6}]
-        foreach side {-1 1} name [list mpa$bit mpb$bit] {
-            set x0 [expr {$side < 0 ? -$outer - 0.81 : $outer}]
-            set pd [mos $name sg13_lv_nmos 1.0 0.13 1 $x0 $y0 [expr {$side > 0}]]
-            lassign [dict get $pd lo] plo0 plo1
-            lassign [dict get $pd hi] phi0 phi1
-            lassign [dict get $pd gbot] pg0 pg1
-            # inner and outer edges of the pull-down, seen from the axis
-            set near [expr {$side < 0 ? $x0 + 0.81 : $x0}]
-            set far [expr {$side < 0 ? $x0 : $x0 + 0.81}]
-            set s $side
+        # pull-down sources out to the vss tracks
+        rect m3 [expr {-$vss_track - 0.5}] $ahi0 [expr {$ax0 + 0.3}] $ahi1
+        rect m3 [expr {$bx1 - 0.3}] $blo0 [expr {$vss_track + 0.5}] $blo1
+        rect via3 [expr {-$vss_track - 0.5}] $ahi0 [expr {-$vss_track}] $ahi1
+        rect via3 $vss_track $blo0 [expr {$vss_track + 0.5}] $blo1
 
-            # drain (lower bar) to the unit's bottom plate
-            rect m3 [expr {$near + $s * 0.3}] $plo0 [expr {$s * ($ux + 0.5)}] $plo1
-            stack 3 5 [expr {$s * $ux}] [expr {$plo0 - 0.1}] [expr {$s * ($ux + 0.5)}] [expr {$plo0 + 0.4}]
-
-            # source (upper bar) to the shared vss track
-            set vx [expr {$far + $s * 0.3}]
-            rect m3 [expr {$far - $s * 0.5}] $phi0 [expr {$vx + $s * 0.5}] $phi1
-            set rx [expr {$side < 0 ? $vx - 0.5 : $vx}]
-            riser $rx [expr {$phi1 - 0.5}] vss
-
-            # gate from the bottom bar to its own track
-            set gx [expr {$far + $s * (1.1 + 0.8 * $bit)}]
-            rect m2 [expr {$far - $s * 0.3}] $pg0 [expr {$gx + $s * 0.5}] $pg1
-            set rx [expr {$side < 0 ? $gx - 0.5 : $gx}]
-            rect via2 $rx $pg0 [expr {$rx + 0.5}] $pg1
-            rect m3 $rx $pg0 [expr {$rx + 0.5}] [expr {$pg0 + 0.5}]
-            riser $rx $pg0 b$bit
-        }
+        # one gate bar across the row, out to its own track on the right
+        set g1 [expr {$y0 + 1.935}]
+        rect m2 [expr {$ax0 + 0.1}] [expr {$y0 + 1.645}] [expr {$bx1 + 0.9}] $g1
+        rect via2 [expr {$bx1 + 0.4}] [expr {$y0 + 1.645}] [expr {$bx1 + 0.9}] $g1
+        set track [expr {$gate_track + 0.8 * $bit}]
+        rect m3 [expr {$bx1 + 0.4}] [expr {$y0 + 1.645}] [expr {$track + 0.5}] [expr {$y0 + 2.145}]
+        riser $track [expr {$y0 + 1.645}] b$bit
     }
 
-    # top plates: one TopMetal1 sheet a side, joined to the collector bar
-    mirror m6 13.6 0.9 21.95 [expr {5.0 + $row_pitch * 3 + 5.0}]
+    # vss tracks, and the substrate ties between the rows and the lines
+    lassign [line_y vss] v0 v1
+    mirror m4 $vss_track $rows_y [expr {$vss_track + 0.5}] $v1
+    mirror via3 $vss_track $v0 [expr {$vss_track + 0.5}] $v1
+    rect psubdiff -20.0 27.4 20.0 28.2
+    rect psubdiffcont -19.9 27.5 19.9 28.1
+    rect m1 -20.0 27.4 20.0 28.2
+    stack 1 4 -0.5 27.4 0.5 28.2
+    riser -0.5 27.4 vss
 
     # fixed primary capacitor across the axis: top plate cp, bottom plate cn
-    set fix [mim cpfix 1.71 -1.455 4.4]
-    rect m6 -3.7 4.5 [dict get $fix tx1] [dict get $fix ty1]
-    rect m6 -3.7 0.9 -2.0 5.0
-
-    # substrate ties above the bank, to the vss line
-    rect psubdiff -24.0 28.6 24.0 29.4
-    rect psubdiffcont -23.9 28.7 23.9 29.3
-    rect m1 -24.0 28.6 24.0 29.4
-    stack 1 4 -0.5 28.6 0.5 29.4
-    riser -0.5 28.6 vss
-    rect m5 0.8 4.4 3.6 5.0
-    rect m5 3.0 1.02 3.6 5.0
+    set fix [mim cpfix 1.71 -1.455 $units_y]
+    rect m6 -3.7 [dict get $fix ty0] [dict get $fix tx1] [dict get $fix ty1]
+    rect m5 1.0 $units_y 3.6 [expr {$units_y + 0.5}]
+    rect m5 3.0 2.0 3.6 [expr {$units_y + 0.5}]
 }
 
 # STEERING

@@ -34,27 +34,28 @@ XCsfixb bn bp cap_cmim w=21.47u l=21.47u
 * PRIMARY BANK
 * One unit on each side per bit, with a differential switch and two pull-downs.
 * The switches are sized for the third harmonic: narrower ones cost R3 at the
-* bottom of the band.
+* bottom of the band. The 1 um pull-downs are the narrowest finger the drawn
+* strapping takes.
 XCp0a cp p0a cap_cmim w=1.31u l=1.31u
 XCp0b cn p0b cap_cmim w=1.31u l=1.31u
 XMp0 p0a b0 p0b vss sg13_lv_nmos w=7.2u l=0.13u ng=6 ad=1.08p as=1.08p pd=7.2u ps=7.2u
-XMp0a p0a b0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.2u ps=1.2u
-XMp0b p0b b0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.2u ps=1.2u
+XMp0a p0a b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMp0b p0b b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XCp1a cp p1a cap_cmim w=1.86u l=1.86u
 XCp1b cn p1b cap_cmim w=1.86u l=1.86u
 XMp1 p1a b1 p1b vss sg13_lv_nmos w=14.4u l=0.13u ng=12 ad=2.16p as=2.16p pd=14.4u ps=14.4u
-XMp1a p1a b1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.2u ps=1.2u
-XMp1b p1b b1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.2u ps=1.2u
+XMp1a p1a b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMp1b p1b b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XCp2a cp p2a cap_cmim w=2.63u l=2.63u
 XCp2b cn p2b cap_cmim w=2.63u l=2.63u
 XMp2 p2a b2 p2b vss sg13_lv_nmos w=28.8u l=0.13u ng=24 ad=4.32p as=4.32p pd=28.8u ps=28.8u
-XMp2a p2a b2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.2u ps=1.2u
-XMp2b p2b b2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.2u ps=1.2u
+XMp2a p2a b2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMp2b p2b b2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XCp3a cp p3a cap_cmim w=3.71u l=3.71u
 XCp3b cn p3b cap_cmim w=3.71u l=3.71u
 XMp3 p3a b3 p3b vss sg13_lv_nmos w=57.6u l=0.13u ng=48 ad=8.64p as=8.64p pd=57.6u ps=57.6u
-XMp3a p3a b3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.2u ps=1.2u
-XMp3b p3b b3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.2u ps=1.2u
+XMp3a p3a b3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMp3b p3b b3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * SECONDARY BANK
 * Unit 128 fF a side. The switch is sized for Q near 12 when on; a wider one
