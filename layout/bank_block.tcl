@@ -11,13 +11,16 @@ proc bank_block {{pins 1}} {
     # FIXED CAPACITOR
     # Crossed halves: the left unit's bottom plate (bn) leaves upwards, the right unit's
     # (bp) downwards, so the two Metal5 crossings never meet.
-    mim bank_csfixa 21.47 -24.17 -29.0
-    mim bank_csfixb 21.47 1.5 -29.0
-    rect m5 -24.17 -6.33 -1.5 -5.6
-    stack 3 5 -24.17 -5.6 22.0 -3.6
+    set fix 20.2
+    set size [expr {$fix + 1.2}]
+    set top [expr {-29.0 + $size}]
+    mim bank_csfixa $fix [expr {-1.5 - $size}] -29.0
+    mim bank_csfixb $fix 1.5 -29.0
+    rect m5 [expr {-1.5 - $size}] [expr {$top - 0.1}] -1.5 -5.6
+    stack 3 5 [expr {-1.5 - $size}] -5.6 22.0 -3.6
     rect via5 4.0 -5.6 21.0 -3.6
-    rect m5 1.5 -29.7 24.17 -29.0
-    stack 3 5 -22.0 -31.7 24.17 -29.7
+    rect m5 1.5 -29.7 [expr {1.5 + $size}] -29.0
+    stack 3 5 -22.0 -31.7 [expr {1.5 + $size}] -29.7
     rect via5 -21.0 -31.7 -4.0 -29.7
 
     # VARACTORS
@@ -58,7 +61,7 @@ proc bank_block {{pins 1}} {
     mstack 2 6 [expr {$xf + 4.05}] [expr {$yv - 2.4}] [expr {$xf + 5.05}] [expr {$yv - 1.4}]
 
     # SWITCHED UNITS
-    # Unit columns a side, 9.2 um MIM cells on an 11 um pitch from the axis outwards.
+    # Unit columns a side, 9.7 um MIM units on an 11 um pitch from the axis outwards.
     # Fingers are 4.88 um, the 10 nm step nearest w/ng (4.883 um): every total is within
     # 0.07 % below the schematic. A 4.885 um request comes out as 4.89 um.
     set columns {-11.9 -22.9 -33.9 -44.9}
@@ -68,17 +71,19 @@ proc bank_block {{pins 1}} {
         1 2 1 4.88 24 2 1
         0 1 1 4.88 12 2 1
     }
+    set unit 9.7
+    set cell [expr {$unit + 1.2}]
     set top -32.5
     set ties {}
     foreach {bit units rows wf nf pdwf pdnf} $bits {
         set left [lindex $columns [expr {min($units, 4) - 1}]]
         for {set i 0} {$i < $units} {incr i} {
             set x [lindex $columns [expr {$i % 4}]]
-            set y [expr {$top - 10.4 - 11.0 * ($i / 4)}]
-            mim bank_cs${bit}a_$i 9.2 $x $y
-            mim bank_cs${bit}b_$i 9.2 [expr {-$x - 10.4}] $y
+            set y [expr {$top - $cell - 11.0 * ($i / 4)}]
+            mim bank_cs${bit}a_$i $unit $x $y
+            mim bank_cs${bit}b_$i $unit [expr {-$x - $cell}] $y
         }
-        set capbottom [expr {$top - 10.4 * $rows - 0.6 * ($rows - 1)}]
+        set capbottom [expr {$top - $cell - 11.0 * ($rows - 1)}]
 
         # differential switch on the axis, pull-downs outside it
         set ys [expr {round(($capbottom - 1.05 - $wf) * 200) / 200.0}]

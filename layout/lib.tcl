@@ -37,14 +37,25 @@ proc mstack {lo hi x0 y0 x1 y1} {
 }
 
 # MOS DEVICE
-# The generator's fingers all carry full-height Metal2. Even stripes (counted from the
-# left) are strapped by a Metal3 bar in the lower band, odd stripes by one in the upper
-# band, and the gate by the generator's Metal2 bars at the top and bottom. With flip the
-# parity is counted from the right, so a device and its mirror image are strapped alike.
+# The generator's source vias reach Metal2 in the lower 30% of the even stripes (counted
+# from the left) and its drain vias in the upper 30% of the odd ones, so the two combs
+# overlap only on Metal1: full-height Metal2 on both would add about 150 fF across the
+# largest bank switch. Metal2 and Metal3 bars in the lower band strap the even stripes and
+# two in the upper band the odd ones, across the whole device width; the gate is the
+# generator's Metal2 bars at the top and bottom. flip turns the device over in place, so
+# a device and its mirror image are strapped alike.
 proc mos {name model wf l nf x y {flip 0}} {
+    # under 2 um the partial vias crowd the bars: full-height Metal2 and Metal3 bars only
+    set split [expr {$wf >= 2.0}]
+    set vias [expr {$split ? {-30 +30} : {100 100}}]
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::$model $name w $wf l $l nf $nf guard 0 conn_gates 1 \
-        viasrc 100 viadrn 100 topc 1 botc 1
+        viasrc [lindex $vias 0] viadrn [lindex $vias 1] topc 1 botc 1
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+    }
     set pitch [expr {0.38 + $l}]
     set width [expr {$pitch * $nf + 0.3}]
     # a pmos cell carries its n-well 0.31 um beyond the diffusion on each side
@@ -59,6 +70,10 @@ proc mos {name model wf l nf x y {flip 0}} {
         set parity [expr {($flip ? $nf - $k : $k) % 2}]
         set yy [expr {$parity ? $hi : $lo}]
         rect via2 [expr {$xc - 0.1}] [lindex $yy 0] [expr {$xc + 0.1}] [lindex $yy 1]
+    }
+    if {$split} {
+        rect m2 [expr {$x - 0.05}] [lindex $lo 0] [expr {$x + $width + 0.05}] [lindex $lo 1]
+        rect m2 [expr {$x - 0.05}] [lindex $hi 0] [expr {$x + $width + 0.05}] [lindex $hi 1]
     }
     rect m3 [expr {$x - 0.05}] {*}[list [lindex $lo 0]] [expr {$x + $width + 0.05}] [lindex $lo 1]
     rect m3 [expr {$x - 0.05}] [lindex $hi 0] [expr {$x + $width + 0.05}] [lindex $hi 1]

@@ -13,7 +13,7 @@ gds read npn13g2_nx10.gds
 set bank_top -4.8
 set tail_top -126.0
 load bank
-bank_block 0
+set bank_ports [bank_block 0]
 save bank
 load tail
 tail_block 0
@@ -66,10 +66,11 @@ proc trunk_x {name} {
 }
 # stubs at x = -50: name, block top, y0 and y1 in the block's frame
 set stubs [list \
-    vtune $bank_top -16.28 -15.28  b3 $bank_top -60.83 -60.33  b2 $bank_top -79.96 -79.46 \
-    b1 $bank_top -99.09 -98.59  b0 $bank_top -118.22 -117.72  vss $bank_top -61.83 -61.23 \
     b0 $tail_top -1.605 -1.005  b1 $tail_top -46.955 -46.355  b2 $tail_top -48.165 -47.565 \
     b3 $tail_top -93.515 -92.915  ntail $tail_top -94.725 -94.125]
+foreach {name layer area} $bank_ports {
+    if {[lindex $area 0] == -50.0} {lappend stubs $name $bank_top [lindex $area 1] [lindex $area 3]}
+}
 set lowest 36.0
 foreach {name top y0 y1} $stubs {
     set y0 [expr {$top + $y0}]

@@ -3,7 +3,7 @@
 # In its own frame the emitters sit at x = 1.85 k (k = 0..9), the collector Metal1 at
 # y 1.02..1.46, the base Metal1 at y -1.26..-1.02 and the emitter Metal2 at y -0.785..0.77,
 # all spanning x -0.975..17.625; the cell spans x -3.35..20.0.
-# Pair beside the axis, dummies outboard, so the collectors and the fixed capacitor stay close.
+# Pair beside the axis, dummies outboard, so the collectors stay short.
 set pair_x 4.35
 set dummy_x 28.7
 
@@ -79,11 +79,11 @@ proc pair_row {} {
 # them; each unit's bottom plate rises on Metal4 to its row. Pull-down sources and the
 # gates leave each row outward on Metal3 to tracks beyond the units.
 set bank_units {1.31 1.86 2.63 3.71}
-set bank_fingers {6 12 24 48}
+set bank_fingers {3 6 12 24}
 set lines_y 30.0
 set units_y 5.0
 set rows_y 11.5
-set row_pitch 3.2
+set row_pitch 4.2
 set vss_track 21.5
 set gate_track 22.5
 
@@ -124,29 +124,33 @@ proc primary_bank {} {
         set width [expr {0.51 * $nf + 0.3}]
         set y0 [expr {$rows_y + $row_pitch * $bit}]
         set half [expr {$width / 2.0}]
-        set sw [mos mp$bit sg13_lv_nmos 1.2 0.13 $nf [expr {-$half}] $y0]
+        set sw [mos mp$bit sg13_lv_nmos 2.4 0.13 $nf [expr {-$half}] $y0]
         set pda [mos mpa$bit sg13_lv_nmos 1.0 0.13 1 [expr {-$half - 0.6 - 0.81}] $y0 0]
         set pdb [mos mpb$bit sg13_lv_nmos 1.0 0.13 1 [expr {$half + 0.6}] $y0 1]
-        lassign [dict get $sw lo] lo0 lo1
         lassign [dict get $sw hi] hi0 hi1
+        lassign [dict get $sw gtop] g0 g1
         lassign [dict get $pda lo] alo0 alo1
         lassign [dict get $pda hi] ahi0 ahi1
         lassign [dict get $pdb lo] blo0 blo1
         lassign [dict get $pdb hi] bhi0 bhi1
         set ax0 [expr {-$half - 0.6 - 0.81}]
-        set bx1 [expr {$half + 0.6 + 0.81}]
+        set bx0 [expr {$half + 0.6}]
+        set bx1 [expr {$bx0 + 0.81}]
 
-        # node a: switch lower bar through pull-down a's lower bar (its drain) out to the unit
+        # node a: switch lower bar and pull-down a's lower bar (its drain) out to the unit
         set ux $riser_x($bit)
         rect m3 [expr {-$ux - 0.5}] $alo0 [expr {-$half + 0.3}] $alo1
         rect m4 [expr {-$ux - 0.5}] $riser_y($bit) [expr {-$ux}] $alo1
         stack 3 5 [expr {-$ux - 0.5}] $riser_y($bit) [expr {-$ux}] [expr {$riser_y($bit) + 0.5}]
         rect via3 [expr {-$ux - 0.5}] $alo0 [expr {-$ux}] $alo1
-        # node b: switch upper bar through pull-down b's upper bar (its drain)
+        # node b: switch upper bar out to the unit, pull-down b's upper bar (its drain) up on Metal4
         rect m3 [expr {$half - 0.3}] $hi0 [expr {$ux + 0.5}] $hi1
         rect m4 $ux $riser_y($bit) [expr {$ux + 0.5}] $hi1
         stack 3 5 $ux $riser_y($bit) [expr {$ux + 0.5}] [expr {$riser_y($bit) + 0.5}]
         rect via3 $ux $hi0 [expr {$ux + 0.5}] $hi1
+        rect m4 [expr {$bx0 + 0.15}] $bhi0 [expr {$bx0 + 0.65}] $hi1
+        rect via3 [expr {$bx0 + 0.15}] $bhi0 [expr {$bx0 + 0.65}] $bhi1
+        rect via3 [expr {$bx0 + 0.15}] $hi0 [expr {$bx0 + 0.65}] $hi1
 
         # pull-down sources out to the vss tracks
         rect m3 [expr {-$vss_track - 0.5}] $ahi0 [expr {$ax0 + 0.3}] $ahi1
@@ -154,30 +158,28 @@ proc primary_bank {} {
         rect via3 [expr {-$vss_track - 0.5}] $ahi0 [expr {-$vss_track}] $ahi1
         rect via3 $vss_track $blo0 [expr {$vss_track + 0.5}] $blo1
 
-        # one gate bar across the row, out to its own track on the right
-        set g1 [expr {$y0 + 1.935}]
-        rect m2 [expr {$ax0 + 0.1}] [expr {$y0 + 1.645}] [expr {$bx1 + 0.9}] $g1
-        rect via2 [expr {$bx1 + 0.4}] [expr {$y0 + 1.645}] [expr {$bx1 + 0.9}] $g1
+        # one gate bar across the row at the switch's top bar, the pull-downs' bars raised
+        # to it, out to its own track on the right
+        foreach pd [list $pda $pdb] {
+            set px0 [dict get $pd x0]
+            rect m2 [expr {$px0 + 0.1}] [lindex [dict get $pd gtop] 0] [expr {$px0 + 0.71}] $g1
+        }
+        rect m2 [expr {$ax0 + 0.1}] $g0 [expr {$bx1 + 0.9}] $g1
+        rect via2 [expr {$bx1 + 0.4}] $g0 [expr {$bx1 + 0.9}] $g1
         set track [expr {$gate_track + 0.8 * $bit}]
-        rect m3 [expr {$bx1 + 0.4}] [expr {$y0 + 1.645}] [expr {$track + 0.5}] [expr {$y0 + 2.145}]
-        riser $track [expr {$y0 + 1.645}] b$bit
+        rect m3 [expr {$bx1 + 0.4}] $g0 [expr {$track + 0.5}] [expr {$g0 + 0.5}]
+        riser $track $g0 b$bit
     }
 
     # vss tracks, and the substrate ties between the rows and the lines
     lassign [line_y vss] v0 v1
     mirror m4 $vss_track $rows_y [expr {$vss_track + 0.5}] $v1
     mirror via3 $vss_track $v0 [expr {$vss_track + 0.5}] $v1
-    rect psubdiff -20.0 27.4 20.0 28.2
-    rect psubdiffcont -19.9 27.5 19.9 28.1
-    rect m1 -20.0 27.4 20.0 28.2
-    stack 1 4 -0.5 27.4 0.5 28.2
-    riser -0.5 27.4 vss
-
-    # fixed primary capacitor across the axis: top plate cp, bottom plate cn
-    set fix [mim cpfix 1.71 -1.455 $units_y]
-    rect m6 -3.7 [dict get $fix ty0] [dict get $fix tx1] [dict get $fix ty1]
-    rect m5 1.0 $units_y 3.6 [expr {$units_y + 0.5}]
-    rect m5 3.0 2.0 3.6 [expr {$units_y + 0.5}]
+    rect psubdiff -20.0 28.3 20.0 29.1
+    rect psubdiffcont -19.9 28.4 19.9 29.0
+    rect m1 -20.0 28.3 20.0 29.1
+    stack 1 4 -0.5 28.3 0.5 29.1
+    riser -0.5 28.3 vss
 }
 
 # STEERING
