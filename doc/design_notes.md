@@ -364,6 +364,97 @@ mode and then differentially, and reads the ringing at the quad over the last ns
   and the driver bases' to 244 mV (quiet bench, tt, scratch copy of the buffer), so the bench does
   catch a common-mode oscillation.
 
+## Drawn core
+
+The oscillator core is drawn by layout/osc_core.tcl from the kit's generators: Magic's for the MOS
+devices and cap_cmim, and KLayout's npn13G2 PCell with Nx = 10, which Magic reads as it is. The pair
+sits beside the axis with the dummies outboard, the primary units in one row on each collector's
+TopMetal1 sheet with the switches in rows above, the secondary bank, fixed base capacitor and varactors
+below the pair, and the tail, its segments and its bypass at the bottom. The benches simulate Magic's
+extraction (capacitance only) with equal fingers folded into m by kokako/pex.py.
+
+Failures met while drawing, with cause and fix:
+
+- Magic keeps every finger as its own device, 629 MOS lines for 41 devices of the schematic. Device
+  evaluation sets our run time, so the netlist is folded. Folding the fingers into one wider device
+  with ng drops most of each finger's outer fringe capacitance, because the kit's model scales it with
+  1/ng (21% of the gate capacitance of a three-finger device, op and AC at 10 GHz, tt). Equal fingers
+  are folded into m instead, which reproduces the separate fingers, with the junction areas averaged
+  per net.
+- Magic's cap_cmim generator draws a 2 um unit when asked for a smaller one. Given lmin = 1.14 um it
+  draws the size asked for, but such a unit keeps its TopVia1 only with no surround.
+- Magic does not take the PCell's own Via1 between each emitter and the Metal2 strap, so the emitters
+  came out open. The vias are drawn again on the same places.
+- A collector stack without its Via4 left both collectors open in LVS. The slip is kept as the planted
+  layout fault.
+- Metal3 lines that ended at a switch's outline missed its strap by 50 nm, because the strap starts
+  0.05 um inside. The lines now overlap the strap by 0.3 um.
+- A pmos cell carries its n-well 0.31 um beyond the diffusion, so the strap vias fell beside the
+  stripes until the offset was added.
+- The generator's gate bars are notched around their vias, and a single finger's bar is under the
+  Metal2 area rule. Stubs that ended inside the notches left 5 nm slots. The bars are filled.
+- TopMetal1 must enclose TopVia1 by 0.42 um, and the first collector and base stacks gave 0.15 to
+  0.35 um.
+
+### Collector wiring
+
+Figures from the extraction of the pair row, the primary bank and the steering alone:
+
+- The first drawing loaded each collector with 23.7 fF. Of this, 8.9 fF went to the emitter, because
+  the collector stack ran 0.25 um beside the emitter strap from Metal2 to Metal5, and 8.1 fF to ground,
+  mostly the perimeter fringe of TopMetal1 (37 aF/um in the kit's extraction rules) of a sheet that
+  joined the primary units stacked in a column.
+- The collector now rises on Metal1 widened to 2.3 um, so Metal2 and above start 1.1 um clear of the
+  emitter strap, and the primary units sit in one row on the collector sheet. Each collector carries
+  13.9 fF: 5.6 fF to ground, 3.0 fF to the emitter, 2.0 fF to its own base and 3.1 fF to the bank's
+  switch nodes.
+- The 11 fF a side to ground and the emitter replace the fixed primary capacitor (5.7 fF across, or
+  11.4 fF a side), which is removed. The base wiring of the bank block's TopMetal1 sheets (38 fF to
+  ground, 27 fF across to the other base and 21 fF to vtune) comes out of the fixed secondary capacitor.
+
+### Switch capacitance
+
+With full-height Metal2 on every source and drain stripe, the extraction put 154 fF across the bit-3
+secondary switch and 19.5 fF across the bit-3 primary switch, whose unit is 23 fF, so both banks kept
+most of their capacitance when off. The straps now use the generator's split vias (source vias in the
+lower 30% of the stripes, drain vias in the upper 30%), and the primary switches use 2.4 um fingers,
+half as many for the same width, so that their straps sit 0.85 um apart. The extraction then gives
+88 fF and 10.3 fF. Most of the rest is the Metal1 comb of the stripes, which any finger layout has.
+
+### Re-tune
+
+Tune bench on the extracted core at tt. The rows marked scratch ran on edited copies of the folded
+netlist and the schematic outside the repository.
+
+| Step | Lowest (GHz) | Highest (GHz) | H3/H1 (%) |
+|---|---|---|---|
+| First drawing, schematic tank | 54.00 | 62.43 | 23.68 |
+| No fixed primary capacitor, fixed secondary 20.97 um | 54.81 | 63.76 | 28.63 |
+| Split strap vias (scratch) | 54.81 | 64.60 | 27.45 |
+| Fixed secondary 20.0 um (scratch) | 56.00 | 66.56 | 22.43 |
+| and 9.56 um secondary units (scratch) | 55.24 | 66.41 | 22.72 |
+| and lp 238 pH (scratch) | 55.36 | 66.64 | 26.19 |
+| and lp 226 pH (scratch) | 55.50 | 66.84 | 30.17 |
+| Landed: 9.7 um units, fixed secondary 20.2 um, lp 226 pH | 54.99 | 66.30 | 31.81 |
+
+- The second step gave 26.01% at fast_hot, where the schematic had 28.57%.
+- The landed core gives 52.85 to 63.81 GHz and 29.15% at slow_cold, and 57.51 to 68.66 GHz and 29.20%
+  at fast_hot, so both band ends keep more than 1% of margin.
+- The extra range of the larger units makes up for the switches' drawn source-drain capacitance, and a
+  smaller fixed secondary capacitor widens the tuning ratio. A higher fundamental with the same upper
+  resonance cost H3/H1 (22.4% in the scratch runs), and a smaller primary inductance restores it.
+- The tank equations (tank/tank.toml) still hold the 250 pH design. The 226 pH comes from these runs
+  on the extracted core.
+
+Other changes that the drawing made:
+
+- The primary pull-downs are 1 um wide instead of 0.3 um, the narrowest finger the straps take.
+- The tail and its bypass are drawn in two halves, and the fixed secondary capacitor in two crossed
+  halves, because the generator stops at 30 um.
+- The planted circuit fault of the sign-off configuration moved from the fixed secondary capacitor,
+  which is now drawn, so that a slip in its schematic line no longer reaches the benches, to the
+  secondary inductance of the tank.
+
 ## Run time
 
 CPU per run is read from the bench's command.log ("ngspice CPU" or "tuning CPU") of a
