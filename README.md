@@ -30,6 +30,19 @@ Removing iref powers the IP down.
 
 The IP runs from one supply, VCC, of 1.1 to 1.3 V, from -40 to 105 C.
 
+## Layout
+
+The oscillator core is drawn in Magic by layout/osc_core.tcl from the kit's generators, with the
+pair beside the differential axis, the primary bank on the collectors' TopMetal1 sheets, the secondary
+bank, fixed base capacitor and varactors below, and the tail with its segments and 2 pF bypass at the
+bottom. `make layout` builds it under build/, runs Magic's extraction and folds equal fingers into m,
+and every bench simulates that extracted core. The transformer and the tail inductor stay lumped
+models outside the core, and the other blocks are not drawn.
+
+![Oscillator core layout, 110 x 293 um](doc/osc_core_layout.png)
+
+The picture is made by `python3 doc/plot_layout.py build/layout/osc_core.gds doc/osc_core_layout.png`.
+
 ## Results
 
 Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit e06cfae

@@ -2,8 +2,9 @@
 
 The locked corners pair slow transistors with worst-case passives at 1.1 V and -40 C, and fast ones with best-case
 passives at 1.3 V and 105 C. We also ran each block's shortest bench at the crossings that the specification's
-ranges allow, outside CI (`make crossed-corners`, configuration benches/crossed.toml). Every figure here is from the
-schematic.
+ranges allow, outside CI (`make crossed-corners`, configuration benches/crossed.toml). The tuning rows come from the
+drawn oscillator core, simulated through its extraction. Every other figure here is from the schematic core, before it
+was drawn.
 
 | Crossing | Transistors | Supply | Temperature | Resistors and capacitors | HBT |
 |---|---|---|---|---|---|
@@ -69,26 +70,29 @@ Startup bench at both bank ends. The pair's 90% time and the kick left at it are
 
 ## Tuning and third harmonic
 
-Tune bench with the settled start (edges bench of benches/crossed.toml, which also finds each
-crossing's band-edge settings), the core loaded by the buffer, the driver and the quad, with the
-bias network.
+Tune bench with the settled start on the extracted core (edges bench of benches/crossed.toml, which
+also finds each crossing's band-edge settings), the core loaded by the buffer, the driver and the
+quad, with the bias network. The schematic core, before it was drawn, gave the figures in brackets.
 
 | Crossing | tuning_low (GHz) | tuning_high (GHz) | code_overlap (MHz) | third_harmonic (%) |
 |---|---|---|---|---|
-| ff_hot_low | 57.75 | 69.54 | 772 | 26.95 |
-| ss_bcs_cold | 57.57 | 69.51 | 800 | 26.13 |
-| ss_bcs_hot | 57.44 | 69.05 | 738 | **19.00** |
-| ff_wcs_cold | 52.60 | 64.45 | 797 | 40.54 |
-| ff_wcs_hot | 52.66 | 63.98 | 578 | 29.40 |
+| ff_hot_low | 57.78 (57.75) | 68.86 (69.54) | 743 (772) | 28.36 (26.95) |
+| ss_bcs_cold | 57.56 (57.57) | 68.84 (69.51) | 749 (800) | 29.02 (26.13) |
+| ss_bcs_hot | 57.45 (57.44) | 68.33 (69.05) | 713 (738) | **20.60** (19.00) |
+| ff_wcs_cold | 52.80 (52.60) | 64.28 (64.45) | 753 (797) | 37.37 (40.54) |
+| ff_wcs_hot | 52.86 (52.66) | 63.78 (63.98) | 548 (578) | 25.56 (29.40) |
 
 - The band is covered at every crossing, with adjacent codes overlapping. The lowest frequency at
-  ff_hot_low is 0.97% under 58.32 GHz, just short of the 1% margin that R1 of the design review asks.
-- H3/H1 at the collectors misses 25% at ss_bcs_hot, worst at bank 0 with vtune at VCC (21.6% at
-  vtune 0, 19.0% at VCC) and about 25% from bank 8 up. Slow transistors load the collectors more
+  ff_hot_low is 0.93% under 58.32 GHz, just short of the 1% margin that R1 of the design review asks.
+- H3/H1 at the collectors misses 25% at ss_bcs_hot, where slow transistors load the collectors more
   while best-case cmim shrinks the secondary, so the upper resonance falls below three times the
-  fundamental at the top of the band. The locked corners keep 28.6% or more.
-- The first reading of this table, with the tune bench's old start, gave 13.9% at ss_bcs_hot and
-  16.3% at ff_wcs_hot. That start had not settled (Settled third harmonic, design notes).
+  fundamental at the top of the band. On the schematic it was worst at bank 0 with vtune at VCC
+  (21.6% at vtune 0, 19.0% at VCC) and about 25% from bank 8 up. The locked corners keep 29.15% or
+  more on the extracted core.
+- ff_wcs_hot keeps 25.56%, 0.56 points over the limit.
+- The first schematic reading of this table, with the tune bench's old start, gave 13.9% at
+  ss_bcs_hot and 16.3% at ff_wcs_hot. That start had not settled (Settled third harmonic, design
+  notes).
 
 ## Quiet common mode
 
@@ -98,7 +102,8 @@ kicks at every crossing (quiet bench).
 ## Chain and calibration
 
 chain and chain_high (9 ns record, gain code 7) and system (the calibration at the lower band edge)
-at each crossing's band-edge settings, from benches/band_edges.toml.
+at each crossing's band-edge settings, on the schematic core before it was drawn. They have not been
+run with the drawn core or with the band-edge settings that its tune bench found.
 
 | Crossing | LO at code 7 (mV), low / high edge | Rejection (dB) | Peak Vce (V) | Least Vce (V) | Power (mW) | Calibrated (mV) | Code |
 |---|---|---|---|---|---|---|---|
@@ -122,5 +127,6 @@ at each crossing's band-edge settings, from benches/band_edges.toml.
 
 ## Not run
 
-system_high was not run at the crossings. The startup figures above come from the startup bench
+system_high was not run at the crossings. The chain, chain_high and system benches were not run
+with the drawn core. The startup figures above come from the startup bench
 before the tune bench's start was changed, which the startup bench does not use.

@@ -453,7 +453,8 @@ Other changes that the drawing made:
   halves, because the generator stops at 30 um.
 - The planted circuit fault of the sign-off configuration moved from the fixed secondary capacitor,
   which is now drawn, so that a slip in its schematic line no longer reaches the benches, to the
-  secondary inductance of the tank.
+  secondary inductance of the tank, entered at twice its value. A slip of ten there stopped the
+  oscillation, which the fault check reports as an error, not a catch.
 
 ## Run time
 
