@@ -143,7 +143,7 @@ below keeps the failing case, its severity, the fix, and the run or test that co
        about 2.5%, against 2.7 points of third_harmonic margin at fast_hot on the schematic.
      - medium
      - The collector rises straight to a TopMetal1 sheet that carries the primary units, 1.1 um clear of
-       the emitter strap. Its extracted wiring, about 11 fF a side to ground and the emitter, replaces
+       the emitter strap. Its extracted wiring, about 10 fF a side to ground and the emitter, replaces
        the fixed primary capacitor, which is removed. The base wiring comes out of the fixed secondary
        capacitor, and the primary inductance is trimmed from 250 to 226 pH (Drawn core, design notes).
      - third_harmonic on the extracted core at every corner, in the sign-off configuration and in the

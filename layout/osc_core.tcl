@@ -1,4 +1,7 @@
 # Oscillator core, drawn from the kit's generators. Run from build/layout by `make layout`.
+# Wires that carry the tail current (8 mA) take 1 mA per um of Metal1 to Metal5 width and
+# 3 mA per um of TopMetal1. These are our own conservative figures: the kit's current-density
+# rules were not checked.
 set here [file dirname [file normalize [info script]]]
 source $here/lib.tcl
 source $here/upper.tcl

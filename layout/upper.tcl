@@ -28,15 +28,14 @@ proc pair_row {} {
     npn [expr {-$dummy_x}] 1
     npn $dummy_x 0
 
-    # emitter: the PCell's Metal2 strap, bridged between devices and doubled on Metal3
+    # emitter: the PCell's Metal2 strap, bridged between devices, under Metal3 to Metal5 that
+    # stay 1.5 um clear of the collectors; 8.15 um of width in all for the tail current
     lassign [span $pair_x] p0 p1
     lassign [span $dummy_x] d0 d1
     mirror m2 0 -0.785 $d1 0.77
     rect m2 [expr {-$p0}] -0.785 $p0 0.77
-    mirror via2 [expr {$p1 + 0.3}] -0.6 [expr {$d1 - 0.3}] 0.6
-    rect via2 -[expr {$p0 - 0.3}] -0.6 [expr {$p0 - 0.3}] 0.6
-    rect m3 -$p0 -0.785 $p0 0.77
-    mirror m3 $p1 -0.785 $d1 0.77
+    stack 3 5 -$d1 -1.9 $d1 0.3
+    rect via2 -[expr {$d1 - 0.3}] -0.6 [expr {$d1 - 0.3}] 0.25
     # Magic does not take the PCell's own Via1 from emitter to strap: draw them again, on
     # the same places
     foreach x [list $pair_x $dummy_x] {

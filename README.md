@@ -102,7 +102,7 @@ transient with .noise densities at the operating point.
 | Block | File | Ports |
 |---|---|---|
 | Transformer and inductor models (Q = 10) | spice/transformer.spice | p1 p2 pct s1 s2 sct; a b |
-| Oscillator core | spice/osc_core.spice | cp cn bp bn vtune b0 b1 b2 b3 ntail en emitter tail_drain vcc vss |
+| Oscillator core (drawn: layout/osc_core.tcl) | spice/osc_core.spice | cp cn bp bn vtune b0 b1 b2 b3 ntail en emitter tail_drain vcc vss |
 | Oscillator with tank (wrapper) | spice/osc.spice | cp cn bp bn vtune b0 b1 b2 b3 ntail en vbb vct vcc vss |
 | Bias network | spice/bias.spice | iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc vss |
 | Extraction buffer | spice/buffer.spice | inp inn outp outn outct nbuf vcas vcc vss |
@@ -118,13 +118,15 @@ sweep of the same lumped tank (`make tank`).
 
 ## Use
 
-The project needs ngspice 45, Icarus Verilog 13, Yosys with read_slang, Python 3 with NumPy and
-pytest, the IHP SG13G2 0.3.0 kit under $PDK_ROOT, and `signoff`, the sign-off command of this
-workplace, which runs the benches at the corners and judges every row. Two commands cover a fresh
+The project needs ngspice 45, Icarus Verilog 13, Yosys with read_slang, Magic 8.3, KLayout 0.30
+with its Python module, Netgen, Python 3 with NumPy and pytest, the IHP SG13G2 0.3.0 kit under
+$PDK_ROOT, and `signoff`, the sign-off command of this workplace, which runs the benches at the
+corners and judges every row. Two commands cover a fresh
 machine:
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the oscillator core (build/layout/osc_core.gds), extracts it with Magic and writes the netlist the benches simulate (build/pex/osc_core.spice) |
 | `make sim-tt` | builds the calibration logic and runs the whole circuit at the typical corner, with the logic acting inside ngspice through d_cosim |
 | `bash .ci/run` | what CI runs: builds everything from source, then `make test`, which runs the unit tests and `signoff run` on every configuration in signoff/, and prints the pending list |
 | `make band-edges` | finds the bank and vtune that put the output on or just outside 58.32 and 62.64 GHz at each corner, and writes benches/band_edges.toml, which chain and system read |
@@ -136,20 +138,20 @@ with its reason, and the design is not signed off. The CI run at commit b5abc52 
 
 ## Status
 
-The whole circuit works at every locked corner and in the mismatch run as first-cut transistors,
-with cal_sar acting inside ngspice, and meets every locked transistor row there. The bias network
-holds 26 MOS devices with static lines, the oscillator starts from the stated 1 mV kick, and the
-untrimmed offsets add up to 14.3 mV at three sigma (eight-sample runs at tt, design notes). Nothing
-is drawn yet. These parts stand in signoff/pending, which CI prints, each with its reason:
+The whole circuit works at every locked corner and in the mismatch run, with cal_sar acting inside
+ngspice and the oscillator core simulated through the extraction of its layout. The core is drawn
+with zero DRC errors and an LVS match, and its configuration of kind analog judges the third
+harmonic on the extracted core alone. The bias network holds 26 MOS devices with static lines, the
+oscillator starts from the stated 1 mV kick, and the untrimmed offsets add up to 14.3 mV at three
+sigma (eight-sample runs at tt, design notes). The other blocks are not drawn. These parts stand in
+signoff/pending, which CI prints, each with its reason:
 
 - the real-number model and its agreement row, the logic's self-checking bench and reset test, the
-  OpenROAD flow of cal_sar, and the planted faults in the model, the layout and the logic;
-- the oscillator core's layout, so the tuning rows are judged on the schematic, and the core's own
-  configuration of kind analog has no extracted core yet;
-- the crossed corners, whose misses are not mended yet, above all the calibration at ss_bcs_hot
-  (Crossed corners notes);
-- the datasheet, and the CPU budgets of tune and system_high, still missed after three recorded
-  attempts each, and of system in one of its eleven runs (Run time, design notes).
+  OpenROAD flow of cal_sar, and the planted faults in the model and the logic;
+- the crossed corners, whose misses are not mended yet: third_harmonic at ss_bcs_hot on the
+  extracted core, and the calibration at ss_bcs_hot on the schematic core (Crossed corners notes);
+- the datasheet, and the CPU budgets that three recorded attempts each have not met (Run time,
+  design notes).
 
 The review of the plan is in doc/design_review.rst, and each design failure met so far, with its
 cause and fix, is in doc/design_notes.md.

@@ -408,7 +408,10 @@ Figures from the extraction of the pair row, the primary bank and the steering a
   emitter strap, and the primary units sit in one row on the collector sheet. Each collector carries
   13.9 fF: 5.6 fF to ground, 3.0 fF to the emitter, 2.0 fF to its own base and 3.1 fF to the bank's
   switch nodes.
-- The 11 fF a side to ground and the emitter replace the fixed primary capacitor (5.7 fF across, or
+- Metal3 to Metal5 over the emitter strap, so that it carries the tail current, raised this to
+  14.75 fF in the extraction of the whole core: 5.5 fF to ground, 4.9 fF to the emitter, 1.0 fF to its
+  own base and 3.1 fF to the bank's switch nodes. The strap stays 1.5 um clear of the collector stack.
+- The 10.4 fF a side to ground and the emitter replace the fixed primary capacitor (5.7 fF across, or
   11.4 fF a side), which is removed. The base wiring of the bank block's TopMetal1 sheets (38 fF to
   ground, 27 fF across to the other base and 21 fF to vtune) comes out of the fixed secondary capacitor.
 
