@@ -76,20 +76,20 @@ quad, with the bias network. The schematic core, before it was drawn, gave the f
 
 | Crossing | tuning_low (GHz) | tuning_high (GHz) | code_overlap (MHz) | third_harmonic (%) |
 |---|---|---|---|---|
-| ff_hot_low | 57.78 (57.75) | 68.86 (69.54) | 743 (772) | 28.36 (26.95) |
-| ss_bcs_cold | 57.56 (57.57) | 68.84 (69.51) | 749 (800) | 29.02 (26.13) |
-| ss_bcs_hot | 57.45 (57.44) | 68.33 (69.05) | 713 (738) | **20.60** (19.00) |
-| ff_wcs_cold | 52.80 (52.60) | 64.28 (64.45) | 753 (797) | 37.37 (40.54) |
-| ff_wcs_hot | 52.86 (52.66) | 63.78 (63.98) | 548 (578) | 25.56 (29.40) |
+| ff_hot_low | 57.78 (57.75) | 68.95 (69.54) | 753 (772) | 27.71 (26.95) |
+| ss_bcs_cold | 57.57 (57.57) | 68.99 (69.51) | 759 (800) | 29.11 (26.13) |
+| ss_bcs_hot | 57.44 (57.44) | 68.41 (69.05) | 716 (738) | **19.75** (19.00) |
+| ff_wcs_cold | 52.81 (52.60) | 64.35 (64.45) | 759 (797) | 38.62 (40.54) |
+| ff_wcs_hot | 52.86 (52.66) | 63.84 (63.98) | 555 (578) | 26.25 (29.40) |
 
 - The band is covered at every crossing, with adjacent codes overlapping. The lowest frequency at
-  ff_hot_low is 0.93% under 58.32 GHz, just short of the 1% margin that R1 of the design review asks.
+  ff_hot_low is 0.92% under 58.32 GHz, just short of the 1% margin that R1 of the design review asks.
 - H3/H1 at the collectors misses 25% at ss_bcs_hot, where slow transistors load the collectors more
   while best-case cmim shrinks the secondary, so the upper resonance falls below three times the
   fundamental at the top of the band. On the schematic it was worst at bank 0 with vtune at VCC
-  (21.6% at vtune 0, 19.0% at VCC) and about 25% from bank 8 up. The locked corners keep 29.15% or
+  (21.6% at vtune 0, 19.0% at VCC) and about 25% from bank 8 up. The locked corners keep 28.58% or
   more on the extracted core.
-- ff_wcs_hot keeps 25.56%, 0.56 points over the limit.
+- ff_wcs_hot keeps 26.25%, 1.25 points over the limit.
 - The first schematic reading of this table, with the tune bench's old start, gave 13.9% at
   ss_bcs_hot and 16.3% at ff_wcs_hot. That start had not settled (Settled third harmonic, design
   notes).

@@ -438,10 +438,11 @@ netlist and the schematic outside the repository.
 | and 9.56 um secondary units (scratch) | 55.24 | 66.41 | 22.72 |
 | and lp 238 pH (scratch) | 55.36 | 66.64 | 26.19 |
 | and lp 226 pH (scratch) | 55.50 | 66.84 | 30.17 |
-| Landed: 9.7 um units, fixed secondary 20.2 um, lp 226 pH | 54.99 | 66.30 | 31.81 |
+| 9.7 um units, fixed secondary 20.2 um, lp 226 pH | 54.99 | 66.30 | 31.81 |
+| and the emitter strap under Metal3 to Metal5 (landed) | 55.00 | 66.38 | 31.99 |
 
 - The second step gave 26.01% at fast_hot, where the schematic had 28.57%.
-- The landed core gives 52.85 to 63.81 GHz and 29.15% at slow_cold, and 57.51 to 68.66 GHz and 29.20%
+- The landed core gives 52.84 to 63.87 GHz and 29.87% at slow_cold, and 57.52 to 68.74 GHz and 28.58%
   at fast_hot, so both band ends keep more than 1% of margin.
 - The extra range of the larger units makes up for the switches' drawn source-drain capacitance, and a
   smaller fixed secondary capacitor widens the tuning ratio. A higher fundamental with the same upper
