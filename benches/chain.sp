@@ -42,12 +42,16 @@ Xdiv bp bn vload 0 divider_input
 Ikp 0 xlo.cp pulse(0 16u 0.1n 1p 1p 10p 1)
 Ikn xlo.cn 0 pulse(0 16u 0.1n 1p 1p 10p 1)
 
+* A 1 Gohm shunt on every node: with the default 10 Gohm the drawn core's chain at fast_hot,
+* bank 7, vtune 0.32 V found a singular matrix at the bias network's parasitic base nodes
+.option rshunt=1e9
+
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(lop) v(lon) v(bp) v(bn) i(vcc) $VCE_NODES
-tran 1p 9n 0 1p
+tran 1p 11n 0 1p
 rusage all
 let lo = v(lop) - v(lon)
 let vb = v(bp) - v(bn)

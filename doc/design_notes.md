@@ -543,6 +543,13 @@ last ns with the ns before, and fails above 1%.
 | before, 15 ns | chain | 159964 | 400 | 580.1 mV, 65.32 dB, 38.64 mW, Vce 1.242 / 0.557 V |
 | 1: 10 ns | chain | 100975 | 271 | 579.6 mV, 66.14 dB, 38.63 mW, Vce 1.242 / 0.558 V |
 | 2: 9 ns | chain | 89235 | 183 | 579.3 mV, 66.95 dB, 38.63 mW, Vce 1.242 / 0.558 V |
+
+With the drawn core the 9 ns record was too short at fast_hot: the CI run of the drawn core stopped
+at the guard, with 592.1 mV in the ns before the last and 598.8 mV in the last (1.1%). The deck now
+records 11 ns, and chain at fast_hot then reads 605.6 mV (signoff sim, 227 CPU s). In the same CI run
+chain_high at fast_hot (bank 7, vtune 0.3154 V) stopped in its operating point on a singular matrix at
+the parasitic base nodes of two bias-network HBTs. A 1 Gohm shunt on every node of the chain deck,
+against the default 10 Gohm, lets it converge (signoff sim, 69.6 dB, 638.2 mV).
 | before, 15 ns | chain_high | 170712 | 380 | 539.0 mV, 61.78 dB, 37.36 mW, Vce 1.212 / 0.511 V |
 | 1: 10 ns | chain_high | 109930 | 253 | 538.8 mV, 61.70 dB, 37.36 mW, Vce 1.212 / 0.512 V |
 | 2: 9 ns | chain_high | 97772 | 216 | 538.6 mV, 61.33 dB, 37.36 mW, Vce 1.212 / 0.512 V |
