@@ -45,40 +45,49 @@ The picture is made by `python3 doc/plot_layout.py build/layout/osc_core.gds doc
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit e06cfae
-(the CI run at b5abc52 gave the same figures), on the schematic netlists with estimated wire loads (nothing is drawn yet). chain and system run
-at the bank and vtune that put the output on or just outside 58.32 GHz; chain_high and system_high
-run at or just outside 62.64 GHz (benches/band_edges.toml). Where a row runs at both bank ends,
-both values are given, bank 0 first.
+Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit 6c0f118, with
+the oscillator core simulated through the extraction of its layout and every other block from its
+schematic netlist. chain and system run at the bank and vtune that put the output on or just outside
+58.32 GHz; chain_high and system_high run at or just outside 62.64 GHz (benches/band_edges.toml, found
+on the extracted core). Where a row runs at both bank ends, both values are given, bank 0 first.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| fundamental (GHz) | 16 to 24 | 22.16, 18.68 | 21.29, 17.85 | 23.12, 19.63 | startup, bank 0 and 15 |
-| startup_time (ns) | at most 10 | 1.58, 2.09 | 1.41, 1.85 | 1.82, 2.34 | startup |
-| tuning_low (GHz) | at most 58.32 | 54.89 | 52.66 | 57.49 | tune |
-| tuning_high (GHz) | at least 62.64 | 66.73 | 64.03 | 69.31 | tune |
-| code_overlap (MHz) | at least 0 | 784 | 494 | 858 | tune |
-| third_harmonic (%) | at least 25 | 29.28 | 30.56 | 28.57 | tune |
-| fundamental_rejection (dB) | at least 25 | 66.3 / 61.4 | 69.2 / 56.0 | 66.0 / 68.7 | chain / chain_high |
-| hbt_vce (V) | at most 1.6 | 1.242 / 1.212 | 1.209 / 1.185 | 1.261 / 1.242 | chain / chain_high |
-| power (mW) | at most 50, tt | 38.63 / 37.36 | | | chain / chain_high |
+| fundamental (GHz) | 16 to 24 | 22.05, 18.69 | 21.23, 17.90 | 22.94, 19.61 | startup, bank 0 and 15 |
+| startup_time (ns) | at most 10 | 1.68, 2.41 | 1.46, 2.18 | 1.96, 2.75 | startup |
+| tuning_low (GHz) | at most 58.32 | 55.00 | 52.84 | 57.52 | tune |
+| tuning_high (GHz) | at least 62.64 | 66.38 | 63.87 | 68.74 | tune |
+| code_overlap (MHz) | at least 0 | 744 | 459 | 847 | tune |
+| third_harmonic (%) | at least 25 | 31.99 | 29.87 | 28.58 | tune |
+| fundamental_rejection (dB) | at least 25 | 62.6 / 65.1 | 68.2 / 55.7 | 61.6 / 69.6 | chain / chain_high |
+| hbt_vce (V) | at most 1.6 | 1.219 / 1.208 | 1.197 / 1.194 | 1.227 / 1.228 | chain / chain_high |
+| power (mW) | at most 50, tt | 38.76 / 37.33 | | | chain / chain_high |
 | lo_tripled_typical, lo_tripled | 2.99 to 3.01 | 3.0000 | 2.9999 | 3.0000 | system |
-| calibrated_amplitude (mV) | 350 to 550 | 493.1 | 460.9 | 482.7 | system |
-| calibrated_amplitude_mismatch (mV) | 350 to 550 | 477.6 to 539.0 (8 samples) | | | system |
-| phase_noise, stretch (dBc/Hz, estimate) | at most -88 | -89.32 | -88.27 | -90.33 | phase_noise |
+| calibrated_amplitude (mV) | 350 to 550 | 513.7 | 439.2 | 486.3 | system |
+| calibrated_amplitude_mismatch (mV) | 350 to 550 | 413.8 to 524.8 (8 samples) | | | system |
+| phase_noise, stretch (dBc/Hz, estimate) | at most -88 | -89.19 | -88.23 | -89.74 | phase_noise |
 | model_agreement and the logic rows | | not built | | | pending |
+
+The core's own configuration (signoff/osc_core.toml) judges third_harmonic on the extracted core
+alone, with DRC and LVS of the drawn core.
 
 Project rows from the design review and the corners work:
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| startup_kick (mV) | at least 0.1 | 0.317, 0.234 | 0.328, 0.211 | 0.329, 0.422 | startup, bank 0 and 15 |
-| hbt_vce_least (V) | at least 0.4 | 0.558 | 0.616 | 0.486 | chain |
-| ndrv_settled (mV) | at most 3 | 0.16 | 1.17 | 0.12 | system |
+| startup_kick (mV) | at least 0.1 | 0.474, 0.267 | 0.383, 0.143 | 299.7 (see below), 0.367 | startup, bank 0 and 15 |
+| hbt_vce_least (V) | at least 0.4 | 0.598 | 0.628 | 0.547 | chain |
+| ndrv_settled (mV) | at most 3 | 0.22 | 1.14 | 0.14 | system |
 | bias_phase_margin (deg) | at least 45 | 84.0 | 83.8 | 89.5 | stability |
-| quad_quiet (mV) | at most 5 | 3.0e-7 | 1.3e-7 | 2.7e-7 | quiet |
-| lo_tripled_high_edge | 2.99 to 3.01 | 3.0000 | 2.9999 | 3.0000 | system_high |
-| calibrated_amplitude_high_edge (mV) | 350 to 550 | 510.9 | 420.7 | 461.7 | system_high |
+| quad_quiet (mV) | at most 5 | 3.0e-7 | 1.2e-7 | 2.6e-7 | quiet |
+| lo_tripled_high_edge | 2.99 to 3.01 | 3.0000 | 3.0000 | 3.0000 | system_high |
+| calibrated_amplitude_high_edge (mV) | 350 to 550 | 520.2 | 433.7 | 502.2 | system_high |
+
+At fast_hot, bank 0, the pair's current passes 90% only 1.39 ns after en on the drawn core, against
+0.10 ns at tt, and by then the oscillation has grown, so startup_kick reads the grown swing there.
+The collector swing never falls below 0.27 mV between en and that moment, so the start still
+grows from the kick. The late 90% mark stands in signoff/pending (startup_tail) and is not
+investigated yet.
 
 The tune bench starts each run at the setting's settled state: the HBTs' temperatures, from their
 thermal resistance and their dissipation in the oscillation, and the tail drain's mean. Its old start

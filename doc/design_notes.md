@@ -450,6 +450,12 @@ netlist and the schematic outside the repository.
 - The tank equations (tank/tank.toml) still hold the 250 pH design. The 226 pH comes from these runs
   on the extracted core.
 
+Open after the drawing: at fast_hot, bank 0, the pair's current passes 90% of its final value only
+1.39 ns after en (startup bench, CI run at 6c0f118), against 0.10 ns at tt and the 0.3 ns that R9 of
+the design review asks. The oscillation has grown by then, so startup_kick reads 299.7 mV there. The
+collector swing stays at 0.27 mV or more between en and that moment, so the start still grows from
+the kick. Not investigated yet.
+
 Other changes that the drawing made:
 
 - The primary pull-downs are 1 um wide instead of 0.3 um, the narrowest finger the straps take.
