@@ -146,5 +146,7 @@ below keeps the failing case, its severity, the fix, and the run or test that co
        the emitter strap. Its extracted wiring, about 10 fF a side to ground and the emitter, replaces
        the fixed primary capacitor, which is removed. The base wiring comes out of the fixed secondary
        capacitor, and the primary inductance is trimmed from 250 to 226 pH (Drawn core, design notes).
-     - third_harmonic on the extracted core at every corner, in the sign-off configuration and in the
-       core's own configuration of kind analog.
+     - third_harmonic on the extracted core at every corner: 31.99, 29.87 and 28.58% at tt, slow_cold
+       and fast_hot in the CI run at 6c0f118. The core's own configuration of kind analog reads the same
+       figures but counts them as schematic while the tank is lumped, and the row stands in the
+       pending list.

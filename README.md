@@ -68,8 +68,10 @@ on the extracted core). Where a row runs at both bank ends, both values are give
 | phase_noise, stretch (dBc/Hz, estimate) | at most -88 | -89.19 | -88.23 | -89.74 | phase_noise |
 | model_agreement and the logic rows | | not built | | | pending |
 
-The core's own configuration (signoff/osc_core.toml) judges third_harmonic on the extracted core
-alone, with DRC and LVS of the drawn core.
+The core's own configuration (signoff/osc_core.toml) judges DRC, LVS and a planted layout fault of
+the drawn core. Its third_harmonic row reads the same extracted core, but signoff counts it as met on
+the schematic, because the tune bench also simulates the lumped transformer and the undrawn bias
+network, buffer and driver, so that row stands in signoff/pending.
 
 Project rows from the design review and the corners work:
 
@@ -142,21 +144,25 @@ machine:
 | `make crossed-corners` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (Crossed corners notes) |
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
-with its reason, and the design is not signed off. The CI run at commit b5abc52 ended with
-`SIGNOFF OPEN kokako (not signed off)` and `SIGNOFF OPEN osc_core (not signed off)`.
+with its reason, and the design is not signed off. The CI run at commit 6c0f118 ended with
+`SIGNOFF OPEN kokako (not signed off)` and `SIGNOFF FAIL osc_core (not signed off)`, the latter on
+the third_harmonic row that now stands in signoff/pending (Run times).
 
 ## Status
 
 The whole circuit works at every locked corner and in the mismatch run, with cal_sar acting inside
 ngspice and the oscillator core simulated through the extraction of its layout. The core is drawn
-with zero DRC errors and an LVS match, and its configuration of kind analog judges the third
-harmonic on the extracted core alone. The bias network holds 26 MOS devices with static lines, the
+with zero DRC errors and an LVS match, and its configuration of kind analog catches the planted
+layout fault. The bias network holds 26 MOS devices with static lines, the
 oscillator starts from the stated 1 mV kick, and the untrimmed offsets add up to 14.3 mV at three
 sigma (eight-sample runs at tt, design notes). The other blocks are not drawn. These parts stand in
 signoff/pending, which CI prints, each with its reason:
 
 - the real-number model and its agreement row, the logic's self-checking bench and reset test, the
   OpenROAD flow of cal_sar, and the planted faults in the model and the logic;
+- the core's own third_harmonic row, met on the extracted core but counted as schematic while the
+  tank is lumped and the bias network, buffer and driver are not drawn;
+- the late 90% mark of the oscillator's tail current at fast_hot, bank 0 (Results);
 - the crossed corners, whose misses are not mended yet: third_harmonic at ss_bcs_hot on the
   extracted core, and the calibration at ss_bcs_hot on the schematic core (Crossed corners notes);
 - the datasheet, and the CPU budgets that three recorded attempts each have not met (Run time,
@@ -167,25 +173,23 @@ cause and fix, is in doc/design_notes.md.
 
 ## Run times
 
-CPU times of one ngspice run each, from the CI run at commit b5abc52 on 8 cores:
+CPU times of one ngspice run each, from the CI run at commit 6c0f118 on 8 cores, with the drawn core:
 
 | Bench | Runs in CI | CPU per run (min) | Plan's budget per run (min) |
 |---|---|---|---|
-| system (28 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 9.2 to 12.2 | 12 |
-| system_high | 3 | 11.5 to 12.3 | 12 |
-| chain (9 ns) | 3 | 3.8 to 4.3 | 5 |
-| chain_high | 3 | 3.5 to 3.6 | 5 |
-| phase_noise (reference, injected and .noise runs) | 3 | 3.5 to 4.0 | 5 |
-| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 9.4 to 11.0, and 7.8 to 9.8 | 8 |
-| startup (4 ns) | 6, and 6 more for the planted fault | 0.8 to 1.3 | 2 |
+| system (28 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 9.4 to 10.4 | 12 |
+| system_high | 3 | 11.3 to 11.9 | 12 |
+| chain (11 ns) | 3 | 3.8 to 3.9 | 5 |
+| chain_high | 3 | 4.4 to 4.8 | 5 |
+| phase_noise (reference, injected and .noise runs) | 3 | 3.5 to 4.2 | 5 |
+| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 8.3 to 9.6 | 8 |
+| startup (4 ns) | 6, and 6 more for the planted fault | 0.5 to 0.8 | 2 |
 | stability, quiet | 3 each | under 1 (6 s and 79 s for the three corners, signoff sim after the CI run at e06cfae) | 1 |
 
-One system run (tt, mismatch sample 2, 729 s) and the fast_hot system_high run (735 s) passed
-12 minutes. The same decks took 703 s at most and 744 to 825 s in the CI run at e06cfae, so a run's
-CPU time moves by about 5% from one CI run to the next. A system deck holds 142 MOS devices and
-49 npn13G2 with its loads. In the CI run at b5abc52 the specification check of signoff/kokako.toml
-took 2180 s of wall time and its planted fault 85 s, the core's configuration took 594 s, and CI as
-a whole took 2868 s (48 minutes) on 8 cores: inside 60 minutes and the 120-minute limit, over the
-30-minute aim. The two configurations run one after the other, so the core's three tune runs leave
-five cores idle. The tune runs took 19 to 22% more CPU in CI than in the three signoff sim runs
-before it (463 to 552 s), which shared the machine with fewer runs.
+Two of the three tune runs passed 8 minutes. In the CI run at 6c0f118 the specification check of
+signoff/kokako.toml took 2043 s of wall time and its planted fault 34 s, the core's configuration
+took 559 s for its tune runs, 22 s for DRC and 15 s for its planted layout fault, and CI as a whole
+took 2683 s (45 minutes) on 8 cores. That run exited 2, because the core's configuration counted
+third_harmonic as met on the schematic: its tune bench also simulates the lumped transformer and the
+undrawn bias network, buffer and driver. The row now stands in signoff/pending with its figures
+from the extracted core, and CI has not been rerun whole since.
