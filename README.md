@@ -182,7 +182,7 @@ CPU times of one ngspice run each, from the CI run at commit 6c0f118 on 8 cores,
 | chain (11 ns) | 3 | 3.8 to 3.9 | 5 |
 | chain_high | 3 | 4.4 to 4.8 | 5 |
 | phase_noise (reference, injected and .noise runs) | 3 | 3.5 to 4.2 | 5 |
-| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 8.3 to 9.6 | 8 |
+| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 8.3 to 9.6, and 8.2 to 9.3 (the core's configuration run again at 1073013) | 8 |
 | startup (4 ns) | 6, and 6 more for the planted fault | 0.5 to 0.8 | 2 |
 | stability, quiet | 3 each | under 1 (6 s and 79 s for the three corners, signoff sim after the CI run at e06cfae) | 1 |
 
@@ -192,4 +192,5 @@ took 559 s for its tune runs, 22 s for DRC and 15 s for its planted layout fault
 took 2683 s (45 minutes) on 8 cores. That run exited 2, because the core's configuration counted
 third_harmonic as met on the schematic: its tune bench also simulates the lumped transformer and the
 undrawn bias network, buffer and driver. The row now stands in signoff/pending with its figures
-from the extracted core, and CI has not been rerun whole since.
+from the extracted core, and CI has not been rerun whole since. `signoff run signoff/osc_core.toml`
+on the same clean clone at 1073013 then ended `SIGNOFF OPEN osc_core (not signed off)`, exit 0.
