@@ -75,7 +75,7 @@ proc mos {name model wf l nf x y {flip 0}} {
         rect m2 [expr {$x - 0.05}] [lindex $lo 0] [expr {$x + $width + 0.05}] [lindex $lo 1]
         rect m2 [expr {$x - 0.05}] [lindex $hi 0] [expr {$x + $width + 0.05}] [lindex $hi 1]
     }
-    rect m3 [expr {$x - 0.05}] {*}[list [lindex $lo 0]] [expr {$x + $width + 0.05}] [lindex $lo 1]
+    rect m3 [expr {$x - 0.05}] [lindex $lo 0] [expr {$x + $width + 0.05}] [lindex $lo 1]
     rect m3 [expr {$x - 0.05}] [lindex $hi 0] [expr {$x + $width + 0.05}] [lindex $hi 1]
     # the generator's gate bars are notched around their vias: fill them
     rect m2 [expr {$x + 0.1}] [expr {$y + 0.005}] [expr {$x + $width - 0.1}] [expr {$y + 0.295}]
