@@ -42,6 +42,8 @@ HEATED = ("xosc.xcore.xq1", "xosc.xcore.xq2", "xbuf.xq1", "xbuf.xq2", "xdrv.xq1"
 # follows from the operating point kicks ntail through the tail's Cgd. The line then takes
 # several ns to recover, so each run starts the drain at its settled mean as well.
 DRAIN = "xosc.tail_drain"
+# Neighbours included by the bench itself where the configuration holds the core alone
+FIXTURES = []
 
 
 # MEASUREMENT
@@ -125,6 +127,31 @@ def missing_blocks(text, blocks=BLOCKS):
     return [block for block in blocks if block not in defined]
 
 
+def fixture_files(names):
+    """Schematics of the neighbours that a configuration does not list as cells."""
+    paths = []
+    for name in names:
+        path = os.path.join(ROOT, "spice", f"{name}.spice")
+        if not os.path.isfile(path):
+            raise MeasureError(f"fixture {name}: there is no {path}")
+        paths.append(path)
+    return paths
+
+
+def circuit_text(fixtures):
+    """The cell netlist, the files the header includes and the fixtures, as one text."""
+    texts = [bench.deck_netlist("", os.environ["SIGNOFF_NETLIST"])]
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    for name in bench.included(header, os.path.dirname(os.environ["SIGNOFF_HEADER"])):
+        if name.endswith(".spice") and "/ihp-sg13g2/" not in name:
+            texts.append(bench.deck_netlist("", name))
+    for path in fixtures:
+        with open(path) as handle:
+            texts.append(handle.read())
+    return "\n".join(texts)
+
+
 def spiceinit():
     folder = os.environ["SIGNOFF_DIR"]
     while folder != os.path.dirname(folder):
@@ -136,11 +163,13 @@ def spiceinit():
 
 
 def common(vdd, code):
+    fixtures = "\n".join(f".include {path}" for path in FIXTURES)
     bits = [(code >> b) & 1 for b in range(4)]
     sources = "\n".join(f"Vb{b} b{b} 0 {vdd * bit}" for b, bit in enumerate(bits))
     return f"""* models, corner, temperature and vdd
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
+{fixtures}
 .include {ROOT}/spice/osc.spice
 .include {ROOT}/benches/loads/divider_input.spice
 .include {ROOT}/benches/loads/mixer_quad.spice
@@ -474,14 +503,16 @@ def main(argv):
                         help="also find the band-edge settings and write benches/band_edges.toml")
     parser.add_argument("--edges-file", default=EDGES,
                         help="where --edges writes the settings (default benches/band_edges.toml)")
+    parser.add_argument("--fixtures", nargs="+", default=[], metavar="BLOCK",
+                        help="blocks that bias and load the core, included from spice/ by the bench")
     args = parser.parse_args(argv[1:])
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     if shutil.which("ngspice") is None:
         raise MeasureError("ngspice not found")
     shutil.copy(spiceinit(), os.path.join(folder, ".spiceinit"))
-    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-        missing = missing_blocks(handle.read())
+    FIXTURES[:] = fixture_files(args.fixtures)
+    missing = missing_blocks(circuit_text(FIXTURES))
     if missing:
         raise MeasureError(f"the cell netlist lacks {', '.join(missing)}: list them in the bench's cell")
 

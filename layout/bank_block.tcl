@@ -9,19 +9,29 @@ proc bank_block {{pins 1}} {
     lappend ports bp m6 {-22.0 -3.0 -3.5 0.0} bn m6 {3.5 -3.0 22.0 0.0}
 
     # FIXED CAPACITOR
-    # Crossed halves: the left unit's bottom plate (bn) leaves upwards, the right unit's
-    # (bp) downwards, so the two Metal5 crossings never meet.
+    # Each unit's bottom plate rises into a Metal5 band above the units and crosses the axis
+    # to the other base sheet in a second band, so the two routes are mirror images. They
+    # twist at the axis, where bn drops to Metal4 under bp for 3 um.
     set fix 20.2
     set size [expr {$fix + 1.2}]
     set top [expr {-29.0 + $size}]
     mim bank_csfixa $fix [expr {-1.5 - $size}] -29.0
     mim bank_csfixb $fix 1.5 -29.0
-    rect m5 [expr {-1.5 - $size}] [expr {$top - 0.1}] -1.5 -5.6
-    stack 3 5 [expr {-1.5 - $size}] -5.6 22.0 -3.6
-    rect via5 4.0 -5.6 21.0 -3.6
-    rect m5 1.5 -29.7 [expr {1.5 + $size}] -29.0
-    stack 3 5 -22.0 -31.7 [expr {1.5 + $size}] -29.7
-    rect via5 -21.0 -31.7 -4.0 -29.7
+    set a0 [expr {$top + 0.6}]
+    set a1 [expr {$a0 + 1.0}]
+    set c0 [expr {$a1 + 1.0}]
+    set c1 [expr {$c0 + 1.0}]
+    mirror m5 [expr {-1.5 - $size}] [expr {$top - 0.1}] -1.5 $a1
+    rect m5 -1.0 $a0 1.5 $a1
+    rect m5 -1.0 $a0 -0.4 $c1
+    rect m5 -8.0 $c0 -0.4 $c1
+    rect via5 -8.0 $c0 -2.0 $c1
+    rect via4 -2.5 $a0 -1.9 $a1
+    rect m4 -2.5 $a0 -1.9 $c1
+    rect m4 -2.5 $c0 1.0 $c1
+    rect via4 0.4 $c0 1.0 $c1
+    rect m5 0.4 $c0 8.0 $c1
+    rect via5 2.0 $c0 8.0 $c1
 
     # VARACTORS
     # pmos in its own n-well ring; the ring, sources and drains are all vtune. Full-height
@@ -53,6 +63,7 @@ proc bank_block {{pins 1}} {
     mstack 3 4 [expr {$xv - 1.2}] [expr {$yf + 3.5}] [expr {$xv - 0.5}] [expr {$yf + 4.5}]
     rect m4 [expr {$xv - 1.2}] [expr {$yf + 3.5}] [expr {1.2 - $xv}] [expr {$yf + 4.5}]
     lappend ports vtune m3 [list -50.0 [expr {$yf + 3.5}] [expr {$xv - 0.5}] [expr {$yf + 4.5}]]
+    rect m3 [expr {0.5 - $xv}] [expr {$yf + 3.5}] 50.0 [expr {$yf + 4.5}]
 
     # gate down past the ring, then up to the base sheet; the bar is filled between two
     # poly contacts to avoid notches
@@ -62,14 +73,13 @@ proc bank_block {{pins 1}} {
 
     # SWITCHED UNITS
     # Unit columns a side, 9.7 um MIM units on an 11 um pitch from the axis outwards.
-    # Fingers are 4.88 um, the 10 nm step nearest w/ng (4.883 um): every total is within
-    # 0.07 % below the schematic. A 4.885 um request comes out as 4.89 um.
+    # Each switch has an odd finger count, so that both of its nodes carry one end stripe.
     set columns {-11.9 -22.9 -33.9 -44.9}
     set bits {
-        3 8 2 4.88 96 4 2
-        2 4 1 4.88 48 4 1
-        1 2 1 4.88 24 2 1
-        0 1 1 4.88 12 2 1
+        3 8 2 4.93 95 4 2
+        2 4 1 4.99 47 4 1
+        1 2 1 5.1 23 2 1
+        0 1 1 5.33 11 2 1
     }
     set unit 9.7
     set cell [expr {$unit + 1.2}]
@@ -125,9 +135,11 @@ proc bank_block {{pins 1}} {
             rect m2 $xs [expr {$ys - 1.0}] [expr {$xs + 0.5}] [expr {$ys + 0.1}]
             stack 2 4 $xs [expr {$ys - 1.0}] [expr {$xs + 0.5}] [expr {$ys - 0.5}]
         }
-        rect m4 -48.2 [expr {$ys - 1.0}] [expr {-$pdx0 - 0.15}] [expr {$ys - 0.5}]
-        rect via3 -48.2 [expr {$ys - 1.0}] -47.7 [expr {$ys - 0.5}]
+        # the line runs to both edges, so each base sheet sees the same length of it
+        rect m4 -48.2 [expr {$ys - 1.0}] 48.2 [expr {$ys - 0.5}]
+        mirror via3 -48.2 [expr {$ys - 1.0}] -47.7 [expr {$ys - 0.5}]
         lappend ports b$bit m3 [list -50.0 [expr {$ys - 1.0}] -47.7 [expr {$ys - 0.5}]]
+        rect m3 47.7 [expr {$ys - 1.0}] 50.0 [expr {$ys - 0.5}]
 
         # substrate tie under the row
         set ty0 [expr {$ys - 2.0}]
@@ -141,9 +153,10 @@ proc bank_block {{pins 1}} {
         set bottom $capbottom
     }
 
-    # vss spine joining the ties
-    rect m2 -49.5 [lindex $ties end-1] -48.5 [lindex $ties 1]
+    # vss spines joining the ties
+    mirror m2 -49.5 [lindex $ties end-1] -48.5 [lindex $ties 1]
     lappend ports vss m3 [list -50.0 [lindex $ties 0] -49.0 [lindex $ties 1]]
+    rect m3 49.0 [lindex $ties 0] 50.0 [lindex $ties 1]
 
     mirror m6 -49.0 $bottom -1.0 -3.0
 

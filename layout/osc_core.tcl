@@ -14,7 +14,7 @@ gds read npn13g2_nx10.gds
 # BLOCKS
 # Each is drawn with its top edge at y = 0 and placed below the pair row.
 set bank_top -4.8
-set tail_top -126.0
+set tail_top -127.0
 load bank
 set bank_ports [bank_block 0]
 save bank
@@ -35,7 +35,7 @@ lassign [steering] en_column dbase_column
 # B AND VSS LINES ABOVE THE BANK
 foreach name {b0 b1 b2 b3 vss} {
     lassign [line_y $name] y0 y1
-    rect m3 -60.0 $y0 25.8 $y1
+    rect m3 -60.0 $y0 60.0 $y1
 }
 
 # VCC
@@ -52,16 +52,18 @@ stack 1 3 -47.0 37.0 -46.5 38.0
 lassign [line_y vss] v0 v1
 rect m3 -47.0 $v0 -46.5 38.0
 
-# dbase: from the last inverter over the steering and down the left edge
+# dbase: from the last inverter over the steering and down both edges to the dummies'
+# bases, so that it passes both halves alike
 lassign $dbase_column dx0 dy0 dx1 dy1
 rect m4 $dx0 $dy1 $dx1 55.0
 rect via3 $dx0 54.5 $dx1 55.0
-rect m3 -50.0 54.5 $dx1 55.0
-rect via2 -50.0 54.5 -49.6 55.0
-rect m2 -50.0 -4.3 -49.6 55.0
+rect m3 -50.0 54.5 50.0 55.0
+mirror via2 -50.0 54.5 -49.6 55.0
+mirror m2 -50.0 -4.3 -49.6 55.0
 
 # TRUNKS
-# Metal4 down the left edge; the lines above the bank and the blocks' Metal3 stubs meet them.
+# Metal4 down both edges; the lines above the bank and the blocks' Metal3 stubs meet them.
+# The right-hand trunks mirror the left ones, so that both base sheets see the same lines.
 set trunks {b0 -51.5 b1 -52.5 b2 -53.5 b3 -54.5 ntail -55.5 vtune -56.5 vss -58.5}
 proc trunk_x {name} {
     global trunks
@@ -79,26 +81,26 @@ foreach {name top y0 y1} $stubs {
     set y0 [expr {$top + $y0}]
     set y1 [expr {$top + $y1}]
     set x [trunk_x $name]
-    rect m3 [expr {$x - 0.1}] $y0 -49.9 $y1
-    rect via3 $x $y0 [expr {$x + 0.5}] $y1
+    mirror m3 [expr {$x - 0.1}] $y0 -49.9 $y1
+    mirror via3 $x $y0 [expr {$x + 0.5}] $y1
     set lowest [expr {min($lowest, $y0)}]
 }
 foreach {name x} $trunks {
-    if {$name ne "vss"} {rect m4 $x [expr {$lowest - 0.5}] [expr {$x + 0.5}] 36.0}
+    if {$name ne "vss"} {mirror m4 $x [expr {$lowest - 0.5}] [expr {$x + 0.5}] 36.0}
 }
 foreach name {b0 b1 b2 b3 vss} {
     lassign [line_y $name] y0 y1
     set x [trunk_x $name]
-    rect via3 $x $y0 [expr {$x + 0.5}] $y1
+    mirror via3 $x $y0 [expr {$x + 0.5}] $y1
 }
 
 # vss trunk down to the tail's bus, which carries the tail current to the vss port
 set bus0 [expr {$tail_top - 112.46}]
 set bus1 [expr {$tail_top - 106.46}]
 set x [trunk_x vss]
-rect m4 $x [expr {$bus0 + 0.5}] [expr {$x + 1.0}] 36.0
-rect m3 $x [expr {$bus0 + 0.5}] -49.9 [expr {$bus0 + 2.5}]
-rect via3 $x [expr {$bus0 + 0.5}] [expr {$x + 1.0}] [expr {$bus0 + 2.5}]
+mirror m4 $x [expr {$bus0 + 0.5}] [expr {$x + 1.0}] 36.0
+mirror m3 $x [expr {$bus0 + 0.5}] -49.9 [expr {$bus0 + 2.5}]
+mirror via3 $x [expr {$bus0 + 0.5}] [expr {$x + 1.0}] [expr {$bus0 + 2.5}]
 
 # PORTS
 lassign [span $pair_x] p0 p1

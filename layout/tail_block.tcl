@@ -187,7 +187,11 @@ proc tail_block {{pins 1}} {
             rect m3 $spine0 $p0 [expr {$x0 - 0.3}] $p1
             rect via3 $spine0 $p0 $spine1 $p1
         } else {
+            # the gate leaves on both sides, so the trunks on both edges reach it
+            rect m2 [expr {-$x0 - 0.3}] [expr {$b0 + 0.045}] [expr {-$x0 + 0.9}] [expr {$b1 - 0.045}]
+            stack 2 3 [expr {-$x0 + 0.3}] $p0 [expr {-$x0 + 0.9}] $p1
             rect m3 -50 $p0 [expr {$x0 - 0.3}] $p1
+            rect m3 [expr {-$x0 + 0.3}] $p0 50 $p1
             if {$pins} {
                 pin $net m3 -50 $p0 -49.6 $p1
             }

@@ -69,7 +69,7 @@ proc pair_row {} {
     mirror m1 [expr {$d0 + 0.1}] -4.3 [expr {$d1 - 0.1}] -1.02
     mirror via1 [expr {$d0 + 0.2}] -4.25 [expr {$d1 - 0.2}] -4.05
     mirror m2 [expr {$d0 + 0.1}] -4.3 [expr {$d1 - 0.1}] -4.0
-    rect m2 -50.0 -4.3 [expr {$d1 - 0.1}] -4.0
+    rect m2 -50.0 -4.3 50.0 -4.0
 }
 
 # PRIMARY BANK
@@ -78,7 +78,10 @@ proc pair_row {} {
 # them; each unit's bottom plate rises on Metal4 to its row. Pull-down sources and the
 # gates leave each row outward on Metal3 to tracks beyond the units.
 set bank_units {1.31 1.86 2.63 3.71}
-set bank_fingers {3 6 12 24}
+# An odd finger count puts one end stripe on each side of a differential switch, so both
+# of its nodes carry the same junction.
+set bank_fingers {3 5 11 23}
+set bank_finger_widths {2.4 2.88 2.62 2.5}
 set lines_y 30.0
 set units_y 5.0
 set rows_y 11.5
@@ -102,7 +105,7 @@ proc riser {x0 y0 name} {
 }
 
 proc primary_bank {} {
-    global bank_units bank_fingers units_y rows_y row_pitch vss_track gate_track
+    global bank_units bank_fingers bank_finger_widths units_y rows_y row_pitch vss_track gate_track
 
     # units in a row on each side, bit 0 nearest the axis
     set x 4.4
@@ -119,11 +122,11 @@ proc primary_bank {} {
     # collector sheet over the units
     mirror m6 3.375 1.75 [expr {$units_end + 0.05}] [expr {$units_y + 3.71 + 0.6 + 0.45}]
 
-    foreach bit {0 1 2 3} nf $bank_fingers {
+    foreach bit {0 1 2 3} nf $bank_fingers wf $bank_finger_widths {
         set width [expr {0.51 * $nf + 0.3}]
         set y0 [expr {$rows_y + $row_pitch * $bit}]
         set half [expr {$width / 2.0}]
-        set sw [mos mp$bit sg13_lv_nmos 2.4 0.13 $nf [expr {-$half}] $y0]
+        set sw [mos mp$bit sg13_lv_nmos $wf 0.13 $nf [expr {-$half}] $y0]
         set pda [mos mpa$bit sg13_lv_nmos 1.0 0.13 1 [expr {-$half - 0.6 - 0.81}] $y0 0]
         set pdb [mos mpb$bit sg13_lv_nmos 1.0 0.13 1 [expr {$half + 0.6}] $y0 1]
         lassign [dict get $sw hi] hi0 hi1
@@ -158,16 +161,17 @@ proc primary_bank {} {
         rect via3 $vss_track $blo0 [expr {$vss_track + 0.5}] $blo1
 
         # one gate bar across the row at the switch's top bar, the pull-downs' bars raised
-        # to it, out to its own track on the right
+        # to it, out to a track on each side
         foreach pd [list $pda $pdb] {
             set px0 [dict get $pd x0]
             rect m2 [expr {$px0 + 0.1}] [lindex [dict get $pd gtop] 0] [expr {$px0 + 0.71}] $g1
         }
-        rect m2 [expr {$ax0 + 0.1}] $g0 [expr {$bx1 + 0.9}] $g1
-        rect via2 [expr {$bx1 + 0.4}] $g0 [expr {$bx1 + 0.9}] $g1
+        rect m2 [expr {-$bx1 - 0.9}] $g0 [expr {$bx1 + 0.9}] $g1
+        mirror via2 [expr {$bx1 + 0.4}] $g0 [expr {$bx1 + 0.9}] $g1
         set track [expr {$gate_track + 0.8 * $bit}]
-        rect m3 [expr {$bx1 + 0.4}] $g0 [expr {$track + 0.5}] [expr {$g0 + 0.5}]
+        mirror m3 [expr {$bx1 + 0.4}] $g0 [expr {$track + 0.5}] [expr {$g0 + 0.5}]
         riser $track $g0 b$bit
+        riser [expr {-$track - 0.5}] $g0 b$bit
     }
 
     # vss tracks, and the substrate ties between the rows and the lines

@@ -36,8 +36,9 @@ XCsfixb bn bp cap_cmim w=20.2u l=20.2u
 * PRIMARY BANK
 * One unit on each side per bit, with a differential switch and two pull-downs.
 * The switches are sized for the third harmonic: narrower ones cost R3 at the
-* bottom of the band. Their 2.4 um fingers keep the drawn source and drain straps
+* bottom of the band. Fingers of 2.4 um or more keep the drawn source and drain straps
 * 0.85 um apart, and the 1 um pull-downs are the narrowest finger the straps take.
+* Each switch has an odd finger count, so both of its nodes carry one end stripe.
 XCp0a cp p0a cap_cmim w=1.31u l=1.31u
 XCp0b cn p0b cap_cmim w=1.31u l=1.31u
 XMp0 p0a b0 p0b vss sg13_lv_nmos w=7.2u l=0.13u ng=3 ad=1.08p as=1.08p pd=7.2u ps=7.2u
@@ -45,42 +46,43 @@ XMp0a p0a b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 XMp0b p0b b0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XCp1a cp p1a cap_cmim w=1.86u l=1.86u
 XCp1b cn p1b cap_cmim w=1.86u l=1.86u
-XMp1 p1a b1 p1b vss sg13_lv_nmos w=14.4u l=0.13u ng=6 ad=2.16p as=2.16p pd=14.4u ps=14.4u
+XMp1 p1a b1 p1b vss sg13_lv_nmos w=14.4u l=0.13u ng=5 ad=2.16p as=2.16p pd=14.4u ps=14.4u
 XMp1a p1a b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMp1b p1b b1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XCp2a cp p2a cap_cmim w=2.63u l=2.63u
 XCp2b cn p2b cap_cmim w=2.63u l=2.63u
-XMp2 p2a b2 p2b vss sg13_lv_nmos w=28.8u l=0.13u ng=12 ad=4.32p as=4.32p pd=28.8u ps=28.8u
+XMp2 p2a b2 p2b vss sg13_lv_nmos w=28.82u l=0.13u ng=11 ad=4.32p as=4.32p pd=28.82u ps=28.82u
 XMp2a p2a b2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMp2b p2b b2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XCp3a cp p3a cap_cmim w=3.71u l=3.71u
 XCp3b cn p3b cap_cmim w=3.71u l=3.71u
-XMp3 p3a b3 p3b vss sg13_lv_nmos w=57.6u l=0.13u ng=24 ad=8.64p as=8.64p pd=57.6u ps=57.6u
+XMp3 p3a b3 p3b vss sg13_lv_nmos w=57.5u l=0.13u ng=23 ad=8.63p as=8.63p pd=57.5u ps=57.5u
 XMp3a p3a b3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMp3b p3b b3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * SECONDARY BANK
 * Units of 9.7 um a side. The switch is sized for Q near 12 when on; a wider one
 * would leave more than 28% of the unit behind when off. The drawn switch adds
-* source-drain capacitance, which the larger unit makes up in range.
+* source-drain capacitance, which the larger unit makes up in range. Odd finger
+* counts, as on the primary.
 XCs0a bp s0a cap_cmim w=9.7u l=9.7u
 XCs0b bn s0b cap_cmim w=9.7u l=9.7u
-XMs0 s0a b0 s0b vss sg13_lv_nmos w=58.6u l=0.13u ng=12 ad=8.8p as=8.8p pd=58.6u ps=58.6u
+XMs0 s0a b0 s0b vss sg13_lv_nmos w=58.63u l=0.13u ng=11 ad=8.8p as=8.8p pd=58.63u ps=58.63u
 XMs0a s0a b0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4u ps=4u
 XMs0b s0b b0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4u ps=4u
 XCs1a bp s1a cap_cmim w=9.7u l=9.7u m=2
 XCs1b bn s1b cap_cmim w=9.7u l=9.7u m=2
-XMs1 s1a b1 s1b vss sg13_lv_nmos w=117.2u l=0.13u ng=24 ad=17.6p as=17.6p pd=117.2u ps=117.2u
+XMs1 s1a b1 s1b vss sg13_lv_nmos w=117.3u l=0.13u ng=23 ad=17.6p as=17.6p pd=117.3u ps=117.3u
 XMs1a s1a b1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4u ps=4u
 XMs1b s1b b1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4u ps=4u
 XCs2a bp s2a cap_cmim w=9.7u l=9.7u m=4
 XCs2b bn s2b cap_cmim w=9.7u l=9.7u m=4
-XMs2 s2a b2 s2b vss sg13_lv_nmos w=234.3u l=0.13u ng=48 ad=35.1p as=35.1p pd=234.3u ps=234.3u
+XMs2 s2a b2 s2b vss sg13_lv_nmos w=234.53u l=0.13u ng=47 ad=35.2p as=35.2p pd=234.53u ps=234.53u
 XMs2a s2a b2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8u ps=8u
 XMs2b s2b b2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8u ps=8u
 XCs3a bp s3a cap_cmim w=9.7u l=9.7u m=8
 XCs3b bn s3b cap_cmim w=9.7u l=9.7u m=8
-XMs3 s3a b3 s3b vss sg13_lv_nmos w=468.7u l=0.13u ng=96 ad=70.3p as=70.3p pd=468.7u ps=468.7u
+XMs3 s3a b3 s3b vss sg13_lv_nmos w=468.35u l=0.13u ng=95 ad=70.3p as=70.3p pd=468.35u ps=468.35u
 XMs3a s3a b3 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.2p as=1.2p pd=8u ps=8u
 XMs3b s3b b3 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.2p as=1.2p pd=8u ps=8u
 

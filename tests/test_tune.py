@@ -126,6 +126,26 @@ def test_missing_blocks_of_a_full_netlist():
     assert tune.missing_blocks(text) == []
 
 
+def test_core_alone_finds_its_windings_in_the_header_and_its_neighbours_as_fixtures(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt osc_core a b\n.ends\n")
+    windings = tmp_path / "windings.spice"
+    windings.write_text(".subckt transformer p s\n.ends\n.subckt inductor a b\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f'.lib /nokit/models.lib tt\n.include "{windings}"\n')
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert tune.missing_blocks(tune.circuit_text([])) == ["bias", "buffer", "driver"]
+    fixtures = tune.fixture_files(["bias", "buffer", "driver"])
+    assert [os.path.basename(path) for path in fixtures] == ["bias.spice", "buffer.spice", "driver.spice"]
+    assert tune.missing_blocks(tune.circuit_text(fixtures)) == []
+
+
+def test_unknown_fixture_fails():
+    with pytest.raises(MeasureError, match="fixture nokit_block"):
+        tune.fixture_files(["bias", "nokit_block"])
+
+
 # BAND-EDGE REFINEMENT
 
 def test_beyond_each_edge():
