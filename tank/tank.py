@@ -6,9 +6,11 @@ on a 20 GHz Oscillator and an Implicit Multiplier" (Section II.A, equations 1
 to 4, and Section IV.A, equation 12).
 """
 
+import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -21,6 +23,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 DEFAULT_INPUTS = os.path.join(HERE, "tank.toml")
 TRANSFORMER = os.path.join(ROOT, "spice", "transformer.spice")
+OSC = os.path.join(ROOT, "spice", "osc.spice")
+PEX = os.path.join(ROOT, "build", "pex", "osc_core.spice")
 CODES = 16
 CMIM_FF_PER_UM2 = 1.516   # cap_cmim 10 um x 10 um at tt, with fringe
 
@@ -279,8 +283,8 @@ def design(inputs):
 
 # TABLES
 
-def state(d, inputs, code, vtune_high, corner=None):
-    t = tank_of(d, inputs, code, vtune_high, corner, lossy=True)
+def figures(t):
+    """Resonances, impedance peaks, gain and Q_eq of a lossy tank."""
     wl, wh = resonances(t)
     peaks = impedance_peaks(t)
     return {
@@ -290,6 +294,10 @@ def state(d, inputs, code, vtune_high, corner=None):
         "gain": abs(gain_eq12(wl, t)),
         "qeq1": q_eq(wl, t), "qeq3": q_eq(wh, t),
     }
+
+
+def state(d, inputs, code, vtune_high, corner=None):
+    return figures(tank_of(d, inputs, code, vtune_high, corner, lossy=True))
 
 
 def tuning(d, inputs, corner=None):
@@ -321,8 +329,38 @@ def check_corners(d, inputs):
 
 # NGSPICE CHECK
 
+def run_ngspice(deck, name, ngspice="ngspice", spiceinit=None, timeout=120):
+    """Run one deck in a temporary folder and return its output and the folder's files."""
+    if shutil.which(ngspice) is None:
+        raise TankError(f"{ngspice} not found")
+    with tempfile.TemporaryDirectory(prefix="tank_") as folder:
+        path = os.path.join(folder, name + ".sp")
+        with open(path, "w") as handle:
+            handle.write(deck)
+        if spiceinit:
+            with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+                handle.write(spiceinit)
+        try:
+            run = subprocess.run([ngspice, "-b", path], cwd=folder, capture_output=True,
+                                 text=True, timeout=timeout)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise TankError(f"ngspice did not run: {error}") from error
+        text = run.stdout + run.stderr
+        if run.returncode != 0 or re.search(r"\berror\b|simulation interrupted|aborted", text, re.I):
+            raise TankError(f"ngspice failed on {name} (exit {run.returncode}):\n{text[-2000:]}")
+        files = {}
+        for entry in os.listdir(folder):
+            if entry.endswith(".txt"):
+                with open(os.path.join(folder, entry)) as handle:
+                    files[entry] = handle.read()
+    return text, files
+
+
 def ngspice_peaks(t, fp, fs, q, ngspice="ngspice"):
-    """Peaks of the differential impedance of the same tank built from transformer.spice."""
+    """Peaks of the differential impedance of the same tank built from transformer.spice,
+    and the gain at the lossless lower resonance."""
+    low, high = resonances(t)
+    middle = math.sqrt(low * high) / (2 * math.pi)
     deck = f"""tank ac check
 .include {TRANSFORMER}
 X1 p1 p2 0 s1 s2 0 transformer lp={t.lp:.6e} ls={t.ls:.6e} k={t.k} fp={fp:.6e} fs={fs:.6e} q={q}
@@ -333,32 +371,23 @@ I1 p2 p1 dc 0 ac 1
 set num_threads=1
 ac dec 4000 5g 100g
 let zp = mag(v(p1)-v(p2))
-let gr = real((v(s1)-v(s2))/(v(p1)-v(p2)))
-meas ac f1 max_at zp from=5g to={math.sqrt(resonances(t)[0] * resonances(t)[1]) / (2 * math.pi):.6e}
-meas ac z1 max zp from=5g to={math.sqrt(resonances(t)[0] * resonances(t)[1]) / (2 * math.pi):.6e}
-meas ac f3 max_at zp from={math.sqrt(resonances(t)[0] * resonances(t)[1]) / (2 * math.pi):.6e} to=100g
-meas ac z3 max zp from={math.sqrt(resonances(t)[0] * resonances(t)[1]) / (2 * math.pi):.6e} to=100g
+let gs = mag((v(s1)-v(s2))/(v(p1)-v(p2)))
+meas ac f1 max_at zp from=5g to={middle:.6e}
+meas ac z1 max zp from=5g to={middle:.6e}
+meas ac f3 max_at zp from={middle:.6e} to=100g
+meas ac z3 max zp from={middle:.6e} to=100g
+meas ac g1 find gs at={low / (2 * math.pi):.6e}
 echo "f1 = $&f1"
 echo "z1 = $&z1"
 echo "f3 = $&f3"
 echo "z3 = $&z3"
+echo "g1 = $&g1"
 .endc
 .end
 """
-    with tempfile.TemporaryDirectory(prefix="tank_") as folder:
-        path = os.path.join(folder, "tank.sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        try:
-            run = subprocess.run([ngspice, "-b", path], cwd=folder, capture_output=True,
-                                 text=True, timeout=120)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise TankError(f"ngspice did not run: {error}") from error
-    text = run.stdout + run.stderr
-    if run.returncode != 0 or re.search(r"\berror\b", text, re.I):
-        raise TankError(f"ngspice failed (exit {run.returncode}):\n{text[-2000:]}")
+    text, _ = run_ngspice(deck, "tank", ngspice)
     values = {}
-    for name in ("f1", "z1", "f3", "z3"):
+    for name in ("f1", "z1", "f3", "z3", "g1"):
         match = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", text, re.M)
         if not match:
             raise TankError(f"ngspice printed no {name}:\n{text[-2000:]}")
@@ -366,22 +395,272 @@ echo "z3 = $&z3"
     return values
 
 
+def compare_tank(t, fp, fs, q, tol, ngspice="ngspice"):
+    """Rows (figure, equations, ngspice, error) and failures for one lossy tank."""
+    calc = figures(t)
+    sim = ngspice_peaks(t, fp, fs, q, ngspice)
+    pairs = [("f1", calc["peak1"], sim["f1"]), ("f3", calc["peak3"], sim["f3"]),
+             ("r1", calc["r1"], sim["z1"]), ("r3", calc["r3"], sim["z3"]),
+             ("gain", calc["gain"], sim["g1"])]
+    rows, failures = [], []
+    for name, equations, spice in pairs:
+        error = spice / equations - 1
+        limit = tol if name.startswith("f") else 4 * tol
+        rows.append((name, equations, spice, error))
+        if abs(error) > limit:
+            failures.append(f"{name} equations {equations:.5g}, ngspice {spice:.5g}")
+    return rows, failures
+
+
 def compare_with_ngspice(d, inputs, ngspice="ngspice"):
     tol = inputs["target"]["tolerance_pct"] / 100
     rows, failures = [], []
     for code, high in ((0, True), (8, True), (15, False)):
         t = tank_of(d, inputs, code, high, lossy=True)
-        peaks = impedance_peaks(t)
-        sim = ngspice_peaks(t, d.fp, d.fs, d.q, ngspice)
-        pairs = [("f1", peaks[0][0], sim["f1"]), ("f3", peaks[-1][0], sim["f3"]),
-                 ("r1", peaks[0][1], sim["z1"]), ("r3", peaks[-1][1], sim["z3"])]
-        for name, calc, spice in pairs:
-            error = spice / calc - 1
-            limit = tol if name.startswith("f") else 4 * tol
-            rows.append((code, high, name, calc, spice, error))
-            if abs(error) > limit:
-                failures.append(f"code {code}: {name} equations {calc:.5g}, ngspice {spice:.5g}")
+        tank_rows, bad = compare_tank(t, d.fp, d.fs, d.q, tol, ngspice)
+        rows += [(code, high, *row) for row in tank_rows]
+        failures += [f"code {code}: {failure}" for failure in bad]
     return rows, failures
+
+
+# BUILT TANK
+
+CHECK_CODE = 8
+CHECK_VDD = 1.2
+CHECK_TEMP = 27
+WINDING_LIMIT = 0.01          # fp, fs against the built windings' own resonances
+PAIR_LEAST_CURRENT = 2e-3     # en low leaves the pair about 0.5 mA
+SWEEP = (5e9, 100e9, 951)     # 100 MHz steps
+TANK_PARAMETERS = ("lp", "ls", "k", "fp", "fs", "q")
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+            "n": 1e-9, "p": 1e-12, "f": 1e-15}
+MODEL_LIBS = (("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"),
+              ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
+              ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt"))
+OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+LOADS = ("spice/bias.spice", "spice/transformer.spice", "spice/buffer.spice",
+         "spice/driver.spice", "benches/loads/divider_input.spice",
+         "benches/loads/mixer_quad.spice")
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def read_tank_line(path=OSC):
+    """Nodes and lp, ls, k, fp, fs, q (SI) of the Xtank line of the oscillator wrapper."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise TankError(f"{path}: {error.strerror}") from error
+    lines = [line for line in text.splitlines() if re.match(r"\s*xtank\s", line, re.I)]
+    if len(lines) != 1:
+        raise TankError(f"{path}: {len(lines)} Xtank lines, need exactly one")
+    line = lines[0]
+    words = line.split()
+    nodes = words[1:7]
+    if len(words) < 8 or words[7].lower() != "transformer" or any("=" in node for node in nodes):
+        raise TankError(f"{path}: Xtank line is not six nodes and a transformer: {line.strip()}")
+    pairs = {}
+    for word in words[8:]:
+        key, equals, value = word.partition("=")
+        if not equals:
+            raise TankError(f"{path}: Xtank: garbled parameter {word!r}")
+        pairs[key.lower()] = value
+    values = {}
+    for name in TANK_PARAMETERS:
+        if name not in pairs:
+            raise TankError(f"{path}: Xtank line has no {name}")
+        try:
+            values[name] = spice_number(pairs[name])
+        except ValueError:
+            raise TankError(f"{path}: Xtank {name}={pairs[name]} is not a number") from None
+        if not (math.isfinite(values[name]) and values[name] > 0):
+            raise TankError(f"{path}: Xtank {name}={pairs[name]} must be positive")
+    if values["k"] >= 1:
+        raise TankError(f"{path}: Xtank k={pairs['k']} must lie under 1")
+    return nodes, values
+
+
+def capacitance(f, y):
+    """Effective capacitance of an admittance: Im(Y) / w."""
+    return np.imag(np.asarray(y)) / (2 * np.pi * np.asarray(f, dtype=float))
+
+
+def crossing(f, g, what):
+    """The one frequency in f where g crosses zero (linear between points)."""
+    f, g = np.asarray(f, dtype=float), np.asarray(g, dtype=float)
+    found = [i for i in range(len(f) - 1)
+             if np.isfinite(g[i]) and np.isfinite(g[i + 1]) and (g[i] == 0 or g[i] * g[i + 1] < 0)]
+    if len(found) != 1:
+        raise TankError(f"{what}: {len(found)} solutions from {f[0] / 1e9:g} to {f[-1] / 1e9:g} GHz,"
+                        " need exactly one")
+    i = found[0]
+    return float(f[i] - g[i] * (f[i + 1] - f[i]) / (g[i + 1] - g[i]))
+
+
+def own_resonance(l, f, c):
+    """A winding's own resonance with a capacitance c(f) sampled on f."""
+    f = np.asarray(f, dtype=float)
+    return crossing(f, f - 1 / (2 * np.pi * np.sqrt(l * np.asarray(c))), "own resonance")
+
+
+def winding_failure(name, given, built, limit=WINDING_LIMIT):
+    """Message if the osc.spice figure lies more than limit off the built resonance, else None."""
+    error = given / built - 1
+    if abs(error) <= limit:
+        return None
+    return (f"{name} {given / 1e9:.3f} GHz in osc.spice lies {100 * error:+.2f}% off the built"
+            f" winding's own resonance {built / 1e9:.3f} GHz (limit {100 * limit:g}%)")
+
+
+def tank_resonances(tank, f, cp, cs):
+    """Lower and upper resonances with Cp and Cs taken at each resonance itself, and the
+    lossless tanks that give them."""
+    f = np.asarray(f, dtype=float)
+    built = [replace(tank, cp=a, cs=b) for a, b in zip(cp, cs)]
+    low = np.array([resonances(t)[0] for t in built]) / (2 * np.pi)
+    high = np.array([resonances(t)[-1] for t in built]) / (2 * np.pi)
+    f1 = crossing(f, f - low, "lower resonance")
+    f3 = crossing(f, f - high, "upper resonance")
+    at = lambda x, c: float(np.interp(x, f, c))
+    return (f1, replace(tank, cp=at(f1, cp), cs=at(f1, cs)),
+            f3, replace(tank, cp=at(f3, cp), cs=at(f3, cs)))
+
+
+# OSCILLATOR CORE DECK
+
+def kit_files():
+    """The tt model libraries and the .spiceinit of the kit under $PDK_ROOT."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise TankError("PDK_ROOT not set")
+    base = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice")
+    libs = [(os.path.join(base, "models", name), section) for name, section in MODEL_LIBS]
+    osdi = [os.path.join(base, "osdi", name) for name in OSDI]
+    missing = [path for path, _ in libs if not os.path.isfile(path)]
+    missing += [path for path in osdi if not os.path.isfile(path)]
+    if missing:
+        raise TankError(f"kit files missing: {', '.join(missing)}")
+    spiceinit = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    spiceinit += [f"osdi {path}" for path in osdi]
+    return "\n".join(f".lib {path} {section}" for path, section in libs), "\n".join(spiceinit) + "\n"
+
+
+def open_wrapper(path=OSC):
+    """The oscillator wrapper with its transformer replaced by DC feeds to the centre taps."""
+    nodes, _ = read_tank_line(path)
+    with open(path) as handle:
+        text = handle.read()
+    p1, p2, pct, s1, s2, sct = nodes
+    # 1 H holds the bias and is open at 5 GHz and above.
+    feeds = "\n".join(f"Lfeed{i} {a} {b} 1" for i, (a, b) in
+                      enumerate(((p1, pct), (p2, pct), (s1, sct), (s2, sct))))
+    return re.sub(r"^\s*xtank\s.*$", lambda _: feeds, text, count=1, flags=re.I | re.M), nodes
+
+
+def core_deck(models, wrapper, nodes, pex=PEX, code=CHECK_CODE, vdd=CHECK_VDD):
+    p1, p2, _, s1, s2, _ = nodes
+    bits = "\n".join(f"Vb{b} b{b} 0 {vdd * ((code >> b) & 1)}" for b in range(4))
+    includes = "\n".join(f".include {os.path.join(ROOT, path)}" for path in LOADS)
+    start, stop, points = SWEEP
+    return f"""tank check: extracted core at tt, code {code}, vtune {vdd / 2:g} V
+{models}
+.temp {CHECK_TEMP}
+.include {pex}
+{includes}
+{wrapper}
+
+* SUPPLIES AND BANK
+Vcc vcc 0 {vdd}
+{bits}
+Vt vtune 0 {vdd / 2}
+
+* BIAS NETWORK, ENABLED
+Iref 0 iref dc 100u
+Rref iref 0 100k
+Ven en_src 0 {vdd}
+Ren en_src en 50
+Xbias iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc 0 bias
+
+* CORE WITHOUT ITS TRANSFORMER
+Vct vcc vct 0
+Xosc cp cn bp bn vtune b0 b1 b2 b3 ntail en vbb vct vcc 0 osc
+
+* LOADS
+Xbuf cp cn dp dn vbb nbuf vcas vcc 0 buffer
+Vgain gain_src 0 {vdd}
+Rgain0 gain_src g0 50
+Rgain1 gain_src g1 50
+Rgain2 gain_src g2 50
+Xdrv dp dn lop lon vlo_cm g0 g1 g2 ndrv vcc 0 driver
+Xquad lop lon 0 mixer_quad
+Xdiv bp bn vcc 0 divider_input
+
+* DIFFERENTIAL PROBES, 1 A EACH
+Iprimary cn cp dc 0 ac 1
+Isecondary bn bp dc 0 ac 0
+
+.control
+set num_threads=1
+op
+let pair = vct#branch
+echo "pair = $&pair"
+ac lin {points} {start:g} {stop:g}
+alter @isecondary[acmag]=1
+alter @iprimary[acmag]=0
+ac lin {points} {start:g} {stop:g}
+set wr_vecnames
+set wr_singlescale
+wrdata ports.txt ac1.v(cp)-ac1.v(cn) ac2.v(bp)-ac2.v(bn)
+.endc
+.end
+"""
+
+
+def read_ports(text):
+    """Frequency and the differential impedances at the primary and the secondary."""
+    rows = [line.split() for line in text.splitlines()[1:] if line.strip()]
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise TankError(f"port sweep garbled: {error}") from error
+    if data.ndim != 2 or data.shape[1] != 5 or len(data) < 3 or not np.all(np.isfinite(data)):
+        raise TankError(f"port sweep garbled: shape {data.shape}")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
+
+
+def built_capacitances(ngspice="ngspice", pex=PEX, osc=OSC):
+    """Effective differential Cp(f) and Cs(f) of the extracted core with its loads, and the
+    pair's current."""
+    if shutil.which(ngspice) is None:
+        raise TankError(f"{ngspice} not found")
+    if not os.path.isfile(pex):
+        raise TankError(f"{pex} missing: run make layout")
+    models, spiceinit = kit_files()
+    wrapper, nodes = open_wrapper(osc)
+    text, files = run_ngspice(core_deck(models, wrapper, nodes, pex), "core", ngspice,
+                              spiceinit, timeout=300)
+    match = re.search(r"^pair = ([-+0-9.eE]+)\s*$", text, re.M)
+    if not match:
+        raise TankError(f"ngspice printed no pair current:\n{text[-2000:]}")
+    pair = abs(float(match.group(1)))
+    if pair < PAIR_LEAST_CURRENT:
+        raise TankError(f"pair carries {pair * 1e3:.2f} mA: not biased")
+    if "ports.txt" not in files:
+        raise TankError(f"ngspice wrote no port sweep:\n{text[-2000:]}")
+    f, zp, zs = read_ports(files["ports.txt"])
+    cp, cs = capacitance(f, 1 / zp), capacitance(f, 1 / zs)
+    for name, c in (("primary", cp), ("secondary", cs)):
+        if np.any(c <= 0):
+            bad = f[np.argmax(c <= 0)]
+            raise TankError(f"{name} admittance is inductive at {bad / 1e9:.1f} GHz")
+    return f, cp, cs, pair
 
 
 # REPORT
@@ -438,10 +717,82 @@ def report(inputs, ngspice="ngspice", out=sys.stdout):
     return d, failures
 
 
+def check_report(inputs, ngspice="ngspice", out=sys.stdout, pex=PEX, osc=OSC):
+    """Equations of the tank that is built: osc.spice's windings with the extracted core's
+    capacitances at code 8."""
+    _, given = read_tank_line(osc)
+    f, cp, cs, pair = built_capacitances(ngspice, pex, osc)
+    lossless = Tank(given["lp"], given["ls"], 0.0, 0.0, given["k"])
+    f1, low_tank, f3, high_tank = tank_resonances(lossless, f, cp, cs)
+    tol = inputs["target"]["tolerance_pct"] / 100
+    failures = []
+    p = lambda *a: print(*a, file=out)
+
+    p(f"Built tank: extracted core with buffer, driver and divider, tt, {CHECK_VDD:g} V,"
+      f" {CHECK_TEMP} C, code {CHECK_CODE}, vtune {CHECK_VDD / 2:g} V")
+    p(f"  osc.spice: Lp {given['lp'] * 1e12:.2f} pH  Ls {given['ls'] * 1e12:.2f} pH  k {given['k']:.3f}"
+      f"  fp {given['fp'] / 1e9:.3f} GHz  fs {given['fs'] / 1e9:.3f} GHz  q {given['q']:g}")
+    p(f"  pair current {pair * 1e3:.2f} mA")
+    p("  differential capacitance    at f1     at f3")
+    p(f"  Cp fF                   {low_tank.cp * 1e15:9.2f} {high_tank.cp * 1e15:9.2f}")
+    p(f"  Cs fF                   {low_tank.cs * 1e15:9.1f} {high_tank.cs * 1e15:9.1f}")
+    p("")
+
+    # RESONANCES
+    low = figures(losses(low_tank, given["fp"], given["fs"], given["q"]))
+    high = figures(losses(high_tank, given["fp"], given["fs"], given["q"]))
+    p("Resonances (lossless, Cp and Cs taken at each)")
+    p(f"  lower f1 {f1 / 1e9:.3f} GHz  upper f3 {f3 / 1e9:.3f} GHz  f3/f1 {f3 / f1:.4f}")
+    p(f"  R1 {low['r1']:.1f} ohm  R3 {high['r3']:.1f} ohm  gain at f1 {low['gain']:.3f}"
+      f"  Qeq1 {low['qeq1']:.2f}  Qeq3 {high['qeq3']:.2f}")
+    p("")
+
+    # EQUATIONS AGAINST NGSPICE
+    p("Equations against ngspice AC (same lumped tank, transformer.spice)")
+    p("  C at  figure   equations      ngspice   error %")
+    for label, t in (("f1", low_tank), ("f3", high_tank)):
+        rows, bad = compare_tank(losses(t, given["fp"], given["fs"], given["q"]),
+                                 given["fp"], given["fs"], given["q"], tol, ngspice)
+        failures += [f"C at {label}: {failure}" for failure in bad]
+        for name, calc, spice, error in rows:
+            scale = 1e9 if name.startswith("f") else 1.0
+            p(f"  {label:4s}  {name:6s} {calc / scale:11.4f} {spice / scale:12.4f} {100 * error:9.3f}")
+    p("")
+
+    # OWN RESONANCES OF THE WINDINGS
+    # Each winding is taken with its capacitance at its own resonance, where Q = q in
+    # transformer.spice. The values with Cp and Cs at f1 and f3 are shown for reference.
+    own = {"fp": own_resonance(given["lp"], f, cp), "fs": own_resonance(given["ls"], f, cs)}
+    p("Windings' own resonances against osc.spice")
+    p("  figure  osc.spice GHz  built GHz  error %   C at f1 GHz  C at f3 GHz")
+    for name, l, c1, c3 in (("fp", given["lp"], low_tank.cp, high_tank.cp),
+                            ("fs", given["ls"], low_tank.cs, high_tank.cs)):
+        at1 = 1 / (2 * math.pi * math.sqrt(l * c1))
+        at3 = 1 / (2 * math.pi * math.sqrt(l * c3))
+        p(f"  {name:6s}  {given[name] / 1e9:13.3f} {own[name] / 1e9:10.3f}"
+          f" {100 * (given[name] / own[name] - 1):8.2f} {at1 / 1e9:13.3f} {at3 / 1e9:12.3f}")
+        failure = winding_failure(name, given[name], own[name])
+        if failure:
+            failures.append(failure)
+    p("")
+    for failure in failures:
+        p(f"FAIL {failure}")
+    p("PASS" if not failures else f"{len(failures)} check(s) failed")
+    return failures
+
+
 def main(argv):
-    path = argv[1] if len(argv) > 1 else DEFAULT_INPUTS
+    parser = argparse.ArgumentParser(prog="tank.py")
+    parser.add_argument("inputs", nargs="?", default=DEFAULT_INPUTS)
+    parser.add_argument("--check", action="store_true",
+                        help="check the tank of spice/osc.spice on the extracted core")
+    args = parser.parse_args(argv[1:])
     try:
-        _, failures = report(load_inputs(path))
+        inputs = load_inputs(args.inputs)
+        if args.check:
+            failures = check_report(inputs)
+        else:
+            _, failures = report(inputs)
     except TankError as error:
         print(f"ERROR {error}", file=sys.stderr)
         return 2
