@@ -39,8 +39,10 @@ build/pex/osc_core.spice: build/layout/osc_core.gds spice/osc_core.spice
 	$(PYTHON) -m kokako.pex build/extracted/osc_core.spice $@
 
 # TANK EQUATIONS
-tank:
-	$(PYTHON) tank/tank.py
+# The equations of the built tank (osc.spice's windings, the extracted core's capacitances)
+# against an AC sweep of it; tank/tank.py alone runs the design step.
+tank: layout
+	$(PYTHON) tank/tank.py --check
 
 # BAND EDGES
 # bank and vtune that put the output on 58.32 and 62.64 GHz at each corner
@@ -69,10 +71,10 @@ signoff: rtl
 	done; \
 	echo "== pending"; cat signoff/pending; exit $$status
 
-test: unit signoff
+test: unit tank signoff
 
 # WHOLE CIRCUIT AT TYPICAL
-sim-tt: rtl
+sim-tt: rtl layout
 	signoff sim signoff/kokako.toml system --corner tt --samples 0
 
 clean:

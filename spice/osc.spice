@@ -3,8 +3,9 @@
 * s1 follows p1 at the lower resonance, so bn sits on s1 and each base swings
 * against its own collector
 * lp is 226 pH rather than the 250 pH of the tank equations: the drawn core's wiring and
-* switches pulled the upper resonance below three times the fundamental
-Xtank cp cn vct bn bp vbb transformer lp=226p ls=25.99p k=0.6 fp=46.24g fs=21.43g q=10
+* switches pulled the upper resonance below three times the fundamental. fp and fs are the
+* windings' own resonances with the extracted core and the buffer at bank 8 (make tank).
+Xtank cp cn vct bn bp vbb transformer lp=226p ls=25.99p k=0.6 fp=47.43g fs=21.31g q=10
 * Before the dummies, 150 pH resonated with the emitter node near 37 GHz at tt and 40 GHz at
 * fast_hot, and 130 pH left H3/H1 at 22.5% at fast_hot. The dummies' emitters lower the
 * resonance, and H3/H1 rose to 32.5% at worst (fast_hot), so 150 pH stays.
