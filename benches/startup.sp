@@ -27,7 +27,8 @@ Rgain2 gain_src g2 50
 * The bias network's en is held high, so every line is up from the operating point and only
 * the oscillator's steering sees the bench's en.
 Xbias iref vcc ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc 0 bias
-* Vct reads the pair's own current at the primary center tap, Vosc the dummies and the inverters
+* Vct reads the pair's own current at the primary center tap. Vosc reads the dummies' collectors
+* and the en inverters, which draw only while they switch.
 Vct vcc vct 0
 Vosc vcc vcc_osc 0
 Xosc cp cn bp bn vtune b0 b1 b2 b3 ntail en vbb vct vcc_osc 0 osc
@@ -46,15 +47,35 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(bp) v(bn) v(cp) v(cn) v(xosc.emitter) i(vct) i(vosc)
+
+* POSITIVE KICK
 tran 1p 4n 0 1p
-rusage all
 let vb = v(bp) - v(bn)
 let vc = v(cp) - v(cn)
 let itail = i(vct)
-let iosc = i(vct) + i(vosc)
+let idummies = i(vosc)
+let isupply = i(vct) + i(vosc)
 let ve = v(xosc.emitter)
 let vce_q1 = v(cp) - v(xosc.emitter)
 let vce_q2 = v(cn) - v(xosc.emitter)
-wrdata startup.txt vb vc itail iosc ve vce_q1 vce_q2
+wrdata startup_pos.txt vb vc itail idummies isupply ve vce_q1 vce_q2
+
+* NEGATIVE KICK
+* The reset comes before the alter because it reloads the deck. A second tran without it
+* started from the first one's state and crashed ngspice.
+reset
+alter @ikp[pulse] = [ 0 -16u 0.1n 1p 1p 10p 1 ]
+alter @ikn[pulse] = [ 0 -16u 0.1n 1p 1p 10p 1 ]
+tran 1p 4n 0 1p
+let vb = v(bp) - v(bn)
+let vc = v(cp) - v(cn)
+let itail = i(vct)
+let idummies = i(vosc)
+let isupply = i(vct) + i(vosc)
+let ve = v(xosc.emitter)
+let vce_q1 = v(cp) - v(xosc.emitter)
+let vce_q2 = v(cn) - v(xosc.emitter)
+wrdata startup_neg.txt vb vc itail idummies isupply ve vce_q1 vce_q2
+rusage all
 .endc
 .end

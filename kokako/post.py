@@ -36,6 +36,15 @@ def settled_window(t, span):
 # STARTUP
 
 STARTUP_FLOOR = 10e-3  # least final base amplitude of a running oscillator
+TAIL_STEERED = 0.9     # fraction of the dummies' standby current given up at the pair's 90% time
+FREQUENCY_AGREEMENT = 0.01
+GRID_STEPS = 10        # least samples an oscillation period in each record
+SPAN_TOLERANCE = 0.1e-12
+
+# The kick's share is half the difference of the two polarities only while the pair is linear.
+# 10 mV at the collectors puts about 4 mV on the bases, where tanh departs from its slope by
+# 0.2%, so a larger swing at the pair's 90% time voids the share.
+LINEAR_LIMIT = 10e-3
 
 
 def standby_current(t, current, t_en):
@@ -53,13 +62,31 @@ def standby_current(t, current, t_en):
     return standby
 
 
-def startup_figures(waves, t_en):
+def tail90_time(t, dummies, t_en):
+    """First time after en at which the dummies have given up 90% of their standby current.
+
+    The en inverters add to the port current only while they switch, which lowers the steered
+    fraction, so their spike cannot bring the crossing forward.
+    """
+    standby = standby_current(t, dummies, t_en)
+    steered = 1 - np.asarray(dummies, dtype=float) / standby
+    return measure.first_crossing(t, steered, TAIL_STEERED, t_from=t_en)
+
+
+def envelope_at(t, v, when, period):
+    """Largest |v| within one period centred on when."""
+    return measure.peak(t, np.abs(v), when - period / 2, when + period / 2)
+
+
+def single_start(waves, t_en):
+    """Figures of one transient."""
     t = measure.column(waves, "time")
     bases = measure.column(waves, "vb")
     collectors = measure.column(waves, "vc")
     tail = measure.column(waves, "itail")
     emitter = measure.column(waves, "ve")
-    standby = standby_current(t, measure.column(waves, "iosc"), t_en)
+    standby = standby_current(t, measure.column(waves, "isupply"), t_en)
+    t_tail90 = tail90_time(t, measure.column(waves, "idummies"), t_en)
     t_last = settled_window(t, 1e-9)
 
     # A dead oscillator leaves solver noise at the bases, whose crossings mean nothing.
@@ -67,38 +94,109 @@ def startup_figures(waves, t_en):
     if final < STARTUP_FLOOR:
         raise MeasureError(f"no oscillation: {final / 1e-3:.3g} mV at the bases in the last ns")
     f_osc = measure.base_frequency(t, bases, t_from=t_last)
-    period = 1 / f_osc
-    ends, amplitude = measure.envelope(t, bases, period, t_from=t_en)
+    ends, amplitude = measure.envelope(t, bases, 1 / f_osc, t_from=t_en)
     tail_final = float(np.mean(tail[t >= t_last]))
     if not tail_final > 0:
         raise MeasureError(f"tail current {tail_final:g} A is not positive")
-    t_tail90 = measure.first_crossing(t, tail, 0.9 * tail_final, t_from=t_en)
-
-    # The kick is read as the largest collector swing within one period around the crossing,
-    # because the waveform itself passes through zero twice a period.
-    kick = measure.peak(t, np.abs(collectors), t_tail90 - period / 2, t_tail90 + period / 2)
-    kick_ends, kick_envelope = measure.envelope(t, collectors, period, t_from=t_en)
-    before = kick_envelope[kick_ends <= t_tail90 + period / 2]
-    if len(before) == 0:
-        raise MeasureError("tail reached 90% within the first period after en")
-    ripple = measure.harmonic_amplitudes(t, emitter, 2 * f_osc, orders=(1,), t_from=t_last)[1]
-    swing = measure.harmonic_amplitudes(t, collectors, f_osc, orders=(1, 3), t_from=t_last)
+    step = float(np.diff(t[t >= t_en]).max())
+    if step > 1 / f_osc / GRID_STEPS:
+        raise MeasureError(f"record steps up to {step:g} s, too coarse for {f_osc:g} Hz")
     figures = {
-        "f_osc_ghz": f_osc / 1e9,
-        "t90_ns": measure.t90(ends, amplitude, t_en) / 1e-9,
-        "tail90_ns": (t_tail90 - t_en) / 1e-9,
-        "kick_mv_at_tail90": kick / 1e-3,
-        "kick_least_mv": float(before.min()) / 1e-3,
-        "ripple40_mv": ripple / 1e-3,
-        "itail_ma": tail_final / 1e-3,
-        "standby_ma": standby / 1e-3,
-        "vc_h1_mv": swing[1] / 1e-3,
-        "vc_h3_mv": swing[3] / 1e-3,
+        "f_osc": f_osc,
+        "t90": measure.t90(ends, amplitude, t_en),
+        "t_tail90": t_tail90,
+        "ripple": measure.harmonic_amplitudes(t, emitter, 2 * f_osc, orders=(1,), t_from=t_last)[1],
+        "itail": tail_final,
+        "standby": standby,
+        "swing": measure.harmonic_amplitudes(t, collectors, f_osc, orders=(1, 3), t_from=t_last),
     }
     if any(name.startswith("vce_") for name in waves):
-        vce = vce_figures(waves, t_en)
-        figures["vce_min_v"] = vce["vce_min_v"]
-        figures["vce_peak_v"] = vce["vce_peak_v"]
+        figures["vce"] = vce_figures(waves, t_en)
+    return figures
+
+
+def common_grid(positive, negative):
+    """Both records' collector voltages on the union of their time points."""
+    t_pos = measure.column(positive, "time")
+    t_neg = measure.column(negative, "time")
+    for end in (0, -1):
+        if abs(t_pos[end] - t_neg[end]) > SPAN_TOLERANCE:
+            raise MeasureError(f"records span {t_pos[0]:g} to {t_pos[-1]:g} s and"
+                               f" {t_neg[0]:g} to {t_neg[-1]:g} s")
+    t = np.union1d(t_pos, t_neg)
+    t = t[(t >= max(t_pos[0], t_neg[0])) & (t <= min(t_pos[-1], t_neg[-1]))]
+    vc_pos = np.interp(t, t_pos, measure.column(positive, "vc"))
+    vc_neg = np.interp(t, t_neg, measure.column(negative, "vc"))
+    return t, vc_pos, vc_neg
+
+
+def kick_share(t, vc_pos, vc_neg, t_en, t_tail90, period):
+    """The kick's own share and the en edge's part of the collector start, at t_tail90."""
+    share = 0.5 * (vc_pos - vc_neg)
+    edge = 0.5 * (vc_pos + vc_neg)
+
+    # Least share from the kick until the collectors leave the linear start. The trough can
+    # fall a little after the pair's 90% time, so the search goes on past it.
+    times = np.arange(t_en + period / 2, t[-1] - period / 2, period / 4)
+    if len(times) == 0 or times[-1] < t_tail90:
+        raise MeasureError("the record ends before the pair's 90% time")
+    least = math.inf
+    for when in times:
+        if when > t_tail90 and max(envelope_at(t, vc, when, period) for vc in (vc_pos, vc_neg)) > LINEAR_LIMIT:
+            break
+        least = min(least, envelope_at(t, share, when, period))
+    return {
+        "kick": envelope_at(t, share, t_tail90, period),
+        "edge": envelope_at(t, edge, t_tail90, period),
+        "kick_least": least,
+    }
+
+
+def startup_figures(positive, negative, t_en):
+    """Figures of the two kick polarities, each judged on the slower or the worse start."""
+    starts = {"pos": single_start(positive, t_en), "neg": single_start(negative, t_en)}
+    f_pos, f_neg = starts["pos"]["f_osc"], starts["neg"]["f_osc"]
+    if abs(f_pos - f_neg) > FREQUENCY_AGREEMENT * min(f_pos, f_neg):
+        raise MeasureError(f"the two kicks oscillate at {f_pos / 1e9:.4g} and {f_neg / 1e9:.4g} GHz")
+    slower = starts[max(starts, key=lambda name: starts[name]["t90"])]
+    period = 1 / slower["f_osc"]
+    t_tail90 = max(start["t_tail90"] for start in starts.values())
+
+    t, vc_pos, vc_neg = common_grid(positive, negative)
+    swing = max(envelope_at(t, vc, t_tail90, period) for vc in (vc_pos, vc_neg))
+    if swing > LINEAR_LIMIT:
+        # The other figures stand, and the kick's rows fail for want of their figures.
+        share = None
+        print(f"startup: {swing / 1e-3:.3g} mV at the collectors at the pair's 90% time is beyond"
+              " the linear start, so the kick's share is not read", file=sys.stderr)
+    else:
+        share = kick_share(t, vc_pos, vc_neg, t_en, t_tail90, period)
+
+    figures = {
+        "f_osc_ghz": slower["f_osc"] / 1e9,
+        "t90_ns": slower["t90"] / 1e-9,
+        "t90_pos_ns": starts["pos"]["t90"] / 1e-9,
+        "t90_neg_ns": starts["neg"]["t90"] / 1e-9,
+        "tail90_ns": (t_tail90 - t_en) / 1e-9,
+    }
+    if share is not None:
+        figures["kick_mv_at_tail90"] = share["kick"] / 1e-3
+        figures["en_mv_at_tail90"] = share["edge"] / 1e-3
+        if share["edge"] > 0:
+            figures["kick_over_en"] = share["kick"] / share["edge"]
+        else:
+            figures["kick_over_en"] = "undefined, the en edge leaves nothing"
+        figures["kick_least_mv"] = share["kick_least"] / 1e-3
+    figures.update({
+        "ripple40_mv": max(start["ripple"] for start in starts.values()) / 1e-3,
+        "itail_ma": slower["itail"] / 1e-3,
+        "standby_ma": max(start["standby"] for start in starts.values()) / 1e-3,
+        "vc_h1_mv": slower["swing"][1] / 1e-3,
+        "vc_h3_mv": slower["swing"][3] / 1e-3,
+    })
+    if all("vce" in start for start in starts.values()):
+        figures["vce_min_v"] = min(start["vce"]["vce_min_v"] for start in starts.values())
+        figures["vce_peak_v"] = max(start["vce"]["vce_peak_v"] for start in starts.values())
     return figures
 
 
@@ -464,17 +562,20 @@ def main(argv):
     bench = argv[1]
     try:
         folder = run_folder()
-        waves = measure.read_wrdata(os.path.join(folder, f"{bench}.txt"))
         if bench == "startup":
-            figures = startup_figures(waves, t_en=T_EN)
-        elif bench == "chain":
-            figures = chain_figures(waves, supply_volts(), t_en=T_EN)
-        elif bench == "quiet":
-            figures = quiet_figures(waves)
+            positive, negative = (measure.read_wrdata(os.path.join(folder, f"startup_{sign}.txt"))
+                                  for sign in ("pos", "neg"))
+            figures = startup_figures(positive, negative, t_en=T_EN)
         else:
-            timing = system_timing(logic_constants())
-            figures = system_figures(waves, supply_volts(), t_done_expected=timing["t_done_limit"],
-                                     decision_clock=timing["decision_clock"])
+            waves = measure.read_wrdata(os.path.join(folder, f"{bench}.txt"))
+            if bench == "chain":
+                figures = chain_figures(waves, supply_volts(), t_en=T_EN)
+            elif bench == "quiet":
+                figures = quiet_figures(waves)
+            else:
+                timing = system_timing(logic_constants())
+                figures = system_figures(waves, supply_volts(), t_done_expected=timing["t_done_limit"],
+                                         decision_clock=timing["decision_clock"])
     except MeasureError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1

@@ -34,51 +34,159 @@ def chain_waves(a1=0.010, a3=0.45, vce=None):
 
 # STARTUP
 
-def startup_waves(t_tail=1.0e-9, kick=0.5e-3, grow=0.4e-9):
-    """Tail step at t_tail, collector envelope kick * exp((t - t_tail) / grow) up to 0.4 V."""
-    t = record(stop=8e-9)
-    w = 2 * np.pi * F0
-    envelope = np.minimum(kick * np.exp((t - t_tail) / grow), 0.4)
+KICK = 0.3e-3     # the kick's share of the collector start at t_tail
+EDGE = -0.1e-3    # the en edge's part, in phase with the kick
+
+
+def startup_waves(kick=KICK, edge=EDGE, t_tail=1.0e-9, grow=0.4e-9, f0=F0, stop=8e-9, step=0.25e-12):
+    """One polarity: collector start kick + edge growing as exp((t - t_tail) / grow), up to 0.4 V.
+
+    The dummies give up their 5.2 mA linearly and reach 90% at t_tail.
+    """
+    t = record(stop=stop, step=step)
+    w = 2 * np.pi * f0
+    envelope = np.clip((edge + kick) * np.exp((t - t_tail) / grow), -0.4, 0.4)
+    steered = np.clip(0.9 * (t - post.T_EN) / (t_tail - post.T_EN), 0, 1)
     return {
         "time": t,
         "vb": 0.4 * envelope * np.sin(w * t),
         "vc": envelope * np.cos(w * t),
-        "itail": 5e-3 * np.clip(0.9 * (t - post.T_EN) / (t_tail - post.T_EN), 0, 1),
-        # 4.6 mA in standby, 5.2 mA once the pair has the tail
-        "iosc": np.where(t < post.T_EN, 4.6e-3, 5.2e-3),
+        "itail": 5e-3 * steered,
+        "idummies": 5.2e-3 * (1 - steered),
+        # 5.4 mA in standby, 5.0 mA once the pair has the tail
+        "isupply": np.where(t < post.T_EN, 5.4e-3, 5.0e-3),
         "ve": 0.33 + 0.02 * np.sin(2 * w * t),
         "vce_q1": 0.9 + 0.3 * np.sin(w * t),
         "vce_q2": 0.9 - 0.2 * np.sin(w * t),
     }
 
 
+def startup_pair(kick=KICK, edge=EDGE, **options):
+    return startup_waves(kick, edge, **options), startup_waves(-kick, edge, **options)
+
+
+def grown(amplitude, grow=0.4e-9):
+    """Envelope read half a period after the moment it equals amplitude."""
+    return abs(amplitude) * np.exp(0.5 / (F0 * grow))
+
+
+def assert_t90(value_ns, amplitude, t_tail=1.0e-9, grow=0.4e-9):
+    """The envelope reaches 0.36 V within the envelope window that the figure closes."""
+    expected = t_tail + grow * np.log(0.36 / abs(amplitude)) - post.T_EN
+    assert 0 <= value_ns * 1e-9 - expected <= 1.6 / F0
+
+
 def test_startup_known_answer():
-    figures = post.startup_figures(startup_waves(), t_en=post.T_EN)
+    figures = post.startup_figures(*startup_pair(), t_en=post.T_EN)
     assert figures["f_osc_ghz"] == pytest.approx(F0 / 1e9, rel=1e-4)
     assert figures["tail90_ns"] == pytest.approx(0.9, abs=0.01)
-    assert figures["kick_mv_at_tail90"] == pytest.approx(0.5 * np.exp(0.5 / (F0 * 0.4e-9)), rel=0.03)
-    # envelope reaches 0.36 V at t_tail + grow * ln(720), then within one period
-    expected = 1.0 + 0.4 * np.log(720) - 0.1
-    assert figures["t90_ns"] == pytest.approx(expected, abs=1e9 / F0 * 1.01)
-    assert figures["kick_least_mv"] == pytest.approx(0.5 * np.exp(-0.9 / 0.4), rel=0.1)
+    assert figures["kick_mv_at_tail90"] == pytest.approx(grown(KICK) / 1e-3, rel=0.03)
+    assert figures["en_mv_at_tail90"] == pytest.approx(grown(EDGE) / 1e-3, rel=0.03)
+    assert figures["kick_over_en"] == pytest.approx(3.0, rel=0.01)
+    # the positive kick starts from 0.2 mV, the negative from 0.4 mV
+    assert_t90(figures["t90_pos_ns"], KICK + EDGE)
+    assert_t90(figures["t90_neg_ns"], KICK - EDGE)
+    assert figures["t90_ns"] == figures["t90_pos_ns"]
+    # the share only grows, so its least envelope is the one in the first period after en
+    assert figures["kick_least_mv"] == pytest.approx(KICK * np.exp(-(0.9e-9 - 1 / F0) / 0.4e-9) / 1e-3,
+                                                     rel=0.03)
     assert figures["ripple40_mv"] == pytest.approx(20.0, rel=0.01)
     assert figures["itail_ma"] == pytest.approx(5.0, rel=1e-6)
-    assert figures["standby_ma"] == pytest.approx(4.6, rel=1e-6)
+    assert figures["standby_ma"] == pytest.approx(5.4, rel=1e-6)
     assert figures["vce_min_v"] == pytest.approx(0.6, abs=1e-3)
     assert figures["vce_peak_v"] == pytest.approx(1.2, abs=1e-3)
 
 
-def test_startup_kick_scales_with_the_kick():
-    small = post.startup_figures(startup_waves(kick=0.05e-3), t_en=post.T_EN)
-    large = post.startup_figures(startup_waves(kick=0.5e-3), t_en=post.T_EN)
+def test_startup_swapped_polarities_keep_the_share_and_the_edge():
+    positive, negative = startup_pair()
+    straight = post.startup_figures(positive, negative, t_en=post.T_EN)
+    swapped = post.startup_figures(negative, positive, t_en=post.T_EN)
+    for name in ("kick_mv_at_tail90", "en_mv_at_tail90", "t90_ns", "tail90_ns"):
+        assert swapped[name] == pytest.approx(straight[name], rel=1e-6)
+    assert swapped["t90_pos_ns"] == pytest.approx(straight["t90_neg_ns"], rel=1e-6)
+
+
+@pytest.mark.parametrize("kick, slower", [(KICK, "pos"), (-KICK, "neg")])
+def test_startup_keeps_the_slower_start(kick, slower):
+    figures = post.startup_figures(*startup_pair(kick=kick), t_en=post.T_EN)
+    faster = "neg" if slower == "pos" else "pos"
+    assert figures[f"t90_{slower}_ns"] > figures[f"t90_{faster}_ns"] + 0.2
+    assert figures["t90_ns"] == figures[f"t90_{slower}_ns"]
+    assert_t90(figures["t90_ns"], 0.2e-3)
+
+
+def test_startup_finds_the_share_trough_after_the_tail():
+    positive, negative = startup_pair()
+    t = positive["time"]
+    carrier = np.cos(2 * np.pi * F0 * t)
+    # the kick's share decays at 0.4 ns, then grows at 0.2 ns, with its trough near 1.31 ns
+    x = t - 1.4e-9
+    share = 0.2e-3 * (np.exp(-x / 0.4e-9) + np.exp(x / 0.2e-9))
+    edge = EDGE * np.exp((t - 1.0e-9) / 0.4e-9)
+    positive["vc"] = np.clip(edge + share, -0.4, 0.4) * carrier
+    negative["vc"] = np.clip(edge - share, -0.4, 0.4) * carrier
+    figures = post.startup_figures(positive, negative, t_en=post.T_EN)
+    trough = share[t > post.T_EN].min()
+    assert trough < 0.7 * share[np.searchsorted(t, 1.0e-9)]
+    assert figures["kick_least_mv"] == pytest.approx(trough / 1e-3, rel=0.03)
+    assert figures["kick_mv_at_tail90"] > figures["kick_least_mv"]
+
+
+def test_startup_share_scales_with_the_kick():
+    small = post.startup_figures(*startup_pair(kick=0.03e-3), t_en=post.T_EN)
+    large = post.startup_figures(*startup_pair(kick=0.3e-3), t_en=post.T_EN)
     assert large["kick_mv_at_tail90"] / small["kick_mv_at_tail90"] == pytest.approx(10, rel=0.02)
+    assert large["en_mv_at_tail90"] == pytest.approx(small["en_mv_at_tail90"], rel=1e-6)
+
+
+def test_startup_without_a_kick_reads_no_share():
+    figures = post.startup_figures(*startup_pair(kick=0.0), t_en=post.T_EN)
+    assert figures["kick_mv_at_tail90"] == 0.0
+    assert figures["kick_least_mv"] == 0.0
+    assert figures["en_mv_at_tail90"] == pytest.approx(grown(EDGE) / 1e-3, rel=0.03)
+
+
+def test_startup_without_an_edge_names_no_ratio():
+    figures = post.startup_figures(*startup_pair(edge=0.0), t_en=post.T_EN)
+    assert figures["en_mv_at_tail90"] == 0.0
+    assert isinstance(figures["kick_over_en"], str)
+
+
+def test_startup_reads_both_records_on_one_grid():
+    positive = startup_waves(KICK)
+    negative = startup_waves(-KICK, step=0.3e-12, stop=8e-9 + 0.1e-12)
+    figures = post.startup_figures(positive, negative, t_en=post.T_EN)
+    assert figures["kick_mv_at_tail90"] == pytest.approx(grown(KICK) / 1e-3, rel=0.03)
+    assert figures["en_mv_at_tail90"] == pytest.approx(grown(EDGE) / 1e-3, rel=0.03)
+
+
+def test_startup_takes_the_later_tail():
+    positive = startup_waves(KICK, t_tail=1.0e-9)
+    negative = startup_waves(-KICK, t_tail=1.2e-9)
+    for pair in ((positive, negative), (negative, positive)):
+        assert post.startup_figures(*pair, t_en=post.T_EN)["tail90_ns"] == pytest.approx(1.1, abs=0.01)
 
 
 def test_startup_late_tail_is_late():
-    early = post.startup_figures(startup_waves(t_tail=0.4e-9), t_en=post.T_EN)
-    late = post.startup_figures(startup_waves(t_tail=2.0e-9), t_en=post.T_EN)
+    early = post.startup_figures(*startup_pair(t_tail=0.4e-9), t_en=post.T_EN)
+    late = post.startup_figures(*startup_pair(t_tail=2.0e-9), t_en=post.T_EN)
     assert early["tail90_ns"] == pytest.approx(0.3, abs=0.01)
     assert late["tail90_ns"] == pytest.approx(1.9, abs=0.01)
+
+
+def test_tail90_known_crossing():
+    t = record(stop=1e-9)
+    dummies = 5e-3 * np.clip(1 - (t - 0.1e-9) / 0.2e-9, 0, 1)
+    assert post.tail90_time(t, dummies, 0.1e-9) == pytest.approx(0.28e-9, abs=0.01e-12)
+
+
+def test_tail90_ignores_the_inverter_spike():
+    t = record(stop=1e-9)
+    dummies = 5e-3 * np.clip(1 - (t - 0.15e-9) / 0.2e-9, 0, 1)
+    # the inverters draw 3 mA at the edge, then the current rings 30% below its falling line
+    dummies += 3e-3 * np.exp(-((t - 0.12e-9) / 5e-12) ** 2)
+    dummies -= 1.5e-3 * np.exp(-((t - 0.16e-9) / 5e-12) ** 2)
+    assert post.tail90_time(t, dummies, 0.1e-9) == pytest.approx(0.33e-9, abs=0.01e-12)
 
 
 def test_standby_is_read_before_en_only():
@@ -88,17 +196,42 @@ def test_standby_is_read_before_en_only():
     assert post.standby_current(t, current[::-1], 0.3e-9) == pytest.approx(7e-3, rel=1e-6)
 
 
-@pytest.mark.parametrize("broken", ["no_tail", "no_emitter", "dead", "noise", "tail_off",
-                                    "no_supply", "supply_reversed", "en_at_start"])
-def test_startup_fails_on_bad_records(broken):
-    waves = startup_waves()
+def test_startup_fails_when_the_polarities_disagree_in_frequency():
+    positive = startup_waves(KICK)
+    negative = startup_waves(-KICK, f0=F0 * 1.015)
+    with pytest.raises(MeasureError):
+        post.startup_figures(positive, negative, t_en=post.T_EN)
+
+
+def test_startup_leaves_out_the_share_beyond_the_linear_start(capsys):
+    figures = post.startup_figures(*startup_pair(kick=30e-3, edge=10e-3), t_en=post.T_EN)
+    assert "kick_mv_at_tail90" not in figures
+    assert "en_mv_at_tail90" not in figures
+    assert "linear" in capsys.readouterr().err
+    assert figures["f_osc_ghz"] == pytest.approx(F0 / 1e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("broken", ["no_tail", "no_emitter", "no_collectors", "dead", "noise",
+                                    "tail_off", "no_supply", "supply_reversed", "no_dummies",
+                                    "dummies_stay", "en_at_start", "shorter", "later_start",
+                                    "coarse"])
+@pytest.mark.parametrize("which", [0, 1])
+def test_startup_fails_on_bad_records(broken, which):
+    pair = list(startup_pair())
+    waves = pair[which]
     t_en = post.T_EN
     if broken == "no_tail":
         del waves["itail"]
+    elif broken == "no_collectors":
+        del waves["vc"]
     elif broken == "no_supply":
-        del waves["iosc"]
+        del waves["isupply"]
+    elif broken == "no_dummies":
+        del waves["idummies"]
     elif broken == "supply_reversed":
-        waves["iosc"] = -waves["iosc"]
+        waves["isupply"] = -waves["isupply"]
+    elif broken == "dummies_stay":
+        waves["idummies"] = np.full_like(waves["time"], 5.2e-3)
     elif broken == "en_at_start":
         t_en = 0.5e-12
     elif broken == "no_emitter":
@@ -107,10 +240,52 @@ def test_startup_fails_on_bad_records(broken):
         waves["vb"] = np.zeros_like(waves["time"])
     elif broken == "noise":
         waves["vb"] = 1e-14 * np.sin(2 * np.pi * 41e9 * waves["time"])
+    elif broken == "shorter":
+        pair[which] = post.record_until(waves, 6e-9)
+    elif broken == "later_start":
+        pair[which] = {name: values[1:] for name, values in waves.items()}
+    elif broken == "coarse":
+        pair[which] = {name: values[::40] for name, values in waves.items()}
     else:
         waves["itail"] = np.zeros_like(waves["time"])
     with pytest.raises(MeasureError):
-        post.startup_figures(waves, t_en=t_en)
+        post.startup_figures(*pair, t_en=t_en)
+
+
+def write_startup(folder, records):
+    for sign, waves in records.items():
+        names = list(waves)
+        rows = np.column_stack([waves[name] for name in names])
+        np.savetxt(folder / f"startup_{sign}.txt", rows, header=" ".join(names), comments="")
+
+
+def run_startup(folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return post.main(["post", "startup"])
+
+
+def test_startup_command_prints_both_polarities(tmp_path, monkeypatch, capsys):
+    positive, negative = startup_pair()
+    write_startup(tmp_path, {"pos": positive, "neg": negative})
+    assert run_startup(tmp_path, monkeypatch) == 0
+    printed = capsys.readouterr().out
+    for name in ("t90_ns", "t90_pos_ns", "t90_neg_ns", "tail90_ns", "kick_mv_at_tail90",
+                 "en_mv_at_tail90", "kick_over_en"):
+        assert f"\n{name} = " in "\n" + printed
+
+
+@pytest.mark.parametrize("damage", ["no_second", "garbled", "no_column"])
+def test_startup_command_fails_on_bad_files(damage, tmp_path, monkeypatch):
+    positive, negative = startup_pair()
+    records = {"pos": positive, "neg": negative}
+    if damage == "no_second":
+        del records["neg"]
+    elif damage == "no_column":
+        del negative["vc"]
+    write_startup(tmp_path, records)
+    if damage == "garbled":
+        (tmp_path / "startup_neg.txt").write_text(open(f"{CASES}/wrdata_garbled.txt").read())
+    assert run_startup(tmp_path, monkeypatch) == 1
 
 
 # CHAIN
