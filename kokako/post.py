@@ -142,7 +142,8 @@ def kick_share(t, vc_pos, vc_neg, t_en, t_tail90, period):
         raise MeasureError("the record ends before the pair's 90% time")
     least = math.inf
     for when in times:
-        if when > t_tail90 and max(envelope_at(t, vc, when, period) for vc in (vc_pos, vc_neg)) > LINEAR_LIMIT:
+        swing = max(envelope_at(t, vc, when, period) for vc in (vc_pos, vc_neg))
+        if when > t_tail90 and swing > LINEAR_LIMIT:
             break
         least = min(least, envelope_at(t, share, when, period))
     return {
