@@ -38,7 +38,8 @@ Xquad lop lon 0 mixer_quad
 Xdiv bp bn vcc 0 divider_input
 
 * KICK
-* +-16 uA for 10 ps into the collectors at enable, about 1 mV differential
+* +-16 uA for 10 ps into the collectors at enable, about 1 mV differential. The second
+* transient reverses both sources.
 Ikp 0 cp pulse(0 16u 0.1n 1p 1p 10p 1)
 Ikn cn 0 pulse(0 16u 0.1n 1p 1p 10p 1)
 
