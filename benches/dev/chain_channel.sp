@@ -1,10 +1,13 @@
-chain development bench: buffer, driver and quad at code 0, 58 GHz channel
+chain development bench: buffer, driver and quad at one gain code and output channel
+* set code (0 to 7) and f_out (58.32e9, 60.48e9 or 62.64e9) here or with --at code=0 --at f_out=58.32e9
 .include spice/transformer.spice
 .include spice/buffer.spice
 .include spice/driver.spice
 .include benches/loads/mixer_quad.spice
 
-.param f1=19.44e9 a1=0.30 a3=0.12 code=0 rsrc=20
+.param code=7 f_out=60.48e9
+.param f1={f_out/3} a1=0.30 a3=0.12 rsrc=20
+.csparam f1={f_out/3}
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
 
 * SUPPLIES
@@ -54,7 +57,6 @@ xquad lop lon 0 mixer_quad
 
 .control
 set num_threads=1
-let f1 = 19.44e9
 let tper = 1/f1
 let tstart = 0.6n
 let tstop = tstart + 24*tper
