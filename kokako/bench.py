@@ -23,8 +23,10 @@ KIT_CELLS = (
 )
 PROBE_MARKERS = ("$VCE_NODES", "$VCE_LETS", "$VCE_NAMES")
 
-# ngspice can exit 0 after a failed run, so its log decides too
-FAILURE = re.compile(r"^\s*error|error:|simulation interrupted|simulation\(s\) aborted|timestep too small",
+# ngspice can exit 0 after a failed run, so its log decides too. A d_cosim model whose
+# logic did not load only warns, and the run goes on with the logic dead.
+FAILURE = re.compile(r"^\s*error|error:|simulation interrupted|simulation\(s\) aborted|timestep too small"
+                     r"|unable to open input file|mismatched xspice/co-simulator \w+ counts",
                      re.IGNORECASE | re.MULTILINE)
 
 
@@ -162,7 +164,54 @@ def fill_markers(body, values, source):
     return body
 
 
+# CO-SIMULATION INPUTS
+
+def cosim_files(text):
+    """Every file named in the sim_args of a d_cosim model in a deck."""
+    files = []
+    for line in logical_lines(text):
+        if not re.match(r"\s*\.model\s+\S+\s+d_cosim\b", line, re.IGNORECASE):
+            continue
+        match = re.search(r"\bsim_args\s*=\s*(\[[^\]]*\]|\S+)", line, re.IGNORECASE)
+        if not match:
+            raise MeasureError(f"d_cosim model without sim_args: {line.strip()}")
+        names = re.findall(r'"([^"]*)"|([^\s"\[\]]+)', match.group(1))
+        names = [quoted or bare for quoted, bare in names]
+        if not names or not all(names):
+            raise MeasureError(f"d_cosim model with unreadable sim_args: {line.strip()}")
+        files += names
+    return files
+
+
+def logical_lines(text):
+    """Deck lines with their + continuations joined and comment lines left out."""
+    lines = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def check_cosim_files(folder, deck):
+    """Fail before ngspice starts if a d_cosim model names a file that is not there."""
+    try:
+        with open(os.path.join(folder, deck)) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{deck}: {error.strerror}") from error
+    missing = [name for name in cosim_files(text) if not os.path.isfile(os.path.join(folder, name))]
+    if missing:
+        raise MeasureError(f"{deck}: no such d_cosim input: {', '.join(missing)}")
+
+
+# NGSPICE
+
 def run_ngspice(folder, deck, log):
+    check_cosim_files(folder, deck)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(folder, log), "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,

@@ -108,6 +108,8 @@ def test_write_deck_without_probes_keeps_markers(tmp_path):
     "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09",
     "simulation interrupted",
     "ngspice.c: simulation(s) aborted",
+    "build/cal_sar.vvp: Unable to open input file.",
+    "Instance: acal   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.",
 ])
 def test_log_failure_finds_each_kind(line):
     text = f"Circuit: deck\nDoing analysis at TEMP = 27\n{line}\nTotal analysis time = 3\n"
@@ -131,6 +133,62 @@ def test_write_deck_refuses_a_missing_marker(tmp_path):
     with pytest.raises(MeasureError):
         bench.write_deck(tmp_path / "marked.sp", f"{CASES}/probe_deck.sp", ENV, {"bank": 0, "vtune": 0},
                          markers={"$TSTOP": "32n"})
+
+
+def test_log_failure_finds_lost_logic():
+    with open(f"{CASES}/cosim_missing_vvp.log") as handle:
+        assert bench.log_failure(handle.read()) == "Unable to open input file"
+
+
+# CO-SIMULATION INPUTS
+
+def cosim_deck(folder, logic):
+    with open(f"{CASES}/cosim_deck.sp") as handle:
+        text = handle.read().replace("$LOGIC", logic)
+    (folder / "logic.sp").write_text(text)
+    return "logic.sp"
+
+
+def test_cosim_files_known_answer():
+    with open("benches/system.sp") as handle:
+        text = handle.read().replace("$ROOT", "/project")
+    assert bench.cosim_files(text) == ["/project/build/cal_sar.vvp"]
+
+
+def test_cosim_files_join_continuations_and_skip_comments(tmp_path):
+    deck = cosim_deck(tmp_path, "build/cal_sar.vvp")
+    assert bench.cosim_files((tmp_path / deck).read_text()) == ["build/cal_sar.vvp"]
+
+
+@pytest.mark.parametrize("model", [
+    '.model cal_sar d_cosim simulation="ivlng" delay=50p',
+    '.model cal_sar d_cosim simulation="ivlng" sim_args=[] delay=50p',
+    '.model cal_sar d_cosim simulation="ivlng" sim_args=[""] delay=50p',
+])
+def test_cosim_files_refuse_garbled_sim_args(model):
+    with pytest.raises(MeasureError):
+        bench.cosim_files(f"title\n{model}\n.end\n")
+
+
+def test_missing_logic_fails_before_ngspice(tmp_path, monkeypatch):
+    started = []
+    monkeypatch.setattr(bench.subprocess, "run", lambda *args, **kwargs: started.append(args))
+    deck = cosim_deck(tmp_path, "build/cal_sar.vvp")
+    with pytest.raises(MeasureError, match="build/cal_sar.vvp"):
+        bench.run_ngspice(str(tmp_path), deck, "logic.log")
+    assert not started
+
+
+def test_present_logic_passes(tmp_path):
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "cal_sar.vvp").write_text("#! vvp\n")
+    bench.check_cosim_files(str(tmp_path), cosim_deck(tmp_path, "build/cal_sar.vvp"))
+    bench.check_cosim_files(str(tmp_path), cosim_deck(tmp_path, str(tmp_path / "build" / "cal_sar.vvp")))
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        bench.check_cosim_files(str(tmp_path), "none.sp")
 
 
 # KICKS
