@@ -46,7 +46,7 @@ tank: layout
 
 # BAND EDGES
 # bank and vtune that put the output on 58.32 and 62.64 GHz at each corner
-band-edges:
+band-edges: layout
 	signoff sim benches/edges.toml tune --corner tt,slow_cold,fast_hot --samples 0 -j 3
 
 # CROSSED CORNERS
@@ -54,7 +54,7 @@ band-edges:
 # The edges bench adds each crossing's band-edge settings, which chain and chain_high then use.
 CROSSED := ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 
-crossed-corners:
+crossed-corners: layout
 	signoff sim benches/crossed.toml edges startup stability quiet detector --corner $(CROSSED) --samples 0 -j 5 \
 		--out build/signoff/crossed
 	signoff sim benches/crossed.toml chain chain_high --corner $(CROSSED) --samples 0 -j 5 \
@@ -64,7 +64,7 @@ crossed-corners:
 unit: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
