@@ -450,11 +450,10 @@ netlist and the schematic outside the repository.
 - The tank equations (tank/tank.toml) still hold the 250 pH design. The 226 pH comes from these runs
   on the extracted core.
 
-Open after the drawing: at fast_hot, bank 0, the pair's current passes 90% of its final value only
-1.39 ns after en (startup bench, CI run at 6c0f118), against 0.10 ns at tt and the 0.3 ns that R9 of
-the design review asks. The oscillation has grown by then, so startup_kick reads 299.7 mV there. The
-collector swing stays at 0.27 mV or more between en and that moment, so the start still grows from
-the kick. Not investigated yet.
+After the drawing, at fast_hot, bank 0, the pair's current passed 90% of its final value only
+1.39 ns after en (startup bench, CI run at 6c0f118), because that mark was read on the pair's own
+current, which the oscillation raises. The mark is now read on the dummies' current (Symmetric core,
+below).
 
 Other changes that the drawing made:
 
@@ -465,6 +464,145 @@ Other changes that the drawing made:
   which is now drawn, so that a slip in its schematic line no longer reaches the benches, to the
   secondary inductance of the tank, entered at twice its value. A slip of ten there stopped the
   oscillation, which the fault check reports as an error, not a catch.
+
+## Symmetric core
+
+### The start came from the en edge
+
+With the kick removed, the first drawing still started in 1.65 to 3.32 ns at every locked corner,
+and startup_kick read 0.106 to 0.253 mV, so the row passed with no kick at all. The schematic core
+with a 0.01 mV kick left 0.0015 to 0.0036 mV at the same moment. The cause was the drawing. At en the
+pair's current rises from about 0.5 to 5 mA within 0.1 ns, so the collectors' and the bases' common
+mode ring, and any capacitance that differs between the two halves turns that into a differential
+start.
+
+We found the share of each cause by editing copies of the extracted netlist outside the repository
+and running the startup deck with the kick removed (tt, bank 0, envelope of the differential
+collector voltage at the pair's 90% time).
+
+| Netlist | Start without kick (mV) |
+|---|---|
+| First drawing as extracted | 0.254 |
+| Every wire capacitance averaged with its mirror image | 0.126 |
+| Every switch's drain and source junctions made equal | 0.135 |
+| Both | 0.000007 |
+| Mirrored drawing, below, as extracted | 0.0078 |
+
+- The bank lines reached the bases unequally. Each secondary bit's gate line ran on Metal4 from the
+  left edge under the bp sheet, and the trunks ran down the left edge only, so b0 to b3 coupled 1.45
+  to 2.29 fF into bp against 0.01 to 0.85 fF into bn.
+- The fixed base capacitor's crossing put bn's bar at the top of the bank block and bp's at the
+  bottom beside the bit-3 units, so bp carried 4.3 fF more to the s3 nodes and the dbase bar
+  coupled more into bn.
+- Every differential switch with an even finger count has one more source stripe than drain
+  stripes, so one side of the switch carried 0.72 um2 (primary) or 1.46 um2 (secondary) more
+  junction than the other.
+
+The drawing is now mirrored about the axis. The bank lines run under each row to both edges, the
+trunks, their stubs and the lines above the primary bank are drawn on both sides, each primary gate
+bar leaves to a track on each side, and dbase comes down both edges to the dummies' bases. The fixed
+capacitor's plates both rise into one Metal5 band and cross the axis in a second band, twisting at
+the axis where bn drops to Metal4 under bp for 3 um. Every differential switch has an odd finger
+count (3, 5, 11 and 23 on the primary, 11, 23, 47 and 95 on the secondary), with its finger width
+moved by less than 0.2% of the total width. The core grows from 110 to 120 um wide.
+
+The taller secondary fingers moved the bank block's bottom row 0.8 um down, onto the tail block's top
+row (Metal1 to Metal3 spacing errors in DRC). The tail block moved down by 1 um.
+
+Extracted coupling (fF) of each line that swings at en and of the bank lines into the bases and
+collectors, before and after (Magic's extraction of the drawn core, make layout):
+
+| Line | bp | bn | cp | cn | bp, mirrored | bn, mirrored | cp, mirrored | cn, mirrored |
+|---|---|---|---|---|---|---|---|---|
+| en, enb, enbuf | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| dbase | 1.457 | 1.634 | 0 | 0 | 1.528 | 1.534 | 0 | 0 |
+| emitter | 14.840 | 15.031 | 4.881 | 4.881 | 14.872 | 14.900 | 4.881 | 4.881 |
+| tail_drain | 0.039 | 0.039 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ntail | 0.105 | 0 | 0 | 0 | 0.105 | 0.105 | 0 | 0 |
+| b0 | 1.455 | 0.007 | 0 | 0.025 | 1.442 | 1.442 | 0.025 | 0.025 |
+| b1 | 2.287 | 0.264 | 0 | 0 | 2.286 | 2.286 | 0 | 0 |
+| b2 | 1.831 | 0.456 | 0 | 0 | 1.829 | 1.829 | 0 | 0 |
+| b3 | 1.631 | 0.854 | 0 | 0 | 1.629 | 1.629 | 0 | 0 |
+| vtune | 21.020 | 20.523 | 0 | 0 | 21.023 | 21.023 | 0 | 0 |
+| vss | 37.894 | 38.337 | 5.515 | 5.518 | 32.745 | 32.944 | 5.498 | 5.519 |
+
+The steering inverters stay at the top left, where they couple nothing into the bases or the
+collectors. Inside each switch row the bank line still couples more into the node on the upper strap
+band (for example b3 to p3a 4.4 fF against 7.3 fF to p3b), and vss correspondingly more into the
+other, because the split strap vias put the two nodes on different bands. The sum of the two, both
+of them AC ground, differs by less than 1.1 fF on every bank node.
+
+### Both kick polarities
+
+The startup bench runs the kick in both polarities in one deck, a reset between the two transients.
+While the start is small it is linear, so half the difference of the two differential collector
+waveforms is the kick's own response and half their sum is what the en edge puts there.
+startup_kick reads the envelope of the kick's share at the pair's 90% time, and startup_time keeps
+the slower start. The bench prints the en edge's part beside it (en_mv_at_tail90). A second transient
+without the reset crashed ngspice, and an alter before the reset was undone by it.
+
+The pair's 90% time is read on the dummies' current (the core's vcc port), as the time at which
+they have given up 90% of their standby current. The oscillation cannot move it, and the inverters'
+switching current only delays the crossing. At fast_hot, bank 0, it is 0.118 ns, where the pair's own
+current gave 1.39 ns. At ss_bcs_hot, where the pair carried 3.0 mA 0.2 ns after en, the dummies have
+given up 90% at 0.194 ns. The tail's drain and ntail were therefore not held stiffer.
+
+Startup bench on the mirrored core (`signoff sim signoff/kokako.toml startup --corner
+tt,slow_cold,fast_hot --samples 0 --at bank=0,15`, before the run of the band edges):
+
+| Corner, bank | t90 (ns) | Pair at 90% (ns) | Kick's share (mV) | en edge's part (mV) |
+|---|---|---|---|---|
+| tt, 0 | 1.675 | 0.143 | 0.227 | 0.0060 |
+| tt, 15 | 2.405 | 0.138 | 0.143 | 0.0102 |
+| slow_cold, 0 | 1.457 | 0.192 | 0.278 | 0.0042 |
+| slow_cold, 15 | 2.121 | 0.185 | 0.159 | 0.0060 |
+| fast_hot, 0 | 1.957 | 0.118 | 0.245 | 0.0071 |
+| fast_hot, 15 | 2.750 | 0.112 | 0.202 | 0.0130 |
+
+The same runs with the kick removed (a copy of the deck with both sources at 0, outside the
+repository): startup_kick reads 0 mV at every corner and bank end and fails, and the oscillator
+starts later, in 2.218, 3.154, 1.974, 3.015, 2.479 and 3.366 ns in the order of the table, from the
+en edge's 4 to 13 uV.
+
+On the first drawing the same bench read an en edge's part of 0.094 to 0.262 mV, as large as the
+kick's share at tt and fast_hot, bank 0.
+
+### The core's own configuration
+
+signoff/osc_core.toml listed the transformer, the inductor, the bias network, the buffer and the
+driver as cells, so signoff judged third_harmonic there on the schematic ("transformer, inductor,
+bias, buffer, driver has no layout yet", CI run at 2ac48e1). The core is now the configuration's only
+cell, the windings come in through its [spice] include, and the tune bench includes the bias
+network, the buffer and the driver itself (`--fixtures`). `signoff sim signoff/osc_core.toml tune
+--corner tt` then read 31.99% "met" on the extracted netlists (first drawing).
+
+### The tank script against the built tank
+
+tank/tank.toml still holds the 250 pH design, while osc.spice builds 226 pH. The check mode of
+tank/tank.py (make tank) reads the windings from osc.spice and the capacitances at bank 8, vtune at
+VCC/2, from an AC run of the extracted core with the bias network, the buffer and the driver, and
+solves nothing. On the first drawing it failed: the primary's own resonance with the built
+capacitance is 47.43 GHz, 2.51% above the 46.24 GHz that osc.spice used to set Q = 10. That figure
+was the 250 pH design's resonance, and it stayed when the primary was trimmed to 226 pH. fp and fs in osc.spice are now
+the built windings' resonances (47.43 and 21.31 GHz), so Q = 10 holds where each winding resonates.
+
+The primary's differential capacitance moves with frequency, from 56.6 fF at the lower resonance to
+52.0 fF at the upper one, because the buffer's input network resonates near 35 to 38 GHz. The check
+takes each winding's capacitance at its own resonance.
+
+### Fresh clone
+
+- `make sim-tt` on a fresh clone stopped with "there is no file build/pex/osc_core.spice", because it
+  did not build the layout. sim-tt, signoff, band-edges and crossed-corners now depend on it.
+- With build/cal_sar.vvp missing, ngspice ran the system deck to its end with the logic dead, and the
+  bench failed later with "never rises through 0.55". The bench now checks every file that a d_cosim
+  model names before it starts ngspice, and treats "Unable to open input file" and the co-simulator's
+  count mismatch as failures.
+- The tank test skipped its ngspice test where ngspice was missing. It now fails there.
+- The dev decks that include spice/osc.spice (buffer_tran, osc_nokick, osc_steer, osc_tran) stop
+  under `signoff sim` with "unknown subckt inductor", because the tail inductor is not among the cells
+  that signoff copies for them. Not mended. The six chain decks that differed in two numbers and the
+  dev decks that no note cites were removed.
 
 ## Run time
 
