@@ -146,7 +146,62 @@ below keeps the failing case, its severity, the fix, and the run or test that co
        the emitter strap. Its extracted wiring, about 10 fF a side to ground and the emitter, replaces
        the fixed primary capacitor, which is removed. The base wiring comes out of the fixed secondary
        capacitor, and the primary inductance is trimmed from 250 to 226 pH (Drawn core, design notes).
-     - third_harmonic on the extracted core at every corner: 31.99, 29.87 and 28.58% at tt, slow_cold
-       and fast_hot in the CI run at 6c0f118. The core's own configuration of kind analog reads the same
-       figures but counts them as schematic while the tank is lumped, and the row stands in the
-       pending list.
+     - third_harmonic on the extracted core at every corner, in both configurations (31.99, 29.87 and
+       28.58% at tt, slow_cold and fast_hot in the CI run at 6c0f118, on the first drawing).
+   * - R15
+     - With the kick removed, the first drawing started in 1.65 to 3.32 ns at every locked corner and
+       startup_kick read 0.106 to 0.253 mV, so the row passed without a kick. The bank lines coupled
+       1.45 to 2.29 fF into bp against 0.01 to 0.85 fF into bn, and the en edge turned the core's
+       asymmetry into 0.1 to 0.25 mV of differential start.
+     - high
+     - The core is drawn mirrored about the axis: bank lines, trunks and the dbase route on both sides,
+       a twisted crossing for the fixed base capacitor, and odd finger counts on every differential
+       switch so that both of its nodes carry the same junction. The startup bench runs the kick in
+       both polarities. startup_kick reads the kick's own share (half the difference of the two
+       collector waveforms) and startup_time the slower start (Symmetric core, design notes).
+     - startup at every corner, both bank ends and both polarities, with the en edge's part printed
+       beside the kick's share; a recorded run with the kick removed, in which startup_kick reads 0 mV
+       at every corner; the extracted coupling of each line into bp, bn, cp and cn in the design notes.
+   * - R16
+     - At fast_hot, bank 0, the pair's current crossed 90% of its mean over the last ns only 1.39 ns
+       after en, when the oscillation had grown to 300 mV, so startup_kick read the grown swing.
+     - medium
+     - The pair's 90% time is read on the dummies' current, as the moment they have given up 90% of
+       their standby current, which the oscillation cannot move. A project row, startup_tail, holds it
+       at 0.3 ns or less.
+     - startup_tail at every corner and both bank ends, and at the five crossings (make
+       crossed-corners).
+   * - R19
+     - signoff/osc_core.toml listed the transformer, inductor, bias network, buffer and driver as cells,
+       so signoff judged third_harmonic there on the schematic.
+     - medium
+     - The core is the configuration's only cell. The windings come in through [spice] include, and
+       the tune bench includes the bias network, buffer and driver as its fixtures.
+     - signoff run signoff/osc_core.toml, with third_harmonic met on the extracted core.
+   * - R20
+     - tank/tank.toml held 250 pH while osc.spice simulates 226 pH, so make tank checked a tank that is
+       not built. On a fresh clone make sim-tt stopped for want of the extracted core. With the logic's
+       build missing, the system bench ran on with a dead co-simulation and failed later on an
+       unrelated figure.
+     - medium
+     - make tank runs the check of the built tank (R25). sim-tt, signoff, band-edges and
+       crossed-corners build the layout first. The bench checks every file a d_cosim model names before
+       it starts ngspice, and fails on ngspice's lines for a lost co-simulation.
+     - make tank in CI; unit tests of the missing-logic check and of its log lines.
+   * - R24
+     - At ss_bcs_hot the pair carried 3.0 mA 0.2 ns after en and 3.7 mA at 0.6 ns, and the emitter node
+       falls by the dummies' base step less one vbb drop at en.
+     - medium
+     - Read the 90% time on the dummies' current (R16). On it the steered fraction reaches 90% within
+       0.11 to 0.20 ns at every locked corner and crossing, so the tail drain and ntail were not held
+       stiffer.
+     - startup_tail at every corner, and the startup bench at the crossings.
+   * - R25
+     - The design step of the tank script solves ls and every capacitance from lp, so fed 226 pH it
+       designed a tank that nobody built, and its fp and fs were the 250 pH design's resonances.
+     - medium
+     - A check mode reads lp, ls, k, fp and fs from osc.spice and the capacitances at bank 8 from an AC
+       run of the extracted core with its buffer, solves nothing, and fails if fp or fs is more than 1%
+       off the built windings' own resonances. It failed at fp (2.51%), and fp and fs in osc.spice are
+       now the built windings' resonances.
+     - make tank in CI.

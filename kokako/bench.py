@@ -169,7 +169,7 @@ def fill_markers(body, values, source):
 def cosim_files(text):
     """Every file named in the sim_args of a d_cosim model in a deck."""
     files = []
-    for line in logical_lines(text):
+    for line in netlist.logical_lines(text, lower=False):
         if not re.match(r"\s*\.model\s+\S+\s+d_cosim\b", line, re.IGNORECASE):
             continue
         match = re.search(r"\bsim_args\s*=\s*(\[[^\]]*\]|\S+)", line, re.IGNORECASE)
@@ -181,19 +181,6 @@ def cosim_files(text):
             raise MeasureError(f"d_cosim model with unreadable sim_args: {line.strip()}")
         files += names
     return files
-
-
-def logical_lines(text):
-    """Deck lines with their + continuations joined and comment lines left out."""
-    lines = []
-    for line in text.splitlines():
-        if line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def check_cosim_files(folder, deck):

@@ -5,8 +5,8 @@ import re
 from kokako.measure import MeasureError
 
 
-def logical_lines(text):
-    """Lines with continuations joined, comments and blank lines dropped, lower case."""
+def logical_lines(text, lower=True):
+    """Lines with continuations joined, comments and blank lines dropped, lower case unless told."""
     lines = []
     for raw in text.splitlines():
         line = raw.split("$ ")[0].split(";")[0].rstrip()
@@ -18,7 +18,7 @@ def logical_lines(text):
             lines[-1] += " " + line.lstrip()[1:]
         else:
             lines.append(line.strip())
-    return [line.lower() for line in lines]
+    return [line.lower() for line in lines] if lower else lines
 
 
 def _instance(line):

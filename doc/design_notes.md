@@ -599,10 +599,10 @@ takes each winding's capacitance at its own resonance.
   model names before it starts ngspice, and treats "Unable to open input file" and the co-simulator's
   count mismatch as failures.
 - The tank test skipped its ngspice test where ngspice was missing. It now fails there.
-- The dev decks that include spice/osc.spice (buffer_tran, osc_nokick, osc_steer, osc_tran) stop
-  under `signoff sim` with "unknown subckt inductor", because the tail inductor is not among the cells
-  that signoff copies for them. Not mended. The six chain decks that differed in two numbers and the
-  dev decks that no note cites were removed.
+- The six chain dev decks that differed in two numbers, and the dev decks that no note cites, were
+  removed. The dev decks that include spice/osc.spice run as benches of a configuration that
+  includes signoff/kokako.toml, whose inductor cell gives the tail inductor its subcircuit; one that
+  lists only their blocks stops with "unknown subckt inductor".
 
 ## Run time
 
