@@ -36,8 +36,14 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
         raise MeasureError(f"{path}: the scale column does not increase")
+    # After a breakpoint ngspice restarts with steps below the digits that wrdata prints, so a few
+    # rows print the same time. The last of them is kept.
+    data = data[np.append(steps > 0, True)]
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than two distinct times")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

@@ -30,6 +30,21 @@ def test_read_wrdata_known_columns(tmp_path):
     assert waves["v(bn)"][2] == -3.0
 
 
+def test_read_wrdata_keeps_the_last_row_of_a_printed_time(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("time v(bp)\n0 1\n2e-08 2\n2e-08 3\n2e-08 4\n3e-08 5\n")
+    waves = measure.read_wrdata(path)
+    assert list(waves["time"]) == [0, 2e-08, 3e-08]
+    assert list(waves["v(bp)"]) == [1, 4, 5]
+
+
+def test_read_wrdata_rejects_a_single_distinct_time(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("time v(bp)\n1e-9 1\n1e-9 2\n1e-9 3\n")
+    with pytest.raises(MeasureError, match="distinct"):
+        measure.read_wrdata(path)
+
+
 @pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_no_header.txt",
                                   "wrdata_ragged.txt", "wrdata_time_backwards.txt",
                                   "no_such_file.txt"])
