@@ -32,14 +32,17 @@ The IP runs from one supply, VCC, of 1.1 to 1.3 V, from -40 to 105 C.
 
 ## Layout
 
-The oscillator core is drawn in Magic by layout/osc_core.tcl from the kit's generators, with the
-pair beside the differential axis, the primary bank on the collectors' TopMetal1 sheets, the secondary
-bank, fixed base capacitor and varactors below, and the tail with its segments and 2 pF bypass at the
-bottom. `make layout` builds it under build/, runs Magic's extraction and folds equal fingers into m,
-and every bench simulates that extracted core. The transformer and the tail inductor stay lumped
-models outside the core, and the other blocks are not drawn.
+The oscillator core is drawn in Magic by layout/osc_core.tcl from the kit's generators, mirrored about
+the differential axis. The pair sits beside the axis with the dummies outboard, the primary units in
+one row on each collector's TopMetal1 sheet with the switches in rows above, the secondary bank, fixed
+base capacitor and varactors below, and the tail with its segments and 2 pF bypass at the bottom. The
+bank lines, their trunks and the dummies' base line are drawn on both sides, so the en edge leaves
+4 to 13 uV of differential start on the tank against the kick's 0.14 to 0.28 mV (Symmetric core,
+design notes). `make layout` builds it under build/, runs Magic's extraction and folds equal fingers
+into m, and every bench simulates that extracted core. The transformer and the tail inductor stay
+lumped models outside the core, and the other blocks are not drawn.
 
-![Oscillator core layout, 110 x 293 um](doc/osc_core_layout.png)
+![Oscillator core layout, 120 x 294 um](doc/osc_core_layout.png)
 
 The picture is made by `python3 doc/plot_layout.py build/layout/osc_core.gds doc/osc_core_layout.png`.
 
@@ -124,8 +127,11 @@ transient with .noise densities at the operating point.
 | Whole IP (wrapper) | spice/lo_top.spice | iref en clk gain0 gain1 gain2 dec b0 b1 b2 b3 vtune lop lon bp bn vcc vss |
 
 The bench loads are in benches/loads/: the sg13_lv mixer quad and the npn13G2 divider input pair.
-tank/tank.py evaluates the tank equations of the reference and checks them against an ngspice AC
-sweep of the same lumped tank (`make tank`).
+tank/tank.py evaluates the tank equations of the reference. `make tank` runs them on the tank that
+is built, with the windings of spice/osc.spice and the capacitances of the extracted core with its
+buffer at bank 8, checks them against an ngspice AC sweep of that tank, and fails if a winding's Q is
+set more than 1% off its own resonance. At bank 8 with vtune at VCC/2 (tt) the tank resonates at
+20.355 and 60.564 GHz, a ratio of 2.976 (make tank on the mirrored core).
 
 ## Use
 
@@ -137,8 +143,9 @@ machine:
 
 | Command | What it does |
 |---|---|
+| `make tank` | checks the tank equations on the built tank |
 | `make layout` | draws the oscillator core (build/layout/osc_core.gds), extracts it with Magic and writes the netlist the benches simulate (build/pex/osc_core.spice) |
-| `make sim-tt` | builds the calibration logic and runs the whole circuit at the typical corner, with the logic acting inside ngspice through d_cosim |
+| `make sim-tt` | builds the layout and the calibration logic and runs the whole circuit at the typical corner, with the logic acting inside ngspice through d_cosim |
 | `bash .ci/run` | what CI runs: builds everything from source, then `make test`, which runs the unit tests and `signoff run` on every configuration in signoff/, and prints the pending list |
 | `make band-edges` | finds the bank and vtune that put the output on or just outside 58.32 and 62.64 GHz at each corner, and writes benches/band_edges.toml, which chain and system read |
 | `make crossed-corners` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (Crossed corners notes) |

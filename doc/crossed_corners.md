@@ -2,9 +2,9 @@
 
 The locked corners pair slow transistors with worst-case passives at 1.1 V and -40 C, and fast ones with best-case
 passives at 1.3 V and 105 C. We also ran each block's shortest bench at the crossings that the specification's
-ranges allow, outside CI (`make crossed-corners`, configuration benches/crossed.toml). The tuning rows come from the
-drawn oscillator core, simulated through its extraction. Every other figure here is from the schematic core, before it
-was drawn.
+ranges allow, outside CI (`make crossed-corners`, configuration benches/crossed.toml). Every figure here comes from
+the drawn oscillator core as mirrored about its axis, simulated through its extraction, with the other blocks from
+their schematics, except where a section says otherwise.
 
 | Crossing | Transistors | Supply | Temperature | Resistors and capacitors | HBT |
 |---|---|---|---|---|---|
@@ -47,52 +47,51 @@ resistor corner against the HBTs' moves the target by about 10%, as R5 of the de
 
 ## Oscillator start-up
 
-Startup bench at both bank ends. The pair's 90% time and the kick left at it are the figures of startup_kick.
+Startup bench at both bank ends, each run with the kick in both polarities (`signoff sim benches/crossed.toml
+startup`). The pair's 90% time is read on the dummies' current, and the kick's share is half the difference of
+the two polarities' collector waveforms at that moment.
 
-| Crossing | Fundamental (GHz), bank 0 / 15 | t90 (ns) | Pair at 90% (ns) | Kick left (mV) | Pair's least Vce (V) | Standby (mA) |
-|---|---|---|---|---|---|---|
-| ff_hot_low | 23.13 / 19.64 | 1.60 / 2.09 | 0.10 / 0.10 | 0.32 / 0.26 | **0.329** / 0.473 | 5.4 / 8.4 |
-| ss_bcs_cold | 23.10 / 19.58 | 1.17 / 1.43 | 0.12 / 0.12 | 0.32 / 0.26 | 0.408 / 0.538 | 4.6 / 7.3 |
-| ss_bcs_hot | 22.92 / 19.50 | 1.96 / 2.82 | 1.43 / 2.26 | 228 / 228 | **0.387** / 0.543 | 5.1 / 7.9 |
-| ff_wcs_cold | 21.41 / 17.93 | 1.45 / 1.90 | 0.08 / 0.08 | 0.57 / 0.40 | 0.559 / 0.655 | 5.3 / 8.4 |
-| ff_wcs_hot | 21.32 / 17.90 | 2.16 / 3.07 | 0.08 / 0.08 | 0.40 / 0.38 | 0.483 / 0.615 | 6.0 / 9.4 |
+| Crossing | Fundamental (GHz), bank 0 / 15 | t90 (ns) | Pair at 90% (ns) | Kick's share (mV) | en edge's part (mV) | Pair's least Vce (V) | Standby (mA) |
+|---|---|---|---|---|---|---|---|
+| ff_hot_low | 23.00 / 19.66 | 1.70 / 2.44 | 0.139 / 0.133 | 0.272 / 0.169 | 0.0049 / 0.0081 | **0.276** / 0.542 | 5.6 / 8.6 |
+| ss_bcs_cold | 22.99 / 19.59 | 1.26 / 1.58 | 0.192 / 0.184 | 0.390 / 0.262 | 0.0038 / 0.0061 | **0.315** / 0.596 | 4.8 / 7.5 |
+| ss_bcs_hot | 22.77 / 19.43 | 2.15 / 3.45 | 0.194 / 0.185 | 0.226 / 0.124 | 0.0023 / 0.0029 | **0.335** / 0.615 | 5.3 / 8.1 |
+| ff_wcs_cold | 21.41 / 18.00 | 1.49 / 2.11 | 0.112 / 0.107 | 0.303 / 0.321 | 0.0135 / 0.0164 | 0.523 / 0.706 | 5.5 / 8.5 |
+| ff_wcs_hot | 21.30 / 17.88 | 2.30 / 3.58 | 0.117 / 0.112 | 0.205 / 0.259 | 0.0058 / 0.0117 | 0.464 / 0.692 | 6.1 / 9.5 |
 
-- The oscillator starts at the fundamental within 3.1 ns at every crossing, and its pair's current
-  reaches 90% within 0.12 ns at four of them.
-- At ss_bcs_hot the pair carries 3 mA 0.2 ns after en and 3.7 mA at 0.6 ns, when the collectors still
-  hold 0.5 to 2 mV of the kick, but the 90% mark is taken from the pair's mean current over the last
-  ns, which the oscillation itself raises. The mark then falls after the oscillation has grown, and
-  the kick figure reads 228 mV of oscillation. The start-up does grow from the kick there, but the two
-  figures do not show it.
+- The oscillator starts at the fundamental from the kick within 3.6 ns at every crossing. The dummies give
+  up 90% of their current within 0.20 ns of en, inside the 0.3 ns of startup_tail, and the kick's share is
+  at least 0.124 mV, 10 to 100 times the en edge's part.
+- At ss_bcs_hot the pair's own current rises slowly after en (3.0 mA at 0.2 ns and 3.7 mA at 0.6 ns on the
+  first drawing), but the dummies' current shows that the steering itself is done by 0.194 ns. What sets
+  the rest of the pair's rise was not investigated.
 - The pair's least Vce (startup bench, from en on) falls under the npn13G2 model's 0.4 V at bank 0 at
-  ff_hot_low (0.329 V) and ss_bcs_hot (0.387 V). Both are hot at 1.1 V, where the vbb drop, which grows
-  with VCC less Vbe, is smaller than at fast_hot while Vbe is just as low.
+  ff_hot_low, ss_bcs_cold and ss_bcs_hot, all at 1.1 V. On the schematic core ss_bcs_cold kept 0.408 V.
 
 ## Tuning and third harmonic
 
 Tune bench with the settled start on the extracted core (edges bench of benches/crossed.toml, which
 also finds each crossing's band-edge settings), the core loaded by the buffer, the driver and the
-quad, with the bias network. The schematic core, before it was drawn, gave the figures in brackets.
+quad, with the bias network. The first drawing, before it was mirrored, gave the figures in brackets.
 
 | Crossing | tuning_low (GHz) | tuning_high (GHz) | code_overlap (MHz) | third_harmonic (%) |
 |---|---|---|---|---|
-| ff_hot_low | 57.78 (57.75) | 68.95 (69.54) | 753 (772) | 27.71 (26.95) |
-| ss_bcs_cold | 57.57 (57.57) | 68.99 (69.51) | 759 (800) | 29.11 (26.13) |
-| ss_bcs_hot | 57.44 (57.44) | 68.41 (69.05) | 716 (738) | **19.75** (19.00) |
-| ff_wcs_cold | 52.81 (52.60) | 64.35 (64.45) | 759 (797) | 38.62 (40.54) |
-| ff_wcs_hot | 52.86 (52.66) | 63.84 (63.98) | 555 (578) | 26.25 (29.40) |
+| ff_hot_low | 57.86 (57.78) | 69.10 (68.95) | 756 (753) | 27.00 (27.71) |
+| ss_bcs_cold | 57.65 (57.57) | 69.15 (68.99) | 762 (759) | 28.38 (29.11) |
+| ss_bcs_hot | 57.52 (57.44) | 68.56 (68.41) | 718 (716) | **19.34** (19.75) |
+| ff_wcs_cold | 52.87 (52.81) | 64.48 (64.35) | 761 (759) | 38.54 (38.62) |
+| ff_wcs_hot | 52.92 (52.86) | 63.96 (63.84) | 556 (555) | 26.28 (26.25) |
 
 - The band is covered at every crossing, with adjacent codes overlapping. The lowest frequency at
-  ff_hot_low is 0.92% under 58.32 GHz, just short of the 1% margin that R1 of the design review asks.
+  ff_hot_low is 0.79% under 58.32 GHz, short of the 1% margin that R1 of the design review asks.
 - H3/H1 at the collectors misses 25% at ss_bcs_hot, where slow transistors load the collectors more
   while best-case cmim shrinks the secondary, so the upper resonance falls below three times the
   fundamental at the top of the band. On the schematic it was worst at bank 0 with vtune at VCC
-  (21.6% at vtune 0, 19.0% at VCC) and about 25% from bank 8 up. The locked corners keep 28.58% or
-  more on the extracted core.
-- ff_wcs_hot keeps 26.25%, 1.25 points over the limit.
-- The first schematic reading of this table, with the tune bench's old start, gave 13.9% at
-  ss_bcs_hot and 16.3% at ff_wcs_hot. That start had not settled (Settled third harmonic, design
-  notes).
+  (21.6% at vtune 0, 19.0% at VCC) and about 25% from bank 8 up. The locked corners keep 27.93% or
+  more on the extracted core (make band-edges on the mirrored core).
+- ff_wcs_hot keeps 26.28%, 1.28 points over the limit.
+- The mirrored drawing adds about 5 fF to bn, and the windings' Q is now set at their built
+  resonances, which moved each row by less than 0.8 points of H3/H1 and 0.3% in frequency.
 
 ## Quiet common mode
 
@@ -101,32 +100,29 @@ kicks at every crossing (quiet bench).
 
 ## Chain and calibration
 
-chain and chain_high (9 ns record, gain code 7) and system (the calibration at the lower band edge)
-at each crossing's band-edge settings, on the schematic core before it was drawn. They have not been
-run with the drawn core or with the band-edge settings that its tune bench found.
+chain and chain_high (11 ns record, gain code 7) and system (the calibration at the lower band edge)
+at each crossing's band-edge settings (`signoff sim benches/crossed.toml chain chain_high system`).
+The system run at ss_bcs_hot stopped on its record, where ngspice had printed one time eighteen times
+after a breakpoint. The record reader now keeps the last row of such a time, and the figures of that
+run were read again from its record.
 
 | Crossing | LO at code 7 (mV), low / high edge | Rejection (dB) | Peak Vce (V) | Least Vce (V) | Power (mW) | Calibrated (mV) | Code |
 |---|---|---|---|---|---|---|---|
-| ff_hot_low | 559.0 / 570.9 | 79.0 / 68.7 | 1.144 / 1.135 | 0.476 | 37.6 / 36.2 | 488.7 | 5 |
-| ss_bcs_cold | 538.8 / 513.5 | 61.2 / 65.4 | 1.251 / 1.234 | 0.549 | 33.1 / 31.8 | 525.2 | 7 |
-| ss_bcs_hot | **180.0 / 188.7** | 62.5 / 60.5 | 1.091 / 1.091 | 0.536 | 34.4 / 33.0 | **182.1** | 7 |
-| ff_wcs_cold | 951.2 / 871.1 | 61.3 / 65.2 | 1.444 / 1.415 | 0.510 | 42.6 / 41.6 | 474.2 | 1 |
-| ff_wcs_hot | 567.3 / 567.1 | 68.3 / 59.3 | 1.207 / 1.193 | 0.521 | 45.6 / 44.4 | 486.2 | 4 |
+| ff_hot_low | 467.6 / 531.8 | 67.6 / 77.4 | 1.103 / 1.119 | 0.463 | 37.5 / 36.3 | 470.6 | 7 |
+| ss_bcs_cold | 488.6 / 491.8 | 56.9 / 67.6 | 1.223 / 1.222 | 0.538 | 33.2 / 31.8 | 478.5 | 7 |
+| ss_bcs_hot | **135.7 / 169.0** | 60.5 / 60.7 | 1.047 / 1.061 | 0.524 | 34.5 / 33.1 | **138.3** | 7 |
+| ff_wcs_cold | 943.5 / 871.0 | 64.5 / 72.3 | 1.439 / 1.415 | 0.516 | 43.1 / 41.9 | 471.8 | 1 |
+| ff_wcs_hot | 512.8 / 572.0 | 69.4 / 58.2 | 1.182 / 1.195 | 0.485 | 45.8 / 44.7 | 498.4 | 6 |
 
-- The calibration ends inside 350 to 550 mV at four crossings, at most 525 mV (ss_bcs_cold, whose
-  target estimate above was 530 mV). At ss_bcs_hot, whose estimate was 554 mV, no code reaches the
-  target, so that estimate is not tested by a calibration.
-- At ss_bcs_hot code 7 gives only 180 mV, so the calibration keeps every bit and ends at 182 mV,
-  far under 350 mV. Both halves of the chain lose: the collectors' 60 GHz component is 124 mV there
-  against 218 mV at ss_bcs_cold (H3/H1 25.2% against 40.1%), and the buffer and driver turn it into
-  1.45 times as much at the quad against 2.47 times (chain bench, bank 15, vtune 0.39 V). The same
-  slow HBTs keep a gain of 2.47 when cold, and hot HBTs of the fast corner keep 2.81 (ff_hot_low), so
-  we suspect the 60 GHz loads are detuned by slow HBTs at 105 C against best-case cmim. No AC run
-  has shown it yet, and it is not mended.
+- The calibration ends inside 350 to 550 mV at four crossings, at 470.6 to 498.4 mV. At ff_hot_low and
+  ss_bcs_cold code 7 itself stays under the detector's threshold estimate (500 and 530 mV), so every
+  bit is kept and the result is code 7's amplitude.
+- At ss_bcs_hot code 7 gives only 135.7 mV, so the calibration keeps every bit and ends at 138.3 mV,
+  far under 350 mV (182.1 mV on the schematic core). The collectors' 60 GHz component and the buffer
+  and driver's gain both fall there (schematic runs: 124 against 218 mV at ss_bcs_cold, and a gain of
+  1.45 against 2.47). Not mended.
 - The rejection, peak and least Vce and power rows hold at every crossing.
 
 ## Not run
 
-system_high was not run at the crossings. The chain, chain_high and system benches were not run
-with the drawn core. The startup figures above come from the startup bench
-before the tune bench's start was changed, which the startup bench does not use.
+system_high was not run at the crossings.
