@@ -13,7 +13,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from kokako import bench, measure, netlist  # noqa: E402
+from kokako import bench, fixtures, measure, netlist  # noqa: E402
 from kokako.measure import MeasureError  # noqa: E402
 
 CODES = 16
@@ -138,15 +138,15 @@ def fixture_files(names):
     return paths
 
 
-def circuit_text(fixtures):
-    """The cell netlist, the files the header includes and the fixtures, as one text."""
+def circuit_text(paths):
+    """The cell netlist, the files the header includes and the fixture files, as one text."""
     texts = [bench.deck_netlist("", os.environ["SIGNOFF_NETLIST"])]
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
     for name in bench.included(header, os.path.dirname(os.environ["SIGNOFF_HEADER"])):
         if name.endswith(".spice") and "/ihp-sg13g2/" not in name:
             texts.append(bench.deck_netlist("", name))
-    for path in fixtures:
+    for path in paths:
         with open(path) as handle:
             texts.append(handle.read())
     return "\n".join(texts)
@@ -163,13 +163,13 @@ def spiceinit():
 
 
 def common(vdd, code):
-    fixtures = "\n".join(f".include {path}" for path in FIXTURES)
+    neighbours = "\n".join(f".include {path}" for path in FIXTURES)
     bits = [(code >> b) & 1 for b in range(4)]
     sources = "\n".join(f"Vb{b} b{b} 0 {vdd * bit}" for b, bit in enumerate(bits))
     return f"""* models, corner, temperature and vdd
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
-{fixtures}
+{neighbours}
 .include {ROOT}/spice/osc.spice
 .include {ROOT}/benches/loads/divider_input.spice
 .include {ROOT}/benches/loads/mixer_quad.spice
@@ -177,22 +177,12 @@ Vcc vcc 0 {vdd}
 {sources}
 
 * bias network from the bench reference, enabled
-Iref 0 iref dc 100u
-Rref iref 0 100k
-Ven en_src 0 {vdd}
-Ren en_src en 50
-Xbias iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc 0 bias
+{fixtures.bias(vdd)}
 
 Xosc cp cn bp bn vtune b0 b1 b2 b3 ntail en vbb vcc vcc 0 osc
 
 * collector load: buffer, driver at gain code 7 and the mixer quad
-Xbuf cp cn dp dn vbb nbuf vcas vcc 0 buffer
-Vgain gain_src 0 {vdd}
-Rgain0 gain_src g0 50
-Rgain1 gain_src g1 50
-Rgain2 gain_src g2 50
-Xdrv dp dn lop lon vlo_cm g0 g1 g2 ndrv vcc 0 driver
-Xquad lop lon 0 mixer_quad
+{fixtures.collector_load(vdd)}
 """
 
 

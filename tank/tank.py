@@ -21,6 +21,10 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+sys.path.insert(0, ROOT)
+
+from kokako import fixtures  # noqa: E402
+
 DEFAULT_INPUTS = os.path.join(HERE, "tank.toml")
 TRANSFORMER = os.path.join(ROOT, "spice", "transformer.spice")
 OSC = os.path.join(ROOT, "spice", "osc.spice")
@@ -582,24 +586,14 @@ Vcc vcc 0 {vdd}
 Vt vtune 0 {vdd / 2}
 
 * BIAS NETWORK, ENABLED
-Iref 0 iref dc 100u
-Rref iref 0 100k
-Ven en_src 0 {vdd}
-Ren en_src en 50
-Xbias iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc 0 bias
+{fixtures.bias(vdd)}
 
 * CORE WITHOUT ITS TRANSFORMER
 Vct vcc vct 0
 Xosc cp cn bp bn vtune b0 b1 b2 b3 ntail en vbb vct vcc 0 osc
 
 * LOADS
-Xbuf cp cn dp dn vbb nbuf vcas vcc 0 buffer
-Vgain gain_src 0 {vdd}
-Rgain0 gain_src g0 50
-Rgain1 gain_src g1 50
-Rgain2 gain_src g2 50
-Xdrv dp dn lop lon vlo_cm g0 g1 g2 ndrv vcc 0 driver
-Xquad lop lon 0 mixer_quad
+{fixtures.collector_load(vdd)}
 Xdiv bp bn vcc 0 divider_input
 
 * DIFFERENTIAL PROBES, 1 A EACH
