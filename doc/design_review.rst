@@ -146,8 +146,8 @@ below keeps the failing case, its severity, the fix, and the run or test that co
        the emitter strap. Its extracted wiring, about 10 fF a side to ground and the emitter, replaces
        the fixed primary capacitor, which is removed. The base wiring comes out of the fixed secondary
        capacitor, and the primary inductance is trimmed from 250 to 226 pH (Drawn core, design notes).
-     - third_harmonic on the extracted core at every corner, in both configurations (31.99, 29.87 and
-       28.58% at tt, slow_cold and fast_hot in the CI run at 6c0f118, on the first drawing).
+     - third_harmonic on the extracted core at every corner, in both configurations: 31.38, 29.89 and
+       27.93% at tt, slow_cold and fast_hot in the CI run at 32d141a, on the mirrored core.
    * - R15
      - With the kick removed, the first drawing started in 1.65 to 3.32 ns at every locked corner and
        startup_kick read 0.106 to 0.253 mV, so the row passed without a kick. The bank lines coupled
@@ -177,7 +177,8 @@ below keeps the failing case, its severity, the fix, and the run or test that co
      - medium
      - The core is the configuration's only cell. The windings come in through [spice] include, and
        the tune bench includes the bias network, buffer and driver as its fixtures.
-     - signoff run signoff/osc_core.toml, with third_harmonic met on the extracted core.
+     - signoff run signoff/osc_core.toml, which judged third_harmonic on the layout and ended SIGNOFF
+       PASS in the CI run at 32d141a.
    * - R20
      - tank/tank.toml held 250 pH while osc.spice simulates 226 pH, so make tank checked a tank that is
        not built. On a fresh clone make sim-tt stopped for want of the extracted core. With the logic's

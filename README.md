@@ -48,64 +48,68 @@ The picture is made by `python3 doc/plot_layout.py build/layout/osc_core.gds doc
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit 6c0f118, with
+Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit 32d141a, with
 the oscillator core simulated through the extraction of its layout and every other block from its
-schematic netlist. chain and system run at the bank and vtune that put the output on or just outside
-58.32 GHz; chain_high and system_high run at or just outside 62.64 GHz (benches/band_edges.toml, found
-on the extracted core). Where a row runs at both bank ends, both values are given, bank 0 first.
+schematic netlist (signoff marks the rows "schematic" for that reason). chain and system run at the
+bank and vtune that put the output on or just outside 58.32 GHz; chain_high and system_high run at
+or just outside 62.64 GHz (benches/band_edges.toml, found on the extracted core). Where a row runs at
+both bank ends, both values are given, bank 0 first.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| fundamental (GHz) | 16 to 24 | 22.05, 18.69 | 21.23, 17.90 | 22.94, 19.61 | startup, bank 0 and 15 |
-| startup_time (ns) | at most 10 | 1.68, 2.41 | 1.46, 2.18 | 1.96, 2.75 | startup |
-| tuning_low (GHz) | at most 58.32 | 55.00 | 52.84 | 57.52 | tune |
-| tuning_high (GHz) | at least 62.64 | 66.38 | 63.87 | 68.74 | tune |
-| code_overlap (MHz) | at least 0 | 744 | 459 | 847 | tune |
-| third_harmonic (%) | at least 25 | 31.99 | 29.87 | 28.58 | tune |
-| fundamental_rejection (dB) | at least 25 | 62.6 / 65.1 | 68.2 / 55.7 | 61.6 / 69.6 | chain / chain_high |
-| hbt_vce (V) | at most 1.6 | 1.219 / 1.208 | 1.197 / 1.194 | 1.227 / 1.228 | chain / chain_high |
-| power (mW) | at most 50, tt | 38.76 / 37.33 | | | chain / chain_high |
-| lo_tripled_typical, lo_tripled | 2.99 to 3.01 | 3.0000 | 2.9999 | 3.0000 | system |
-| calibrated_amplitude (mV) | 350 to 550 | 513.7 | 439.2 | 486.3 | system |
-| calibrated_amplitude_mismatch (mV) | 350 to 550 | 413.8 to 524.8 (8 samples) | | | system |
-| phase_noise, stretch (dBc/Hz, estimate) | at most -88 | -89.19 | -88.23 | -89.74 | phase_noise |
+| fundamental (GHz) | 16 to 24 | 22.09, 18.71 | 21.28, 17.92 | 22.99, 19.64 | startup, bank 0 and 15 |
+| startup_time (ns) | at most 10 | 1.67, 2.40 | 1.46, 2.12 | 1.96, 2.75 | startup, slower kick polarity |
+| tuning_low (GHz) | at most 58.32 | 55.06 | 52.90 | 57.60 | tune, extracted core |
+| tuning_high (GHz) | at least 62.64 | 66.52 | 64.00 | 68.88 | tune, extracted core |
+| code_overlap (MHz) | at least 0 | 747 | 460 | 849 | tune, extracted core |
+| third_harmonic (%) | at least 25 | 31.38 | 29.89 | 27.93 | tune, extracted core |
+| fundamental_rejection (dB) | at least 25 | 62.8 / 63.8 | 67.3 / 55.1 | 61.6 / 68.0 | chain / chain_high |
+| hbt_vce (V) | at most 1.6 | 1.219 / 1.209 | 1.196 / 1.192 | 1.227 / 1.227 | chain / chain_high |
+| power (mW) | at most 50, tt | 38.76 / 37.56 | | | chain / chain_high |
+| lo_tripled_typical, lo_tripled | 2.99 to 3.01 | 3.0000 | 3.0000 | 3.0000 | system |
+| calibrated_amplitude (mV) | 350 to 550 | 512.2 | 437.5 | 485.4 | system |
+| calibrated_amplitude_mismatch (mV) | 350 to 550 | 445.5 to 519.5 (8 samples) | | | system |
+| phase_noise, stretch (dBc/Hz, estimate) | at most -88 | -89.16 | -88.27 | -89.68 | phase_noise |
 | model_agreement and the logic rows | | not built | | | pending |
 
-The core's own configuration (signoff/osc_core.toml) judges DRC, LVS and a planted layout fault of
-the drawn core. Its third_harmonic row reads the same extracted core, but signoff counts it as met on
-the schematic, because the tune bench also simulates the lumped transformer and the undrawn bias
-network, buffer and driver, so that row stands in signoff/pending.
+The core's own configuration (signoff/osc_core.toml) holds the core as its only cell, with the
+windings included as lumped models and the bias network, buffer and driver as the tune bench's
+fixtures. In the same CI run it judged DRC (zero errors), LVS (match), the planted layout fault
+(caught) and third_harmonic on the extracted layout, 31.38, 29.89 and 27.93%, and ended SIGNOFF PASS.
 
 Project rows from the design review and the corners work:
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| startup_kick (mV) | at least 0.1 | 0.474, 0.267 | 0.383, 0.143 | 299.7 (see below), 0.367 | startup, bank 0 and 15 |
-| hbt_vce_least (V) | at least 0.4 | 0.598 | 0.628 | 0.547 | chain |
-| ndrv_settled (mV) | at most 3 | 0.22 | 1.14 | 0.14 | system |
+| startup_kick (mV) | at least 0.1 | 0.227, 0.143 | 0.278, 0.159 | 0.245, 0.202 | startup, bank 0 and 15 |
+| startup_tail (ns) | at most 0.3 | 0.143, 0.138 | 0.192, 0.185 | 0.118, 0.112 | startup, bank 0 and 15 |
+| hbt_vce_least (V) | at least 0.4 | 0.597 | 0.628 | 0.546 | chain |
+| ndrv_settled (mV) | at most 3 | 0.26 | 1.12 | 0.09 | system |
 | bias_phase_margin (deg) | at least 45 | 84.0 | 83.8 | 89.5 | stability |
-| quad_quiet (mV) | at most 5 | 3.0e-7 | 1.2e-7 | 2.6e-7 | quiet |
-| lo_tripled_high_edge | 2.99 to 3.01 | 3.0000 | 3.0000 | 3.0000 | system_high |
-| calibrated_amplitude_high_edge (mV) | 350 to 550 | 520.2 | 433.7 | 502.2 | system_high |
+| quad_quiet (mV) | at most 5 | 3.0e-7 | 1.3e-7 | 2.7e-7 | quiet |
+| fundamental_rejection_high_edge, hbt_vce_high_edge, power_high_edge | | in the table above | | | chain_high |
+| lo_tripled_high_edge | 2.99 to 3.01 | 3.0000 | 2.9999 | 3.0000 | system_high |
+| calibrated_amplitude_high_edge (mV) | 350 to 550 | 522.4 | 431.3 | 500.6 | system_high |
 
-At fast_hot, bank 0, the pair's current passes 90% only 1.39 ns after en on the drawn core, against
-0.10 ns at tt, and by then the oscillation has grown, so startup_kick reads the grown swing there.
-The collector swing never falls below 0.27 mV between en and that moment, so the start still
-grows from the kick. The late 90% mark stands in signoff/pending (startup_tail) and is not
-investigated yet.
+The startup bench runs the stated kick in both polarities in one deck. startup_kick is the kick's
+own share of the start at the pair's 90% time (half the difference of the two runs' differential
+collector voltages), and startup_tail is that 90% time, read on the steering dummies' current. The
+en edge's part (half the sum) is 4 to 13 uV at every locked corner and bank end. With the kick
+removed, startup_kick reads 0 mV and the oscillator starts 0.5 to 0.9 ns later (Symmetric core,
+design notes).
 
 The tune bench starts each run at the setting's settled state: the HBTs' temperatures, from their
 thermal resistance and their dissipation in the oscillation, and the tail drain's mean. Its old start
 read H3/H1 on an oscillation still drifting with the pair's temperatures and the tail line, which take
 more than 10 ns, and gave 23.5% where a 25 ns run settles at 35.4% (Settled third harmonic, design
-notes). The standby supply current of the oscillator alone (en low, startup bench) is 4.6 to 9.4 mA
+notes). The standby supply current of the oscillator alone (en low, startup bench) is 4.8 to 9.5 mA
 with the bank code and corner. The buffer, driver and detector draw their currents in standby as
 well, because every tail line is static.
 
-At the crossings of the specification's ranges (outside CI, Crossed corners notes), the calibration
-ends at 182 mV at ss_bcs_hot (slow transistors at 1.1 V and 105 C, best-case passives), where code 7
-gives only 180 mV at the quad, and third_harmonic falls to 19.0%. The other four crossings calibrate
-to 474 to 525 mV.
+At the crossings of the specification's ranges (outside CI, Crossed corners notes, on the mirrored
+core), the calibration ends at 138 mV at ss_bcs_hot (slow transistors at 1.1 V and 105 C, best-case
+passives), where code 7 gives only 136 mV at the quad, and third_harmonic falls to 19.3%. The other
+four crossings calibrate to 471 to 498 mV.
 
 The phase-noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
 silent in transient, so the bench combines an impulse sensitivity found by charge injection in
@@ -151,53 +155,46 @@ machine:
 | `make crossed-corners` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (Crossed corners notes) |
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
-with its reason, and the design is not signed off. The CI run at commit 6c0f118 ended with
-`SIGNOFF OPEN kokako (not signed off)` and `SIGNOFF FAIL osc_core (not signed off)`, the latter on
-the third_harmonic row that now stands in signoff/pending (Run times).
+with its reason, and the design is not signed off. The CI run at commit 32d141a ended with
+`SIGNOFF OPEN kokako (not signed off)` and `SIGNOFF PASS osc_core`.
 
 ## Status
 
 The whole circuit works at every locked corner and in the mismatch run, with cal_sar acting inside
 ngspice and the oscillator core simulated through the extraction of its layout. The core is drawn
-with zero DRC errors and an LVS match, and its configuration of kind analog catches the planted
-layout fault. The bias network holds 26 MOS devices with static lines, the
-oscillator starts from the stated 1 mV kick, and the untrimmed offsets add up to 14.3 mV at three
+mirrored about its axis with zero DRC errors and an LVS match, and its own configuration is signed
+off, with the planted layout fault caught. The bias network holds 26 MOS devices with static lines,
+the oscillator starts from the stated 1 mV kick, and the untrimmed offsets add up to 14.3 mV at three
 sigma (eight-sample runs at tt, design notes). The other blocks are not drawn. These parts stand in
 signoff/pending, which CI prints, each with its reason:
 
 - the real-number model and its agreement row, the logic's self-checking bench and reset test, the
   OpenROAD flow of cal_sar, and the planted faults in the model and the logic;
-- the core's own third_harmonic row, met on the extracted core but counted as schematic while the
-  tank is lumped and the bias network, buffer and driver are not drawn;
-- the late 90% mark of the oscillator's tail current at fast_hot, bank 0 (Results);
-- the crossed corners, whose misses are not mended yet: third_harmonic at ss_bcs_hot on the
-  extracted core, and the calibration at ss_bcs_hot on the schematic core (Crossed corners notes);
-- the datasheet, and the CPU budgets that three recorded attempts each have not met (Run time,
-  design notes).
+- the crossed corners, whose misses are not mended yet: third_harmonic and the calibration at
+  ss_bcs_hot, the 1% margin of the lowest frequency at ff_hot_low, and the pair's least Vce at three
+  hot or low-supply crossings (Crossed corners notes);
+- the datasheet.
 
 The review of the plan is in doc/design_review.rst, and each design failure met so far, with its
 cause and fix, is in doc/design_notes.md.
 
 ## Run times
 
-CPU times of one ngspice run each, from the CI run at commit 6c0f118 on 8 cores, with the drawn core:
+CPU times of one run each, from the CI run at commit 32d141a on 8 cores, with the drawn core:
 
 | Bench | Runs in CI | CPU per run (min) | Plan's budget per run (min) |
 |---|---|---|---|
-| system (28 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 9.4 to 10.4 | 12 |
-| system_high | 3 | 11.3 to 11.9 | 12 |
-| chain (11 ns) | 3 | 3.8 to 3.9 | 5 |
-| chain_high | 3 | 4.4 to 4.8 | 5 |
-| phase_noise (reference, injected and .noise runs) | 3 | 3.5 to 4.2 | 5 |
-| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 8.3 to 9.6, and 8.2 to 9.3 (the core's configuration run again at 1073013) | 8 |
-| startup (4 ns) | 6, and 6 more for the planted fault | 0.5 to 0.8 | 2 |
+| system (28 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 3.7 to 4.4 | 12 |
+| system_high | 3 | 4.2 to 4.3 | 12 |
+| chain (11 ns) | 3 | 1.7 to 1.8 | 5 |
+| chain_high | 3 | 1.7 to 1.9 | 5 |
+| phase_noise (reference, injected and .noise runs) | 3 | 1.6 to 1.7 | 5 |
+| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 3.9 to 4.4, and 3.1 to 3.5 | 8 |
+| startup (two 4 ns transients, one for each kick polarity) | 6, and the planted fault's | 0.5 to 0.8 | 2 |
 | stability, quiet | 3 each | under 1 (6 s and 79 s for the three corners, signoff sim after the CI run at e06cfae) | 1 |
 
-Two of the three tune runs passed 8 minutes. In the CI run at 6c0f118 the specification check of
-signoff/kokako.toml took 2043 s of wall time and its planted fault 34 s, the core's configuration
-took 559 s for its tune runs, 22 s for DRC and 15 s for its planted layout fault, and CI as a whole
-took 2683 s (45 minutes) on 8 cores. That run exited 2, because the core's configuration counted
-third_harmonic as met on the schematic: its tune bench also simulates the lumped transformer and the
-undrawn bias network, buffer and driver. The row now stands in signoff/pending with its figures
-from the extracted core, and CI has not been rerun whole since. `signoff run signoff/osc_core.toml`
-on the same clean clone at 1073013 then ended `SIGNOFF OPEN osc_core (not signed off)`, exit 0.
+The specification check of signoff/kokako.toml took 798 s of wall time and its planted fault 20 s,
+the core's configuration took 216 s for its tune runs, 7 s for DRC and 6 s for its planted layout
+fault, and CI as a whole took 1059 s (18 minutes) on 8 cores. The same benches ran about 2.3 times
+slower in the CI run at 6c0f118 (tune 8.3 to 9.6 minutes there, on the first drawing), so these
+figures tell as much about the machine as about the benches.

@@ -574,7 +574,9 @@ driver as cells, so signoff judged third_harmonic there on the schematic ("trans
 bias, buffer, driver has no layout yet", CI run at 2ac48e1). The core is now the configuration's only
 cell, the windings come in through its [spice] include, and the tune bench includes the bias
 network, the buffer and the driver itself (`--fixtures`). `signoff sim signoff/osc_core.toml tune
---corner tt` then read 31.99% "met" on the extracted netlists (first drawing).
+--corner tt` then read 31.99% "met" on the extracted netlists (first drawing), and in the CI run at
+32d141a the configuration judged third_harmonic on the layout (31.38, 29.89 and 27.93% at tt,
+slow_cold and fast_hot) and ended SIGNOFF PASS.
 
 ### The tank script against the built tank
 
@@ -605,6 +607,12 @@ takes each winding's capacitance at its own resonance.
   lists only their blocks stops with "unknown subckt inductor".
 
 ## Run time
+
+In the CI run at 32d141a every bench fitted its budget: tune took 232 to 264 CPU s against 480, system
+220 to 265 s and system_high 249 to 255 s against 720, on the mirrored core and with the startup
+bench's two transients. The same benches had taken about 2.3 times as long in the CI run at 6c0f118,
+so the machine, not the benches, made most of that difference. The attempts below were made on the
+slower machine.
 
 CPU per run is read from the bench's command.log ("ngspice CPU" or "tuning CPU") of a
 `signoff sim` run at tt with one core. Every run below is on the schematic. The machine was shared,
