@@ -548,7 +548,7 @@ current gave 1.39 ns. At ss_bcs_hot, where the pair carried 3.0 mA 0.2 ns after 
 given up 90% at 0.194 ns. The tail's drain and ntail were therefore not held stiffer.
 
 Startup bench on the mirrored core (`signoff sim signoff/kokako.toml startup --corner
-tt,slow_cold,fast_hot --samples 0 --at bank=0,15`, before the run of the band edges):
+tt,slow_cold,fast_hot --samples 0 --at bank=0,15`; the CI run at 32d141a gave the same figures):
 
 | Corner, bank | t90 (ns) | Pair at 90% (ns) | Kick's share (mV) | en edge's part (mV) |
 |---|---|---|---|---|
