@@ -135,7 +135,8 @@ tank/tank.py evaluates the tank equations of the reference. `make tank` runs the
 is built, with the windings of spice/osc.spice and the capacitances of the extracted core with its
 buffer at bank 8, checks them against an ngspice AC sweep of that tank, and fails if a winding's Q is
 set more than 1% off its own resonance. At bank 8 with vtune at VCC/2 (tt) the tank resonates at
-20.355 and 60.564 GHz, a ratio of 2.976 (make tank on the mirrored core).
+20.355 and 60.564 GHz, a ratio of 2.976 (make tank on the extracted mirrored core, CI run at
+32d141a).
 
 ## Use
 
