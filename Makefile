@@ -1,7 +1,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout tank band-edges crossed-corners test unit signoff sim-tt clean
+.PHONY: all rtl flow layout tank band-edges crossed-corners test unit signoff sim-tt clean
 
 all: rtl layout
 
@@ -15,6 +15,11 @@ build/cal_sar.vvp: rtl/cal_sar.sv
 build/cal_sar.synth.v: rtl/cal_sar.sv
 	@mkdir -p build
 	yosys -q -p "read_slang $<; synth -top cal_sar; check -assert; write_verilog -noattr $@"
+
+# FLOW
+# cal_sar through the kit's stock OpenROAD flow at 500 MHz, timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/flow.py --work build/flow
 
 # LAYOUT
 # The drawn oscillator core, and the netlist that the benches simulate: Magic's extraction
