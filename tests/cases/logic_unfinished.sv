@@ -1,0 +1,5 @@
+// A module cut short.
+module cal_sar (
+    input  logic clk,
+    output logic done
+;
