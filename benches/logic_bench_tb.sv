@@ -8,7 +8,7 @@ module logic_bench_tb;
     localparam int  CYCLE_LIMIT = 4000;    // clocks allowed for the whole bench
     localparam int  HOLD_CLOCKS = 6;       // clocks that a result or a reset value is watched
 
-    typedef enum {FROM_MODEL, STUCK_HIGH, STUCK_LOW} comparator_t;
+    typedef enum {FROM_MODEL, STUCK_HIGH, STUCK_LOW, PATTERN} comparator_t;
 
     logic       clk = 0;
     logic       rst_n = 1;
@@ -22,7 +22,17 @@ module logic_bench_tb;
     real        f_lo, lo_amp, f_tap, tap_amp;
 
     comparator_t comparator = FROM_MODEL;
-    assign comp = comparator == STUCK_HIGH ? 1'b1 : comparator == STUCK_LOW ? 1'b0 : model_comp;
+    logic        pattern_comp = 1'b0;
+    logic [15:0] lfsr;
+    assign comp = comparator == STUCK_HIGH ? 1'b1 : comparator == STUCK_LOW ? 1'b0 :
+                  comparator == PATTERN ? pattern_comp : model_comp;
+
+    // A fixed-seed LFSR stands in for the comparator, with a new decision at every edge and the
+    // model's clock-to-decision delay, so a bit decided on the wrong clock gets a wrong value.
+    always @(posedge clk) begin
+        lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+        pattern_comp <= #(chain.comp_delay_s * 1e9) lfsr[15];
+    end
 
     cal_sar dut (.clk, .rst_n, .en, .comp, .gain, .done);
 
@@ -113,17 +123,22 @@ module logic_bench_tb;
         watch_reset_values(clocks, {label, ", en low"});
     endtask
 
-    // Follows a search begun at search_start: each bit's trial clock, the result and the clock of done.
+    // Follows a search begun at search_start: each bit's trial clock, its decision, the result
+    // and the clock of done. An expected code under 0 takes the result from the comparator's
+    // decisions as the logic should read them.
     task automatic check_search(input int expected, input string label);
         int trial_clock[3] = '{-1, -1, -1};
+        logic seen[SEARCH_LIMIT + 1];
         int clocks;
         int first_trial = sync_clocks + wait_clocks;
         int done_clock = sync_clocks + wait_clocks + bits * trial_clocks;
+        logic [2:0] decided;
 
         clocks = 0;
         while (done !== 1'b1 && clocks < SEARCH_LIMIT) begin
             tick();
             clocks = cycle - search_start;
+            seen[clocks] = comp;
             if ($isunknown(gain) || $isunknown(done)) fail($sformatf("%s: unknown output", label));
             for (int b = 0; b < 3; b++)
                 if (gain[b] === 1'b1 && trial_clock[b] < 0) trial_clock[b] = clocks;
@@ -141,13 +156,28 @@ module logic_bench_tb;
             if (trial_clock[b] != due)
                 fail($sformatf("%s: bit %0d tried at clock %0d, expected %0d", label, b, trial_clock[b], due));
         end
+        // The edge that decides a bit reads the comparator's decision of the edge before it.
+        // A search that ended early has no record of its last decisions.
+        if (clocks == done_clock) begin
+            for (int b = 2; b >= 0; b--)
+                decided[b] = !seen[first_trial + (3 - b) * trial_clocks - 1];
+            if (expected < 0) expected = decided;
+            else if (decided !== 3'(expected))
+                fail($sformatf("%s: comparator decisions at the third clocks give code %b, expected %0d",
+                               label, decided, expected));
+        end else if (expected < 0) begin
+            fail($sformatf("%s: no result to judge, the search did not end on time", label));
+            return;
+        end
         if (gain !== 3'(expected))
             fail($sformatf("%s: search ended on code %0d, expected %0d", label, gain, expected));
 
         repeat (HOLD_CLOCKS) begin
             tick();
-            if (gain !== 3'(expected) || done !== 1'b1)
+            if (gain !== 3'(expected) || done !== 1'b1) begin
                 fail($sformatf("%s: result not held (gain %b, done %b)", label, gain, done));
+                break;
+            end
         end
     endtask
 
@@ -196,6 +226,15 @@ module logic_bench_tb;
         lower_en(4, "before the comparator stuck low");
         comparator = STUCK_LOW;
         calibrate(7, "comparator stuck low");
+        comparator = FROM_MODEL;
+
+        // a comparator that changes its mind at every clock
+        comparator = PATTERN;
+        for (int seed = 1; seed <= 8; seed++) begin
+            lower_en(4, $sformatf("before the pattern search %0d", seed));
+            lfsr = 16'(seed * 16'h1f35);
+            calibrate(-1, $sformatf("pattern search %0d", seed));
+        end
         comparator = FROM_MODEL;
 
         // en falls in the middle of a search, then a fresh search
