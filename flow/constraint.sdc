@@ -28,5 +28,6 @@ set_output_delay {*}$outside -min 0.0 [all_outputs]
 
 # en is asynchronous and meets the two-flop synchroniser. Its path keeps a one-period bound
 # and loses only the hold check.
+set_input_delay {*}$outside 0.0 [get_ports en]
 set_max_delay -ignore_clock_latency $clk_period -from [get_ports en]
 set_false_path -hold -from [get_ports en]

@@ -125,9 +125,10 @@ def flow(work, cores):
     results = os.path.join(orfs, "results", STAGES)
     library = os.path.join(flow_home, "platforms", "ihp-sg13g2", "lib")
     timing = os.path.join(work, "timing.rpt")
-    env = dict(os.environ, FLOW_RESULTS=results, FLOW_SDC=os.path.join(FLOW, "constraint.sdc"),
+    env = dict(os.environ, FLOW_RESULTS=results, FLOW_WORK=work, FLOW_SDC=os.path.join(FLOW, "constraint.sdc"),
                FLOW_TIMING=timing, FLOW_SLOW_LIB=os.path.join(library, LIBERTY["slow"]),
-               FLOW_FAST_LIB=os.path.join(library, LIBERTY["fast"]))
+               FLOW_FAST_LIB=os.path.join(library, LIBERTY["fast"]),
+               FLOW_RCX_RULES=os.path.join(flow_home, "platforms", "ihp-sg13g2", "rcx_patterns.rules"))
     if os.path.exists(timing):
         os.remove(timing)
     run(["openroad", "-no_init", "-exit", os.path.join(FLOW, "timing.tcl")],

@@ -1,13 +1,23 @@
-# The routed block on its own extracted parasitics, one scene for each corner. Worst slacks
-# go to $FLOW_TIMING for flow.py, and the paths behind them to the log.
+# Worst slacks go to $FLOW_TIMING for flow.py, and the paths behind them to the log.
 set results $::env(FLOW_RESULTS)
 
 define_corners slow fast
 read_liberty -corner slow $::env(FLOW_SLOW_LIB)
 read_liberty -corner fast $::env(FLOW_FAST_LIB)
 read_db $results/6_final.odb
-read_spef -corner slow $results/6_final.spef
-read_spef -corner fast $results/6_final.spef
+
+# PARASITICS
+# The kit's extraction rules hold one nominal model. Max and min RC are taken 11% either side of
+# it, as sign-off does for this kit. adjust_rc extracts again at each factor from nominal.
+define_process_corner -ext_model_index 0 X
+foreach {corner factor} {slow 1.11 fast 0.89} {
+    extract_parasitics -ext_model_file $::env(FLOW_RCX_RULES)
+    adjust_rc -res_factor $factor -cc_factor $factor -gndc_factor $factor
+    write_spef $::env(FLOW_WORK)/$corner.spef
+}
+foreach corner {slow fast} {
+    read_spef -corner $corner $::env(FLOW_WORK)/$corner.spef
+}
 
 set ::clock_tree_built 1
 read_sdc $::env(FLOW_SDC)
