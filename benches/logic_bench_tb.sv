@@ -6,7 +6,7 @@ module logic_bench_tb;
     localparam int  CODES = 8;
     localparam int  SEARCH_LIMIT = 64;     // clocks allowed for one search
     localparam int  CYCLE_LIMIT = 4000;    // clocks allowed for the whole bench
-    localparam int  HOLD_CLOCKS = 6;       // clocks that a result or a reset value is watched
+    localparam int  HOLD_CLOCKS = 6;       // clocks that a result is watched
 
     typedef enum {FROM_MODEL, STUCK_HIGH, STUCK_LOW, PATTERN} comparator_t;
 
@@ -23,7 +23,7 @@ module logic_bench_tb;
 
     comparator_t comparator = FROM_MODEL;
     logic        pattern_comp = 1'b0;
-    logic [15:0] lfsr;
+    logic [15:0] lfsr = 16'h0001;
     assign comp = comparator == STUCK_HIGH ? 1'b1 : comparator == STUCK_LOW ? 1'b0 :
                   comparator == PATTERN ? pattern_comp : model_comp;
 
@@ -133,7 +133,10 @@ module logic_bench_tb;
         int first_trial = sync_clocks + wait_clocks;
         int done_clock = sync_clocks + wait_clocks + bits * trial_clocks;
         logic [2:0] decided;
+        logic [2:0] last_gain = gain;
 
+        // A trial is the rise of its bit. After a short drop of en the last search's code stays
+        // until the synchroniser has passed the drop on.
         clocks = 0;
         while (done !== 1'b1 && clocks < SEARCH_LIMIT) begin
             tick();
@@ -141,7 +144,8 @@ module logic_bench_tb;
             seen[clocks] = comp;
             if ($isunknown(gain) || $isunknown(done)) fail($sformatf("%s: unknown output", label));
             for (int b = 0; b < 3; b++)
-                if (gain[b] === 1'b1 && trial_clock[b] < 0) trial_clock[b] = clocks;
+                if (gain[b] === 1'b1 && last_gain[b] !== 1'b1 && trial_clock[b] < 0) trial_clock[b] = clocks;
+            last_gain = gain;
         end
 
         if (done !== 1'b1) begin
@@ -246,6 +250,17 @@ module logic_bench_tb;
         lower_en(1, "interrupted search");
         aim_at(2);
         calibrate(2, "search after the interruption");
+
+        // en low for a single clock in the middle of a search
+        lower_en(4, "before the one-clock drop");
+        aim_at(5);
+        raise_en();
+        repeat (sync_clocks + wait_clocks + trial_clocks + 1) tick();
+        @(negedge clk);
+        en = 0;
+        aim_at(1);
+        raise_en();
+        check_search(1, "search after a one-clock drop of en");
 
         // rst_n in the middle of a search, with en held high
         lower_en(4, "before the reset in a search");
