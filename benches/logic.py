@@ -32,7 +32,7 @@ def read_count(text, name):
     match = re.fullmatch(rf"{name}\s*=\s*(\d+)", mentions[0])
     if not match:
         raise LogicError(f"unreadable line {mentions[0]!r}")
-    ending = [line for line in lines if not line.startswith(("VCD", "WARNING:")) and "$finish called" not in line]
+    ending = [line for line in lines if "$finish called" not in line]
     if ending[-1] != mentions[0]:
         raise LogicError(f"'{name} =' is not the testbench's last line")
     return int(match.group(1))

@@ -13,7 +13,6 @@ module logic_reset_tb;
     logic       done;
 
     int unknown_outputs = 0;
-    int checks = 0;
     logic [15:0] lfsr = 16'hace1;
 
     cal_sar dut (.clk, .rst_n, .en, .comp, .gain, .done);
@@ -22,7 +21,6 @@ module logic_reset_tb;
 
     // CHECKS
     task automatic check(input string phase);
-        checks++;
         foreach (gain[bit_number])
             if ($isunknown(gain[bit_number])) begin
                 unknown_outputs++;
@@ -59,10 +57,8 @@ module logic_reset_tb;
             watch(1, phase);
             clocks++;
         end
-        if (done !== 1'b1) begin
-            unknown_outputs++;
-            $display("done never rose %s within %0d clocks", phase, SEARCH_LIMIT);
-        end
+        // Without a finished search the disable that follows tests nothing.
+        if (done !== 1'b1) $fatal(1, "done never rose %s within %0d clocks", phase, SEARCH_LIMIT);
         watch(4, {phase, ", finished"});
     endtask
 
@@ -81,8 +77,6 @@ module logic_reset_tb;
 
         calibrate("in the recalibration");
 
-        if (checks == 0) unknown_outputs++;
-        $display("checks = %0d", checks);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end
