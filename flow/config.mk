@@ -29,7 +29,6 @@ export POST_CTS_TCL   = $(FLOW_DIR)post_cts.tcl
 export CAL_SAR_SDC    = $(SDC_FILE)
 
 # TRACKS AND ROUTING
-# The platform's tracks miss the cells' grid.
 export MAKE_TRACKS   = $(FLOW_DIR)tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 

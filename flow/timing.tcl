@@ -7,8 +7,9 @@ read_liberty -corner fast $::env(FLOW_FAST_LIB)
 read_db $results/6_final.odb
 
 # PARASITICS
-# The kit's extraction rules hold one nominal model. Max and min RC are taken 11% either side of
-# it, as sign-off does for this kit. adjust_rc extracts again at each factor from nominal.
+# The kit's extraction rules hold one nominal model, so max and min RC are taken 11% either side
+# of it (sign-off's timing notes give about 11% for this kit). adjust_rc extracts again at each
+# factor, counted from nominal.
 define_process_corner -ext_model_index 0 X
 foreach {corner factor} {slow 1.11 fast 0.89} {
     extract_parasitics -ext_model_file $::env(FLOW_RCX_RULES)

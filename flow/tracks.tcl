@@ -1,5 +1,5 @@
-# The platform's own pitches miss the cells' grid (0.48 wide sites, 3.78 high rows), which
-# slowed the router by about three times.
+# Tracks on the cells' grid (0.48 um sites, 3.78 um rows). The platform's own pitches miss it,
+# which slows the detailed router.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }
