@@ -85,3 +85,10 @@ def test_garbled_router_report_fails():
 def test_missing_router_report_fails():
     with pytest.raises(flow.FlowError):
         flow.route_violations(case("route_drc_absent.rpt"), case("route_clean.log"))
+
+
+# FLOW
+
+def test_missing_flow_folder_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "noflow"))
+    assert flow.main(["--work", str(tmp_path / "work")]) == 1
