@@ -29,13 +29,12 @@ CHAIN_HALVES = 0.02            # amplitude of the window's halves, relative
 STEP_FROM, STEP_TO = 0, 4      # the first trial of the calibration, in code order
 STEP_AT = 0.6e-9
 STEP_STOP = 4.6e-9             # the decision comes two clocks after the trial
-RAMP = (0.40, 0.62)            # V, quad amplitude swept through the threshold
+RAMP = (0.48, 0.80)            # V, source amplitude swept through the threshold
 RAMP_AT = (2e-9, 12e-9)
 RAMP_STOP = 13e-9
 QUAD_SOURCE_OHMS = 25.0
 OFFSET_SPAN = 4e-3             # V, detp - detn swept through the comparator's offset
 OFFSET_CLOCKS = 32
-TEMPLATE_FOLDER = os.path.join(ROOT, "model")
 CAL_SOURCES = ("model/cal_tb.sv", "model/lo_model.sv", post.CAL_SAR)
 CAL_CLOCK_LIMIT = 64           # clocks the model's calibration may take before it fails
 
