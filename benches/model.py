@@ -29,10 +29,10 @@ CHAIN_HALVES = 0.02            # amplitude of the window's halves, relative
 STEP_FROM, STEP_TO = 0, 4      # the first trial of the calibration, in code order
 STEP_AT = 0.6e-9
 STEP_STOP = 4.6e-9             # the decision comes two clocks after the trial
-RAMP = (0.48, 0.80)            # V, source amplitude swept through the threshold
+TARGET = 0.5                   # V, the calibration's target at the quad
+RAMP = (0.8, 1.25)             # scale of the quad waveform, swept through the threshold
 RAMP_AT = (2e-9, 12e-9)
 RAMP_STOP = 13e-9
-QUAD_SOURCE_OHMS = 25.0
 OFFSET_SPAN = 4e-3             # V, detp - detn swept through the comparator's offset
 OFFSET_CLOCKS = 32
 CAL_SOURCES = ("model/cal_tb.sv", "model/lo_model.sv", post.CAL_SAR)
@@ -120,15 +120,17 @@ def harmonic_phasors(t, v, f0, orders, t_from, points_per_period=256):
     return result
 
 
-def source_expression(phasors, f0):
-    """A B-source expression for a waveform given by its harmonic phasors."""
+def source_expression(phasors, f0, scale=None):
+    """A B-source expression for a waveform given by its harmonic phasors, with its swing
+    multiplied by the expression scale if one is given."""
     if 0 not in phasors:
         raise MeasureError("the waveform's mean is missing")
-    terms = [f"{phasors[0].real:.6g}"]
+    terms = []
     for order in sorted(order for order in phasors if order > 0):
         value = phasors[order]
         terms.append(f"{abs(value):.6g}*cos({2 * math.pi * order * f0:.9g}*time+{np.angle(value):.6f})")
-    return "+".join(terms)
+    swing = "+".join(terms) if scale is None else f"({scale})*({'+'.join(terms)})"
+    return f"{phasors[0].real:.6g}+{swing}"
 
 
 def settled_amplitude(t, v, f, t_from):
@@ -178,8 +180,8 @@ def gain_steps(amplitudes):
     }
 
 
-def ramp_amplitude(time, ramp=RAMP, at=RAMP_AT):
-    """The source's differential amplitude at a time of the ramp."""
+def ramp_scale(time, ramp=RAMP, at=RAMP_AT):
+    """The quad waveform's scale at a time of the ramp."""
     return float(np.interp(time, at, ramp))
 
 
@@ -314,24 +316,28 @@ save v(lop) v(lon)
 tran 0.25p {stop:.4g} 0 0.5p
 linearize v(lop) v(lon)
 let lo = v(lop) - v(lon)
-wrdata {name}.txt lo
+let lp = v(lop)
+let ln = v(lon)
+wrdata {name}.txt lo lp ln
 .endc
 .end
 """
 
 
-def detector_deck(env, f_lo, name):
+def detector_deck(env, shape, f_lo, name):
+    """The detector and comparator on the quad, whose waveform (phasors of lop and lon) is scaled
+    by a slow ramp through the threshold."""
     vdd = float(env["SIGNOFF_VDD"])
-    (a0, a1), (t0, t1) = RAMP, RAMP_AT
-    amplitude = f"({a0}+({a1}-{a0})*min(max((time-{t0:g})/{t1 - t0:g},0),1))"
+    (s0, s1), (t0, t1) = RAMP, RAMP_AT
+    scale = f"{s0}+{s1 - s0:g}*min(max((time-{t0:g})/{t1 - t0:g},0),1)"
     edge, period = post.EDGE, post.CLOCK_PERIOD
-    return f"""model: detector and comparator with the quad amplitude swept
+    return f"""model: detector and comparator with the quad waveform swept through the threshold
 {header(env)}
-* 60 GHz at the quad with a slow amplitude ramp, around the driver's common mode
-Bsp sp 0 v=v(vlo_cm)+0.5*{amplitude}*sin({2 * math.pi * f_lo:.9g}*time)
-Bsn sn 0 v=v(vlo_cm)-0.5*{amplitude}*sin({2 * math.pi * f_lo:.9g}*time)
-Rsp sp lop {QUAD_SOURCE_OHMS:g}
-Rsn sn lon {QUAD_SOURCE_OHMS:g}
+* the driver's waveform at the quad near the target, scaled by the ramp
+Bsp sp 0 v={source_expression(shape['lp'], f_lo, scale)}
+Bsn sn 0 v={source_expression(shape['ln'], f_lo, scale)}
+Rsp sp lop {SOURCE_OHMS:g}
+Rsn sn lon {SOURCE_OHMS:g}
 Xquad lop lon 0 mixer_quad
 Xdet lop lon vdb vref ndet detp detn vcc 0 detector
 
@@ -436,9 +442,10 @@ def core_at_edge(folder, vdd, bank, vtune):
 
 
 def chain_gains(folder, env, core, settle=True):
-    """Quad amplitude at each code, and the driver's settling from STEP_FROM to STEP_TO."""
+    """Quad amplitude at each code, the driver's settling from STEP_FROM to STEP_TO, and the
+    phasors of lop and lon at the code nearest the target."""
     f_lo = 3 * core["f0"]
-    amplitudes, settle_time = [], None
+    amplitudes, shapes, settle_time = [], [], None
     for code in range(CODES):
         stepping = settle and code == STEP_TO
         name = f"chain{code}"
@@ -448,17 +455,20 @@ def chain_gains(folder, env, core, settle=True):
         t, lo = measure.column(waves, "time"), measure.column(waves, "lo")
         amplitude = settled_amplitude(t, lo, f_lo, t[-1] - CHAIN_WINDOW)
         amplitudes.append(amplitude)
+        shapes.append({side: harmonic_phasors(t, measure.column(waves, side), f_lo, range(4),
+                                              t[-1] - CHAIN_WINDOW) for side in ("lp", "ln")})
         if stepping:
             # the stepping run starts at STEP_FROM, whose own run came first
             settle_time = settling_time(t, lo, f_lo, STEP_AT, amplitudes[STEP_FROM], amplitude)
         print(f"code {code}: {amplitude * 1e3:.1f} mV at the quad", file=sys.stderr, flush=True)
-    return amplitudes, settle_time
+    nearest = min(range(CODES), key=lambda code: abs(amplitudes[code] - TARGET))
+    return amplitudes, settle_time, shapes[nearest]
 
 
-def threshold_runs(folder, env, f_lo):
+def threshold_runs(folder, env, shape, f_lo):
     """Detector threshold and slope, the comparator's offset referred to the quad, and its delay."""
     vdd = float(env["SIGNOFF_VDD"])
-    waves = run_deck(folder, "detector", detector_deck(env, f_lo, "detector"))
+    waves = run_deck(folder, "detector", detector_deck(env, shape, f_lo, "detector"))
     t, diff = measure.column(waves, "time"), measure.column(waves, "diff")
     threshold, slope = detector_threshold(t, measure.column(waves, "lo"), diff, f_lo, RAMP_AT[0])
     rows = decisions(t, measure.column(waves, "clk"), measure.column(waves, "dec"), vdd)
@@ -640,7 +650,7 @@ def main(argv):
 
     core = core_at_edge(folder, vdd, bank, vtune)
     clock.lap("the core at the band edge")
-    amplitudes, settle = chain_gains(folder, env, core, settle=not args.gain_steps)
+    amplitudes, settle, shape = chain_gains(folder, env, core, settle=not args.gain_steps)
     clock.lap("the buffer and driver at every code")
     if args.gain_steps:
         print_steps(amplitudes)
@@ -650,7 +660,7 @@ def main(argv):
     clock.lap("the tuning table")
     startup = startup_run(folder, env, bank)
     clock.lap("the start-up run")
-    detector = threshold_runs(folder, env, 3 * core["f0"])
+    detector = threshold_runs(folder, env, shape, 3 * core["f0"])
     clock.lap("the detector and comparator")
     values = model_parameters(vdd, low, high, startup, core, amplitudes, settle, detector)
     params = os.path.join(folder, "lo_model.params")

@@ -175,6 +175,13 @@ def test_source_expression_rebuilds_the_wave():
     assert rebuilt == pytest.approx(collector_wave(time + t_from), abs=2e-3)
 
 
+def test_source_expression_scales_the_swing_only():
+    phasors = {0: 0.6 + 0j, 1: 0.25 + 0j}
+    expression = model.source_expression(phasors, F0, scale="1.2")
+    time = np.array([0.0, 0.25 / F0])
+    assert eval(expression, {"cos": np.cos, "time": time}) == pytest.approx([0.9, 0.6], abs=1e-6)
+
+
 def test_harmonic_phasors_refuse_a_short_window():
     t = np.arange(0, 1.0e-9, 0.25e-12)
     with pytest.raises(MeasureError):
@@ -251,7 +258,7 @@ def test_gain_steps_refuse_a_short_or_empty_table():
 
 def detector_record(threshold=0.51, slope=0.2):
     t = np.arange(0, 13e-9, 0.4e-12)
-    amplitude = np.array([model.ramp_amplitude(x) for x in t])
+    amplitude = np.array([0.5 * model.ramp_scale(x) for x in t])
     lo = amplitude * np.sin(2 * np.pi * 3 * F0 * t)
     diff = slope * (amplitude - threshold)
     return t, lo, diff
