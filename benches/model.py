@@ -40,7 +40,7 @@ CAL_CLOCK_LIMIT = 64           # clocks the model's calibration may take before 
 
 # Names the model reads, in the order the file lists them
 SCALARS = ("vtune_low_v", "vtune_high_v", "kick_v", "osc_h1_v", "startup_t90_s", "osc_h3_v",
-           "gain_settle_s", "threshold_v", "comp_offset_v", "comp_delay_s", "tap_v")
+           "gain_rise_s", "gain_fall_s", "threshold_v", "comp_offset_v", "comp_delay_s", "tap_v")
 PARAMETERS = (SCALARS
               + tuple(f"f0_bank{b}_{end}_hz" for b in range(BANKS) for end in ("low", "high"))
               + tuple(f"gain_code{c}_v_per_v" for c in range(CODES)))
@@ -442,10 +442,10 @@ def core_at_edge(folder, vdd, bank, vtune):
 
 
 def chain_gains(folder, env, core, settle=True):
-    """Quad amplitude at each code, the driver's settling from STEP_FROM to STEP_TO, and the
-    phasors of lop and lon at the code nearest the target."""
+    """Quad amplitude at each code, the phasors of lop and lon at the code nearest the target,
+    and the driver's settling from STEP_FROM to STEP_TO and back (rise and fall)."""
     f_lo = 3 * core["f0"]
-    amplitudes, shapes, settle_time = [], [], None
+    amplitudes, shapes, settle_time = [], [], {}
     for code in range(CODES):
         stepping = settle and code == STEP_TO
         name = f"chain{code}"
@@ -459,8 +459,16 @@ def chain_gains(folder, env, core, settle=True):
                                               t[-1] - CHAIN_WINDOW) for side in ("lp", "ln")})
         if stepping:
             # the stepping run starts at STEP_FROM, whose own run came first
-            settle_time = settling_time(t, lo, f_lo, STEP_AT, amplitudes[STEP_FROM], amplitude)
+            settle_time["rise"] = settling_time(t, lo, f_lo, STEP_AT, amplitudes[STEP_FROM], amplitude)
         print(f"code {code}: {amplitude * 1e3:.1f} mV at the quad", file=sys.stderr, flush=True)
+    if settle:
+        # A unit that switches on pulls ndrv down with its gate charge and one that switches
+        # off does not, so the two directions settle at different rates.
+        name = f"chain{STEP_TO}to{STEP_FROM}"
+        waves = run_deck(folder, name, chain_deck(env, core["drive"], core["f0"], STEP_TO, name, STEP_FROM))
+        t, lo = measure.column(waves, "time"), measure.column(waves, "lo")
+        settled_amplitude(t, lo, f_lo, t[-1] - CHAIN_WINDOW)
+        settle_time["fall"] = settling_time(t, lo, f_lo, STEP_AT, amplitudes[STEP_TO], amplitudes[STEP_FROM])
     nearest = min(range(CODES), key=lambda code: abs(amplitudes[code] - TARGET))
     return amplitudes, settle_time, shapes[nearest]
 
@@ -517,7 +525,8 @@ def model_parameters(vdd, low, high, startup, core, amplitudes, settle, detector
         "osc_h1_v": h1,
         "startup_t90_s": t90,
         "osc_h3_v": core["h3"],
-        "gain_settle_s": settle,
+        "gain_rise_s": settle["rise"],
+        "gain_fall_s": settle["fall"],
         "threshold_v": detector["threshold"],
         "comp_offset_v": detector["offset"],
         "comp_delay_s": detector["delay"],
@@ -671,7 +680,8 @@ def main(argv):
     print(f"comp_offset_mv = {values['comp_offset_v'] * 1e3:.3f}")
     print(f"comp_delay_ns = {values['comp_delay_s'] * 1e9:.3f}")
     print(f"startup_t90_ns = {values['startup_t90_s'] * 1e9:.3f}")
-    print(f"gain_settle_ns = {values['gain_settle_s'] * 1e9:.3f}")
+    print(f"gain_rise_ns = {values['gain_rise_s'] * 1e9:.3f}")
+    print(f"gain_fall_ns = {values['gain_fall_s'] * 1e9:.3f}")
     print(f"osc_h1_mv = {values['osc_h1_v'] * 1e3:.1f}")
     print(f"osc_h3_mv = {values['osc_h3_v'] * 1e3:.1f}")
     print(f"tap_mv = {values['tap_v'] * 1e3:.1f}")

@@ -43,7 +43,8 @@ module lo_model (
     // chain gain
     real osc_h3_v = 0.20;             // settled collector third harmonic
     real gain_v_per_v [CODES] = '{1.10, 1.35, 1.60, 1.85, 2.10, 2.35, 2.60, 2.85};
-    real gain_settle_s = 0.3e-9;      // driver time constant after a gain change
+    real gain_rise_s = 1.3e-9;        // driver time constant after a gain step up
+    real gain_fall_s = 0.2e-9;        // and after a step down
 
     // detector and comparator
     real threshold_v    = 0.510;      // quad amplitude at which detp and detn cross
@@ -59,7 +60,7 @@ module lo_model (
 
     function automatic void list_names();
         names = '{"vtune_low_v", "vtune_high_v", "kick_v", "osc_h1_v", "startup_t90_s", "osc_h3_v",
-                  "gain_settle_s", "threshold_v", "comp_offset_v", "comp_delay_s", "tap_v"};
+                  "gain_rise_s", "gain_fall_s", "threshold_v", "comp_offset_v", "comp_delay_s", "tap_v"};
         for (int b = 0; b < BANKS; b++) begin
             names.push_back($sformatf("f0_bank%0d_low_hz", b));
             names.push_back($sformatf("f0_bank%0d_high_hz", b));
@@ -76,7 +77,8 @@ module lo_model (
         else if (name == "osc_h1_v")      osc_h1_v = value;
         else if (name == "startup_t90_s") startup_t90_s = value;
         else if (name == "osc_h3_v")      osc_h3_v = value;
-        else if (name == "gain_settle_s") gain_settle_s = value;
+        else if (name == "gain_rise_s")   gain_rise_s = value;
+        else if (name == "gain_fall_s")   gain_fall_s = value;
         else if (name == "threshold_v")   threshold_v = value;
         else if (name == "comp_offset_v") comp_offset_v = value;
         else if (name == "comp_delay_s")  comp_delay_s = value;
@@ -133,7 +135,7 @@ module lo_model (
         foreach (names[i])
             if (!seen[i]) $fatal(1, "lo_model: %s lacks %s", path, names[i]);
         if (vtune_high_v <= vtune_low_v) $fatal(1, "lo_model: vtune_high_v is not above vtune_low_v");
-        if (!(startup_t90_s > 0 && gain_settle_s > 0 && comp_delay_s > 0))
+        if (!(startup_t90_s > 0 && gain_rise_s > 0 && gain_fall_s > 0 && comp_delay_s > 0))
             $fatal(1, "lo_model: start-up, settling and comparator times must be positive");
         if (!(kick_v > 0 && osc_h1_v > kick_v / 0.9))
             $fatal(1, "lo_model: the settled fundamental must exceed the kick");
@@ -164,7 +166,7 @@ module lo_model (
 
     // CHAIN AND TAP
 
-    real drive_gain;
+    real drive_gain, settle_s;
 
     initial begin
         string path;
@@ -174,8 +176,10 @@ module lo_model (
             f_tap = fundamental(bank, vtune);
             f_lo  = 3.0 * f_tap;
             envelope = (en === 1'b1) ? growth(($realtime - t_enabled_ns) * 1e-9) : 0.0;
-            if (!$isunknown(gain))
-                drive_gain += (gain_v_per_v[gain] - drive_gain) * (1.0 - $exp(-STEP_NS * 1e-9 / gain_settle_s));
+            if (!$isunknown(gain)) begin
+                settle_s = gain_v_per_v[gain] > drive_gain ? gain_rise_s : gain_fall_s;
+                drive_gain += (gain_v_per_v[gain] - drive_gain) * (1.0 - $exp(-STEP_NS * 1e-9 / settle_s));
+            end
             lo_amp  = osc_h3_v * drive_gain * envelope;
             tap_amp = tap_v * envelope;
             #(STEP_NS);

@@ -22,7 +22,7 @@ def known_parameters(threshold=0.45, offset=0.0):
     """A model whose code c gives (c + 1) x 100 mV at the quad and whose tuning is linear."""
     values = {
         "vtune_low_v": 0.0, "vtune_high_v": 1.2, "kick_v": 1e-3, "osc_h1_v": 0.6,
-        "startup_t90_s": 1.5e-9, "osc_h3_v": 0.1, "gain_settle_s": 0.2e-9,
+        "startup_t90_s": 1.5e-9, "osc_h3_v": 0.1, "gain_rise_s": 0.2e-9, "gain_fall_s": 0.1e-9,
         "threshold_v": threshold, "comp_offset_v": offset, "comp_delay_s": 0.6e-9, "tap_v": 0.4,
     }
     for b in range(model.BANKS):
@@ -327,16 +327,17 @@ def test_model_parameters_from_block_figures(tmp_path):
     low = [18e9 - 0.1e9 * b for b in range(16)]
     high = [22e9 - 0.1e9 * b for b in range(16)]
     amplitudes = [0.27, 0.33, 0.38, 0.42, 0.46, 0.49, 0.52, 0.54]
-    values = model.model_parameters(1.2, low, high, (1.7e-9, 0.6), core, amplitudes, 0.3e-9, detector)
+    settle = {"rise": 1.3e-9, "fall": 0.2e-9}
+    values = model.model_parameters(1.2, low, high, (1.7e-9, 0.6), core, amplitudes, settle, detector)
     assert values["gain_code7_v_per_v"] == pytest.approx(2.7)
     assert values["f0_bank15_high_hz"] == pytest.approx(20.5e9)
     assert values["vtune_high_v"] == 1.2
     model.write_params(tmp_path / "p.params", values)
     assert model.read_params(tmp_path / "p.params") == pytest.approx(values)
     with pytest.raises(MeasureError, match="start-up"):
-        model.model_parameters(1.2, low, high, (1.7e-9, 0.5e-3), core, amplitudes, 0.3e-9, detector)
+        model.model_parameters(1.2, low, high, (1.7e-9, 0.5e-3), core, amplitudes, settle, detector)
     with pytest.raises(MeasureError, match="tuning table"):
-        model.model_parameters(1.2, low[:15], high, (1.7e-9, 0.6), core, amplitudes, 0.3e-9, detector)
+        model.model_parameters(1.2, low[:15], high, (1.7e-9, 0.6), core, amplitudes, settle, detector)
 
 
 def test_model_timing_follows_the_logic():
