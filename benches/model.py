@@ -30,11 +30,11 @@ STEP_FROM, STEP_TO = 0, 4      # the first trial of the calibration, in code ord
 STEP_AT = 0.6e-9
 STEP_STOP = 4.6e-9             # the decision comes two clocks after the trial
 TARGET = 0.5                   # V, the calibration's target at the quad
-RAMP = (0.8, 1.25)             # scale of the quad waveform, swept through the threshold
+RAMP = (0.8, 1.25)             # quad amplitude over TARGET, swept through the threshold
 RAMP_AT = (2e-9, 12e-9)
-RAMP_STOP = 13e-9
-OFFSET_SPAN = 4e-3             # V, detp - detn swept through the comparator's offset
-OFFSET_CLOCKS = 32
+RAMP_STOP = 18e-9              # three decisions at the top of the ramp
+OFFSET_SPAN = 12e-3            # V, detp - detn swept through the comparator's offset
+OFFSET_CLOCKS = 48
 CAL_SOURCES = ("model/cal_tb.sv", "model/lo_model.sv", post.CAL_SAR)
 CAL_CLOCK_LIMIT = 64           # clocks the model's calibration may take before it fails
 
@@ -442,8 +442,9 @@ def core_at_edge(folder, vdd, bank, vtune):
 
 
 def chain_gains(folder, env, core, settle=True):
-    """Quad amplitude at each code, the phasors of lop and lon at the code nearest the target,
-    and the driver's settling from STEP_FROM to STEP_TO and back (rise and fall)."""
+    """Quad amplitude at each code, the phasors of lop and lon at the code nearest the target
+    with their swing scaled to it, and the driver's settling from STEP_FROM to STEP_TO and
+    back (rise and fall)."""
     f_lo = 3 * core["f0"]
     amplitudes, shapes, settle_time = [], [], {}
     for code in range(CODES):
@@ -470,7 +471,10 @@ def chain_gains(folder, env, core, settle=True):
         settled_amplitude(t, lo, f_lo, t[-1] - CHAIN_WINDOW)
         settle_time["fall"] = settling_time(t, lo, f_lo, STEP_AT, amplitudes[STEP_TO], amplitudes[STEP_FROM])
     nearest = min(range(CODES), key=lambda code: abs(amplitudes[code] - TARGET))
-    return amplitudes, settle_time, shapes[nearest]
+    shape = {side: {order: value * (TARGET / amplitudes[nearest] if order else 1.0)
+                    for order, value in phasors.items()}
+             for side, phasors in shapes[nearest].items()}
+    return amplitudes, settle_time, shape
 
 
 def threshold_runs(folder, env, shape, f_lo):
