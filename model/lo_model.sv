@@ -25,34 +25,34 @@ module lo_model (
     localparam real STEP_NS = 0.002;
 
     // PARAMETERS
-    // Defaults are the tt values of the model bench (signoff sim model, tt).
+    // Defaults are the tt values of the model bench (signoff sim of model at tt, commit 8776da1).
 
     // tuning table, fundamental at the two vtune ends of each bank
     real vtune_low_v  = 0.0;
     real vtune_high_v = 1.2;
-    real f0_low_hz  [BANKS] = '{18.70e9, 18.55e9, 18.40e9, 18.25e9, 18.10e9, 17.95e9, 17.80e9, 17.65e9,
-                                17.50e9, 17.35e9, 17.20e9, 17.05e9, 16.90e9, 16.75e9, 16.60e9, 16.45e9};
-    real f0_high_hz [BANKS] = '{22.20e9, 22.00e9, 21.80e9, 21.60e9, 21.40e9, 21.20e9, 21.00e9, 20.80e9,
-                                20.60e9, 20.40e9, 20.20e9, 20.00e9, 19.80e9, 19.60e9, 19.40e9, 19.20e9};
+    real f0_low_hz  [BANKS] = '{21.510e9, 21.248e9, 20.974e9, 20.734e9, 20.481e9, 20.261e9, 20.034e9, 19.829e9,
+                                19.626e9, 19.435e9, 19.234e9, 19.054e9, 18.863e9, 18.692e9, 18.514e9, 18.355e9};
+    real f0_high_hz [BANKS] = '{22.174e9, 21.892e9, 21.600e9, 21.344e9, 21.071e9, 20.831e9, 20.581e9, 20.360e9,
+                                20.140e9, 19.932e9, 19.715e9, 19.520e9, 19.315e9, 19.132e9, 18.941e9, 18.768e9};
 
     // start-up from the kick
-    real kick_v         = 1.0e-3;     // differential start at the collectors
-    real osc_h1_v       = 0.60;       // settled collector fundamental
-    real startup_t90_s  = 1.7e-9;     // en to 90% of the settled amplitude
+    real kick_v        = 1.0e-3;      // differential start at the collectors
+    real osc_h1_v      = 0.4486;      // settled collector fundamental
+    real startup_t90_s = 2.137e-9;    // en to 90% of the settled amplitude
 
     // chain gain
-    real osc_h3_v = 0.20;             // settled collector third harmonic
-    real gain_v_per_v [CODES] = '{1.10, 1.35, 1.60, 1.85, 2.10, 2.35, 2.60, 2.85};
-    real gain_rise_s = 1.3e-9;        // driver time constant after a gain step up
-    real gain_fall_s = 0.2e-9;        // and after a step down
+    real osc_h3_v = 0.1790;           // settled collector third harmonic
+    real gain_v_per_v [CODES] = '{1.5077, 1.8323, 2.1185, 2.3665, 2.5651, 2.7523, 2.8984, 3.0178};
+    real gain_rise_s = 1.278e-9;      // driver time constant after a gain step up
+    real gain_fall_s = 0.278e-9;      // and after a step down
 
     // detector and comparator
-    real threshold_v    = 0.510;      // quad amplitude at which detp and detn cross
-    real comp_offset_v  = 0.0;        // comparator offset referred to the quad
-    real comp_delay_s   = 0.6e-9;     // clock edge to decision
+    real threshold_v   = 0.5163;      // quad amplitude at which detp and detn cross
+    real comp_offset_v = 0.41e-3;     // comparator offset referred to the quad
+    real comp_delay_s  = 0.482e-9;    // clock edge to decision
 
     // divider tap
-    real tap_v = 0.40;                // settled base fundamental
+    real tap_v = 0.2056;              // settled base fundamental
 
     // PARAMETER FILE
 
