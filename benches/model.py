@@ -23,6 +23,8 @@ CODES = 8
 HARMONICS = 5                  # collector harmonics in the buffer's drive
 SOURCE_OHMS = 5.0              # drive impedance of the measured collector waveform
 KICK = 1e-3                    # V, the stated start-up kick, differential at the collectors
+# Most of a bank's tuning lies under a quarter of VCC, so the table holds that point too.
+TUNING_POINTS = (0.0, 0.25, 1.0)   # vtune over VCC
 CHAIN_STOP = 1.2e-9
 CHAIN_WINDOW = 0.5e-9
 CHAIN_HALVES = 0.02            # amplitude of the window's halves, relative
@@ -39,10 +41,10 @@ CAL_SOURCES = ("model/cal_tb.sv", "model/lo_model.sv", post.CAL_SAR)
 CAL_CLOCK_LIMIT = 64           # clocks the model's calibration may take before it fails
 
 # Names the model reads, in the order the file lists them
-SCALARS = ("vtune_low_v", "vtune_high_v", "kick_v", "osc_h1_v", "startup_t90_s", "osc_h3_v",
+SCALARS = ("vtune_low_v", "vtune_mid_v", "vtune_high_v", "kick_v", "osc_h1_v", "startup_t90_s", "osc_h3_v",
            "gain_rise_s", "gain_fall_s", "threshold_v", "comp_offset_v", "comp_delay_s", "tap_v")
 PARAMETERS = (SCALARS
-              + tuple(f"f0_bank{b}_{end}_hz" for b in range(BANKS) for end in ("low", "high"))
+              + tuple(f"f0_bank{b}_{end}_hz" for b in range(BANKS) for end in ("low", "mid", "high"))
               + tuple(f"gain_code{c}_v_per_v" for c in range(CODES)))
 
 
@@ -517,14 +519,29 @@ def startup_run(folder, env, bank):
     return figures["t90_ns"] * 1e-9, figures["vc_h1_mv"] * 1e-3
 
 
-def model_parameters(vdd, low, high, startup, core, amplitudes, settle, detector):
+def tuning_table(folder, vdd):
+    """Fundamental of every bank at each of TUNING_POINTS, each bank starting from the trend
+    of the two before, as in the tune bench."""
+    table, settled, rth = [], [], None
+    vtunes = [point * vdd for point in TUNING_POINTS]
+    for code in range(BANKS):
+        points, rth = tune.sweep_code(folder, vdd, code, vtunes, starts=tune.next_starts(settled), rth=rth)
+        settled.append([point[3] for point in points])
+        table.append([point[0] for point in points])
+        print(f"bank {code:2d}: " + ", ".join(f"{f / 1e9:.4f}" for f in table[-1]) + " GHz",
+              file=sys.stderr, flush=True)
+    return table
+
+
+def model_parameters(vdd, table, startup, core, amplitudes, settle, detector):
     t90, h1 = startup
     startup_law_ok(t90, h1, KICK)
-    if len(low) != BANKS or len(high) != BANKS:
-        raise MeasureError(f"tuning table of {len(low)} and {len(high)} banks")
+    if len(table) != BANKS or any(len(row) != len(TUNING_POINTS) for row in table):
+        raise MeasureError(f"tuning table of {len(table)} banks, need {BANKS} of {len(TUNING_POINTS)} points")
     values = {
-        "vtune_low_v": 0.0,
-        "vtune_high_v": vdd,
+        "vtune_low_v": TUNING_POINTS[0] * vdd,
+        "vtune_mid_v": TUNING_POINTS[1] * vdd,
+        "vtune_high_v": TUNING_POINTS[2] * vdd,
         "kick_v": KICK,
         "osc_h1_v": h1,
         "startup_t90_s": t90,
@@ -537,8 +554,8 @@ def model_parameters(vdd, low, high, startup, core, amplitudes, settle, detector
         "tap_v": core["tap"],
     }
     for b in range(BANKS):
-        values[f"f0_bank{b}_low_hz"] = low[b]
-        values[f"f0_bank{b}_high_hz"] = high[b]
+        for end, frequency in zip(("low", "mid", "high"), table[b]):
+            values[f"f0_bank{b}_{end}_hz"] = frequency
     for c in range(CODES):
         values[f"gain_code{c}_v_per_v"] = amplitudes[c] / core["h3"]
     return values
@@ -669,13 +686,13 @@ def main(argv):
         print_steps(amplitudes)
         return 0
 
-    low, high, _ = tune.tuning(folder, vdd)
+    table = tuning_table(folder, vdd)
     clock.lap("the tuning table")
     startup = startup_run(folder, env, bank)
     clock.lap("the start-up run")
     detector = threshold_runs(folder, env, shape, 3 * core["f0"])
     clock.lap("the detector and comparator")
-    values = model_parameters(vdd, low, high, startup, core, amplitudes, settle, detector)
+    values = model_parameters(vdd, table, startup, core, amplitudes, settle, detector)
     params = os.path.join(folder, "lo_model.params")
     write_params(params, values)
     print(f"parameters in {params}", file=sys.stderr)

@@ -27,11 +27,14 @@ module lo_model (
     // PARAMETERS
     // Defaults are the tt values of the model bench (signoff sim of model at tt, commit 8776da1).
 
-    // tuning table, fundamental at the two vtune ends of each bank
+    // tuning table, fundamental of each bank at three vtune points
     real vtune_low_v  = 0.0;
+    real vtune_mid_v  = 0.3;
     real vtune_high_v = 1.2;
     real f0_low_hz  [BANKS] = '{21.510e9, 21.248e9, 20.974e9, 20.734e9, 20.481e9, 20.261e9, 20.034e9, 19.829e9,
                                 19.626e9, 19.435e9, 19.234e9, 19.054e9, 18.863e9, 18.692e9, 18.514e9, 18.355e9};
+    real f0_mid_hz  [BANKS] = '{21.900e9, 21.620e9, 21.330e9, 21.080e9, 20.820e9, 20.590e9, 20.350e9, 20.140e9,
+                                19.930e9, 19.730e9, 19.520e9, 19.330e9, 19.130e9, 18.950e9, 18.770e9, 18.600e9};
     real f0_high_hz [BANKS] = '{22.174e9, 21.892e9, 21.600e9, 21.344e9, 21.071e9, 20.831e9, 20.581e9, 20.360e9,
                                 20.140e9, 19.932e9, 19.715e9, 19.520e9, 19.315e9, 19.132e9, 18.941e9, 18.768e9};
 
@@ -59,10 +62,11 @@ module lo_model (
     string names[$];
 
     function automatic void list_names();
-        names = '{"vtune_low_v", "vtune_high_v", "kick_v", "osc_h1_v", "startup_t90_s", "osc_h3_v",
+        names = '{"vtune_low_v", "vtune_mid_v", "vtune_high_v", "kick_v", "osc_h1_v", "startup_t90_s", "osc_h3_v",
                   "gain_rise_s", "gain_fall_s", "threshold_v", "comp_offset_v", "comp_delay_s", "tap_v"};
         for (int b = 0; b < BANKS; b++) begin
             names.push_back($sformatf("f0_bank%0d_low_hz", b));
+            names.push_back($sformatf("f0_bank%0d_mid_hz", b));
             names.push_back($sformatf("f0_bank%0d_high_hz", b));
         end
         for (int c = 0; c < CODES; c++)
@@ -72,6 +76,7 @@ module lo_model (
     // Icarus 13 compares a string case subject as a zero-width vector, so names are matched with ==.
     function automatic bit apply(string name, real value);
         if      (name == "vtune_low_v")   vtune_low_v = value;
+        else if (name == "vtune_mid_v")   vtune_mid_v = value;
         else if (name == "vtune_high_v")  vtune_high_v = value;
         else if (name == "kick_v")        kick_v = value;
         else if (name == "osc_h1_v")      osc_h1_v = value;
@@ -87,6 +92,10 @@ module lo_model (
             for (int b = 0; b < BANKS; b++) begin
                 if (name == $sformatf("f0_bank%0d_low_hz", b)) begin
                     f0_low_hz[b] = value;
+                    return 1;
+                end
+                if (name == $sformatf("f0_bank%0d_mid_hz", b)) begin
+                    f0_mid_hz[b] = value;
                     return 1;
                 end
                 if (name == $sformatf("f0_bank%0d_high_hz", b)) begin
@@ -134,7 +143,8 @@ module lo_model (
 
         foreach (names[i])
             if (!seen[i]) $fatal(1, "lo_model: %s lacks %s", path, names[i]);
-        if (vtune_high_v <= vtune_low_v) $fatal(1, "lo_model: vtune_high_v is not above vtune_low_v");
+        if (!(vtune_low_v < vtune_mid_v && vtune_mid_v < vtune_high_v))
+            $fatal(1, "lo_model: the vtune points do not rise");
         if (!(startup_t90_s > 0 && gain_rise_s > 0 && gain_fall_s > 0 && comp_delay_s > 0))
             $fatal(1, "lo_model: start-up, settling and comparator times must be positive");
         if (!(kick_v > 0 && osc_h1_v > kick_v / 0.9))
@@ -143,12 +153,14 @@ module lo_model (
 
     // OSCILLATOR
 
+    // piecewise linear in vtune, held at the ends of the table
     function automatic real fundamental(logic [3:0] code, real v);
-        real fraction;
         if ($isunknown(code)) return 0.0;
-        fraction = (v - vtune_low_v) / (vtune_high_v - vtune_low_v);
-        fraction = fraction < 0.0 ? 0.0 : (fraction > 1.0 ? 1.0 : fraction);
-        return f0_low_hz[code] + fraction * (f0_high_hz[code] - f0_low_hz[code]);
+        if (v <= vtune_low_v) return f0_low_hz[code];
+        if (v >= vtune_high_v) return f0_high_hz[code];
+        if (v < vtune_mid_v)
+            return f0_low_hz[code] + (v - vtune_low_v) / (vtune_mid_v - vtune_low_v) * (f0_mid_hz[code] - f0_low_hz[code]);
+        return f0_mid_hz[code] + (v - vtune_mid_v) / (vtune_high_v - vtune_mid_v) * (f0_high_hz[code] - f0_mid_hz[code]);
     endfunction
 
     // Start-up follows the Van der Pol envelope from the kick, x = 1 / sqrt(1 + (r^2 - 1) exp(-2t/tau))

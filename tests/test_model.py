@@ -21,12 +21,13 @@ CASES = os.path.join(ROOT, "tests", "cases")
 def known_parameters(threshold=0.45, offset=0.0):
     """A model whose code c gives (c + 1) x 100 mV at the quad and whose tuning is linear."""
     values = {
-        "vtune_low_v": 0.0, "vtune_high_v": 1.2, "kick_v": 1e-3, "osc_h1_v": 0.6,
+        "vtune_low_v": 0.0, "vtune_mid_v": 0.3, "vtune_high_v": 1.2, "kick_v": 1e-3, "osc_h1_v": 0.6,
         "startup_t90_s": 1.5e-9, "osc_h3_v": 0.1, "gain_rise_s": 0.2e-9, "gain_fall_s": 0.1e-9,
         "threshold_v": threshold, "comp_offset_v": offset, "comp_delay_s": 0.6e-9, "tap_v": 0.4,
     }
     for b in range(model.BANKS):
         values[f"f0_bank{b}_low_hz"] = 18e9 - 0.1e9 * b
+        values[f"f0_bank{b}_mid_hz"] = 21e9 - 0.1e9 * b
         values[f"f0_bank{b}_high_hz"] = 22e9 - 0.1e9 * b
     for c in range(model.CODES):
         values[f"gain_code{c}_v_per_v"] = c + 1.0
@@ -90,13 +91,15 @@ def test_model_calibrates_to_the_largest_code_under_the_threshold(tmp_path):
     code, amplitude, f_lo = model.run_model(path, 5, 0.6, tmp_path / "run")
     assert code == 3
     assert amplitude == pytest.approx(0.4, rel=1e-3)
-    assert f_lo == pytest.approx(3 * (17.5e9 + 0.5 * 4e9), rel=1e-6)
+    # a third of the way from the middle point to the top
+    assert f_lo == pytest.approx(3 * (20.5e9 + 1e9 / 3), rel=1e-6)
 
 
 def test_model_comparator_offset_moves_the_code(tmp_path):
     path = tmp_path / "lo_model.params"
     model.write_params(path, known_parameters(threshold=0.45, offset=0.1))
-    code, amplitude, _ = model.run_model(path, 0, 0.0, tmp_path / "run")
+    code, amplitude, f_lo = model.run_model(path, 0, 0.15, tmp_path / "run")
+    assert f_lo == pytest.approx(3 * 19.5e9, rel=1e-6)
     assert code == 4
     assert amplitude == pytest.approx(0.5, rel=1e-3)
 
@@ -324,20 +327,21 @@ def test_decisions_refuse_a_record_without_clock():
 def test_model_parameters_from_block_figures(tmp_path):
     core = {"h3": 0.2, "tap": 0.4}
     detector = {"threshold": 0.51, "offset": 1e-3, "delay": 0.6e-9}
-    low = [18e9 - 0.1e9 * b for b in range(16)]
-    high = [22e9 - 0.1e9 * b for b in range(16)]
+    table = [[18e9 - 0.1e9 * b, 21e9 - 0.1e9 * b, 22e9 - 0.1e9 * b] for b in range(16)]
     amplitudes = [0.27, 0.33, 0.38, 0.42, 0.46, 0.49, 0.52, 0.54]
     settle = {"rise": 1.3e-9, "fall": 0.2e-9}
-    values = model.model_parameters(1.2, low, high, (1.7e-9, 0.6), core, amplitudes, settle, detector)
+    values = model.model_parameters(1.2, table, (1.7e-9, 0.6), core, amplitudes, settle, detector)
     assert values["gain_code7_v_per_v"] == pytest.approx(2.7)
     assert values["f0_bank15_high_hz"] == pytest.approx(20.5e9)
     assert values["vtune_high_v"] == 1.2
+    assert values["vtune_mid_v"] == pytest.approx(0.3)
+    assert values["f0_bank2_mid_hz"] == pytest.approx(20.8e9)
     model.write_params(tmp_path / "p.params", values)
     assert model.read_params(tmp_path / "p.params") == pytest.approx(values)
     with pytest.raises(MeasureError, match="start-up"):
-        model.model_parameters(1.2, low, high, (1.7e-9, 0.5e-3), core, amplitudes, settle, detector)
+        model.model_parameters(1.2, table, (1.7e-9, 0.5e-3), core, amplitudes, settle, detector)
     with pytest.raises(MeasureError, match="tuning table"):
-        model.model_parameters(1.2, low[:15], high, (1.7e-9, 0.6), core, amplitudes, settle, detector)
+        model.model_parameters(1.2, table[:15], (1.7e-9, 0.6), core, amplitudes, settle, detector)
 
 
 def test_model_timing_follows_the_logic():
