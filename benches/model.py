@@ -450,28 +450,25 @@ def chain_gains(folder, env, core, settle=True):
     f_lo = 3 * core["f0"]
     amplitudes, shapes, settle_time = [], [], {}
     for code in range(CODES):
-        stepping = settle and code == STEP_TO
         name = f"chain{code}"
-        waves = run_deck(folder, name, chain_deck(env, core["drive"], core["f0"],
-                                                  STEP_FROM if stepping else code, name,
-                                                  STEP_TO if stepping else None))
+        waves = run_deck(folder, name, chain_deck(env, core["drive"], core["f0"], code, name))
         t, lo = measure.column(waves, "time"), measure.column(waves, "lo")
         amplitude = settled_amplitude(t, lo, f_lo, t[-1] - CHAIN_WINDOW)
         amplitudes.append(amplitude)
         shapes.append({side: harmonic_phasors(t, measure.column(waves, side), f_lo, range(4),
                                               t[-1] - CHAIN_WINDOW) for side in ("lp", "ln")})
-        if stepping:
-            # the stepping run starts at STEP_FROM, whose own run came first
-            settle_time["rise"] = settling_time(t, lo, f_lo, STEP_AT, amplitudes[STEP_FROM], amplitude)
         print(f"code {code}: {amplitude * 1e3:.1f} mV at the quad", file=sys.stderr, flush=True)
+
+    # A unit that switches on pulls ndrv down with its gate charge and one that switches off
+    # does not, so the two directions settle at different rates. At slow_cold the step up is
+    # still 9% short at the end of its run, so each code's own run gives the table.
     if settle:
-        # A unit that switches on pulls ndrv down with its gate charge and one that switches
-        # off does not, so the two directions settle at different rates.
-        name = f"chain{STEP_TO}to{STEP_FROM}"
-        waves = run_deck(folder, name, chain_deck(env, core["drive"], core["f0"], STEP_TO, name, STEP_FROM))
-        t, lo = measure.column(waves, "time"), measure.column(waves, "lo")
-        settled_amplitude(t, lo, f_lo, t[-1] - CHAIN_WINDOW)
-        settle_time["fall"] = settling_time(t, lo, f_lo, STEP_AT, amplitudes[STEP_TO], amplitudes[STEP_FROM])
+        for label, start, end in (("rise", STEP_FROM, STEP_TO), ("fall", STEP_TO, STEP_FROM)):
+            name = f"chain{start}to{end}"
+            waves = run_deck(folder, name, chain_deck(env, core["drive"], core["f0"], start, name, end))
+            t, lo = measure.column(waves, "time"), measure.column(waves, "lo")
+            settle_time[label] = settling_time(t, lo, f_lo, STEP_AT, amplitudes[start], amplitudes[end])
+
     nearest = min(range(CODES), key=lambda code: abs(amplitudes[code] - TARGET))
     shape = {side: {order: value * (TARGET / amplitudes[nearest] if order else 1.0)
                     for order, value in phasors.items()}
