@@ -25,7 +25,7 @@ module lo_model (
     localparam real STEP_NS = 0.002;
 
     // PARAMETERS
-    // Defaults are the tt values of the model bench (signoff sim of model at tt, commit 8776da1).
+    // Defaults are the tt values of the model bench (signoff sim of model at tt, commit 77a2b45).
 
     // tuning table, fundamental of each bank at three vtune points
     real vtune_low_v  = 0.0;
@@ -33,8 +33,8 @@ module lo_model (
     real vtune_high_v = 1.2;
     real f0_low_hz  [BANKS] = '{21.510e9, 21.248e9, 20.974e9, 20.734e9, 20.481e9, 20.261e9, 20.034e9, 19.829e9,
                                 19.626e9, 19.435e9, 19.234e9, 19.054e9, 18.863e9, 18.692e9, 18.514e9, 18.355e9};
-    real f0_mid_hz  [BANKS] = '{21.900e9, 21.620e9, 21.330e9, 21.080e9, 20.820e9, 20.590e9, 20.350e9, 20.140e9,
-                                19.930e9, 19.730e9, 19.520e9, 19.330e9, 19.130e9, 18.950e9, 18.770e9, 18.600e9};
+    real f0_mid_hz  [BANKS] = '{21.852e9, 21.575e9, 21.292e9, 21.043e9, 20.779e9, 20.549e9, 20.312e9, 20.100e9,
+                                19.889e9, 19.689e9, 19.481e9, 19.294e9, 19.096e9, 18.919e9, 18.734e9, 18.567e9};
     real f0_high_hz [BANKS] = '{22.174e9, 21.892e9, 21.600e9, 21.344e9, 21.071e9, 20.831e9, 20.581e9, 20.360e9,
                                 20.140e9, 19.932e9, 19.715e9, 19.520e9, 19.315e9, 19.132e9, 18.941e9, 18.768e9};
 
@@ -45,14 +45,14 @@ module lo_model (
 
     // chain gain
     real osc_h3_v = 0.1790;           // settled collector third harmonic
-    real gain_v_per_v [CODES] = '{1.5077, 1.8323, 2.1185, 2.3665, 2.5651, 2.7523, 2.8984, 3.0178};
-    real gain_rise_s = 1.278e-9;      // driver time constant after a gain step up
-    real gain_fall_s = 0.278e-9;      // and after a step down
+    real gain_v_per_v [CODES] = '{1.5077, 1.8323, 2.1185, 2.3665, 2.5769, 2.7523, 2.8984, 3.0178};
+    real gain_rise_s = 1.284e-9;      // driver time constant after a gain step up
+    real gain_fall_s = 0.276e-9;      // and after a step down
 
     // detector and comparator
-    real threshold_v   = 0.5163;      // quad amplitude at which detp and detn cross
-    real comp_offset_v = 0.41e-3;     // comparator offset referred to the quad
-    real comp_delay_s  = 0.482e-9;    // clock edge to decision
+    real threshold_v   = 0.5164;      // quad amplitude at which detp and detn cross
+    real comp_offset_v = 0.86e-3;     // comparator offset referred to the quad
+    real comp_delay_s  = 0.472e-9;    // clock edge to decision
 
     // divider tap
     real tap_v = 0.2056;              // settled base fundamental
