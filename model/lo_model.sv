@@ -25,43 +25,48 @@ module lo_model (
     localparam real STEP_NS = 0.002;
 
     // PARAMETERS
-    // Defaults are the tt values of the model bench (signoff sim model, tt).
+    // Defaults are the tt values of the model bench (signoff sim of model at tt, commit 77a2b45).
 
-    // tuning table, fundamental at the two vtune ends of each bank
+    // tuning table, fundamental of each bank at three vtune points
     real vtune_low_v  = 0.0;
+    real vtune_mid_v  = 0.3;
     real vtune_high_v = 1.2;
-    real f0_low_hz  [BANKS] = '{18.70e9, 18.55e9, 18.40e9, 18.25e9, 18.10e9, 17.95e9, 17.80e9, 17.65e9,
-                                17.50e9, 17.35e9, 17.20e9, 17.05e9, 16.90e9, 16.75e9, 16.60e9, 16.45e9};
-    real f0_high_hz [BANKS] = '{22.20e9, 22.00e9, 21.80e9, 21.60e9, 21.40e9, 21.20e9, 21.00e9, 20.80e9,
-                                20.60e9, 20.40e9, 20.20e9, 20.00e9, 19.80e9, 19.60e9, 19.40e9, 19.20e9};
+    real f0_low_hz  [BANKS] = '{21.510e9, 21.248e9, 20.974e9, 20.734e9, 20.481e9, 20.261e9, 20.034e9, 19.829e9,
+                                19.626e9, 19.435e9, 19.234e9, 19.054e9, 18.863e9, 18.692e9, 18.514e9, 18.355e9};
+    real f0_mid_hz  [BANKS] = '{21.852e9, 21.575e9, 21.292e9, 21.043e9, 20.779e9, 20.549e9, 20.312e9, 20.100e9,
+                                19.889e9, 19.689e9, 19.481e9, 19.294e9, 19.096e9, 18.919e9, 18.734e9, 18.567e9};
+    real f0_high_hz [BANKS] = '{22.174e9, 21.892e9, 21.600e9, 21.344e9, 21.071e9, 20.831e9, 20.581e9, 20.360e9,
+                                20.140e9, 19.932e9, 19.715e9, 19.520e9, 19.315e9, 19.132e9, 18.941e9, 18.768e9};
 
     // start-up from the kick
-    real kick_v         = 1.0e-3;     // differential start at the collectors
-    real osc_h1_v       = 0.60;       // settled collector fundamental
-    real startup_t90_s  = 1.7e-9;     // en to 90% of the settled amplitude
+    real kick_v        = 1.0e-3;      // differential start at the collectors
+    real osc_h1_v      = 0.4486;      // settled collector fundamental
+    real startup_t90_s = 2.137e-9;    // en to 90% of the settled amplitude
 
     // chain gain
-    real osc_h3_v = 0.20;             // settled collector third harmonic
-    real gain_v_per_v [CODES] = '{1.10, 1.35, 1.60, 1.85, 2.10, 2.35, 2.60, 2.85};
-    real gain_settle_s = 0.3e-9;      // driver time constant after a gain change
+    real osc_h3_v = 0.1790;           // settled collector third harmonic
+    real gain_v_per_v [CODES] = '{1.5077, 1.8323, 2.1185, 2.3665, 2.5769, 2.7523, 2.8984, 3.0178};
+    real gain_rise_s = 1.284e-9;      // driver time constant after a gain step up
+    real gain_fall_s = 0.276e-9;      // and after a step down
 
     // detector and comparator
-    real threshold_v    = 0.510;      // quad amplitude at which detp and detn cross
-    real comp_offset_v  = 0.0;        // comparator offset referred to the quad
-    real comp_delay_s   = 0.6e-9;     // clock edge to decision
+    real threshold_v   = 0.5164;      // quad amplitude at which detp and detn cross
+    real comp_offset_v = 0.86e-3;     // comparator offset referred to the quad
+    real comp_delay_s  = 0.472e-9;    // clock edge to decision
 
     // divider tap
-    real tap_v = 0.40;                // settled base fundamental
+    real tap_v = 0.2056;              // settled base fundamental
 
     // PARAMETER FILE
 
     string names[$];
 
     function automatic void list_names();
-        names = '{"vtune_low_v", "vtune_high_v", "kick_v", "osc_h1_v", "startup_t90_s", "osc_h3_v",
-                  "gain_settle_s", "threshold_v", "comp_offset_v", "comp_delay_s", "tap_v"};
+        names = '{"vtune_low_v", "vtune_mid_v", "vtune_high_v", "kick_v", "osc_h1_v", "startup_t90_s", "osc_h3_v",
+                  "gain_rise_s", "gain_fall_s", "threshold_v", "comp_offset_v", "comp_delay_s", "tap_v"};
         for (int b = 0; b < BANKS; b++) begin
             names.push_back($sformatf("f0_bank%0d_low_hz", b));
+            names.push_back($sformatf("f0_bank%0d_mid_hz", b));
             names.push_back($sformatf("f0_bank%0d_high_hz", b));
         end
         for (int c = 0; c < CODES; c++)
@@ -71,12 +76,14 @@ module lo_model (
     // Icarus 13 compares a string case subject as a zero-width vector, so names are matched with ==.
     function automatic bit apply(string name, real value);
         if      (name == "vtune_low_v")   vtune_low_v = value;
+        else if (name == "vtune_mid_v")   vtune_mid_v = value;
         else if (name == "vtune_high_v")  vtune_high_v = value;
         else if (name == "kick_v")        kick_v = value;
         else if (name == "osc_h1_v")      osc_h1_v = value;
         else if (name == "startup_t90_s") startup_t90_s = value;
         else if (name == "osc_h3_v")      osc_h3_v = value;
-        else if (name == "gain_settle_s") gain_settle_s = value;
+        else if (name == "gain_rise_s")   gain_rise_s = value;
+        else if (name == "gain_fall_s")   gain_fall_s = value;
         else if (name == "threshold_v")   threshold_v = value;
         else if (name == "comp_offset_v") comp_offset_v = value;
         else if (name == "comp_delay_s")  comp_delay_s = value;
@@ -85,6 +92,10 @@ module lo_model (
             for (int b = 0; b < BANKS; b++) begin
                 if (name == $sformatf("f0_bank%0d_low_hz", b)) begin
                     f0_low_hz[b] = value;
+                    return 1;
+                end
+                if (name == $sformatf("f0_bank%0d_mid_hz", b)) begin
+                    f0_mid_hz[b] = value;
                     return 1;
                 end
                 if (name == $sformatf("f0_bank%0d_high_hz", b)) begin
@@ -132,8 +143,9 @@ module lo_model (
 
         foreach (names[i])
             if (!seen[i]) $fatal(1, "lo_model: %s lacks %s", path, names[i]);
-        if (vtune_high_v <= vtune_low_v) $fatal(1, "lo_model: vtune_high_v is not above vtune_low_v");
-        if (!(startup_t90_s > 0 && gain_settle_s > 0 && comp_delay_s > 0))
+        if (!(vtune_low_v < vtune_mid_v && vtune_mid_v < vtune_high_v))
+            $fatal(1, "lo_model: the vtune points do not rise");
+        if (!(startup_t90_s > 0 && gain_rise_s > 0 && gain_fall_s > 0 && comp_delay_s > 0))
             $fatal(1, "lo_model: start-up, settling and comparator times must be positive");
         if (!(kick_v > 0 && osc_h1_v > kick_v / 0.9))
             $fatal(1, "lo_model: the settled fundamental must exceed the kick");
@@ -141,12 +153,14 @@ module lo_model (
 
     // OSCILLATOR
 
+    // piecewise linear in vtune, held at the ends of the table
     function automatic real fundamental(logic [3:0] code, real v);
-        real fraction;
         if ($isunknown(code)) return 0.0;
-        fraction = (v - vtune_low_v) / (vtune_high_v - vtune_low_v);
-        fraction = fraction < 0.0 ? 0.0 : (fraction > 1.0 ? 1.0 : fraction);
-        return f0_low_hz[code] + fraction * (f0_high_hz[code] - f0_low_hz[code]);
+        if (v <= vtune_low_v) return f0_low_hz[code];
+        if (v >= vtune_high_v) return f0_high_hz[code];
+        if (v < vtune_mid_v)
+            return f0_low_hz[code] + (v - vtune_low_v) / (vtune_mid_v - vtune_low_v) * (f0_mid_hz[code] - f0_low_hz[code]);
+        return f0_mid_hz[code] + (v - vtune_mid_v) / (vtune_high_v - vtune_mid_v) * (f0_high_hz[code] - f0_mid_hz[code]);
     endfunction
 
     // Start-up follows the Van der Pol envelope from the kick, x = 1 / sqrt(1 + (r^2 - 1) exp(-2t/tau))
@@ -164,7 +178,7 @@ module lo_model (
 
     // CHAIN AND TAP
 
-    real drive_gain;
+    real drive_gain, settle_s;
 
     initial begin
         string path;
@@ -174,8 +188,10 @@ module lo_model (
             f_tap = fundamental(bank, vtune);
             f_lo  = 3.0 * f_tap;
             envelope = (en === 1'b1) ? growth(($realtime - t_enabled_ns) * 1e-9) : 0.0;
-            if (!$isunknown(gain))
-                drive_gain += (gain_v_per_v[gain] - drive_gain) * (1.0 - $exp(-STEP_NS * 1e-9 / gain_settle_s));
+            if (!$isunknown(gain)) begin
+                settle_s = gain_v_per_v[gain] > drive_gain ? gain_rise_s : gain_fall_s;
+                drive_gain += (gain_v_per_v[gain] - drive_gain) * (1.0 - $exp(-STEP_NS * 1e-9 / settle_s));
+            end
             lo_amp  = osc_h3_v * drive_gain * envelope;
             tap_amp = tap_v * envelope;
             #(STEP_NS);
