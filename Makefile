@@ -1,7 +1,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout tank band-edges crossed-corners test unit signoff sim-tt clean
+.PHONY: all rtl layout tank band-edges crossed-corners model-sweep test unit signoff sim-tt clean
 
 all: rtl layout
 
@@ -59,6 +59,15 @@ crossed-corners: layout
 		--out build/signoff/crossed
 	signoff sim benches/crossed.toml chain chain_high --corner $(CROSSED) --samples 0 -j 5 \
 		--out build/signoff/crossed_chain
+
+# MODEL SWEEP
+# The model's block runs at the locked corners and the crossings, then the model with cal_sar in
+# Icarus at every bank code at both vtune ends and at both band edges, outside CI. The record
+# (doc/model_sweep.md and its CSVs) and the model's curves are written even when a setting fails.
+model-sweep: rtl layout
+	@status=0; $(PYTHON) benches/model_sweep.py -j 2 || status=1; \
+	$(PYTHON) doc/plot_datasheet.py curves --model doc/model_curves.csv --sweep doc/model_sweep.csv --out doc || status=1; \
+	exit $$status
 
 # TESTS
 unit: rtl

@@ -174,3 +174,11 @@ def test_model_plots_are_small(tmp_path):
 def test_curves_need_an_input(tmp_path):
     result = run("curves", "--out", tmp_path)
     assert result.returncode == 1
+
+
+def test_sweep_plot_is_small(tmp_path):
+    result = run("curves", "--sweep", f"{CASES}/model_sweep_small.csv", "--out", tmp_path)
+    assert result.returncode == 0, result.stderr
+    size, length = png_size(tmp_path / "model_calibration.png")
+    assert size == (640, 400)
+    assert length < 100_000
