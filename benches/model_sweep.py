@@ -130,13 +130,20 @@ def block_runs(corners, out, jobs):
     result = subprocess.run(command, capture_output=True, text=True)
     with open(os.path.join(out, "..", "model_sweep_signoff.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
+    return run_folders(corners, out, result.stdout + result.stderr, result.returncode)
+
+
+def run_folders(corners, out, log, returncode):
+    """{corner: params path, or the reason signoff gave for its missing}."""
     found = {}
     for corner in corners:
         path = os.path.join(out, "spec", BENCH, corner, PARAMS)
         if os.path.isfile(path):
             found[corner] = path
-        else:
-            found[corner] = f"no {PARAMS} (signoff sim exit {result.returncode})"
+            continue
+        reason = [line.split("exited with 1: ", 1)[-1].split("; see ")[0]
+                  for line in log.splitlines() if line.startswith(f"{BENCH} {corner}:")]
+        found[corner] = f"no {PARAMS}" + (f", {reason[0]}" if reason else f" (signoff sim exit {returncode})")
     return found
 
 

@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-SWEEP_HEADER = ["corner", "setting", "bank", "vtune", "code", "amplitude_mv", "f_lo_ghz", "status"]
+SWEEP_HEADER = ["corner", "setting", "bank", "vtune", "code", "amplitude_mv", "f_lo_ghz", "status", "note"]
 CURVES_HEADER = ["corner", "curve", "x", "y"]
 STATUSES = ("ok", "outside", "failed")
 
@@ -226,6 +226,37 @@ def plot_calibration(values, path):
     return _save(figure, path)
 
 
+def plot_model_calibration(records, path):
+    corners = []
+    for record in records:
+        if record["corner"] not in corners:
+            corners.append(record["corner"])
+    figure, axes = plt.subplots(figsize=SIZE)
+    _window_band(axes)
+    amplitudes = [WINDOW_MV[0], WINDOW_MV[1]]
+    for index, corner in enumerate(corners):
+        rows = [record for record in records if record["corner"] == corner]
+        spread = {id(record): index + 0.6 * (position / max(1, len(rows) - 1) - 0.5)
+                  for position, record in enumerate(rows)}
+        for state, colour in (("ok", "tab:blue"), ("outside", "tab:red")):
+            chosen = [record for record in rows if record["status"] == state]
+            values = [record["amplitude_mv"] for record in chosen]
+            axes.plot([spread[id(record)] for record in chosen], values, "o", color=colour, markersize=2.5,
+                      label=("inside" if state == "ok" else "outside") if index == 0 else None)
+            amplitudes += values
+        failed = sum(record["status"] == "failed" for record in rows)
+        if failed:
+            axes.annotate(f"{failed} failed", (index, WINDOW_MV[0]), ha="center", va="top", fontsize=7,
+                          color="tab:red", xytext=(0, -4), textcoords="offset points")
+    axes.set_xticks(range(len(corners)), corners, rotation=30, ha="right", fontsize=8)
+    axes.set_xlim(-0.6, len(corners) - 0.4)
+    axes.set_ylabel("Model, calibrated amplitude (mV peak)")
+    axes.set_ylim(min(amplitudes) - 40, max(amplitudes) + 40)
+    axes.legend(fontsize=8, loc="lower right")
+    axes.grid(alpha=0.3)
+    return _save(figure, path)
+
+
 def _curve(curves, corner, name):
     try:
         return curves[(corner, name)]
@@ -291,6 +322,7 @@ def main(argv):
     curves = commands.add_parser("curves", help="write the datasheet's PNG curves")
     curves.add_argument("--values", help="values.csv of a signoff run or sim")
     curves.add_argument("--model", help="model_curves.csv of the model sweep")
+    curves.add_argument("--sweep", help="model_sweep.csv of the model sweep")
     curves.add_argument("--out", default="doc")
     table = commands.add_parser("table", help="print each row's worst figure as markdown")
     table.add_argument("values")
@@ -301,8 +333,8 @@ def main(argv):
         if arguments.command == "table":
             print(worst_table(read_values(arguments.values), read_limits(arguments.config)))
             return 0
-        if not arguments.values and not arguments.model:
-            raise PlotError("give --values, --model or both")
+        if not (arguments.values or arguments.model or arguments.sweep):
+            raise PlotError("give --values, --model or --sweep")
         written = []
         if arguments.values:
             written.append(plot_calibration(read_values(arguments.values),
@@ -314,6 +346,9 @@ def main(argv):
                                      os.path.join(arguments.out, "gain_codes.png")))
             written.append(plot_startup(model, corners_of(model, "startup"),
                                         os.path.join(arguments.out, "startup_envelope.png")))
+        if arguments.sweep:
+            written.append(plot_model_calibration(read_sweep(arguments.sweep),
+                                                  os.path.join(arguments.out, "model_calibration.png")))
         for path in written:
             print(f"{path}: {os.path.getsize(path)} bytes")
     except PlotError as error:

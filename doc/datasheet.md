@@ -127,7 +127,7 @@ layout and every other block from its schematic, which the View column gives as 
 | calibration_route (violations) | 0 | not measured | | flow | routed logic |
 
 The model and logic rows come from the model bench and the logic's benches and flow, which are being
-built. They stand in signoff/pending, and this table will be refreshed from the CI run that first
+built, and so do the two gain-step rows below. They stand in signoff/pending, and this table will be refreshed from the CI run that first
 measures them.
 
 The project's own rows, from the design review and the corners work:
@@ -145,6 +145,8 @@ The project's own rows, from the design review and the corners work:
 | calibrated_amplitude_high_edge (mV) | 350 to 550 | 522.4 | tt | system_high | extracted core |
 | bias_phase_margin (deg) | at least 45 | 83.77 | slow_cold | stability | schematic |
 | quad_quiet (mV) | at most 5 | 3.0e-7 | tt | quiet | extracted core |
+| gain_step_largest (dB) | at most 2.2 | not measured | | gain_steps | extracted core |
+| gain_step_least (dB) | at least 0 | not measured | | gain_steps | extracted core |
 
 chain and system run at the bank and vtune that put the output on or just outside 58.32 GHz, and
 chain_high and system_high at 62.64 GHz (benches/band_edges.toml). The calibrated amplitude and the
@@ -185,6 +187,12 @@ python3 doc/plot_datasheet.py curves --values build/signoff/kokako/spec/values.c
 
 The calibrated amplitude above comes from the system and system_high benches of the CI run at 32d141a
 (extracted core).
+
+The model's curves (tuning_curves.png, gain_codes.png, startup_envelope.png and model_calibration.png)
+are drawn from the model sweep's record. The first run of the sweep, at the locked corners only, wrote
+no model parameters, because the model bench's block runs stopped in their detector run at every
+corner (doc/model_sweep.md). Those curves are therefore not in this datasheet yet, and the crossings
+have not been swept.
 
 ## Headroom of the oscillator pair
 
@@ -266,7 +274,8 @@ specification's supply and temperature ranges.
 
 ## Limits and open items
 
-- The model and logic rows are not measured yet (signoff/pending).
+- The model and logic rows are not measured yet (signoff/pending), and the model sweep has not yet
+  given a calibration at any setting.
 - At the crossing ss_bcs_hot (ss, 1.1 V, 105 C, best-case passives, worst-case HBTs) code 7 gives only
   135.7 mV at the quad and the calibration ends at 138.3 mV, and third_harmonic falls to 19.34% (make
   crossed-corners, mirrored core). The lowest frequency at ff_hot_low is 0.79% under 58.32 GHz, short
