@@ -376,8 +376,11 @@ def comparator_deck(env, common, name):
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 Vcc vcc 0 {vdd}
-Bp detp 0 v={common:.6f}+0.5*{ramp}
-Bn detn 0 v={common:.6f}-0.5*{ramp}
+Bp detp_src 0 v={common:.6f}+0.5*{ramp}
+Bn detn_src 0 v={common:.6f}-0.5*{ramp}
+* the detector's outputs are emitter followers, about 100 ohm
+Rp detp_src detp 100
+Rn detn_src detn 100
 Vclk clk_src 0 pulse(0 {vdd:g} {start:g} {edge:g} {edge:g} {period / 2 - edge:g} {period:g})
 Rclk clk_src clk 50
 Xcmp detp detn clk dec vcc 0 comparator
@@ -386,10 +389,10 @@ Xcmp detp detn clk dec vcc 0 comparator
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(detp) v(detn) v(dec) v(clk)
+save v(detp_src) v(detn_src) v(dec) v(clk)
 tran 2p {stop + period:.4g} 0 2p
-linearize v(detp) v(detn) v(dec) v(clk)
-let diff = v(detp) - v(detn)
+linearize v(detp_src) v(detn_src) v(dec) v(clk)
+let diff = v(detp_src) - v(detn_src)
 let dec = v(dec)
 let clk = v(clk)
 wrdata {name}.txt diff dec clk

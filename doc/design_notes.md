@@ -606,6 +606,72 @@ takes each winding's capacitance at its own resonance.
   includes signoff/kokako.toml, whose inductor cell gives the tail inductor its subcircuit; one that
   lists only their blocks stops with "unknown subckt inductor".
 
+## Real-number model
+
+model/lo_model.sv models the chain from en, bank, vtune and the gain code to the quad, the tap and
+the comparator. Its parameters are written at each corner by the model bench's own block runs: the
+core at the lower band edge, a tuning table of the 16 codes at three vtune points, a start-up run
+from the kick, the buffer and driver at every code from the core's collector waveform, and the
+detector with the comparator around the threshold. The bench then calibrates the model with cal_sar
+in Icarus and runs its own transistor calibration (the system deck at the lower band edge), and
+compares the two calibrated amplitudes.
+
+- The first detector sweep (0.40 to 0.62 V through 25 ohm) never crossed the threshold at tt, because
+  the quad's gates divide the source. The sweep is now scaled to the 500 mV target and runs 5 ns
+  longer, so that the comparator sees several clocks after the crossing at slow_cold too.
+- On a pure 60 GHz sine the threshold read 507.2 mV at tt, and on the driver's own waveform at the
+  quad (scaled, through 5 ohm) 516.3 mV. In the system deck at tt the transistors kept code 6 with
+  511.3 mV at their decision, which only the second reading explains. The threshold is now read on
+  the driver's waveform.
+- One settling time did not fit both directions of a gain change. A step up settles in 1.28 ns at tt
+  and 3.14 ns at slow_cold, because a unit's gate charge pulls ndrv down, while a step down settles in
+  0.28 ns. With one time constant the model's result at tt was 525.4 mV, against 519.0 mV with two.
+- Code 4's amplitude read 9% low at slow_cold (368.5 against 405.5 mV) when it came from a step run
+  still settling after 4 ns. Every code's amplitude now comes from its own run.
+- With a tuning table at the two vtune ends only, the model's f_lo at the tt lower band edge was
+  58.006 GHz against the transistors' 58.351 GHz. Most of a bank's tuning lies in the lowest quarter
+  of vtune, so a point at VCC/4 was added, and the model reads 58.324 GHz.
+- The buffer and driver runs read 1.4% above the system deck at tt (2.4% at code 0). In a scratch
+  system run with the collectors saved, the collectors' third harmonic was 174.0 mV against 179.0 mV
+  in the settled core run, and the chain's gain 2.94 against 2.90. Not resolved; it is inside the
+  agreement, which reads 0.115 to 0.203 dB (signoff sim of the model bench at 77a2b45, three locked
+  corners).
+- At tt the model keeps code 6 by a narrow margin: its amplitude at code 6's decision is 516.2 mV
+  against a flip point of 516.7 mV. A flip either way changes the result by one code, 0.4 to 0.5 dB
+  there, which the agreement would still hold.
+- The codes span 6.0, 4.5 and 7.5 dB at tt, slow_cold and fast_hot (gain_steps, signoff sim at
+  99db0f3), not the plan's 9.5 dB, because the chain compresses at the upper codes: the step from
+  code 6 to 7 is 0.35 dB at tt and 0.22 dB at slow_cold. Every step is positive and at most 1.88 dB
+  (gain_step_least and gain_step_largest). The reach of the codes over the crossings belongs to the
+  Crossed corners notes.
+- Icarus 13 compares a string in a case statement as a zero-width vector, so the parameter reader
+  matches names with ==.
+
+## Calibration logic
+
+benches/logic_bench_tb.sv checks cal_sar around the model, and benches/logic_reset_tb.sv checks the RTL
+and its Yosys netlist for unknown outputs. flow/flow.py takes cal_sar through the kit's stock
+OpenROAD flow at 500 MHz and times the routed block at the slow and fast Liberty corners with a 5%
+derate. None of the benches found a fault in cal_sar, and the RTL is unchanged.
+
+- In the first logic bench the flops stayed unknown until the first clock, because a reset level held
+  from time zero is no edge to an asynchronous reset. The testbench now asserts rst_n at 0.4 ns.
+- After en is low for a single clock in a search, the last search's code stays on gain for one more
+  clock, until the synchroniser passes the drop on. This is the synchroniser's latency, not a fault,
+  so the bench reads a trial as the rise of its bit.
+- The model settles within a clock, so with each bit decided on the second clock of its trial (the
+  slip of design review R11, tests/faults/cal_sar_second_clock.patch) its searches still end on the
+  right codes. The bench catches that slip by the trial and done times against the logic's constants
+  and by eight searches against a comparator that changes at every clock (86 failures at b9b934c).
+- The first flow run had 0.06 ns of setup slack without a derate, and en_sync[0]/D was an
+  unconstrained endpoint. The SDC now carries the 5% derates, comp's input delay of 0.9 ns from the
+  comparator's settling, and en's one-period bound with its hold check removed, because en meets the
+  synchroniser.
+- OpenROAD 26Q2's report_worst_slack has no -corner option, so the timing script uses
+  sta::worst_slack_scene.
+- The detailed router leaves an empty report when it ends clean, so the reader accepts zero only when
+  the router's log ends with "Number of violations = 0" and "Complete detail routing".
+
 ## Run time
 
 In the CI run at 32d141a every bench fitted its budget: tune took 232 to 264 CPU s against 480, system
