@@ -64,8 +64,9 @@ below keeps the failing case, its severity, the fix, and the run or test that co
      - medium
      - cal_sar synchronises en with two flops, holds gain at 0 and done low while en or rst_n is low,
        and restarts on every rising en.
-     - system bench raises en 0.15 ns after rst_n is released; the logic bench and the reset test
-       with a disable and a re-enable are not built yet and stand in the pending list.
+     - system bench raises en 0.15 ns after rst_n is released; calibration_bench (en long after reset
+       release, en dropped in a search, a disable and a re-enable) and calibration_reset (unknown
+       outputs after reset and after a re-enable, on the RTL and its Yosys netlist).
    * - R7
      - At slow_cold a buffer HBT under a cascode at Vce 0.4 V sits outside the model's validated range
        once the cascode's ripple is added, where a passing simulation proves nothing.
@@ -121,7 +122,8 @@ below keeps the failing case, its severity, the fix, and the run or test that co
      - Every bit keeps three clocks, and only the wait before the first trial shrinks. The system bench
        takes its decision clock and its record length from the constants of the calibration logic.
      - ndrv_settled and calibrated_amplitude at every corner and in the mismatch run; unit tests of the
-       constants' parser.
+       constants' parser; the planted logic fault (each bit decided on its second clock), caught by
+       calibration_bench.
    * - R12
      - The revised CPU budget summed to 280 minutes, not the 250 stated, and left out the larger tune
        bench. About 310 to 350 CPU minutes, and CI 60 to 67 minutes on 8 cores, are expected.
@@ -136,8 +138,9 @@ below keeps the failing case, its severity, the fix, and the run or test that co
      - medium
      - The model bench runs its own transistor calibration at the lower band edge and compares the two
        calibrated amplitudes, printing both codes.
-     - model_agreement at every corner. The model is not built yet, and the row stands in the pending
-       list.
+     - model_agreement at every corner, with both codes printed. With the model's comparator sense
+       swapped in a scratch copy of an early cut, the model bench at tt ended at code 0 (288 mV) and
+       cal_error_db read 5.0 dB.
    * - R14
      - Each collector carries only about 95 fF, so 5 fF of collector wire lowers the upper resonance by
        about 2.5%, against 2.7 points of third_harmonic margin at fast_hot on the schematic.
