@@ -69,8 +69,10 @@ crossed-corners: layout
 # The model's block runs at the locked corners and the crossings, then the model with cal_sar in
 # Icarus at every bank code at both vtune ends and at both band edges, outside CI. The record
 # (doc/model_sweep.md and its CSVs) and the model's curves are written even when a setting fails.
+# MODEL_RUNS=FOLDER reads the block runs of an earlier signoff sim of benches/model_sweep.toml
+# (its --out folder) in place of running them again.
 model-sweep: rtl layout
-	@status=0; $(PYTHON) benches/model_sweep.py -j 2 || status=1; \
+	@status=0; $(PYTHON) benches/model_sweep.py -j 2 $(if $(MODEL_RUNS),--runs $(MODEL_RUNS)) || status=1; \
 	$(PYTHON) doc/plot_datasheet.py curves --model doc/model_curves.csv --sweep doc/model_sweep.csv --out doc || status=1; \
 	exit $$status
 
