@@ -124,7 +124,7 @@ def model_curves(params_path, vdd, folder, params):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise SweepError("Icarus Verilog (iverilog, vvp) not found")
     os.makedirs(folder, exist_ok=True)
-    vvp = os.path.join(folder, "curves.vvp")
+    vvp = os.path.abspath(os.path.join(folder, "curves.vvp"))
     if os.path.exists(vvp):
         os.remove(vvp)
     sources = [os.path.join(ROOT, name) for name in CURVE_SOURCES]
@@ -281,7 +281,8 @@ def sweep(corners, out, jobs, calibrator=calibrate, reader=read_params, runs=Non
             curve_failures[corner] = where
         else:
             try:
-                found = curve_runner(where, supplies[corner], os.path.join(out, "curves", corner), params)
+                found = curve_runner(where, supplies[corner], os.path.abspath(os.path.join(out, "curves", corner)),
+                                     params)
                 model_rows += curve_rows(corner, found)
             except SweepError as error:
                 curve_failures[corner] = str(error)
@@ -290,7 +291,8 @@ def sweep(corners, out, jobs, calibrator=calibrate, reader=read_params, runs=Non
             if params is None:
                 records.append(record + ["", "", "", "failed", where])
                 continue
-            folder = os.path.join(out, "icarus", corner, label.replace(" ", "_"))
+            # model.run_model runs vvp inside the folder by the folder's own path, so that path must be absolute
+            folder = os.path.abspath(os.path.join(out, "icarus", corner, label.replace(" ", "_")))
             os.makedirs(folder, exist_ok=True)
             try:
                 code, amplitude, f_lo = calibrator(runs[corner], bank, vtune, folder)
@@ -332,6 +334,16 @@ def summary(records, corners):
     return "\n".join(lines)
 
 
+def uniform(records, corners):
+    """Corners at which every setting ran and all gave one code and one amplitude."""
+    found = []
+    for corner in corners:
+        rows = [record for record in records if record[0] == corner]
+        if rows and all(record[7] != "failed" for record in rows) and len({(r[4], r[5]) for r in rows}) == 1:
+            found.append(corner)
+    return found
+
+
 def exceptions(records):
     lines = []
     for corner in dict.fromkeys(record[0] for record in records):
@@ -369,6 +381,12 @@ def write_record(folder, records, model_rows, curve_failures, corners, run_name)
         summary(records, corners),
         "",
     ]
+    same = uniform(records, corners)
+    if same:
+        text += [f"At {', '.join(same)} every setting gave one code and one amplitude. The model's amplitude at",
+                 "the quad follows the gain code only, not the bank or vtune, because its chain gain and third",
+                 "harmonic are taken at the lower band edge, so these settings check that cal_sar finishes at",
+                 "every bank and vtune and give the model's f_lo there.", ""]
     listed = exceptions(records)
     text += ["Settings outside the window or failed:", "", *listed] if listed else ["No setting failed."]
     text += ["", "The model's curves (doc/model_curves.csv) come from model/curves_tb.sv, which runs the model on",

@@ -185,6 +185,15 @@ def test_sweep_records_codes_failures_and_a_missing_corner(tmp_path):
     assert "- ss_bcs_hot: no lo_model.params (signoff sim exit 1)" in text
 
 
+def test_uniform_needs_every_setting_run_and_equal():
+    same = [["tt", "a", 0, "0", 6, "519.0", "", "ok", ""], ["tt", "b", 1, "0", 6, "519.0", "", "ok", ""]]
+    differ = [["fast_hot", "a", 0, "0", 4, "496.9", "", "ok", ""], ["fast_hot", "b", 1, "0", 4, "497.0", "", "ok", ""]]
+    failed = [["ss_bcs_hot", "a", 0, "0", 7, "138.3", "", "outside", ""], ["ss_bcs_hot", "b", 1, "0", "", "", "",
+                                                                           "failed", "no done"]]
+    assert model_sweep.uniform(same + differ + failed, ["tt", "fast_hot", "ss_bcs_hot"]) == ["tt"]
+    assert model_sweep.uniform(differ[::-1] + same[::-1], ["fast_hot", "tt"]) == ["tt"]
+
+
 def test_sweep_lists_a_failed_curve_run(tmp_path):
     params = tmp_path / "ss.params"
     params.write_text("written by the test\n")
