@@ -118,7 +118,7 @@ layout and every other block from its schematic, which the View column gives as 
 | lo_tripled | 2.99 to 3.01 | 3.0000 | every corner (2.99996 to 3.00004) | system | extracted core |
 | calibrated_amplitude (mV) | 350 to 550 | 512.2 | tt | system | extracted core |
 | calibrated_amplitude_mismatch (mV) | 350 to 550 | 519.5 | tt, sample 2 | system | extracted core |
-| model_agreement (dB) | at most 1 | not measured | | model | model against extracted core |
+| model_agreement (dB) | at most 1 | 0.203 | fast_hot, lower band edge; signoff sim of model at 77a2b45 | model | model against extracted core |
 | phase_noise (dBc/Hz), stretch, estimate | at most -88 | -88.27 | slow_cold | phase_noise | extracted core |
 | calibration_bench (failures) | 0 | not measured | | logic_bench | RTL in Icarus |
 | calibration_reset (unknown outputs) | 0 | not measured | | logic_reset | RTL in Icarus |
@@ -126,8 +126,12 @@ layout and every other block from its schematic, which the View column gives as 
 | calibration_hold_slack (ns) | at least 0 | not measured | | flow | routed logic |
 | calibration_route (violations) | 0 | not measured | | flow | routed logic |
 
-The model and logic rows come from the model bench and the logic's benches and flow, which are being
-built, and so do the two gain-step rows below. They stand in signoff/pending, and this table will be refreshed from the CI run that first
+The model_agreement figure comes from `signoff sim` of the model bench at commit 77a2b45 at the three
+locked corners, not from the CI run. At the lower band edge the model with cal_sar and the transistors
+with cal_sar chose the same code at each corner (6 at tt, 7 at slow_cold, 4 at fast_hot), and their
+calibrated amplitudes differed by 0.115 dB at tt, 0.154 dB at slow_cold and 0.203 dB at fast_hot. The
+logic rows and the two gain-step rows below come from benches that the CI run at 32d141a did not yet
+hold. They stand in signoff/pending, and this table will be refreshed from the CI run that first
 measures them.
 
 The project's own rows, from the design review and the corners work:
@@ -180,19 +184,66 @@ The curves are made by doc/plot_datasheet.py from the values that signoff leaves
 sweep (doc/model_sweep.md). They are regenerated with:
 
 ```
-python3 doc/plot_datasheet.py curves --values build/signoff/kokako/spec/values.csv --model doc/model_curves.csv
+python3 doc/plot_datasheet.py curves --values build/signoff/kokako/spec/values.csv \
+    --model doc/model_curves.csv --sweep doc/model_sweep.csv
 ```
+
+The model's four PNGs also carry their generator and their input's run in their PNG Description text.
 
 ![Calibrated amplitude at every corner and mismatch sample](calibrated_amplitude.png)
 
 The calibrated amplitude above comes from the system and system_high benches of the CI run at 32d141a
 (extracted core).
 
-The model's curves (tuning_curves.png, gain_codes.png, startup_envelope.png and model_calibration.png)
-are drawn from the model sweep's record. The first run of the sweep, at the locked corners only, wrote
-no model parameters, because the model bench's block runs stopped in their detector run at every
-corner (doc/model_sweep.md). Those curves are therefore not in this datasheet yet, and the crossings
-have not been swept.
+### Model curves and the model sweep
+
+The next four curves come from the real-number model (model/lo_model.sv), not from the transistors. The
+model bench's block runs write its parameters at each corner, from the extracted core and the other
+blocks' schematics. model/curves_tb.sv then runs the model itself in Icarus on those parameters, and
+cal_sar calibrates it at every bank code with vtune at 0 V and at VCC and at both band-edge settings.
+All four come from one run: the block runs of `signoff sim benches/model_sweep.toml model_params
+--corner tt,slow_cold,fast_hot,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --samples 0
+-j 4` on the model files as at 091b728, read by `benches/model_sweep.py --runs` at commit d3b74c3
+(doc/model_sweep.md).
+
+![Model tuning curves of the 16 codes at the locked corners](tuning_curves.png)
+
+The model's tuning table holds each bank's fundamental at vtune of 0, a quarter of VCC and VCC, and the
+model is linear between them, which gives the bend near 0.3 V. It covers 55.06 to 66.52 GHz at tt,
+52.90 to 64.00 GHz at slow_cold and 57.60 to 68.89 GHz at fast_hot.
+
+![Model amplitude at the quad against the gain code](gain_codes.png)
+
+![Model start-up envelope after en](startup_envelope.png)
+
+The start-up envelope is the amplitude at the quad over its settled value, at gain code 0 with the
+driver settled before en. It reaches 90% within 1.58 ns (ss_bcs_cold) to 3.45 ns (ss_bcs_hot) of en.
+
+![Model calibrated amplitude at every sweep setting](model_calibration.png)
+
+The sweep calibrated the model at 34 settings at each corner, and every run finished:
+
+| Corner | Code | Amplitude (mV) | f_lo at the lower edge (GHz) | f_lo at the upper edge (GHz) | Result |
+|---|---|---|---|---|---|
+| tt | 6 | 519.0 | 58.324 | 62.453 | in the window |
+| slow_cold | 7 | 445.4 | 58.294 | 62.591 | in the window |
+| fast_hot | 4 | 496.9 | 58.266 | 62.677 | in the window |
+| ff_hot_low | 7 | 479.4 | 58.308 | 62.540 | in the window |
+| ss_bcs_cold | 7 | 494.6 | 58.298 | 62.650 | in the window |
+| ss_bcs_hot | 7 | 139.5 | 58.188 | 62.631 | **fails**, 210 mV under 350 mV at all 34 settings |
+| ff_wcs_cold | 0 | 383.1 | 58.203 | 62.644 | in the window |
+| ff_wcs_hot | 5 | 481.9 | 58.330 | 62.374 | in the window |
+
+The model's amplitude at the quad follows the gain code only, because its chain gain and third
+harmonic are taken at the lower band edge. Each corner therefore gives one code and one amplitude at
+every bank and vtune, and the sweep does not measure how the amplitude moves across the band. At
+ss_bcs_hot code 7 gives only 139.6 mV, near the transistors' 135.7 mV (Limits and open items). At
+ff_wcs_cold code 1 gives 477.0 mV, just above the threshold, so the calibration stops at code 0, the
+lowest code there is.
+
+The band-edge settings were found on the transistors, and the model's piecewise-linear table puts the
+upper edge up to 266 MHz under 62.64 GHz at those settings (62.374 GHz at ff_wcs_hot) and the lower edge
+up to 10 MHz over 58.32 GHz (58.330 GHz at ff_wcs_hot).
 
 ## Headroom of the oscillator pair
 
@@ -274,8 +325,10 @@ specification's supply and temperature ranges.
 
 ## Limits and open items
 
-- The model and logic rows are not measured yet (signoff/pending), and the model sweep has not yet
-  given a calibration at any setting.
+- The logic rows and the gain-step rows are not measured yet (signoff/pending). model_agreement is
+  measured at the lower band edge of the three locked corners only.
+- The model sweep fails at ss_bcs_hot (139.5 mV at every setting). Its amplitude does not follow the
+  bank or vtune, so it leaves the amplitude across the band unmeasured.
 - At the crossing ss_bcs_hot (ss, 1.1 V, 105 C, best-case passives, worst-case HBTs) code 7 gives only
   135.7 mV at the quad and the calibration ends at 138.3 mV, and third_harmonic falls to 19.34% (make
   crossed-corners, mirrored core). The lowest frequency at ff_hot_low is 0.79% under 58.32 GHz, short
