@@ -72,7 +72,7 @@ module logic_bench_tb;
     // MODEL SETTINGS
 
     function automatic real code_amplitude(int code);
-        return chain.osc_h3_v * chain.gain_v_per_v[code];
+        return chain.quad_amplitude(3'(code), chain.f_lo);
     endfunction
 
     // The search must end on the largest code at or under the comparator's trip point.

@@ -41,11 +41,11 @@ CAL_SOURCES = ("model/cal_tb.sv", "model/lo_model.sv", post.CAL_SAR)
 CAL_CLOCK_LIMIT = 64           # clocks the model's calibration may take before it fails
 
 # Names the model reads, in the order the file lists them
-SCALARS = ("vtune_low_v", "vtune_mid_v", "vtune_high_v", "kick_v", "osc_h1_v", "startup_t90_s", "osc_h3_v",
-           "gain_rise_s", "gain_fall_s", "threshold_v", "comp_offset_v", "comp_delay_s", "tap_v")
+SCALARS = ("vtune_low_v", "vtune_mid_v", "vtune_high_v", "kick_v", "osc_h1_v", "startup_t90_s",
+           "f_lo_lower_hz", "f_lo_upper_hz", "osc_h3_lower_v", "osc_h3_upper_v", "gain_rise_s", "gain_fall_s", "threshold_v", "comp_offset_v", "comp_delay_s", "tap_v")
 PARAMETERS = (SCALARS
               + tuple(f"f0_bank{b}_{end}_hz" for b in range(BANKS) for end in ("low", "mid", "high"))
-              + tuple(f"gain_code{c}_v_per_v" for c in range(CODES)))
+              + tuple(f"gain_{edge}_code{c}_v_per_v" for c in range(CODES) for edge in ("lower", "upper")))
 
 
 # PARAMETER FILE
@@ -431,11 +431,11 @@ class Clock:
 
 # BLOCK RUNS
 
-def core_at_edge(folder, vdd, bank, vtune):
-    """The core's settled run at the band edge: fundamental, collector drive and amplitudes."""
-    points, _ = tune.sweep_code(folder, vdd, bank, (vtune,), name="edge")
+def core_at_edge(folder, vdd, bank, vtune, name="edge"):
+    """The core's settled run at a band edge: fundamental, collector drive and amplitudes."""
+    points, _ = tune.sweep_code(folder, vdd, bank, (vtune,), name=name)
     f0 = points[0][0]
-    waves = measure.read_wrdata(os.path.join(folder, "edge_0.txt"))
+    waves = measure.read_wrdata(os.path.join(folder, f"{name}_0.txt"))
     t = measure.column(waves, "time")
     t_from = t[-1] - tune.EDGE_MEASURE
     orders = range(HARMONICS + 1)
@@ -446,14 +446,14 @@ def core_at_edge(folder, vdd, bank, vtune):
     return {"f0": f0, "drive": drive, "h1": tones[1], "h3": tones[3], "tap": tap}
 
 
-def chain_gains(folder, env, core, settle=True):
+def chain_gains(folder, env, core, settle=True, prefix="chain"):
     """Quad amplitude at each code, the phasors of lop and lon at the code nearest the target
     with their swing scaled to it, and the driver's settling from STEP_FROM to STEP_TO and
     back (rise and fall)."""
     f_lo = 3 * core["f0"]
     amplitudes, shapes, settle_time = [], [], {}
     for code in range(CODES):
-        name = f"chain{code}"
+        name = f"{prefix}{code}"
         waves = run_deck(folder, name, chain_deck(env, core["drive"], core["f0"], code, name))
         t, lo = measure.column(waves, "time"), measure.column(waves, "lo")
         amplitude = settled_amplitude(t, lo, f_lo, t[-1] - CHAIN_WINDOW)
@@ -467,7 +467,7 @@ def chain_gains(folder, env, core, settle=True):
     # still 9% short at the end of its run, so each code's own run gives the table.
     if settle:
         for label, start, end in (("rise", STEP_FROM, STEP_TO), ("fall", STEP_TO, STEP_FROM)):
-            name = f"chain{start}to{end}"
+            name = f"{prefix}{start}to{end}"
             waves = run_deck(folder, name, chain_deck(env, core["drive"], core["f0"], start, name, end))
             t, lo = measure.column(waves, "time"), measure.column(waves, "lo")
             settle_time[label] = settling_time(t, lo, f_lo, STEP_AT, amplitudes[start], amplitudes[end])
@@ -533,11 +533,14 @@ def tuning_table(folder, vdd):
     return table
 
 
-def model_parameters(vdd, table, startup, core, amplitudes, settle, detector):
+def model_parameters(vdd, table, startup, core, amplitudes, settle, detector, upper, upper_amplitudes):
     t90, h1 = startup
     startup_law_ok(t90, h1, KICK)
     if len(table) != BANKS or any(len(row) != len(TUNING_POINTS) for row in table):
         raise MeasureError(f"tuning table of {len(table)} banks, need {BANKS} of {len(TUNING_POINTS)} points")
+    if not upper["f0"] > core["f0"]:
+        raise MeasureError(f"the upper band edge's core runs at {upper['f0']:g} Hz, not above the lower"
+                           f" edge's {core['f0']:g} Hz")
     values = {
         "vtune_low_v": TUNING_POINTS[0] * vdd,
         "vtune_mid_v": TUNING_POINTS[1] * vdd,
@@ -545,7 +548,10 @@ def model_parameters(vdd, table, startup, core, amplitudes, settle, detector):
         "kick_v": KICK,
         "osc_h1_v": h1,
         "startup_t90_s": t90,
-        "osc_h3_v": core["h3"],
+        "f_lo_lower_hz": 3 * core["f0"],
+        "f_lo_upper_hz": 3 * upper["f0"],
+        "osc_h3_lower_v": core["h3"],
+        "osc_h3_upper_v": upper["h3"],
         "gain_rise_s": settle["rise"],
         "gain_fall_s": settle["fall"],
         "threshold_v": detector["threshold"],
@@ -557,7 +563,8 @@ def model_parameters(vdd, table, startup, core, amplitudes, settle, detector):
         for end, frequency in zip(("low", "mid", "high"), table[b]):
             values[f"f0_bank{b}_{end}_hz"] = frequency
     for c in range(CODES):
-        values[f"gain_code{c}_v_per_v"] = amplitudes[c] / core["h3"]
+        values[f"gain_lower_code{c}_v_per_v"] = amplitudes[c] / core["h3"]
+        values[f"gain_upper_code{c}_v_per_v"] = upper_amplitudes[c] / upper["h3"]
     return values
 
 
@@ -572,6 +579,7 @@ def run_model(params_path, bank, vtune, folder):
     """Calibrate the model with cal_sar in Icarus at a bank and vtune, with the system deck's
     timing. Returns the code, the calibrated amplitude (V) and f_lo (Hz)."""
     read_params(params_path)
+    folder = os.path.abspath(folder)
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise MeasureError("Icarus Verilog (iverilog, vvp) not found")
     os.makedirs(folder, exist_ok=True)
@@ -642,12 +650,12 @@ def transistor_calibration(folder, env, bank, vtune):
 
 # BENCHES
 
-def lower_edge(env):
+def band_edge(env, label):
     settings = {label: (bank, vtune) for label, bank, vtune in
                 bench.band_edges(env["SIGNOFF_CORNER"], os.path.join(ROOT, bench.EDGES))}
-    if "low" not in settings:
-        raise MeasureError(f"{bench.EDGES} has no lower band edge at {env['SIGNOFF_CORNER']}")
-    return settings["low"]
+    if label not in settings:
+        raise MeasureError(f"{bench.EDGES} has no {label} band edge at {env['SIGNOFF_CORNER']}")
+    return settings[label]
 
 
 def print_steps(amplitudes):
@@ -674,7 +682,7 @@ def main(argv):
     if shutil.which("ngspice") is None:
         raise MeasureError("ngspice not found")
     shutil.copy(tune.spiceinit(), os.path.join(folder, ".spiceinit"))
-    bank, vtune = lower_edge(env)
+    bank, vtune = band_edge(env, "low")
     print(f"lower band edge at {env['SIGNOFF_CORNER']}: bank {bank}, vtune {vtune:g} V", file=sys.stderr)
     clock = Clock()
 
@@ -686,13 +694,17 @@ def main(argv):
         print_steps(amplitudes)
         return 0
 
+    upper_bank, upper_vtune = band_edge(env, "high")
+    upper = core_at_edge(folder, vdd, upper_bank, upper_vtune, name="edge_upper")
+    upper_amplitudes, _, _ = chain_gains(folder, env, upper, settle=False, prefix="upper_chain")
+    clock.lap("the core, buffer and driver at the upper band edge")
     table = tuning_table(folder, vdd)
     clock.lap("the tuning table")
     startup = startup_run(folder, env, bank)
     clock.lap("the start-up run")
     detector = threshold_runs(folder, env, shape, 3 * core["f0"])
     clock.lap("the detector and comparator")
-    values = model_parameters(vdd, table, startup, core, amplitudes, settle, detector)
+    values = model_parameters(vdd, table, startup, core, amplitudes, settle, detector, upper, upper_amplitudes)
     params = os.path.join(folder, "lo_model.params")
     write_params(params, values)
     print(f"parameters in {params}", file=sys.stderr)
@@ -704,7 +716,10 @@ def main(argv):
     print(f"gain_rise_ns = {values['gain_rise_s'] * 1e9:.3f}")
     print(f"gain_fall_ns = {values['gain_fall_s'] * 1e9:.3f}")
     print(f"osc_h1_mv = {values['osc_h1_v'] * 1e3:.1f}")
-    print(f"osc_h3_mv = {values['osc_h3_v'] * 1e3:.1f}")
+    print(f"osc_h3_mv = {values['osc_h3_lower_v'] * 1e3:.1f}")
+    print(f"osc_h3_upper_mv = {values['osc_h3_upper_v'] * 1e3:.1f}")
+    for code, amplitude in enumerate(upper_amplitudes):
+        print(f"quad_upper_code{code}_mv = {amplitude * 1e3:.2f}")
     print(f"tap_mv = {values['tap_v'] * 1e3:.1f}")
     print_steps(amplitudes)
     if args.params_only:

@@ -43,9 +43,13 @@ module lo_model (
     real osc_h1_v      = 0.4486;      // settled collector fundamental
     real startup_t90_s = 2.137e-9;    // en to 90% of the settled amplitude
 
-    // chain gain
-    real osc_h3_v = 0.1790;           // settled collector third harmonic
-    real gain_v_per_v [CODES] = '{1.5077, 1.8323, 2.1185, 2.3665, 2.5769, 2.7523, 2.8984, 3.0178};
+    // chain gain at the two band edges
+    real f_lo_lower_hz  = 58.324e9;   // output at the lower band-edge setting
+    real f_lo_upper_hz  = 62.64e9;    // and at the upper one
+    real osc_h3_lower_v = 0.1790;     // settled collector third harmonic
+    real osc_h3_upper_v = 0.1790;
+    real gain_lower_v_per_v [CODES] = '{1.5077, 1.8323, 2.1185, 2.3665, 2.5769, 2.7523, 2.8984, 3.0178};
+    real gain_upper_v_per_v [CODES] = '{1.5077, 1.8323, 2.1185, 2.3665, 2.5769, 2.7523, 2.8984, 3.0178};
     real gain_rise_s = 1.284e-9;      // driver time constant after a gain step up
     real gain_fall_s = 0.276e-9;      // and after a step down
 
@@ -62,15 +66,17 @@ module lo_model (
     string names[$];
 
     function automatic void list_names();
-        names = '{"vtune_low_v", "vtune_mid_v", "vtune_high_v", "kick_v", "osc_h1_v", "startup_t90_s", "osc_h3_v",
-                  "gain_rise_s", "gain_fall_s", "threshold_v", "comp_offset_v", "comp_delay_s", "tap_v"};
+        names = '{"vtune_low_v", "vtune_mid_v", "vtune_high_v", "kick_v", "osc_h1_v", "startup_t90_s",
+                  "f_lo_lower_hz", "f_lo_upper_hz", "osc_h3_lower_v", "osc_h3_upper_v", "gain_rise_s", "gain_fall_s", "threshold_v", "comp_offset_v", "comp_delay_s", "tap_v"};
         for (int b = 0; b < BANKS; b++) begin
             names.push_back($sformatf("f0_bank%0d_low_hz", b));
             names.push_back($sformatf("f0_bank%0d_mid_hz", b));
             names.push_back($sformatf("f0_bank%0d_high_hz", b));
         end
-        for (int c = 0; c < CODES; c++)
-            names.push_back($sformatf("gain_code%0d_v_per_v", c));
+        for (int c = 0; c < CODES; c++) begin
+            names.push_back($sformatf("gain_lower_code%0d_v_per_v", c));
+            names.push_back($sformatf("gain_upper_code%0d_v_per_v", c));
+        end
     endfunction
 
     // Icarus 13 compares a string case subject as a zero-width vector, so names are matched with ==.
@@ -81,7 +87,10 @@ module lo_model (
         else if (name == "kick_v")        kick_v = value;
         else if (name == "osc_h1_v")      osc_h1_v = value;
         else if (name == "startup_t90_s") startup_t90_s = value;
-        else if (name == "osc_h3_v")      osc_h3_v = value;
+        else if (name == "f_lo_lower_hz")  f_lo_lower_hz = value;
+        else if (name == "f_lo_upper_hz")  f_lo_upper_hz = value;
+        else if (name == "osc_h3_lower_v") osc_h3_lower_v = value;
+        else if (name == "osc_h3_upper_v") osc_h3_upper_v = value;
         else if (name == "gain_rise_s")   gain_rise_s = value;
         else if (name == "gain_fall_s")   gain_fall_s = value;
         else if (name == "threshold_v")   threshold_v = value;
@@ -104,8 +113,12 @@ module lo_model (
                 end
             end
             for (int c = 0; c < CODES; c++) begin
-                if (name == $sformatf("gain_code%0d_v_per_v", c)) begin
-                    gain_v_per_v[c] = value;
+                if (name == $sformatf("gain_lower_code%0d_v_per_v", c)) begin
+                    gain_lower_v_per_v[c] = value;
+                    return 1;
+                end
+                if (name == $sformatf("gain_upper_code%0d_v_per_v", c)) begin
+                    gain_upper_v_per_v[c] = value;
                     return 1;
                 end
             end
@@ -149,6 +162,8 @@ module lo_model (
             $fatal(1, "lo_model: start-up, settling and comparator times must be positive");
         if (!(kick_v > 0 && osc_h1_v > kick_v / 0.9))
             $fatal(1, "lo_model: the settled fundamental must exceed the kick");
+        if (!(f_lo_upper_hz > f_lo_lower_hz))
+            $fatal(1, "lo_model: the upper band edge is not above the lower one");
     endtask
 
     // OSCILLATOR
@@ -177,22 +192,39 @@ module lo_model (
     always @(posedge en) t_enabled_ns = $realtime;
 
     // CHAIN AND TAP
+    // Between the band edges the third harmonic and each code's gain follow f_lo on a straight
+    // line, and outside them they hold the nearer edge's values.
 
-    real drive_gain, settle_s;
+    function automatic real band_fraction(real f);
+        real fraction;
+        fraction = (f - f_lo_lower_hz) / (f_lo_upper_hz - f_lo_lower_hz);
+        return fraction < 0.0 ? 0.0 : (fraction > 1.0 ? 1.0 : fraction);
+    endfunction
+
+    function automatic real quad_amplitude(logic [2:0] code, real f);
+        real fraction, h3, gain_v;
+        fraction = band_fraction(f);
+        h3 = osc_h3_lower_v + fraction * (osc_h3_upper_v - osc_h3_lower_v);
+        gain_v = gain_lower_v_per_v[code] + fraction * (gain_upper_v_per_v[code] - gain_lower_v_per_v[code]);
+        return h3 * gain_v;
+    endfunction
+
+    real drive_amp, target_amp, settle_s;
 
     initial begin
         string path;
         if ($value$plusargs("params=%s", path)) read_params(path);
-        drive_gain = 0.0;
+        drive_amp = 0.0;
         forever begin
             f_tap = fundamental(bank, vtune);
             f_lo  = 3.0 * f_tap;
             envelope = (en === 1'b1) ? growth(($realtime - t_enabled_ns) * 1e-9) : 0.0;
             if (!$isunknown(gain)) begin
-                settle_s = gain_v_per_v[gain] > drive_gain ? gain_rise_s : gain_fall_s;
-                drive_gain += (gain_v_per_v[gain] - drive_gain) * (1.0 - $exp(-STEP_NS * 1e-9 / settle_s));
+                target_amp = quad_amplitude(gain, f_lo);
+                settle_s = target_amp > drive_amp ? gain_rise_s : gain_fall_s;
+                drive_amp += (target_amp - drive_amp) * (1.0 - $exp(-STEP_NS * 1e-9 / settle_s));
             end
-            lo_amp  = osc_h3_v * drive_gain * envelope;
+            lo_amp  = drive_amp * envelope;
             tap_amp = tap_v * envelope;
             #(STEP_NS);
         end

@@ -22,7 +22,8 @@ def known_parameters(threshold=0.45, offset=0.0):
     """A model whose code c gives (c + 1) x 100 mV at the quad and whose tuning is linear."""
     values = {
         "vtune_low_v": 0.0, "vtune_mid_v": 0.3, "vtune_high_v": 1.2, "kick_v": 1e-3, "osc_h1_v": 0.6,
-        "startup_t90_s": 1.5e-9, "osc_h3_v": 0.1, "gain_rise_s": 0.2e-9, "gain_fall_s": 0.1e-9,
+        "startup_t90_s": 1.5e-9, "f_lo_lower_hz": 54e9, "f_lo_upper_hz": 66e9, "osc_h3_lower_v": 0.1,
+        "osc_h3_upper_v": 0.1, "gain_rise_s": 0.2e-9, "gain_fall_s": 0.1e-9,
         "threshold_v": threshold, "comp_offset_v": offset, "comp_delay_s": 0.6e-9, "tap_v": 0.4,
     }
     for b in range(model.BANKS):
@@ -30,7 +31,8 @@ def known_parameters(threshold=0.45, offset=0.0):
         values[f"f0_bank{b}_mid_hz"] = 21e9 - 0.1e9 * b
         values[f"f0_bank{b}_high_hz"] = 22e9 - 0.1e9 * b
     for c in range(model.CODES):
-        values[f"gain_code{c}_v_per_v"] = c + 1.0
+        values[f"gain_lower_code{c}_v_per_v"] = c + 1.0
+        values[f"gain_upper_code{c}_v_per_v"] = c + 1.0
     return values
 
 
@@ -48,7 +50,8 @@ def test_parameter_names_match_the_model():
         text = handle.read()
     for name in model.SCALARS:
         assert f'"{name}"' in text
-    assert '"f0_bank%0d_low_hz"' in text and '"gain_code%0d_v_per_v"' in text
+    assert '"f0_bank%0d_low_hz"' in text and '"gain_lower_code%0d_v_per_v"' in text
+    assert '"gain_upper_code%0d_v_per_v"' in text
 
 
 def test_writer_refuses_a_missing_or_unknown_name(tmp_path):
@@ -93,6 +96,26 @@ def test_model_calibrates_to_the_largest_code_under_the_threshold(tmp_path):
     assert amplitude == pytest.approx(0.4, rel=1e-3)
     # a third of the way from the middle point to the top
     assert f_lo == pytest.approx(3 * (20.5e9 + 1e9 / 3), rel=1e-6)
+
+
+def test_model_amplitude_follows_f_lo_between_the_band_edges(tmp_path, monkeypatch):
+    values = known_parameters(threshold=10.0)
+    for c in range(model.CODES):
+        values[f"gain_upper_code{c}_v_per_v"] = 2 * (c + 1.0)
+    path = tmp_path / "lo_model.params"
+    model.write_params(path, values)
+    monkeypatch.chdir(tmp_path)
+    # 62.5 GHz lies 0.708 of the way from the lower edge (54 GHz) to the upper one (66 GHz)
+    code, amplitude, f_lo = model.run_model(path, 5, 0.6, "middle")
+    assert code == 7
+    assert amplitude == pytest.approx(0.8 * (1 + 8.5 / 12), rel=1e-3)
+    code, amplitude, f_lo = model.run_model(path, 0, 0.0, "lower")
+    assert f_lo == pytest.approx(54e9, rel=1e-6)
+    assert amplitude == pytest.approx(0.8, rel=1e-3)
+    # below the lower edge the lower edge's values hold
+    code, amplitude, f_lo = model.run_model(path, 15, 0.0, "below")
+    assert f_lo == pytest.approx(49.5e9, rel=1e-6)
+    assert amplitude == pytest.approx(0.8, rel=1e-3)
 
 
 def test_model_comparator_offset_moves_the_code(tmp_path):
@@ -330,8 +353,16 @@ def test_model_parameters_from_block_figures(tmp_path):
     table = [[18e9 - 0.1e9 * b, 21e9 - 0.1e9 * b, 22e9 - 0.1e9 * b] for b in range(16)]
     amplitudes = [0.27, 0.33, 0.38, 0.42, 0.46, 0.49, 0.52, 0.54]
     settle = {"rise": 1.3e-9, "fall": 0.2e-9}
-    values = model.model_parameters(1.2, table, (1.7e-9, 0.6), core, amplitudes, settle, detector)
-    assert values["gain_code7_v_per_v"] == pytest.approx(2.7)
+    core.update(f0=19.44e9)
+    upper = {"h3": 0.25, "tap": 0.4, "f0": 20.88e9}
+    upper_amplitudes = [0.25, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55, 0.60]
+    values = model.model_parameters(1.2, table, (1.7e-9, 0.6), core, amplitudes, settle, detector,
+                                    upper, upper_amplitudes)
+    assert values["gain_lower_code7_v_per_v"] == pytest.approx(2.7)
+    assert values["gain_upper_code7_v_per_v"] == pytest.approx(2.4)
+    assert values["osc_h3_upper_v"] == pytest.approx(0.25)
+    assert values["f_lo_lower_hz"] == pytest.approx(58.32e9)
+    assert values["f_lo_upper_hz"] == pytest.approx(62.64e9)
     assert values["f0_bank15_high_hz"] == pytest.approx(20.5e9)
     assert values["vtune_high_v"] == 1.2
     assert values["vtune_mid_v"] == pytest.approx(0.3)
@@ -339,9 +370,14 @@ def test_model_parameters_from_block_figures(tmp_path):
     model.write_params(tmp_path / "p.params", values)
     assert model.read_params(tmp_path / "p.params") == pytest.approx(values)
     with pytest.raises(MeasureError, match="start-up"):
-        model.model_parameters(1.2, table, (1.7e-9, 0.5e-3), core, amplitudes, settle, detector)
+        model.model_parameters(1.2, table, (1.7e-9, 0.5e-3), core, amplitudes, settle, detector,
+                               upper, upper_amplitudes)
     with pytest.raises(MeasureError, match="tuning table"):
-        model.model_parameters(1.2, table[:15], (1.7e-9, 0.6), core, amplitudes, settle, detector)
+        model.model_parameters(1.2, table[:15], (1.7e-9, 0.6), core, amplitudes, settle, detector,
+                               upper, upper_amplitudes)
+    with pytest.raises(MeasureError, match="band edge"):
+        model.model_parameters(1.2, table, (1.7e-9, 0.6), upper, amplitudes, settle, detector,
+                               core, upper_amplitudes)
 
 
 def test_model_timing_follows_the_logic():

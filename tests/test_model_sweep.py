@@ -21,14 +21,16 @@ SweepError = model_sweep.SweepError
 def parameters(**changes):
     """A model whose code c gives (c + 1) x 100 mV at the quad, with its tuning points at 0, 0.3 and 1.2 V."""
     values = {"vtune_low_v": 0.0, "vtune_mid_v": 0.3, "vtune_high_v": 1.2, "kick_v": 1e-3, "osc_h1_v": 0.6,
-              "startup_t90_s": 1.5e-9, "osc_h3_v": 0.1, "gain_rise_s": 0.2e-9, "gain_fall_s": 0.1e-9,
+              "startup_t90_s": 1.5e-9, "f_lo_lower_hz": 54e9, "f_lo_upper_hz": 66e9, "osc_h3_lower_v": 0.1,
+        "osc_h3_upper_v": 0.1, "gain_rise_s": 0.2e-9, "gain_fall_s": 0.1e-9,
               "threshold_v": 0.45, "comp_offset_v": 0.0, "comp_delay_s": 0.6e-9, "tap_v": 0.4}
     for bank in range(16):
         values[f"f0_bank{bank}_low_hz"] = 18e9 - 0.1e9 * bank
         values[f"f0_bank{bank}_mid_hz"] = 21e9 - 0.1e9 * bank
         values[f"f0_bank{bank}_high_hz"] = 22e9 - 0.1e9 * bank
     for code in range(8):
-        values[f"gain_code{code}_v_per_v"] = code + 1.0
+        values[f"gain_lower_code{code}_v_per_v"] = code + 1.0
+        values[f"gain_upper_code{code}_v_per_v"] = code + 1.0
     values.update(changes)
     return values
 
