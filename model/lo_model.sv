@@ -25,7 +25,8 @@ module lo_model (
     localparam real STEP_NS = 0.002;
 
     // PARAMETERS
-    // Defaults are the tt values of the model bench (signoff sim of model at tt, commit 77a2b45).
+    // Defaults are the tt values of the model bench's block runs (signoff sim of model_params in
+    // benches/model_sweep.toml at tt, commit 38909be).
 
     // tuning table, fundamental of each bank at three vtune points
     real vtune_low_v  = 0.0;
@@ -44,12 +45,12 @@ module lo_model (
     real startup_t90_s = 2.137e-9;    // en to 90% of the settled amplitude
 
     // chain gain at the two band edges
-    real f_lo_lower_hz  = 58.324e9;   // output at the lower band-edge setting
-    real f_lo_upper_hz  = 62.64e9;    // and at the upper one
+    real f_lo_lower_hz  = 58.315e9;   // output at the lower band-edge setting
+    real f_lo_upper_hz  = 62.700e9;   // and at the upper one
     real osc_h3_lower_v = 0.1790;     // settled collector third harmonic
-    real osc_h3_upper_v = 0.1790;
+    real osc_h3_upper_v = 0.1978;
     real gain_lower_v_per_v [CODES] = '{1.5077, 1.8323, 2.1185, 2.3665, 2.5769, 2.7523, 2.8984, 3.0178};
-    real gain_upper_v_per_v [CODES] = '{1.5077, 1.8323, 2.1185, 2.3665, 2.5769, 2.7523, 2.8984, 3.0178};
+    real gain_upper_v_per_v [CODES] = '{1.5269, 1.8291, 2.0814, 2.2856, 2.4428, 2.5631, 2.6535, 2.7231};
     real gain_rise_s = 1.284e-9;      // driver time constant after a gain step up
     real gain_fall_s = 0.276e-9;      // and after a step down
 
@@ -67,7 +68,8 @@ module lo_model (
 
     function automatic void list_names();
         names = '{"vtune_low_v", "vtune_mid_v", "vtune_high_v", "kick_v", "osc_h1_v", "startup_t90_s",
-                  "f_lo_lower_hz", "f_lo_upper_hz", "osc_h3_lower_v", "osc_h3_upper_v", "gain_rise_s", "gain_fall_s", "threshold_v", "comp_offset_v", "comp_delay_s", "tap_v"};
+                  "f_lo_lower_hz", "f_lo_upper_hz", "osc_h3_lower_v", "osc_h3_upper_v", "gain_rise_s",
+                  "gain_fall_s", "threshold_v", "comp_offset_v", "comp_delay_s", "tap_v"};
         for (int b = 0; b < BANKS; b++) begin
             names.push_back($sformatf("f0_bank%0d_low_hz", b));
             names.push_back($sformatf("f0_bank%0d_mid_hz", b));

@@ -128,6 +128,7 @@ transient with .noise densities at the operating point.
 | Detector and replica | spice/detector.spice | lop lon vdb vref ndet detp detn vcc vss |
 | Comparator | spice/comparator.spice | detp detn clk dec vcc vss |
 | Calibration | rtl/cal_sar.sv | clk rst_n en comp gain[2:0] done |
+| Real-number model | model/lo_model.sv | en bank[3:0] vtune gain[2:0] clk; comp f_lo lo_amp f_tap tap_amp |
 | Whole IP (wrapper) | spice/lo_top.spice | iref en clk gain0 gain1 gain2 dec b0 b1 b2 b3 vtune lop lon bp bn vcc vss |
 
 The bench loads are in benches/loads/: the sg13_lv mixer quad and the npn13G2 divider input pair.
@@ -154,6 +155,8 @@ machine:
 | `bash .ci/run` | what CI runs: builds everything from source, then `make test`, which runs the unit tests and `signoff run` on every configuration in signoff/, and prints the pending list |
 | `make band-edges` | finds the bank and vtune that put the output on or just outside 58.32 and 62.64 GHz at each corner, and writes benches/band_edges.toml, which chain and system read |
 | `make crossed-corners` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (Crossed corners notes) |
+| `make flow` | takes cal_sar through the kit's stock OpenROAD flow at 500 MHz and times it at the slow and fast corners with a 5% derate, under build/flow |
+| `make model-sweep` | runs the model bench's block runs at the locked and crossed corners, then the model with cal_sar at every bank code and both band edges, outside CI, and writes doc/model_sweep.md and the datasheet's curves |
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
 with its reason, and the design is not signed off. The CI run at commit 32d141a ended with

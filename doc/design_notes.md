@@ -644,6 +644,12 @@ compares the two calibrated amplitudes.
   code 6 to 7 is 0.35 dB at tt and 0.22 dB at slow_cold. Every step is positive and at most 1.88 dB
   (gain_step_least and gain_step_largest). The reach of the codes over the crossings belongs to the
   Crossed corners notes.
+- In the first cut the model's third harmonic and chain gain came from the lower band edge alone, so
+  the model gave one code and one amplitude at every bank and vtune of a corner, and the model sweep
+  could not show the amplitude move across the band (the transistors' calibrated amplitude moves by
+  up to 3.1% from one band edge to the other, system and system_high, CI run at 32d141a). The bench
+  now also runs the core, buffer and driver at the upper band edge, and the model follows f_lo on a
+  straight line between the two edges' values, holding the nearer edge's values outside them.
 - Icarus 13 compares a string in a case statement as a zero-width vector, so the parameter reader
   matches names with ==.
 
