@@ -119,8 +119,9 @@ def read_curve_output(text, banks=BANKS, vtune_points=VTUNE_POINTS, codes=CODES,
     return {"tuning": tuning, "amplitude": [amplitude[code] for code in range(codes)], "startup": startup}
 
 
-def model_curves(params_path, vdd, folder, params):
-    """Run model/curves_tb.sv on a parameter file, vtune from 0 to VCC; its curves as read_curve_output."""
+def model_curves(params_path, vdd, folder, params, setting):
+    """Run model/curves_tb.sv on a parameter file, vtune from 0 to VCC, with the start-up and the
+    gain codes at setting (bank, vtune); its curves as read_curve_output."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise SweepError("Icarus Verilog (iverilog, vvp) not found")
     os.makedirs(folder, exist_ok=True)
@@ -135,7 +136,8 @@ def model_curves(params_path, vdd, folder, params):
     arguments = {"vtune_max": f"{vdd:.6f}", "vtune_points": VTUNE_POINTS,
                  "settle_ns": f"{SETTLE_LIMITS * longest * 1e9:.4f}",
                  "startup_ns": f"{STARTUP_SPAN * _param(params, 'startup_t90_s') * 1e9:.4f}",
-                 "startup_points": STARTUP_POINTS}
+                 "startup_points": STARTUP_POINTS, "setting_bank": setting[0],
+                 "setting_vtune": f"{setting[1]:.6f}"}
     command = ["vvp", "-n", vvp, f"+params={os.path.abspath(params_path)}"]
     command += [f"+{name}={value}" for name, value in arguments.items()]
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
@@ -263,6 +265,18 @@ def read_params(path):
         raise SweepError(str(error)) from error
 
 
+def lower_edge(corner, edges=None):
+    """(bank, vtune) of a corner's lower band edge, where the model's code curves are taken."""
+    try:
+        found = band_edges(corner) if edges is None else band_edges(corner, edges)
+    except MeasureError as error:
+        raise SweepError(str(error)) from error
+    for label, bank, vtune in found:
+        if label == "low":
+            return bank, vtune
+    raise SweepError(f"no lower band edge at {corner}")
+
+
 def sweep(corners, out, jobs, calibrator=calibrate, reader=read_params, runs=None, edges=None, supplies=None,
           curve_runner=model_curves):
     """(records, curve rows, {corner: why its curves failed})."""
@@ -282,7 +296,7 @@ def sweep(corners, out, jobs, calibrator=calibrate, reader=read_params, runs=Non
         else:
             try:
                 found = curve_runner(where, supplies[corner], os.path.abspath(os.path.join(out, "curves", corner)),
-                                     params)
+                                     params, lower_edge(corner, edges))
                 model_rows += curve_rows(corner, found)
             except SweepError as error:
                 curve_failures[corner] = str(error)
@@ -383,14 +397,12 @@ def write_record(folder, records, model_rows, curve_failures, corners, run_name)
     ]
     same = uniform(records, corners)
     if same:
-        text += [f"At {', '.join(same)} every setting gave one code and one amplitude. The model's amplitude at",
-                 "the quad follows the gain code only, not the bank or vtune, because its chain gain and third",
-                 "harmonic are taken at the lower band edge, so these settings check that cal_sar finishes at",
-                 "every bank and vtune and give the model's f_lo there.", ""]
+        text += [f"At {', '.join(same)} every setting gave one code and one amplitude.", ""]
     listed = exceptions(records)
     text += ["Settings outside the window or failed:", "", *listed] if listed else ["No setting failed."]
     text += ["", "The model's curves (doc/model_curves.csv) come from model/curves_tb.sv, which runs the model on",
-             "each corner's parameters."]
+             "each corner's parameters, with the start-up and the gain codes at the corner's lower band-edge",
+             "setting."]
     if curve_failures:
         text += ["Their runs failed at these corners:", ""]
         text += [f"- {corner}: {' '.join(reason.split())}" for corner, reason in curve_failures.items()]

@@ -8,8 +8,8 @@ module curves_tb;
 
     // SETTINGS
     // Times are in ns and come from the bench as plusargs, as do the vtune grid and the sample counts.
-    real vtune_max, settle_ns, startup_ns;
-    int  vtune_points, startup_points;
+    real vtune_max, settle_ns, startup_ns, setting_vtune;
+    int  vtune_points, startup_points, setting_bank;
 
     logic       en = 1'b0, clk = 1'b0;
     logic [3:0] bank = 4'd0;
@@ -35,8 +35,12 @@ module curves_tb;
         settle_ns      = real_arg("settle_ns");
         startup_ns     = real_arg("startup_ns");
         startup_points = int'(real_arg("startup_points"));
+        setting_bank   = int'(real_arg("setting_bank"));
+        setting_vtune  = real_arg("setting_vtune");
         if (vtune_points < 2 || startup_points < 2 || !(vtune_max > 0 && settle_ns > 0 && startup_ns > 0))
             $fatal(1, "curves_tb: the grids need two points or more and positive spans");
+        if (setting_bank < 0 || setting_bank >= BANKS)
+            $fatal(1, "curves_tb: +setting_bank=%0d is not a bank code", setting_bank);
 
         // TUNING
         // The model takes a new vtune on its next 2 ps step, so each point waits 10 ps.
@@ -50,7 +54,10 @@ module curves_tb;
             end
         end
 
-        // START-UP
+        // START-UP AND GAIN CODES AT THE SETTING
+        bank  = 4'(setting_bank);
+        vtune = setting_vtune;
+
         // The model steps every 2 ps from time 0. en rises half a step off that grid and each sample
         // is taken three quarters of a step after its own time, so no sample races the model's update
         // and each one reads the envelope the model computed 1 ps after the printed time.

@@ -81,7 +81,8 @@ def write_params(path, values):
 
 def test_model_curves_from_the_model_itself(tmp_path):
     values = parameters()
-    found = model_sweep.model_curves(write_params(tmp_path / "lo.params", values), 1.2, str(tmp_path), values)
+    found = model_sweep.model_curves(write_params(tmp_path / "lo.params", values), 1.2, str(tmp_path), values,
+                                     (0, 0.0))
     vtune, f_lo = found["tuning"][2]
     assert len(vtune) == model_sweep.VTUNE_POINTS and vtune[0] == 0.0 and vtune[-1] == pytest.approx(1.2)
     at = dict(zip([round(v, 3) for v in vtune], f_lo))
@@ -101,10 +102,22 @@ def test_model_curves_from_the_model_itself(tmp_path):
     assert times[-1] == pytest.approx(2.5 * 1.5, abs=0.1)
 
 
+def test_model_code_curve_is_taken_at_the_setting(tmp_path):
+    values = parameters(**{f"gain_upper_code{code}_v_per_v": 2 * (code + 1.0) for code in range(8)})
+    path = write_params(tmp_path / "lo.params", values)
+    # bank 5 at 0.6 V puts f_lo at 62.5 GHz, 0.708 of the way from 54 to 66 GHz
+    found = model_sweep.model_curves(path, 1.2, str(tmp_path / "middle"), values, (5, 0.6))
+    assert found["amplitude"] == pytest.approx([0.1 * (code + 1) * (1 + 8.5 / 12) for code in range(8)], rel=1e-6)
+    found = model_sweep.model_curves(path, 1.2, str(tmp_path / "lower"), values, (0, 0.0))
+    assert found["amplitude"] == pytest.approx([0.1 * (code + 1) for code in range(8)], rel=1e-6)
+    with pytest.raises(SweepError, match="curve run failed"):
+        model_sweep.model_curves(path, 1.2, str(tmp_path / "bad"), values, (16, 0.0))
+
+
 def test_model_curves_fail_on_a_bad_parameter_file(tmp_path):
     with pytest.raises(SweepError, match="curve run failed"):
         model_sweep.model_curves(os.path.join(CASES, "model_params_missing.params"), 1.2, str(tmp_path),
-                                 parameters())
+                                 parameters(), (0, 0.0))
 
 
 def test_existing_runs_name_the_parameters_or_the_reason(tmp_path):
@@ -150,7 +163,11 @@ def fake_calibrator(params_path, bank, vtune, folder):
     return bank % 8, 300.0 + 20 * bank, 60.0
 
 
-def fake_curves(params_path, vdd, folder, params):
+CURVE_SETTINGS = []
+
+
+def fake_curves(params_path, vdd, folder, params, setting):
+    CURVE_SETTINGS.append(setting)
     if vdd > 1.2:
         raise SweepError("the model's curve run failed: test")
     return small_output()
@@ -164,6 +181,7 @@ def test_sweep_records_codes_failures_and_a_missing_corner(tmp_path):
         runs={"tt": str(params), "ss_bcs_hot": "no lo_model.params (signoff sim exit 1)"},
         edges=f"{CASES}/band_edges_two.toml", supplies={"tt": 1.2, "ss_bcs_hot": 1.1}, curve_runner=fake_curves)
     assert len(records) == 68
+    assert (10, 0.2522) in CURVE_SETTINGS
     tt = {record[1]: record for record in records if record[0] == "tt"}
     assert tt["bank 2 vtune 0"][4:8] == [2, "340.0", "60.000", "outside"]
     assert tt["bank 3 vtune 0"][4:8] == [3, "360.0", "60.000", "ok"]
