@@ -199,12 +199,11 @@ The calibrated amplitude above comes from the system and system_high benches of 
 
 The next four curves come from the real-number model (model/lo_model.sv), not from the transistors. The
 model bench's block runs write its parameters at each corner, from the extracted core and the other
-blocks' schematics. model/curves_tb.sv then runs the model itself in Icarus on those parameters, and
-cal_sar calibrates it at every bank code with vtune at 0 V and at VCC and at both band-edge settings.
-All four come from one run: the block runs of `signoff sim benches/model_sweep.toml model_params
---corner tt,slow_cold,fast_hot,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --samples 0
--j 4` on the model files as at 091b728, read by `benches/model_sweep.py --runs` at commit d3b74c3
-(doc/model_sweep.md).
+blocks' schematics, at both band edges. model/curves_tb.sv then runs the model itself in Icarus on those
+parameters, and cal_sar calibrates it at every bank code with vtune at 0 V and at VCC and at both
+band-edge settings. All four come from one run: the block runs of `signoff sim benches/model_sweep.toml
+model_params` at the eight corners at commit 38909be, read by `benches/model_sweep.py --runs` at the
+commit that added doc/model_sweep.md in its present form.
 
 ![Model tuning curves of the 16 codes at the locked corners](tuning_curves.png)
 
@@ -214,6 +213,10 @@ model is linear between them, which gives the bend near 0.3 V. It covers 55.06 t
 
 ![Model amplitude at the quad against the gain code](gain_codes.png)
 
+The amplitude against the gain code is taken at each corner's lower band-edge setting. Between the
+band edges the model's third harmonic and each code's gain follow f_lo on a straight line between
+their values at the two edges, and outside the band they hold the nearer edge's values.
+
 ![Model start-up envelope after en](startup_envelope.png)
 
 The start-up envelope is the amplitude at the quad over its settled value, at gain code 0 with the
@@ -221,25 +224,26 @@ driver settled before en. It reaches 90% within 1.58 ns (ss_bcs_cold) to 3.45 ns
 
 ![Model calibrated amplitude at every sweep setting](model_calibration.png)
 
-The sweep calibrated the model at 34 settings at each corner, and every run finished:
+The sweep calibrated the model at 34 settings at each corner, and every run finished. At the band
+edges:
 
-| Corner | Code | Amplitude (mV) | f_lo at the lower edge (GHz) | f_lo at the upper edge (GHz) | Result |
-|---|---|---|---|---|---|
-| tt | 6 | 519.0 | 58.324 | 62.453 | in the window |
-| slow_cold | 7 | 445.4 | 58.294 | 62.591 | in the window |
-| fast_hot | 4 | 496.9 | 58.266 | 62.677 | in the window |
-| ff_hot_low | 7 | 479.4 | 58.308 | 62.540 | in the window |
-| ss_bcs_cold | 7 | 494.6 | 58.298 | 62.650 | in the window |
-| ss_bcs_hot | 7 | 139.5 | 58.188 | 62.631 | **fails**, 210 mV under 350 mV at all 34 settings |
-| ff_wcs_cold | 0 | 383.1 | 58.203 | 62.644 | in the window |
-| ff_wcs_hot | 5 | 481.9 | 58.330 | 62.374 | in the window |
+| Corner | Lower edge: code, mV | Upper edge: code, mV | Every setting (mV) | Result |
+|---|---|---|---|---|
+| tt | 6, 519.0 | 5, 506.4 | 494.9 to 519.6 | in the window |
+| slow_cold | 7, 445.4 | 7, 436.1 | 435.7 to 445.4 | in the window |
+| fast_hot | 4, 496.9 | 3, 506.5 | 468.9 to 515.6 | in the window |
+| ff_hot_low | 7, 479.5 | 5, 494.5 | 479.4 to 504.2 | in the window |
+| ss_bcs_cold | 7, 494.6 | 7, 495.4 | 494.6 to 495.5 | in the window |
+| ss_bcs_hot | 7, 139.5 | 7, 170.1 | 139.5 to 170.5 | **fails** at all 34 settings |
+| ff_wcs_cold | 0, 383.1 | 1, 456.7 | 383.1 to 476.0 | in the window |
+| ff_wcs_hot | 5, 482.6 | 3, 465.1 | 463.6 to 494.1 | in the window |
 
-The model's amplitude at the quad follows the gain code only, because its chain gain and third
-harmonic are taken at the lower band edge. Each corner therefore gives one code and one amplitude at
-every bank and vtune, and the sweep does not measure how the amplitude moves across the band. At
-ss_bcs_hot code 7 gives only 139.6 mV, near the transistors' 135.7 mV (Limits and open items). At
-ff_wcs_cold code 1 gives 477.0 mV, just above the threshold, so the calibration stops at code 0, the
-lowest code there is.
+At ss_bcs_hot code 7 gives only 139.5 mV at the lower edge, near the transistors' 135.7 mV there
+(Crossed corners notes). At ff_wcs_cold code 1 gives 477.0 mV at the lower edge, just above the
+threshold, so the calibration stops at code 0, the lowest code there is. At the upper band edge the
+model chose the transistors' code at slow_cold (7) and fast_hot (3) and one code lower at tt (5
+against 6, 506.4 against 522.4 mV, 0.27 dB), against the system_high bench of the CI run at 32d141a.
+model_agreement itself is judged at the lower band edge only.
 
 The band-edge settings were found on the transistors, and the model's piecewise-linear table puts the
 upper edge up to 266 MHz under 62.64 GHz at those settings (62.374 GHz at ff_wcs_hot) and the lower edge
