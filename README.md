@@ -48,7 +48,7 @@ The picture is made by `python3 doc/plot_layout.py build/layout/osc_core.gds doc
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit 32d141a, with
+Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit 3e89885, with
 the oscillator core simulated through the extraction of its layout and every other block from its
 schematic netlist (signoff marks the rows "schematic" for that reason). chain and system run at the
 bank and vtune that put the output on or just outside 58.32 GHz; chain_high and system_high run at
@@ -70,7 +70,11 @@ both bank ends, both values are given, bank 0 first.
 | calibrated_amplitude (mV) | 350 to 550 | 512.2 | 437.5 | 485.4 | system |
 | calibrated_amplitude_mismatch (mV) | 350 to 550 | 445.5 to 519.5 (8 samples) | | | system |
 | phase_noise, stretch (dBc/Hz, estimate) | at most -88 | -89.16 | -88.27 | -89.68 | phase_noise |
-| model_agreement and the logic rows | | not built | | | pending |
+| model_agreement (dB, model against transistors) | at most 1 | 0.115 | 0.154 | 0.203 | model |
+| calibration_bench (failures) | 0 | 0 | | | logic_bench (RTL with the model in Icarus) |
+| calibration_reset (unknown outputs) | 0 | 0 | | | logic_reset (RTL and its Yosys netlist) |
+| calibration_setup_slack, calibration_hold_slack (ns) | at least 0 | 0.0986, 0.0978 | | | flow (routed, worst of slow and fast) |
+| calibration_route (violations) | 0 | 0 | | | flow |
 
 The core's own configuration (signoff/osc_core.toml) holds the core as its only cell, with the
 windings included as lumped models and the bias network, buffer and driver as the tune bench's
@@ -90,6 +94,21 @@ Project rows from the design review and the corners work:
 | fundamental_rejection_high_edge, hbt_vce_high_edge, power_high_edge | | in the table above | | | chain_high |
 | lo_tripled_high_edge | 2.99 to 3.01 | 3.0000 | 2.9999 | 3.0000 | system_high |
 | calibrated_amplitude_high_edge (mV) | 350 to 550 | 522.4 | 431.3 | 500.6 | system_high |
+| gain_step_largest (dB) | at most 2.2 | 1.694 | 1.470 | 1.878 | gain_steps |
+| gain_step_least (dB) | at least 0 | 0.350 | 0.215 | 0.540 | gain_steps |
+
+The model bench writes the real-number model's parameters from its own block runs at each corner,
+calibrates the model with cal_sar in Icarus and the transistors in the system deck, both at the lower
+band edge, and compares the two calibrated amplitudes. In the CI run both chose code 6 at tt, 7 at
+slow_cold and 4 at fast_hot, with 519.0 against 512.2 mV, 445.4 against 437.5 mV and 496.9 against
+485.4 mV. gain_steps runs the core, buffer and driver alone and reads the quad amplitude at every code;
+the planted fault that draws the driver's 4Iu unit at the size of the 2Iu unit makes the step from
+code 3 to 4 negative, and was caught. The logic bench checks a calibration ending at each of the 8
+codes, en dropped and rst_n asserted in a search, a comparator stuck high and low and one that changes
+at every clock, en pulses shorter than the synchroniser, a disable and a re-enable, and the time from
+en to done; the planted fault that decides each bit on the second clock of its trial was caught. The
+flow takes cal_sar through the kit's stock OpenROAD flow at 500 MHz; with a 5% derate the slow corner
+has 0.0986 ns of setup slack and 0.3129 ns of hold slack, and the fast corner 0.6372 and 0.0978 ns.
 
 The startup bench runs the stated kick in both polarities in one deck. startup_kick is the kick's
 own share of the start at the pair's 90% time (half the difference of the two runs' differential
@@ -137,7 +156,7 @@ is built, with the windings of spice/osc.spice and the capacitances of the extra
 buffer at bank 8, checks them against an ngspice AC sweep of that tank, and fails if a winding's Q is
 set more than 1% off its own resonance. At bank 8 with vtune at VCC/2 (tt) the tank resonates at
 20.355 and 60.564 GHz, a ratio of 2.976 (make tank on the extracted mirrored core, CI run at
-32d141a).
+3e89885).
 
 ## Use
 
@@ -159,8 +178,9 @@ machine:
 | `make model-sweep` | runs the model bench's block runs at the locked and crossed corners, then the model with cal_sar at every bank code and both band edges, outside CI, and writes doc/model_sweep.md and the datasheet's curves |
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
-with its reason, and the design is not signed off. The CI run at commit 32d141a ended with
-`SIGNOFF OPEN kokako (not signed off)` and `SIGNOFF PASS osc_core`.
+with its reason, and the design is not signed off. The CI run at commit 3e89885 ended with
+`SIGNOFF PASS kokako` and `SIGNOFF PASS osc_core`. signoff/pending still holds two rows of the
+project's own, which signoff does not read: the crossed corners and the model bench's run time.
 
 ## Status
 
@@ -172,33 +192,40 @@ the oscillator starts from the stated 1 mV kick, and the untrimmed offsets add u
 sigma (eight-sample runs at tt, design notes). The other blocks are not drawn. These parts stand in
 signoff/pending, which CI prints, each with its reason:
 
-- the real-number model and its agreement row, the logic's self-checking bench and reset test, the
-  OpenROAD flow of cal_sar, and the planted faults in the model and the logic;
 - the crossed corners, whose misses are not mended yet: third_harmonic and the calibration at
   ss_bcs_hot, the 1% margin of the lowest frequency at ff_hot_low, and the pair's least Vce at three
-  hot or low-supply crossings (Crossed corners notes);
-- the datasheet.
+  hot or low-supply crossings (Crossed corners notes). The model sweep (doc/model_sweep.md) shows the
+  same calibration miss at ss_bcs_hot, 139.5 to 170.5 mV at every bank and vtune;
+- the model bench's run time, 14.8 to 16.2 CPU minutes a run against the plan's 15.
+
+The real-number model agrees with the transistors within 0.203 dB at the locked corners, cal_sar
+passes its logic bench and reset test and routes at 500 MHz with positive slack, and all four planted
+faults (two in circuits, one in the layout, one in the logic) are caught. doc/datasheet.md is the
+datasheet, with its curves.
 
 The review of the plan is in doc/design_review.rst, and each design failure met so far, with its
 cause and fix, is in doc/design_notes.md.
 
 ## Run times
 
-CPU times of one run each, from the CI run at commit 32d141a on 8 cores, with the drawn core:
+CPU times of one run each, from the CI run at commit 3e89885 on 8 cores, with the drawn core:
 
 | Bench | Runs in CI | CPU per run (min) | Plan's budget per run (min) |
 |---|---|---|---|
-| system (28 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 3.7 to 4.4 | 12 |
-| system_high | 3 | 4.2 to 4.3 | 12 |
-| chain (11 ns) | 3 | 1.7 to 1.8 | 5 |
-| chain_high | 3 | 1.7 to 1.9 | 5 |
-| phase_noise (reference, injected and .noise runs) | 3 | 1.6 to 1.7 | 5 |
-| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 3.9 to 4.4, and 3.1 to 3.5 | 8 |
-| startup (two 4 ns transients, one for each kick polarity) | 6, and the planted fault's | 0.5 to 0.8 | 2 |
+| system (28 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 3.6 to 4.3 | 12 |
+| system_high | 3 | 4.4 to 4.7 | 12 |
+| chain (11 ns) | 3 | 1.6 to 1.7 | 5 |
+| chain_high | 3 | 1.8 to 2.2 | 5 |
+| phase_noise (reference, injected and .noise runs) | 3 | 1.5 to 2.1 | 5 |
+| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 3.6 to 4.3, and 3.7 to 4.3 | 8 |
+| startup (two 4 ns transients, one for each kick polarity) | 6, and the planted fault's | 0.5 to 0.9 (elapsed) | 2 |
+| model (block runs at both band edges, 48-point tuning table, the model in Icarus, the system deck) | 3 | 14.8 to 16.2 | 15 |
+| gain_steps (the core, then the buffer and driver at 8 codes) | 3, and 3 for the planted fault | 1.4 to 1.5 | |
+| logic_bench, logic_reset (Icarus), flow (stock OpenROAD flow, 2 threads) | 1 each | under 1 (flow tools 36 s) | 6 together |
 | stability, quiet | 3 each | under 1 (6 s and 79 s for the three corners, signoff sim after the CI run at e06cfae) | 1 |
 
-The specification check of signoff/kokako.toml took 798 s of wall time and its planted fault 20 s,
-the core's configuration took 216 s for its tune runs, 7 s for DRC and 6 s for its planted layout
-fault, and CI as a whole took 1059 s (18 minutes) on 8 cores. The same benches ran about 2.3 times
-slower in the CI run at 6c0f118 (tune 8.3 to 9.6 minutes there, on the first drawing), so these
-figures tell as much about the machine as about the benches.
+The specification check of signoff/kokako.toml took 1442 s of wall time and its three planted faults
+162 s, the core's configuration took 264 s for its tune runs, 8 s for DRC and 8 s for its planted
+layout fault, and CI as a whole took 1910 s (32 minutes) on 8 cores, against the aim of 30. The
+model bench, the longest run, starts with the other benches and sets the length of the specification
+check.

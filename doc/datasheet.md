@@ -55,7 +55,7 @@ run outside CI (doc/crossed_corners.md).
 
 Every bias line is static, so the IP draws current whenever iref is present. With en low the
 oscillator's tail current runs into two dummy HBTs on the pair's emitter node, and the oscillator
-alone draws 4.83 to 9.53 mA, rising with the bank code (startup bench, CI run at 32d141a, extracted
+alone draws 4.83 to 9.53 mA, rising with the bank code (startup bench, CI run at 3e89885, extracted
 core). The buffer, driver and detector draw their line currents in standby as well. The standby
 current of the whole IP has not been measured yet.
 
@@ -68,7 +68,7 @@ the oscillator's tail current. When en rises, three inverters pull the dummies' 
 current moves into the pair. The dummies give up 90% of their current within 0.11 to 0.19 ns of en
 (startup_tail), so the pair has gain while the stated 1 mV kick is still in the tank, which loses it
 with a time constant of about 160 ps. The oscillator then reaches 90% of its amplitude within 1.46 to
-2.75 ns of en at the locked corners and both bank ends (startup_time, CI run at 32d141a). The core is
+2.75 ns of en at the locked corners and both bank ends (startup_time, CI run at 3e89885). The core is
 drawn mirrored about its axis, so the en edge itself leaves only 4 to 13 uV of differential start
 against the kick's 0.14 to 0.28 mV.
 
@@ -80,7 +80,7 @@ turn from the top, waits three clocks, and clears the bit if the comparator repo
 target on the third clock. The third clock is used because a unit's gate charge pulls ndrv down when the
 bit is set, and ndrv must settle within 3 mV before the decision (ndrv_settled). The calibration ends
 on the largest code whose amplitude is at or under the detector's threshold, and done rises 24.6 ns
-after en (system bench, tt, CI run at 32d141a).
+after en (system bench, tt, CI run at 3e89885).
 
 The target is the detector's threshold, set by vref against the replica. It sits near 510 mV at the
 locked corners (det_offset bench, schematic). The untrimmed offsets of the detector, the vref branch
@@ -91,12 +91,12 @@ and the comparator add up to 14.3 mV at three sigma at the quad (eight-sample ru
 The bank switches one cap_cmim unit on each winding for each bit, in the ratio that moves both
 resonances together, and the pmos varactor across the secondary tunes within a code. The output
 covers 55.06 to 66.52 GHz at tt with adjacent codes overlapping by at least 746.5 MHz (tune bench, CI run
-at 32d141a, extracted core). The tap at the bases carries the fundamental, and the LO at the quad is
+at 3e89885, extracted core). The tap at the bases carries the fundamental, and the LO at the quad is
 exactly three times it (lo_tripled).
 
 ## Specification
 
-Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit 32d141a unless
+Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit 3e89885 unless
 the row says otherwise. The worst figure is taken over the three locked corners, both bank ends where a
 row runs at both, and the eight mismatch samples. For a row with a window it is the figure nearest
 either end. signoff marks every row of this configuration "schematic", because each bench holds
@@ -118,21 +118,19 @@ layout and every other block from its schematic, which the View column gives as 
 | lo_tripled | 2.99 to 3.01 | 3.0000 | every corner (2.99996 to 3.00004) | system | extracted core |
 | calibrated_amplitude (mV) | 350 to 550 | 512.2 | tt | system | extracted core |
 | calibrated_amplitude_mismatch (mV) | 350 to 550 | 519.5 | tt, sample 2 | system | extracted core |
-| model_agreement (dB) | at most 1 | 0.203 | fast_hot, lower band edge; signoff sim of model at 77a2b45 | model | model against extracted core |
+| model_agreement (dB) | at most 1 | 0.203 | fast_hot, lower band edge | model | model against extracted core |
 | phase_noise (dBc/Hz), stretch, estimate | at most -88 | -88.27 | slow_cold | phase_noise | extracted core |
-| calibration_bench (failures) | 0 | not measured | | logic_bench | RTL in Icarus |
-| calibration_reset (unknown outputs) | 0 | not measured | | logic_reset | RTL in Icarus |
-| calibration_setup_slack (ns) | at least 0 | not measured | | flow | routed logic |
-| calibration_hold_slack (ns) | at least 0 | not measured | | flow | routed logic |
-| calibration_route (violations) | 0 | not measured | | flow | routed logic |
+| calibration_bench (failures) | 0 | 0 | | logic_bench | RTL with the model in Icarus |
+| calibration_reset (unknown outputs) | 0 | 0 | RTL and Yosys netlist | logic_reset | RTL and netlist in Icarus |
+| calibration_setup_slack (ns) | at least 0 | 0.0986 | slow corner | flow | routed logic |
+| calibration_hold_slack (ns) | at least 0 | 0.0978 | fast corner | flow | routed logic |
+| calibration_route (violations) | 0 | 0 | | flow | routed logic |
 
-The model_agreement figure comes from `signoff sim` of the model bench at commit 77a2b45 at the three
-locked corners, not from the CI run. At the lower band edge the model with cal_sar and the transistors
-with cal_sar chose the same code at each corner (6 at tt, 7 at slow_cold, 4 at fast_hot), and their
-calibrated amplitudes differed by 0.115 dB at tt, 0.154 dB at slow_cold and 0.203 dB at fast_hot. The
-logic rows and the two gain-step rows below come from benches that the CI run at 32d141a did not yet
-hold. They stand in signoff/pending, and this table will be refreshed from the CI run that first
-measures them.
+At the lower band edge the model with cal_sar and the transistors with cal_sar chose the same code at
+each corner (6 at tt, 7 at slow_cold, 4 at fast_hot), and their calibrated amplitudes differed by
+0.115 dB at tt, 0.154 dB at slow_cold and 0.203 dB at fast_hot. The flow's slack is the worst of the
+routed block timed at the slow and fast Liberty corners with a 5% derate. The configuration ended
+SIGNOFF PASS in that run, with the planted faults in the tank, the driver's tail and cal_sar caught.
 
 The project's own rows, from the design review and the corners work:
 
@@ -149,8 +147,8 @@ The project's own rows, from the design review and the corners work:
 | calibrated_amplitude_high_edge (mV) | 350 to 550 | 522.4 | tt | system_high | extracted core |
 | bias_phase_margin (deg) | at least 45 | 83.77 | slow_cold | stability | schematic |
 | quad_quiet (mV) | at most 5 | 3.0e-7 | tt | quiet | extracted core |
-| gain_step_largest (dB) | at most 2.2 | not measured | | gain_steps | extracted core |
-| gain_step_least (dB) | at least 0 | not measured | | gain_steps | extracted core |
+| gain_step_largest (dB) | at most 2.2 | 1.878 | fast_hot | gain_steps | extracted core |
+| gain_step_least (dB) | at least 0 | 0.215 | slow_cold | gain_steps | extracted core |
 
 chain and system run at the bank and vtune that put the output on or just outside 58.32 GHz, and
 chain_high and system_high at 62.64 GHz (benches/band_edges.toml). The calibrated amplitude and the
@@ -188,11 +186,11 @@ python3 doc/plot_datasheet.py curves --values build/signoff/kokako/spec/values.c
     --model doc/model_curves.csv --sweep doc/model_sweep.csv
 ```
 
-The model's four PNGs also carry their generator and their input's run in their PNG Description text.
+Every PNG also carries its generator and the first line of its input in its PNG Description text.
 
 ![Calibrated amplitude at every corner and mismatch sample](calibrated_amplitude.png)
 
-The calibrated amplitude above comes from the system and system_high benches of the CI run at 32d141a
+The calibrated amplitude above comes from the system and system_high benches of the CI run at 3e89885
 (extracted core).
 
 ### Model curves and the model sweep
@@ -242,7 +240,7 @@ At ss_bcs_hot code 7 gives only 139.5 mV at the lower edge, near the transistors
 (Crossed corners notes). At ff_wcs_cold code 1 gives 477.0 mV at the lower edge, just above the
 threshold, so the calibration stops at code 0, the lowest code there is. At the upper band edge the
 model chose the transistors' code at slow_cold (7) and fast_hot (3) and one code lower at tt (5
-against 6, 506.4 against 522.4 mV, 0.27 dB), against the system_high bench of the CI run at 32d141a.
+against 6, 506.4 against 522.4 mV, 0.27 dB), against the system_high bench of the CI run at 3e89885.
 model_agreement itself is judged at the lower band edge only.
 
 The band-edge settings were found on the transistors, and the model's piecewise-linear table puts the
@@ -259,9 +257,9 @@ ends, and it falls under 0.4 V at these settings:
 
 | Corner | Bank 0 (V) | Bank 15 (V) | Run |
 |---|---|---|---|
-| tt | 0.413 | 0.641 | startup, CI run at 32d141a |
-| slow_cold | 0.484 | 0.701 | startup, CI run at 32d141a |
-| fast_hot | **0.316** | 0.574 | startup, CI run at 32d141a |
+| tt | 0.413 | 0.641 | startup, CI run at 3e89885 |
+| slow_cold | 0.484 | 0.701 | startup, CI run at 3e89885 |
+| fast_hot | **0.316** | 0.574 | startup, CI run at 3e89885 |
 | ff_hot_low | **0.276** | 0.542 | startup, make crossed-corners (mirrored core) |
 | ss_bcs_cold | **0.315** | 0.596 | startup, make crossed-corners (mirrored core) |
 | ss_bcs_hot | **0.335** | 0.615 | startup, make crossed-corners (mirrored core) |
@@ -271,7 +269,7 @@ ends, and it falls under 0.4 V at these settings:
 Bank 0 at fast_hot and at the hot or low-supply crossings puts the output near 69 GHz, above the
 band, but a PLL can reach it while it searches the bank. Inside the band, at the band-edge settings
 with code 7, the least Vce of every HBT is 0.546 V or more at the locked corners (hbt_vce_least, CI run
-at 32d141a) and 0.463 V or more at the crossings (chain, make crossed-corners). Only bank 0 and 15 were
+at 3e89885) and 0.463 V or more at the crossings (chain, make crossed-corners). Only bank 0 and 15 were
 run in the startup bench, so the codes between them are not measured.
 
 ## Changes from the 40 nm CMOS reference
@@ -282,7 +280,7 @@ specification's supply and temperature ranges.
 - **npn13G2 pair with a tail.** The reference runs a tail-less thin-oxide pair from 0.7 V. A bipolar
   pair without a tail would set its current by Vbe, exponentially in the supply and temperature. Our
   tail, an sg13_lv device copied from iref, holds the pair's current at 4.9 to 7.5 mA over the locked
-  corners and bank ends (startup bench, CI run at 32d141a), and it is what en steers at start-up. The tail is sized to stay saturated at 100 mV, so the pair fits 1.1 V at
+  corners and bank ends (startup bench, CI run at 3e89885), and it is what en steers at start-up. The tail is sized to stay saturated at 100 mV, so the pair fits 1.1 V at
   -40 C.
 - **Base drive from the secondary at a gain near 0.4.** The reference's secondary drives the gates
   with a voltage gain of 2.2 at the fundamental (Section II.A). Bipolar bases need far less swing: 0.3 V
@@ -329,10 +327,11 @@ specification's supply and temperature ranges.
 
 ## Limits and open items
 
-- The logic rows and the gain-step rows are not measured yet (signoff/pending). model_agreement is
-  measured at the lower band edge of the three locked corners only.
-- The model sweep fails at ss_bcs_hot (139.5 mV at every setting). Its amplitude does not follow the
-  bank or vtune, so it leaves the amplitude across the band unmeasured.
+- model_agreement is measured at the lower band edge of the three locked corners only. Between the
+  band edges the model's amplitude is a straight line in f_lo between the two edges' values.
+- The model sweep fails at ss_bcs_hot (139.5 to 170.5 mV at every setting).
+- The model bench takes 14.8 to 16.2 CPU minutes a run, over the plan's budget of 15 at tt and
+  fast_hot (signoff/pending).
 - At the crossing ss_bcs_hot (ss, 1.1 V, 105 C, best-case passives, worst-case HBTs) code 7 gives only
   135.7 mV at the quad and the calibration ends at 138.3 mV, and third_harmonic falls to 19.34% (make
   crossed-corners, mirrored core). The lowest frequency at ff_hot_low is 0.79% under 58.32 GHz, short

@@ -686,6 +686,12 @@ bench's two transients. The same benches had taken about 2.3 times as long in th
 so the machine, not the benches, made most of that difference. The attempts below were made on the
 slower machine.
 
+In the CI run at 3e89885 the model bench took 907, 889 and 973 CPU s at tt, slow_cold and fast_hot,
+over its budget of 900 s at tt and fast_hot. Its tuning table (48 settled points, 311 to 353 s) and its
+own transistor calibration (256 to 277 s) are two thirds of it, and the upper band edge's core,
+buffer and driver runs, added for the model's band-edge gains, 74 to 92 s. The same tuning table took
+290 s at tt in a signoff sim with eight runs sharing the machine. Not reduced yet.
+
 CPU per run is read from the bench's command.log ("ngspice CPU" or "tuning CPU") of a
 `signoff sim` run at tt with one core. Every run below is on the schematic. The machine was shared,
 so the same deck gave 825 and 736 s in two system_high runs with the same iteration count to
