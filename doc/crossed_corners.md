@@ -6,6 +6,11 @@ ranges allow, outside CI (`make crossed-corners`, configuration benches/crossed.
 the drawn oscillator core as mirrored about its axis, simulated through its extraction, with the other blocks from
 their schematics, except where a section says otherwise.
 
+The circuits, decks and layout have not changed since these runs on the mirrored core, so the crossings were
+not rerun for the real-number model, the logic benches and the flow, which came later. The model's own
+block runs were run at every crossing for the model sweep, and its calibrations there are in the Model
+sweep record (doc/model_sweep.md): the model too ends at code 7 with 139.5 to 170.5 mV at ss_bcs_hot.
+
 | Crossing | Transistors | Supply | Temperature | Resistors and capacitors | HBT |
 |---|---|---|---|---|---|
 | ff_hot_low | ff | 1.1 V | 105 C | bcs | bcs |

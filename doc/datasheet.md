@@ -207,7 +207,7 @@ commit that added doc/model_sweep.md in its present form.
 
 The model's tuning table holds each bank's fundamental at vtune of 0, a quarter of VCC and VCC, and the
 model is linear between them, which gives the bend near 0.3 V. It covers 55.06 to 66.52 GHz at tt,
-52.90 to 64.00 GHz at slow_cold and 57.60 to 68.89 GHz at fast_hot.
+52.90 to 64.00 GHz at slow_cold and 57.60 to 68.88 GHz at fast_hot.
 
 ![Model amplitude at the quad against the gain code](gain_codes.png)
 

@@ -650,6 +650,9 @@ compares the two calibrated amplitudes.
   up to 3.1% from one band edge to the other, system and system_high, CI run at 32d141a). The bench
   now also runs the core, buffer and driver at the upper band edge, and the model follows f_lo on a
   straight line between the two edges' values, holding the nearer edge's values outside them.
+- The first model sweep failed every Icarus run, because run_model started vvp inside a run folder
+  given by a relative path, and vvp then could not open its own image. run_model now takes the
+  folder's absolute path, and a test runs it with a relative one.
 - Icarus 13 compares a string in a case statement as a zero-width vector, so the parameter reader
   matches names with ==.
 
