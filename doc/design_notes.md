@@ -348,8 +348,62 @@ adds six MOS devices to every run.
 - At ss_bcs_hot (ss transistors at 1.1 V and 105 C, best-case passives, slow HBTs) code 7 gives only
   180 mV at the quad, so the calibration keeps every bit and ends at 182 mV (system, schematic,
   Crossed corners notes). The collectors' 60 GHz component falls to 124 mV against 218 mV at
-  ss_bcs_cold, and the buffer and driver's gain to 1.45 against 2.47. We suspect 60 GHz loads detuned
-  by slow HBTs at 105 C against best-case cmim, but no AC run has shown it yet. Not fixed.
+  ss_bcs_cold, and the buffer and driver's gain to 1.45 against 2.47. On the mirrored drawn core
+  code 7 gives 135.7 mV there.
+
+### Small-signal runs at the crossings
+
+We first suspected 60 GHz loads detuned by slow HBTs at 105 C against best-case cmim. The AC deck
+benches/dev/chain_ac.sp (bench chain_ac of the crossings configuration) holds the whole IP at its
+operating point with en high and code 7, with the quad and the divider input as loads, and injects
+a differential current at the oscillator's collectors, then at the buffer's collectors, then at the
+driver's. So each stage sees its real source and load. The runs were made on the extracted core,
+each corner at its lower band-edge setting, before any change.
+
+| Corner | Divider (bases over collectors) | Buffer (driver bases over collectors) | Driver (quad over its bases) | Chain | Buffer load peak (GHz) | Driver load peaks (GHz) |
+|---|---|---|---|---|---|---|
+| ss_bcs_hot | 0.397 | 0.403 | 3.73 | 1.50 | 68.8 | 55.3, 74.1 |
+| ff_hot_low | 0.442 | 0.627 | 5.23 | 3.28 | 68.0 | 55.1, 73.2 |
+| ss_bcs_cold | 0.399 | 0.685 | 4.49 | 3.07 | 59.2 | 56.5, 76.1 |
+| tt | 0.436 | 0.655 | 5.27 | 3.45 | 56.9, 67.2 | 54.3, 72.9 |
+| slow_cold | 0.450 | 0.684 | 4.95 | 3.38 | 56.5, 66.1 | 54.0, 72.5 |
+| fast_hot | 0.430 | 0.648 | 5.46 | 3.53 | 68.0 | 54.9, 73.3 |
+| ff_wcs_cold | 0.467 | 0.939 | 6.93 | 6.50 | 54.8, 65.9 | 52.9, 71.5 |
+
+Gains are at 58.32 GHz. The small-signal chain gain at ss_bcs_hot (1.50) is close to the 1.45 that
+the transient runs gave, so the loss is already there in small signal.
+
+- The loads are not the cause. The buffer's load peaks at 68.8 GHz at ss_bcs_hot and 68.0 GHz at
+  ff_hot_low, with 73 and 78 ohm, yet the buffer's gain is 0.403 against 0.627.
+- Nor is the bias. At ss_bcs_hot against ff_hot_low a buffer HBT carries 1.92 against 2.06 mA
+  (DC gm 48.5 against 51.6 mS), a driver HBT 5.94 against 6.45 mA, and the cascode's gm is 15.4
+  against 16.7 mS.
+- With 0 V probes in a scratch copy of the buffer and driver, the buffer's gain at ss_bcs_hot over
+  ff_hot_low splits into the base divider 0.90, the pair's 60 GHz transconductance 0.84 (37 against
+  44 mS, collector current over base voltage), the share of the collector current that passes the
+  coupling capacitor 0.96, the cascode's current transfer 0.94 and the load's transimpedance 0.95.
+  The driver's splits into its pair's 60 GHz transconductance 0.79 (74 against 94 mS) and its load's
+  transimpedance 0.90.
+- So the chain loses most at the HBTs' 60 GHz transconductance, at slow HBTs and 105 C, in both
+  stages. The DC gm falls with temperature as well (76 mS a buffer HBT at ss_bcs_cold). A buffer
+  HBT's Cbe is 25.9 fF at ss_bcs_hot, 20.2 fF at ff_hot_low and 27.5 fF at ss_bcs_cold, and that
+  base capacitance is the divider's share.
+- At ss_bcs_hot the driver's input is about 37 mV (differential peak) at code 7, so the driver runs
+  linear there, while at ff_wcs_cold it is close to fully switched.
+
+The tank, from the same runs (|Z| at the collectors with the pair biased), at the banks that the
+band edges of the two crossings use and at bank 0:
+
+| Corner | bank 0, vtune 0 | bank 0, vtune 1.1 V | bank 7, vtune 0 | bank 7, 1.1 V | bank 15, 0 | bank 15, 1.1 V |
+|---|---|---|---|---|---|---|
+| ss_bcs_hot, f2/(3 f1) | 0.994 | 0.975 | 1.034 | 1.016 | 1.076 | 1.058 |
+| ss_bcs_cold, f2/(3 f1) | 1.015 | 0.997 | 1.054 | 1.036 | 1.094 | 1.077 |
+
+f1 and f2 are the two small-signal resonances. From -40 to 105 C the upper resonance falls about 2%
+against three times the lower one at every code, and over the bank it moves by 8% against 3 f1.
+The oscillation runs 2 to 5% above the small-signal f1. At bank 15, where the lower band edge lies,
+the upper resonance sits above three times the fundamental at both temperatures, and closer to it
+at 105 C, so the fall of the collectors' 60 GHz component there is not the resonance's position.
 
 ## Quiet common mode
 
