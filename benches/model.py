@@ -326,11 +326,11 @@ wrdata {name}.txt lo lp ln
 """
 
 
-def detector_deck(env, shape, f_lo, name):
+def detector_deck(env, shape, f_lo, name, ramp=RAMP, ramp_at=RAMP_AT, stop=RAMP_STOP):
     """The detector and comparator on the quad, whose waveform (phasors of lop and lon) is scaled
     by a slow ramp through the threshold."""
     vdd = float(env["SIGNOFF_VDD"])
-    (s0, s1), (t0, t1) = RAMP, RAMP_AT
+    (s0, s1), (t0, t1) = ramp, ramp_at
     scale = f"{s0}+{s1 - s0:g}*min(max((time-{t0:g})/{t1 - t0:g},0),1)"
     edge, period = post.EDGE, post.CLOCK_PERIOD
     return f"""model: detector and comparator with the quad waveform swept through the threshold
@@ -353,7 +353,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(lop) v(lon) v(detp) v(detn) v(dec) v(clk)
-tran 0.4p {RAMP_STOP:.4g} 0 0.4p
+tran 0.4p {stop:.4g} 0 0.4p
 linearize v(lop) v(lon) v(detp) v(detn) v(dec) v(clk)
 let lo = v(lop) - v(lon)
 let diff = v(detp) - v(detn)

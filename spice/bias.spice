@@ -19,7 +19,7 @@ xc line vc d vss sg13_lv_nmos w={wc} l=0.13u ng={max(1,floor(wc/5u+0.5))} ad={wc
 * BIAS NETWORK
 * Every line is static: it is on whenever iref is present, and en does not touch it.
 
-.subckt bias iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc vss ra=2.64k rb=17.36k r4=1.05k r2=8k
+.subckt bias iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc vss ra=3.38k rb=16.62k r4=0.571k r2=8k
 
 * REFERENCE
 * Long-channel mirrors (L = 2 um) copy iref to the pmos reference and the static sinks. The
@@ -88,6 +88,9 @@ xclo vlo_cm vss cap_cmim w=18u l=18u
 
 * DETECTOR THRESHOLD
 * vref = vdb - voff with voff = ra/(ra+rb) vbe + (r4 + ra||rb)/r2 dvbe.
+* ra, rb and r4 are a least-squares fit to the voff that puts the detector's threshold at 505 mV
+* at the locked and crossed corners, about 152 mV at tt. The fit leaves up to 5 mV of voff at the
+* crossings, most of it from the HBT corner through the followers' Vbe at the 60 GHz peak.
 * A diode under vdb with a divider across it gives the vbe part at vt, and the dvbe current of
 * the 8:1 pair, pulled through r4, adds the ptat part. The kit draws one area mismatch per
 * npn13G2 instance whatever its Nx, so the diode and both sides of the pair are separate
