@@ -60,7 +60,7 @@ band-edges: layout
 CROSSED := ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 
 crossed-corners: rtl layout
-	signoff sim benches/crossed.toml edges startup stability quiet detector --corner $(CROSSED) --samples 0 -j 5 \
+	signoff sim benches/crossed.toml edges startup stability quiet threshold --corner $(CROSSED) --samples 0 -j 5 \
 		--out build/signoff/crossed
 	signoff sim benches/crossed.toml chain chain_high system system_high --corner $(CROSSED) --samples 0 -j 5 \
 		--out build/signoff/crossed_chain
