@@ -182,6 +182,45 @@ showed them; every run here is a schematic simulation.
   start-up transient (0.559, 0.631 and 0.485 V once settled), 37.0, 29.7 and 46.5 mW, and ngspice
   took 330, 409 and 460 CPU seconds on a shared machine (chain, schematic, lower band edge). The oscillator core in these
   runs has no steering yet, so its pair starts when iref does, not at en.
+### Divider of like parts
+
+Over the crossings the threshold estimates ran from 469 to 554 mV, because the input divider was
+the coupling cmim into the followers' HBT bases, about 21.5 fF of the node (design review R21). Each
+follower side is now two Nx = 1 instances behind a 103 fF coupling cmim with a 7.5 fF cmim shunt, so
+the bases are about 8% of the node, and the divider gives about 0.84. Each quad gate sees 16.53 fF
+and 0.448 mS at 60 GHz at tt, against 16.75 fF and 0.628 mS before (threshold bench). The threshold
+bench (benches/threshold.py) drives the bias network's vref, the detector and the comparator from a
+pure 60 GHz swing at the quad, ramped from 450 to 560 mV over 10 ns.
+
+- Keeping four instances a side would have put the bases at a fifth of the node only with a divider
+  near 0.2 at today's load, which multiplies every offset at the quad by about 3.6 (sizing
+  arithmetic, not run).
+- The cmim-to-HBT ratio was only part of the spread. With the new divider at 0.5 mA tails, the voff
+  that puts the threshold at 505 mV still ran from 125.4 to 154.6 mV over the eight corners (fixed
+  505 mV swing, ideal vref, schematic). Changing one corner setting at a time at tt, the HBT corner
+  moved it 11.5 mV and the capacitor corner 1.6 mV, so most of it is the followers' Vbe at the
+  60 GHz peak. Tails of 0.13 mA bring the HBT part to 8.1 mV. Three instances a side with 312 fF and
+  no shunt gave 7.0 mV, but that is no divider of like parts.
+- ra, rb and r4 of the vref branch are a least-squares fit to the voff wanted at the eight corners
+  (DC runs of the bias network), which leaves up to 5 mV of voff error.
+- The first slope read 0.241 instead of about 0.37 mV a mV, because the comparator's clock kicks
+  fell inside a 133 ps window on only 1.5 mV of amplitude step. The bench now averages detp - detn
+  over one period and fits a line over 0.5 ns either side.
+- The amplitude read 0.18% low when resampled from the 0.4 ps steps. It is now a least-squares fit
+  on the samples themselves. The model bench's detector_threshold still resamples and still takes
+  the first crossing unsmoothed.
+- At 0.13 mA the hold capacitor's charging current matters, so the ramp rate biases the reading. At
+  the model bench's 22.5 mV/ns tt read 2.4 mV higher than at 11 mV/ns, which the threshold bench
+  uses. The model's threshold parameter therefore reads about 4 mV high.
+- On a ramp the comparator flips one to two clocks after the crossing: with ideal buffers in front
+  of it at tt, its preamplifier sat at -42 mV while detp - detn was +3.7 mV. Its offset alone is
+  0.26 mV, so the preamplifier lags by about a clock, and the bench asks the flip to fall within two
+  clocks of the crossing.
+- The detector's mismatch grew with half the instances. The threshold bench with eight samples at
+  tt gives 498.8 to 512.5 mV, 5.42 mV sigma for the detector and vref against 3.8 mV before
+  (det_offset, eight samples). With the comparator's 0.89 mV the untrimmed offsets add up to about
+  5.9 mV sigma, 17.8 mV at three sigma, against 20 mV.
+
 ## Oscillator
 
 - H3/H1 fell to 22.5% at fast_hot with a 130 pH tail inductor (tune bench), while tt gave 32%.
