@@ -10,14 +10,14 @@ proc tail_block {{pins 1}} {
     # tail_drain bands of neighbouring pairs face each other and are shared. The
     # 1.8 um gaps hold the substrate ties.
     set rows {
-        t0s 6  0.0 Mt0s
-        t0  6  0.6 Mt0
-        t1  12 1.8 Mt1
-        t1s 12 0.6 Mt1s
-        t2s 24 0.6 Mt2s
-        t2  24 0.6 Mt2
-        t3  48 1.8 Mt3
-        t3s 48 0.6 Mt3s
+        t0s 12 0.0 Mt0s
+        t0  12 0.6 Mt0
+        t1  24 1.8 Mt1
+        t1s 24 0.6 Mt1s
+        t2s 48 0.6 Mt2s
+        t2  48 0.6 Mt2
+        t3  96 1.8 Mt3
+        t3s 96 0.6 Mt3s
     }
     set top -1.0
     foreach {key nf gap inst} $rows {
@@ -135,7 +135,8 @@ proc tail_block {{pins 1}} {
     }
     set tm [expr {[lindex [dict get $half hi] 0] - 0.5}]
     rect m6 -14.5 $tm 14.5 -1.0
-    rect m6 [expr {$hx - 0.5}] $tm [expr {0.5 - $hx}] [expr {$yh + 11.74}]
+    # the sheet over the halves reaches up over the t3s band, which is wider than the column
+    rect m6 [expr {$hx - 0.5}] $tm [expr {0.5 - $hx}] [expr {[lindex [dict get $dev(t3s) lo] 1] + 0.5}]
     if {$pins} {
         pin tail_drain m6 -3 -1.0 3 0
     } else {

@@ -8,19 +8,21 @@ XQ2 cn bn emitter vss npn13G2 Nx=10
 
 * TAIL
 * W/L = 11000 carries 4.7 mA under the bias contract at code 0. R1 falls by half
-* from code 0 to code 15, so binary segments switched with the bank add 0.2 mA
-* per code step and hold the collector swing near 0.35 V across the band.
+* from code 0 to code 15, so binary segments switched with the bank add current
+* with the code. At 105 C the pair's switching softens with kT/q, and with 0.2 mA
+* a code step the top codes' base swing of about 175 mV left H3/H1 at 22 to 24%
+* (ss_bcs_hot), so the segments carry 0.4 mA a code step.
 * drawn in two halves, one on each side of the axis
 XMtaila tail_drain ntail vss vss sg13_lv_nmos w=715u l=0.13u ng=65 ad=107.25p as=107.25p pd=715u ps=715u
 XMtailb tail_drain ntail vss vss sg13_lv_nmos w=715u l=0.13u ng=65 ad=107.25p as=107.25p pd=715u ps=715u
-XMt0 t0 ntail vss vss sg13_lv_nmos w=60u l=0.13u ng=6 ad=9.0p as=9.0p pd=60u ps=60u
-XMt0s tail_drain b0 t0 vss sg13_lv_nmos w=60u l=0.13u ng=6 ad=9.0p as=9.0p pd=60u ps=60u
-XMt1 t1 ntail vss vss sg13_lv_nmos w=120u l=0.13u ng=12 ad=18.0p as=18.0p pd=120u ps=120u
-XMt1s tail_drain b1 t1 vss sg13_lv_nmos w=120u l=0.13u ng=12 ad=18.0p as=18.0p pd=120u ps=120u
-XMt2 t2 ntail vss vss sg13_lv_nmos w=240u l=0.13u ng=24 ad=36.0p as=36.0p pd=240u ps=240u
-XMt2s tail_drain b2 t2 vss sg13_lv_nmos w=240u l=0.13u ng=24 ad=36.0p as=36.0p pd=240u ps=240u
-XMt3 t3 ntail vss vss sg13_lv_nmos w=480u l=0.13u ng=48 ad=72.0p as=72.0p pd=480u ps=480u
-XMt3s tail_drain b3 t3 vss sg13_lv_nmos w=480u l=0.13u ng=48 ad=72.0p as=72.0p pd=480u ps=480u
+XMt0 t0 ntail vss vss sg13_lv_nmos w=120u l=0.13u ng=12 ad=18.0p as=18.0p pd=120u ps=120u
+XMt0s tail_drain b0 t0 vss sg13_lv_nmos w=120u l=0.13u ng=12 ad=18.0p as=18.0p pd=120u ps=120u
+XMt1 t1 ntail vss vss sg13_lv_nmos w=240u l=0.13u ng=24 ad=36.0p as=36.0p pd=240u ps=240u
+XMt1s tail_drain b1 t1 vss sg13_lv_nmos w=240u l=0.13u ng=24 ad=36.0p as=36.0p pd=240u ps=240u
+XMt2 t2 ntail vss vss sg13_lv_nmos w=480u l=0.13u ng=48 ad=72.0p as=72.0p pd=480u ps=480u
+XMt2s tail_drain b2 t2 vss sg13_lv_nmos w=480u l=0.13u ng=48 ad=72.0p as=72.0p pd=480u ps=480u
+XMt3 t3 ntail vss vss sg13_lv_nmos w=960u l=0.13u ng=96 ad=144.0p as=144.0p pd=960u ps=960u
+XMt3s tail_drain b3 t3 vss sg13_lv_nmos w=960u l=0.13u ng=96 ad=144.0p as=144.0p pd=960u ps=960u
 * 2 pF bypass, so the tail inductor alone sets the emitter node impedance near 40 GHz
 XCtaila tail_drain vss cap_cmim w=25.75u l=25.75u
 XCtailb tail_drain vss cap_cmim w=25.75u l=25.75u
