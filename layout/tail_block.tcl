@@ -22,8 +22,8 @@ proc tail_block {{pins 1}} {
     set top -1.0
     foreach {key nf gap inst} $rows {
         set width [expr {$pitch * $nf + 0.3}]
-        set y [expr {$top - $gap - 10.74}]
-        set dev($key) [mos $inst sg13_lv_nmos 10 $l $nf [expr {-$width / 2.0}] $y]
+        set y [expr {$top - $gap - 13.24}]
+        set dev($key) [mos $inst sg13_lv_nmos 12.5 $l $nf [expr {-$width / 2.0}] $y]
         set top $y
     }
 
@@ -145,8 +145,8 @@ proc tail_block {{pins 1}} {
 
     # BYPASS CAPS
     # Bottom plates join the vss straps by a Metal5 bar in the t0/t1 gap
-    mim Ctaila 25.75 -40.45 -27.95
-    mim Ctailb 25.75 13.5 -27.95
+    mim Ctaila 25.75 -40.45 -40.45
+    mim Ctailb 25.75 13.5 -40.45
     set g0 [expr {[dict get $dev(t1) y1] + 0.2}]
     set g1 [expr {[dict get $dev(t0) y0] - 0.2}]
     rect m5 -14.0 $g0 14.0 $g1

@@ -11,18 +11,20 @@ XQ2 cn bn emitter vss npn13G2 Nx=10
 * from code 0 to code 15, so binary segments switched with the bank add current
 * with the code. At 105 C the pair's switching softens with kT/q, and with 0.2 mA
 * a code step the top codes' base swing of about 175 mV left H3/H1 at 22 to 24%
-* (ss_bcs_hot), so the segments carry 0.4 mA a code step.
+* (ss_bcs_hot), so the segments carry 0.5 mA a code step. Code 0 gets no more,
+* because its swing already takes the pair's Vce down to about 0.4 V, and 0.6 mA
+* took the pair to 0.36 V at bank 15 (chain, fast_hot).
 * drawn in two halves, one on each side of the axis
 XMtaila tail_drain ntail vss vss sg13_lv_nmos w=715u l=0.13u ng=65 ad=107.25p as=107.25p pd=715u ps=715u
 XMtailb tail_drain ntail vss vss sg13_lv_nmos w=715u l=0.13u ng=65 ad=107.25p as=107.25p pd=715u ps=715u
-XMt0 t0 ntail vss vss sg13_lv_nmos w=120u l=0.13u ng=12 ad=18.0p as=18.0p pd=120u ps=120u
-XMt0s tail_drain b0 t0 vss sg13_lv_nmos w=120u l=0.13u ng=12 ad=18.0p as=18.0p pd=120u ps=120u
-XMt1 t1 ntail vss vss sg13_lv_nmos w=240u l=0.13u ng=24 ad=36.0p as=36.0p pd=240u ps=240u
-XMt1s tail_drain b1 t1 vss sg13_lv_nmos w=240u l=0.13u ng=24 ad=36.0p as=36.0p pd=240u ps=240u
-XMt2 t2 ntail vss vss sg13_lv_nmos w=480u l=0.13u ng=48 ad=72.0p as=72.0p pd=480u ps=480u
-XMt2s tail_drain b2 t2 vss sg13_lv_nmos w=480u l=0.13u ng=48 ad=72.0p as=72.0p pd=480u ps=480u
-XMt3 t3 ntail vss vss sg13_lv_nmos w=960u l=0.13u ng=96 ad=144.0p as=144.0p pd=960u ps=960u
-XMt3s tail_drain b3 t3 vss sg13_lv_nmos w=960u l=0.13u ng=96 ad=144.0p as=144.0p pd=960u ps=960u
+XMt0 t0 ntail vss vss sg13_lv_nmos w=150u l=0.13u ng=12 ad=22.5p as=22.5p pd=150u ps=150u
+XMt0s tail_drain b0 t0 vss sg13_lv_nmos w=150u l=0.13u ng=12 ad=22.5p as=22.5p pd=150u ps=150u
+XMt1 t1 ntail vss vss sg13_lv_nmos w=300u l=0.13u ng=24 ad=45.0p as=45.0p pd=300u ps=300u
+XMt1s tail_drain b1 t1 vss sg13_lv_nmos w=300u l=0.13u ng=24 ad=45.0p as=45.0p pd=300u ps=300u
+XMt2 t2 ntail vss vss sg13_lv_nmos w=600u l=0.13u ng=48 ad=90.0p as=90.0p pd=600u ps=600u
+XMt2s tail_drain b2 t2 vss sg13_lv_nmos w=600u l=0.13u ng=48 ad=90.0p as=90.0p pd=600u ps=600u
+XMt3 t3 ntail vss vss sg13_lv_nmos w=1200u l=0.13u ng=96 ad=180.0p as=180.0p pd=1200u ps=1200u
+XMt3s tail_drain b3 t3 vss sg13_lv_nmos w=1200u l=0.13u ng=96 ad=180.0p as=180.0p pd=1200u ps=1200u
 * 2 pF bypass, so the tail inductor alone sets the emitter node impedance near 40 GHz
 XCtaila tail_drain vss cap_cmim w=25.75u l=25.75u
 XCtailb tail_drain vss cap_cmim w=25.75u l=25.75u
