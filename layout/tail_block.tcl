@@ -10,20 +10,20 @@ proc tail_block {{pins 1}} {
     # tail_drain bands of neighbouring pairs face each other and are shared. The
     # 1.8 um gaps hold the substrate ties.
     set rows {
-        t0s 6  0.0 Mt0s
-        t0  6  0.6 Mt0
-        t1  12 1.8 Mt1
-        t1s 12 0.6 Mt1s
-        t2s 24 0.6 Mt2s
-        t2  24 0.6 Mt2
-        t3  48 1.8 Mt3
-        t3s 48 0.6 Mt3s
+        t0s 12 0.0 Mt0s
+        t0  12 0.6 Mt0
+        t1  24 1.8 Mt1
+        t1s 24 0.6 Mt1s
+        t2s 48 0.6 Mt2s
+        t2  48 0.6 Mt2
+        t3  96 1.8 Mt3
+        t3s 96 0.6 Mt3s
     }
     set top -1.0
     foreach {key nf gap inst} $rows {
         set width [expr {$pitch * $nf + 0.3}]
-        set y [expr {$top - $gap - 10.74}]
-        set dev($key) [mos $inst sg13_lv_nmos 10 $l $nf [expr {-$width / 2.0}] $y]
+        set y [expr {$top - $gap - 13.24}]
+        set dev($key) [mos $inst sg13_lv_nmos 12.5 $l $nf [expr {-$width / 2.0}] $y]
         set top $y
     }
 
@@ -135,7 +135,8 @@ proc tail_block {{pins 1}} {
     }
     set tm [expr {[lindex [dict get $half hi] 0] - 0.5}]
     rect m6 -14.5 $tm 14.5 -1.0
-    rect m6 [expr {$hx - 0.5}] $tm [expr {0.5 - $hx}] [expr {$yh + 11.74}]
+    # the sheet over the halves reaches up over the t3s band, which is wider than the column
+    rect m6 [expr {$hx - 0.5}] $tm [expr {0.5 - $hx}] [expr {[lindex [dict get $dev(t3s) lo] 1] + 0.5}]
     if {$pins} {
         pin tail_drain m6 -3 -1.0 3 0
     } else {
@@ -144,8 +145,8 @@ proc tail_block {{pins 1}} {
 
     # BYPASS CAPS
     # Bottom plates join the vss straps by a Metal5 bar in the t0/t1 gap
-    mim Ctaila 25.75 -40.45 -27.95
-    mim Ctailb 25.75 13.5 -27.95
+    mim Ctaila 25.75 -40.45 -40.45
+    mim Ctailb 25.75 13.5 -40.45
     set g0 [expr {[dict get $dev(t1) y1] + 0.2}]
     set g1 [expr {[dict get $dev(t0) y0] - 0.2}]
     rect m5 -14.0 $g0 14.0 $g1
