@@ -340,6 +340,67 @@ it gave 39.19% at tt, bank 15, vtune 0 (25 ns run), against 35.35% for the lande
 taken, because the landed core meets the row once settled, the plan aims H3/H1 at 30 to 40%, and it
 adds six MOS devices to every run.
 
+### Third harmonic at 105 C
+
+On the mirrored core third_harmonic read 19.34% at ss_bcs_hot (edges bench, extracted core), worst at
+bank 0 with vtune at VCC (22.1 and 19.3% at vtune 0 and VCC), 25 to 26% at banks 4 to 9 and 22.6 and
+23.7% at bank 15, against 28.38% at ss_bcs_cold. We changed one thing at a time in a scratch copy
+of the hot deck at bank 0, vtune VCC (settled start, 1.6 ns, 19.11% there):
+
+| Change in the ss_bcs_hot deck | H3/H1 (%) |
+|---|---|
+| none | 19.11 |
+| the same setting at ss_bcs_cold | 27.92 |
+| the pair's transit time at its -40 C value | 19.29 |
+| the buffer's transit time at -40 C | 19.28 |
+| the buffer's HBTs wholly at -40 C | 19.48 |
+| bank switches and varactors at -40 C | 18.92 |
+| tail inductor 120 or 190 pH | 19.68 or 18.21 |
+| the pair alone at -40 C, its saturation current raised to hold the tail at 5.51 against 5.19 mA | 38.37 |
+
+- The pair's own switching sets it. Its differential base swing is 288 mV at bank 0 and 173 mV at
+  bank 15, which is 8.8 and 5.3 kT/q at 105 C, against about 14.6 kT/q for the same swing at
+  -40 C, so the current's 60 GHz content falls.
+- Neither the HBTs' transit time nor the tank's 60 GHz impedance is the cause. In oscillation the tank
+  presents 132 ohm at 60 GHz to the pair at 105 C against 134 ohm at -40 C.
+- The upper resonance's position acts in opposite directions at the two band ends. At bank 0, vtune
+  VCC, an lp of 205 pH instead of 226 pH raised H3/H1 from 19.1 to 24.3%, and 250 pH lowered it to
+  14.8%. At bank 15, vtune 0, 205 pH gave 17.9% (from 22.3%) and 250 pH gave 24.8%.
+- At bank 15 a tail current 23% higher took H3/H1 from 22.25 to 26.25%. At bank 0 the same change gave
+  only 19.54%, because the pair's Vce fell to 0.205 V.
+
+So the mend raises the drive where the swing is small and lifts the upper resonance where it was low.
+The tail segments switched with the bank now add 0.5 mA a code step (12.5 um fingers) instead of
+0.2 mA, the primary is 193 pH instead of 226 pH, and the secondary 26.7 pH instead of 25.99 pH to take
+the band back down. fp and fs are 50.56 and 21.02 GHz, and make tank reads the built primary at 50.645
+GHz, 0.17% off. The taller tail rows make the core 120 by 314.46 um.
+
+- At 0.4 mA a step with 203 pH and 26.5 pH, ss_bcs_hot gave 25.41%, too thin a margin, and the pair's
+  least Vce at fast_hot was 0.494 V (chain bench).
+- At 0.6 mA a step (15 um fingers) with 193 and 26.7 pH, ss_bcs_hot gave 26.69%, but the pair's least
+  Vce at fast_hot, bank 15, fell to 0.361 V, under the 0.4 V of hbt_vce_least.
+- A primary bank of twice the area and twice the switch width narrowed the bank spread of f2/(3 f1)
+  in small signal from 11.8 to 8.3%. Twice the area alone gave 7.1%, but the upper peak at bank 15
+  fell from 67 to 51 ohm. k = 0.65 gave 19.2 and 17.3% at banks 0 and 15. Neither was taken.
+
+With 0.5 mA a step, on the extracted core (edges and tune benches, eight corners):
+
+| Corner | tuning_low (GHz) | tuning_high (GHz) | code_overlap (MHz) | third_harmonic (%) |
+|---|---|---|---|---|
+| tt | 54.72 | 66.15 | 741.2 | 33.64 |
+| slow_cold | 52.58 | 63.66 | 457.9 | 31.04 |
+| fast_hot | 57.23 | 68.60 | 761.8 | 35.64 |
+| ff_hot_low | 57.48 | 68.80 | 700.8 | 34.79 |
+| ss_bcs_cold | 57.32 | 68.73 | 743.4 | 37.70 |
+| ss_bcs_hot | 57.14 | 68.27 | 713.5 | 26.61 |
+| ff_wcs_cold | 52.55 | 64.11 | 758.3 | 34.61 |
+| ff_wcs_hot | 52.53 | 63.65 | 514.6 | 29.21 |
+
+At ss_bcs_hot bank 0 is still the worst code (26.6 and 26.9%), and bank 15 gives 28.0 and 30.3%. The
+upper resonance still does not track three times the lower one over the bank: in small signal f2/(3 f1)
+runs from 1.034 (bank 0, VCC) to 1.167 (bank 15, vtune 0) at ss_bcs_hot, and from 1.056 to 1.182 at
+ss_bcs_cold. The mend works through the drive and a higher upper resonance overall.
+
 ## Phase-noise estimate
 
 - The noise densities were never read: `echo $&vector[0]` prints nothing for a one-point vector.
