@@ -55,12 +55,13 @@ cwc2 c2 vss 3f                               $ wire
 * The cascode runs on its own current from a mirror slave behind the source
 * chokes, which hide the slave's drain capacitance at 60 GHz. That current
 * limits the 60 GHz swing and sets the gain more than the pair's tail does.
-* It was doubled to win back the gain of the lighter input divider.
+* At 8.4 mA it adds about 2 dB of gain with slow HBTs at 105 C, where the
+* driver is still linear.
 xm1 d1 vcas s1 vss sg13_lv_nmos w=90u l=0.13u ng=18 as=13p ad=11p ps=117u pd=108u
 xm2 d2 vcas s2 vss sg13_lv_nmos w=90u l=0.13u ng=18 as=13p ad=11p ps=117u pd=108u
 xls1 s1 sk inductor l=120p f=60g q=10
 xls2 s2 sk inductor l=120p f=60g q=10
-xmk sk nbuf vss vss sg13_lv_nmos w=860u l=0.13u ng=86 as=74p ad=74p ps=1032u pd=1032u  $ 6600 squares, 2.8 mA for both cascodes
+xmk sk nbuf vss vss sg13_lv_nmos w=2580u l=0.13u ng=258 as=222p ad=222p ps=3096u pd=3096u  $ 8.4 mA for both cascodes
 xccas vcas vss cap_cmim w=20u l=20u          $ 0.6 pF, cascode gates
 cws1 s1 vss 4f                               $ wire
 cws2 s2 vss 4f                               $ wire
