@@ -9,16 +9,16 @@ ven en 0 {vdd}
 xbias iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc 0 bias
 
 * CONTRACT LOADS
-* ntail 14000 squares with the 2 pF tail bypass, nbuf 18600, ndrv 32600, ndet 2 x 1160 at L = 0.5 um
+* ntail 14000 squares with the 2 pF tail bypass, nbuf 29200, ndrv 11000, ndet 2 x 1160 at L = 0.5 um
 xst et ntail 0 0 sg13_lv_nmos w=1820u l=0.13u ng=182 ad=309p as=309p pd=1820u ps=1820u
 xqt1 vcc vbb et 0 npn13G2 Nx=10
 xqt2 vcc vbb et 0 npn13G2 Nx=10
 xct et 0 cap_cmim w=36.5u l=36.5u
-xsb eb nbuf 0 0 sg13_lv_nmos w=2418u l=0.13u ng=242 ad=411p as=411p pd=2418u ps=2418u
+xsb eb nbuf 0 0 sg13_lv_nmos w=3790u l=0.13u ng=379 ad=644p as=644p pd=3790u ps=3790u
 xqb1 vcc vbb eb 0 npn13G2 Nx=10
 xqb2 vcc vbb eb 0 npn13G2 Nx=10
 xqb3 vcc vbb eb 0 npn13G2 Nx=10
-xsd ed ndrv 0 0 sg13_lv_nmos w=4233u l=0.13u ng=423 ad=720p as=720p pd=4233u ps=4233u
+xsd ed ndrv 0 0 sg13_lv_nmos w=1428u l=0.13u ng=143 ad=243p as=243p pd=1428u ps=1428u
 xqd1 vcc vbb ed 0 npn13G2 Nx=10
 xqd2 vcc vbb ed 0 npn13G2 Nx=10
 xqd3 vcc vbb ed 0 npn13G2 Nx=10
@@ -49,13 +49,13 @@ cit gate_tail inj_tail 1
 vit inj_tail 0 dc 0 ac 1
 
 xrb line_buf gate_buf vcr pbr vcc 0 bias_master w=60u
-xlb ebr line_buf 0 0 sg13_lv_nmos w=2418u l=0.13u ng=242 ad=411p as=411p pd=2418u ps=2418u
+xlb ebr line_buf 0 0 sg13_lv_nmos w=3790u l=0.13u ng=379 ad=644p as=644p pd=3790u ps=3790u
 lbb line_buf gate_buf 1g
 cib gate_buf inj_buf 1
 vib inj_buf 0 dc 0 ac 1
 
 xrd line_drv gate_drv vcr pbr vcc 0 bias_master w=330u
-xld edr line_drv 0 0 sg13_lv_nmos w=4233u l=0.13u ng=423 ad=720p as=720p pd=4233u ps=4233u
+xld edr line_drv 0 0 sg13_lv_nmos w=1428u l=0.13u ng=143 ad=243p as=243p pd=1428u ps=1428u
 lbd line_drv gate_drv 1g
 cid gate_drv inj_drv 1
 vid inj_drv 0 dc 0 ac 1

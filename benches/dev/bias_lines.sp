@@ -16,14 +16,14 @@ vmt ets et 0
 xqt1 vcc vbb ets 0 npn13G2 Nx=10
 xqt2 vcc vbb ets 0 npn13G2 Nx=10
 xct ets 0 cap_cmim w=36.5u l=36.5u
-* nbuf: 18600 squares
-xsb eb nbuf 0 0 sg13_lv_nmos w=2418u l=0.13u ng=242 ad=411p as=411p pd=2418u ps=2418u
+* nbuf: 29200 squares
+xsb eb nbuf 0 0 sg13_lv_nmos w=3790u l=0.13u ng=379 ad=644p as=644p pd=3790u ps=3790u
 vmb ebs eb 0
 xqb1 vcc vbb ebs 0 npn13G2 Nx=10
 xqb2 vcc vbb ebs 0 npn13G2 Nx=10
 xqb3 vcc vbb ebs 0 npn13G2 Nx=10
-* ndrv: 32600 squares (top code)
-xsd ed ndrv 0 0 sg13_lv_nmos w=4233u l=0.13u ng=423 ad=720p as=720p pd=4233u ps=4233u
+* ndrv: 11000 squares (top code)
+xsd ed ndrv 0 0 sg13_lv_nmos w=1428u l=0.13u ng=143 ad=243p as=243p pd=1428u ps=1428u
 vmd eds ed 0
 xqd1 vcc vbb eds 0 npn13G2 Nx=10
 xqd2 vcc vbb eds 0 npn13G2 Nx=10
@@ -63,9 +63,9 @@ meas tran vpb find v(xbias.pb) at=7.9n
 * contract: 0.43 uA a square
 let r = 100*(i_tail/(14000*0.43u)-1)
 echo "tail_err_pct = $&r"
-let r = 100*(i_buf/(18600*0.43u)-1)
+let r = 100*(i_buf/(29200*0.43u)-1)
 echo "buf_err_pct = $&r"
-let r = 100*(i_drv/(32600*0.43u)-1)
+let r = 100*(i_drv/(11000*0.43u)-1)
 echo "drv_err_pct = $&r"
 let r = 100*(i_det/(1160*0.43u)-1)
 echo "det_err_pct = $&r"
