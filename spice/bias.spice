@@ -45,7 +45,7 @@ xcvc vc vss cap_cmim w=20u l=20u
 
 * TAIL LINES
 * Master widths are whole 10 um fingers at 0.433 uA a square. ndrv's master carries 1.1 mA, so a
-* driver unit's gate charge (about 1 pC) settles within a clock; the line carries 5 to 8 pF.
+* driver unit's gate charge settles within a clock.
 xmtl ntail ntail vc pb vcc vss bias_master w=30u
 xctl ntail vss cap_cmim w=20u l=20u      $ 0.6 pF, holds the line against the steering kick
 xmbuf nbuf nbuf vc pb vcc vss bias_master w=60u
