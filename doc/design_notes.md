@@ -87,6 +87,59 @@ showed them; every run here is a schematic simulation.
   (Settled third harmonic, below). Settled, the same buffer gives 28.57% or more at the three
   corners (tune, CI run at e06cfae).
 
+### Reach over the crossings
+
+The small-signal runs at the crossings (Crossed corners, below) put the loss at ss_bcs_hot in the
+HBTs' 60 GHz transconductance in both stages. The gain_steps bench then showed the codes compressed
+everywhere: 4.5 to 8 dB from code 0 to code 7, with 81 and 140 mV at ss_bcs_hot. At 14 mA a driver
+HBT carries about 56 fF of base-emitter capacitance, which grows with the tail current and loads the
+buffer's output, so a larger code bought little amplitude, and how little followed the HBTs' transit
+time. With a small tail the driver switches fully with fast HBTs, where the tail then sets the
+amplitude whatever the drive, and stays linear with slow ones, so the spread over the corners
+shrinks. The rule the calibration needs is code 0 under the threshold's lowest value (477 mV) and
+code 7 over its highest (530 mV) or at least 370 mV, at every corner and crossing and at both band
+edges (design review R23).
+
+Most attempts ran in a scratch loop that reran the gain_steps chain decks on the oscillator
+waveforms of earlier gain_steps runs with swapped netlists, which agreed with the bench within about
+2%. Figures are code 7 at ss_bcs_hot and code 0 at ff_wcs_cold, lower band edge, on the core before
+the tank's retune (Third harmonic at 105 C).
+
+| Change | Code 7, ss_bcs_hot (mV) | Code 0, ff_wcs_cold (mV) | Verdict |
+|---|---|---|---|
+| none | 140 | 383 | |
+| driver tail halved, load shunt 370 ohm | 170 | 318 | the direction |
+| load shunt 370 ohm, full tail | 202 | 580 | code 0 too high |
+| tail halved, load shunt removed | 264 | 496 | code 0 too high |
+| tail at a third, shunt 810 ohm | 193 | 288 | base for the rest |
+| buffer cascode current doubled | 238 | 319 | kept, then tripled |
+| buffer tail doubled | 223 | 311 | dropped, its pair loads the tank |
+| tail at a quarter, no shunt, cascode tripled | 321 | 318 | dropped: the load became one narrow peak at 57 GHz, 216 mV at the upper edge |
+| tail at a quarter, shunt 1.07 kohm, 17 fF across the collectors | 278 (least over all) | 374 (largest over all) | kept |
+| driver Nx 3, 4, 8, 10, 12 | 116, 163, 316, 240, 180 | | Nx 8 worse at the upper edge, Nx 6 kept |
+| triode nmos across the quad, 2, 4, 8 um | | | ratio of least code 7 to largest code 0: 0.88, 0.87, 0.84; 2 um kept |
+| tail 1.2, 1.4, 1.6 times that | 265, 278, 288 (least) | 304, 334, 366 (largest) | 1.4 taken |
+| buffer secondary 70 to 90 pH | 360 to 378 | | dropped: the upper edge fell to 262 to 275 mV |
+
+- The driver's tail is now 4.7 mA at code 7 instead of 14 mA. I0 is 1.48 mA, and the units are
+  weighted 1 : 2.375 : 5.375 against I0 = 4 units rather than binary, which widens the span to about
+  10 dB with no step over 2.1 dB where the pair is linear. The code stays three bits and every code
+  stays above the one below. The plan's "Gain step and calibration" has binary units with
+  I0 = 3.5 Iu. We depart from it because binary units at the smaller tail gave a ratio of 0.74 of
+  the least code 7 to the largest code 0, and the weights 0.77.
+- The driver's load capacitor is 17 fF instead of 24 fF and its shunt 1.07 kohm instead of 160 ohm.
+- A 2 um triode nmos across the quad gates, gate at vcc, conducts most at ff, -40 C and 1.3 V and
+  least at ss, 105 C and 1.1 V, which narrows the spread by about 1 dB.
+- The buffer's cascode runs on 8.4 mA instead of 2.8 mA, which adds about 2 dB where the driver is
+  still linear. Its input network and pair are unchanged.
+- On the core before the tank's retune this cut gave 307.7 mV at code 7 at ss_bcs_hot (lower edge,
+  gain_steps) and 267.2 mV at the upper edge (chain_high), still under 370 mV. Its chain gain there
+  was 2.92 against 3.59 at ff_hot_low, 1.8 dB apart where the small-signal runs had shown 6.8 dB,
+  so the chain was no longer the main cause. The collectors carried 95.2 mV at 60 GHz there, against
+  159.4 mV at ff_hot_low and 191.4 mV at ss_bcs_cold.
+- A deck rerun by hand outside `signoff sim` needs the run folder's `.spiceinit`, or it loads no
+  PSP models ("Unknown model type psp103va") and writes no data.
+
 ## Bias network, detector and comparator
 
 - The mirror loop overshot at enable because the sense drain was pumped up while the emitter node
