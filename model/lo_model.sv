@@ -26,41 +26,41 @@ module lo_model (
 
     // PARAMETERS
     // Defaults are the tt values of the model bench's block runs (signoff sim of model_params in
-    // benches/model_sweep.toml at tt, commit 38909be).
+    // benches/model_sweep.toml at tt, commit f6d4c6c).
 
     // tuning table, fundamental of each bank at three vtune points
     real vtune_low_v  = 0.0;
     real vtune_mid_v  = 0.3;
     real vtune_high_v = 1.2;
-    real f0_low_hz  [BANKS] = '{21.510e9, 21.248e9, 20.974e9, 20.734e9, 20.481e9, 20.261e9, 20.034e9, 19.829e9,
-                                19.626e9, 19.435e9, 19.234e9, 19.054e9, 18.863e9, 18.692e9, 18.514e9, 18.355e9};
-    real f0_mid_hz  [BANKS] = '{21.852e9, 21.575e9, 21.292e9, 21.043e9, 20.779e9, 20.549e9, 20.312e9, 20.100e9,
-                                19.889e9, 19.689e9, 19.481e9, 19.294e9, 19.096e9, 18.919e9, 18.734e9, 18.567e9};
-    real f0_high_hz [BANKS] = '{22.174e9, 21.892e9, 21.600e9, 21.344e9, 21.071e9, 20.831e9, 20.581e9, 20.360e9,
-                                20.140e9, 19.932e9, 19.715e9, 19.520e9, 19.315e9, 19.132e9, 18.941e9, 18.768e9};
+    real f0_low_hz  [BANKS] = '{21.359e9, 21.108e9, 20.847e9, 20.614e9, 20.367e9, 20.150e9, 19.924e9, 19.720e9,
+                                19.518e9, 19.325e9, 19.124e9, 18.942e9, 18.751e9, 18.579e9, 18.402e9, 18.242e9};
+    real f0_mid_hz  [BANKS] = '{21.701e9, 21.439e9, 21.166e9, 20.922e9, 20.662e9, 20.435e9, 20.199e9, 19.987e9,
+                                19.776e9, 19.575e9, 19.366e9, 19.178e9, 18.980e9, 18.801e9, 18.616e9, 18.449e9};
+    real f0_high_hz [BANKS] = '{22.044e9, 21.768e9, 21.482e9, 21.227e9, 20.956e9, 20.717e9, 20.469e9, 20.248e9,
+                                20.028e9, 19.820e9, 19.602e9, 19.406e9, 19.201e9, 19.017e9, 18.824e9, 18.651e9};
 
     // start-up from the kick
     real kick_v        = 1.0e-3;      // differential start at the collectors
-    real osc_h1_v      = 0.4486;      // settled collector fundamental
-    real startup_t90_s = 2.137e-9;    // en to 90% of the settled amplitude
+    real osc_h1_v      = 0.5571;      // settled collector fundamental
+    real startup_t90_s = 1.638e-9;    // en to 90% of the settled amplitude
 
     // chain gain at the two band edges
     real f_lo_lower_hz  = 58.315e9;   // output at the lower band-edge setting
-    real f_lo_upper_hz  = 62.700e9;   // and at the upper one
-    real osc_h3_lower_v = 0.1790;     // settled collector third harmonic
-    real osc_h3_upper_v = 0.1978;
-    real gain_lower_v_per_v [CODES] = '{1.5077, 1.8323, 2.1185, 2.3665, 2.5769, 2.7523, 2.8984, 3.0178};
-    real gain_upper_v_per_v [CODES] = '{1.5269, 1.8291, 2.0814, 2.2856, 2.4428, 2.5631, 2.6535, 2.7231};
-    real gain_rise_s = 1.284e-9;      // driver time constant after a gain step up
-    real gain_fall_s = 0.276e-9;      // and after a step down
+    real f_lo_upper_hz  = 62.671e9;   // and at the upper one
+    real osc_h3_lower_v = 0.2134;     // settled collector third harmonic
+    real osc_h3_upper_v = 0.1862;
+    real gain_lower_v_per_v [CODES] = '{1.3899, 1.6611, 2.0112, 2.2630, 2.7466, 2.9793, 3.2831, 3.5031};
+    real gain_upper_v_per_v [CODES] = '{1.4711, 1.7268, 2.0507, 2.2775, 2.6954, 2.8899, 3.1282, 3.2925};
+    real gain_rise_s = 0.624e-9;      // driver time constant after a gain step up
+    real gain_fall_s = 0.249e-9;      // and after a step down
 
     // detector and comparator
-    real threshold_v   = 0.5164;      // quad amplitude at which detp and detn cross
-    real comp_offset_v = 0.86e-3;     // comparator offset referred to the quad
-    real comp_delay_s  = 0.472e-9;    // clock edge to decision
+    real threshold_v   = 0.5233;      // quad amplitude at which detp and detn cross
+    real comp_offset_v = 0.73e-3;     // comparator offset referred to the quad
+    real comp_delay_s  = 0.471e-9;    // clock edge to decision
 
     // divider tap
-    real tap_v = 0.2056;              // settled base fundamental
+    real tap_v = 0.2862;              // settled base fundamental
 
     // PARAMETER FILE
 
