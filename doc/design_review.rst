@@ -174,6 +174,30 @@ below keeps the failing case, its severity, the fix, and the run or test that co
        at 0.3 ns or less.
      - startup_tail at every corner and both bank ends, and at the five crossings (make
        crossed-corners).
+   * - R17
+     - At ss_bcs_hot code 7 gave 180 mV at the quad and the calibration ended at 182 mV. Code 7 spanned
+       180 to 951 mV over the crossings, 14.5 dB against 9.5 dB of codes.
+     - high
+     - Diagnosed first by small-signal runs of the tank, buffer and driver with their real sources and
+       loads (R22). The driver's tail is cut to 4.7 mA at code 7, so it switches fully with fast HBTs and
+       the tail sets the amplitude there, with weighted units for a 10 dB span, a triode nmos across the
+       quad, and the buffer's cascode at 8.4 mA. The tank's larger tail segments raise the collectors'
+       60 GHz component at 105 C (R18).
+     - system and system_high at every crossing (Crossed corners notes, runs at f6d4c6c): calibrated
+       373.0 to 537.0 mV, ss_bcs_hot 477.7 and 373.0 mV at code 7; code 0 and code 7 from gain_steps and
+       the model's block runs at all eight corners.
+   * - R18
+     - third_harmonic read 19.75% (19.34% on the mirrored core) at ss_bcs_hot on the extracted core,
+       worst at bank 0 with vtune at VCC.
+     - high
+     - Runs that changed one thing at a time showed that the pair's own switching at 105 C sets it, not
+       the transit time or the tank's impedance. The tail segments switched with the bank add 0.5 mA a
+       code step instead of 0.2 mA, and the primary is 193 pH instead of 226 pH, which lifts the upper
+       resonance at bank 0 (Third harmonic at 105 C, design notes). The upper resonance still moves
+       against three times the fundamental over the bank (f2/(3 f1) from 1.034 to 1.167 at ss_bcs_hot),
+       so that part of the fix is not done.
+     - the edges bench at every crossing on the extracted core, 26.12% at worst (ss_bcs_hot, run at
+       f6d4c6c); tune at the locked corners in CI.
    * - R19
      - signoff/osc_core.toml listed the transformer, inductor, bias network, buffer and driver as cells,
        so signoff judged third_harmonic there on the schematic.
@@ -192,6 +216,37 @@ below keeps the failing case, its severity, the fix, and the run or test that co
        crossed-corners build the layout first. The bench checks every file a d_cosim model names before
        it starts ngspice, and fails on ngspice's lines for a lost co-simulation.
      - make tank in CI; unit tests of the missing-logic check and of its log lines.
+   * - R21
+     - The detector's threshold estimates ran from 469 to 554 mV over the crossings, because its input
+       divider was a coupling cmim into the followers' HBT bases.
+     - high
+     - Each follower side is two Nx = 1 instances behind a 103 fF coupling cmim and a 7.5 fF cmim shunt,
+       so the bases are about 8% of the node. The tails run at 0.13 mA, and vref's resistors are fitted
+       to the eight corners. A threshold bench sweeps the quad amplitude (Divider of like parts, design
+       notes).
+     - detector_threshold, a project row within 477 to 530 mV at every locked corner in CI, and the
+       threshold bench at the crossings: 489.1 to 520.2 mV (run at f6d4c6c).
+   * - R22
+     - A current that rises with temperature would treat ff_hot_low and ss_bcs_hot alike, yet their
+       buffer and driver gain differed by 5.7 dB at the same supply, temperature and passives.
+     - high
+     - AC runs of each stage with its real source and load, at the three crossings and the locked
+       corners, before any change. They put the loss in the HBTs' 60 GHz transconductance in both stages,
+       not in the loads' resonances or the bias currents (Small-signal runs at the crossings, design
+       notes). No bias law was changed.
+     - benches/dev/chain_ac.sp (bench chain_ac of the crossings configuration), its figures in the design
+       notes; edges, system and system_high at the crossings.
+   * - R23
+     - At slow_cold code 7 gave about 433 mV at the upper band edge against a 507 mV threshold, and a
+       current rising with temperature would have put tt power over 50 mW.
+     - high
+     - The reach rule is the outcome: code 0 under the threshold, and code 7 over it or at least 370 mV,
+       at every corner and crossing and both band edges. The driver's smaller tail lowers the power.
+     - gain_steps and the model's block runs at f6d4c6c (codes 0 and 7 at both edges, eight corners):
+       code 0 at most 366.1 mV; code 7 over the threshold or at least 370 mV everywhere except the upper
+       edge at ss_bcs_hot, which reads 368.0 mV there, 373.0 mV in system_high and 359.7 mV in
+       chain_high (pending as crossed_corners). system and system_high at every crossing, power at tt in
+       CI.
    * - R24
      - At ss_bcs_hot the pair carried 3.0 mA 0.2 ns after en and 3.7 mA at 0.6 ns, and the emitter node
        falls by the dummies' base step less one vbb drop at en.

@@ -1,15 +1,12 @@
 # Crossed corners
 
 The locked corners pair slow transistors with worst-case passives at 1.1 V and -40 C, and fast ones with best-case
-passives at 1.3 V and 105 C. We also ran each block's shortest bench at the crossings that the specification's
-ranges allow, outside CI (`make crossed-corners`, configuration benches/crossed.toml). Every figure here comes from
-the drawn oscillator core as mirrored about its axis, simulated through its extraction, with the other blocks from
-their schematics, except where a section says otherwise.
-
-The circuits, decks and layout have not changed since these runs on the mirrored core, so the crossings were
-not rerun for the real-number model, the logic benches and the flow, which came later. The model's own
-block runs were run at every crossing for the model sweep, and its calibrations there are in the Model
-sweep record (doc/model_sweep.md): the model too ends at code 7 with 139.5 to 170.5 mV at ss_bcs_hot.
+passives at 1.3 V and 105 C. We also run the benches at the crossings that the specification's ranges allow,
+outside CI (`make crossed-corners`, configuration benches/crossed.toml). Every figure here comes from the drawn
+oscillator core simulated through its extraction, with the other blocks from their schematics, at commit
+f6d4c6c: the tank retuned for 105 C, the driver's smaller tail with weighted units, and the detector's divider of
+like parts (design notes). The edges, startup, stability, quiet, threshold, chain, chain_high, system and
+system_high benches ran at all five crossings. gain_steps and the model's block runs ran at all eight corners.
 
 | Crossing | Transistors | Supply | Temperature | Resistors and capacitors | HBT |
 |---|---|---|---|---|---|
@@ -19,115 +16,127 @@ sweep record (doc/model_sweep.md): the model too ends at code 7 with 139.5 to 17
 | ff_wcs_cold | ff | 1.3 V | -40 C | wcs | bcs |
 | ff_wcs_hot | ff | 1.3 V | 105 C | wcs | bcs |
 
-## Bias network
+## Calibration
 
-The least phase margin of the line masters (stability bench) stays far above the 45 degrees of the project's row.
+system and system_high run the whole circuit with the calibration acting, at each crossing's band-edge
+settings (benches/band_edges.toml). chain and chain_high hold code 7 for 11 ns.
 
-| Crossing | Least phase margin (deg) | Set by |
-|---|---|---|
-| ff_hot_low | 84.8 | ndrv master |
-| ss_bcs_cold | 83.8 | ndrv master |
-| ss_bcs_hot | 84.2 | ndrv master |
-| ff_wcs_cold | 83.8 | ndrv master |
-| ff_wcs_hot | 89.6 | ndrv master |
+| Crossing | Calibrated (mV), low / high edge | Code, low / high | Code 7 in chain (mV), low / high | Rejection (dB), low / high | Peak Vce (V) | Least Vce (V) | Power (mW), low / high |
+|---|---|---|---|---|---|---|---|
+| ff_hot_low | 440.2 / 428.9 | 3 / 3 | 696.9 / 650.2 | 61.7 / 68.6 | 1.156 | 0.426 | 39.4 / 35.1 |
+| ss_bcs_cold | 515.1 / 537.0 | 4 / 3 | 677.3 / 739.5 | 59.3 / 71.1 | 1.290 | 0.449 | 34.8 / 31.2 |
+| ss_bcs_hot | 477.7 / 373.0 | 7 / 7 | 474.8 / 359.7 | 70.3 / 77.4 | 1.134 | 0.511 | 35.3 / 31.4 |
+| ff_wcs_cold | 503.4 / 461.1 | 3 / 4 | 777.9 / 589.8 | 67.7 / 54.8 | 1.308 | 0.524 | 41.0 / 36.8 |
+| ff_wcs_hot | 507.9 / 439.8 | 4 / 7 | 651.6 / 433.1 | 67.6 / 59.0 | 1.183 | 0.498 | 43.5 / 39.3 |
+
+- The calibration ends inside 350 to 550 mV at every crossing and both band edges, at 373.0 to 537.0 mV.
+  On the mirrored core before the mend, ss_bcs_hot ended at 138.3 mV.
+- At ss_bcs_hot the upper edge keeps every bit, and code 7 gives 373.0 mV in the system_high run, 3 mV over
+  the 370 mV that the reach rule asks of a code 7 under the threshold. The chain_high run, whose record ends
+  11 ns after en, reads 359.7 mV at code 7, while the system record is read after the calibration, about
+  25 ns after en. We did not look into the difference.
+- ff_wcs_hot ends at code 7 at the upper edge with 439.8 mV, under its threshold of 491.6 mV.
+- Peak Vce stays at 1.308 V or less and the least Vce at 0.426 V or more.
+
+## Amplitude at codes 0 and 7
+
+The model bench's block runs (model_params of benches/model_sweep.toml) drive the buffer and driver from the
+core's settled collector waveform at each band edge and read the quad amplitude at every code. At the lower edge
+they are the gain_steps bench's figures. They also sweep the real quad waveform through the detector's threshold
+at 22.5 mV/ns, which reads higher than the threshold bench's pure sine at 11 mV/ns (Calibration target, below).
+
+| Corner | Code 0 (mV), low / high edge | Code 7 (mV), low / high edge | Threshold, threshold bench (mV) | Threshold on the quad waveform, model bench (mV) |
+|---|---|---|---|---|
+| tt | 296.6 / 274.0 | 747.5 / 613.2 | 504.4 | 523.3 |
+| slow_cold | 334.7 / 264.7 | 773.5 / 493.1 | 510.1 | 531.7 |
+| fast_hot | 252.7 / 267.3 | 688.0 / 691.5 | 494.2 | 509.1 |
+| ff_hot_low | 266.1 / 266.1 | 698.1 / 662.2 | 490.8 | 505.0 |
+| ss_bcs_cold | 249.7 / 366.1 | 717.9 / 771.1 | 516.2 | 533.0 |
+| ss_bcs_hot | 171.1 / 205.9 | 480.7 / 368.0 | 520.2 | 534.9 |
+| ff_wcs_cold | 307.0 / 239.8 | 782.9 / 599.6 | 489.1 | 504.8 |
+| ff_wcs_hot | 240.0 / 182.9 | 667.6 / 444.6 | 491.6 | 501.8 |
+
+- Code 0 stays under the threshold everywhere, at 366.1 mV at most (ss_bcs_cold, upper edge).
+- Code 7 exceeds the threshold at every corner and edge except three, where it is kept and its own amplitude
+  counts: slow_cold at the upper edge (493.2 mV), ff_wcs_hot at the upper edge (444.6 mV) and ss_bcs_hot at both
+  (480.7 and 368.0 mV). ss_bcs_hot's upper edge reads 368.0 mV here, 373.0 mV in system_high and 359.7 mV in
+  chain_high, so it sits on the 370 mV of the reach rule.
+- The span from code 0 to code 7 is 7.3 to 9.2 dB at the lower edge, and every step is at most 1.90 dB
+  (gain_steps).
+- The locked corners' figures here come from the same block runs, outside CI.
 
 ## Calibration target
 
-The detector and the vref branch were driven with a fixed 60 GHz swing at the quad (det_offset deck), and the
-threshold was estimated from the detector's output difference with the conversion slope fitted at tt (0.305 mV a mV).
-The slope moves with the corner, so these thresholds are estimates.
+The threshold bench (benches/threshold.py) drives the bias network's vref, the detector and the comparator
+from a pure 60 GHz swing at the quad, ramped from 450 to 560 mV over 10 ns.
 
-| Crossing | vdb - vref (mV) | Threshold estimate (mV) |
-|---|---|---|
-| ff_hot_low | 116.0 | 500 |
-| ss_bcs_cold | 129.6 | 530 |
-| ss_bcs_hot | 121.0 | 554 |
-| ff_wcs_cold | 129.7 | 469 |
-| ff_wcs_hot | 118.9 | 490 |
+| Crossing | Threshold (mV) | Conversion slope (mV a mV) | Comparator delay (ns) | Load at each quad gate (fF) |
+|---|---|---|---|---|
+| ff_hot_low | 490.8 | 0.377 | 0.558 | 14.94 |
+| ss_bcs_cold | 516.2 | 0.397 | 0.765 | 16.48 |
+| ss_bcs_hot | 520.2 | 0.347 | 0.859 | 16.50 |
+| ff_wcs_cold | 489.1 | 0.412 | 0.355 | 16.46 |
+| ff_wcs_hot | 491.6 | 0.395 | 0.435 | 16.50 |
 
-The target moves from 469 to 554 mV at the crossings, against 507 to 510 mV at the locked corners. At ss_bcs_hot
-the estimate lies 4 mV above the 550 mV limit of calibrated_amplitude, so a gain code that gives between 500 and
-554 mV there could be kept. The delta-Vbe term of vref follows the detector's loss with temperature, but the
-resistor corner against the HBTs' moves the target by about 10%, as R5 of the design review feared.
-
-## Oscillator start-up
-
-Startup bench at both bank ends, each run with the kick in both polarities (`signoff sim benches/crossed.toml
-startup`). The pair's 90% time is read on the dummies' current, and the kick's share is half the difference of
-the two polarities' collector waveforms at that moment.
-
-| Crossing | Fundamental (GHz), bank 0 / 15 | t90 (ns) | Pair at 90% (ns) | Kick's share (mV) | en edge's part (mV) | Pair's least Vce (V) | Standby (mA) |
-|---|---|---|---|---|---|---|---|
-| ff_hot_low | 23.00 / 19.66 | 1.70 / 2.44 | 0.139 / 0.133 | 0.272 / 0.169 | 0.0049 / 0.0081 | **0.276** / 0.542 | 5.6 / 8.6 |
-| ss_bcs_cold | 22.99 / 19.59 | 1.26 / 1.58 | 0.192 / 0.184 | 0.390 / 0.262 | 0.0038 / 0.0061 | **0.315** / 0.596 | 4.8 / 7.5 |
-| ss_bcs_hot | 22.77 / 19.43 | 2.15 / 3.45 | 0.194 / 0.185 | 0.226 / 0.124 | 0.0023 / 0.0029 | **0.335** / 0.615 | 5.3 / 8.1 |
-| ff_wcs_cold | 21.41 / 18.00 | 1.49 / 2.11 | 0.112 / 0.107 | 0.303 / 0.321 | 0.0135 / 0.0164 | 0.523 / 0.706 | 5.5 / 8.5 |
-| ff_wcs_hot | 21.30 / 17.88 | 2.30 / 3.58 | 0.117 / 0.112 | 0.205 / 0.259 | 0.0058 / 0.0117 | 0.464 / 0.692 | 6.1 / 9.5 |
-
-- The oscillator starts at the fundamental from the kick within 3.6 ns at every crossing. The dummies give
-  up 90% of their current within 0.20 ns of en, inside the 0.3 ns of startup_tail, and the kick's share is
-  at least 0.124 mV, 10 to 100 times the en edge's part.
-- At ss_bcs_hot the pair's own current rises slowly after en (3.0 mA at 0.2 ns and 3.7 mA at 0.6 ns on the
-  first drawing), but the dummies' current shows that the steering itself is done by 0.194 ns. What sets
-  the rest of the pair's rise was not investigated.
-- The pair's least Vce (startup bench, from en on) falls under the npn13G2 model's 0.4 V at bank 0 at
-  ff_hot_low, ss_bcs_cold and ss_bcs_hot, all at 1.1 V. On the schematic core ss_bcs_cold kept 0.408 V.
+The threshold stays within 477 to 530 mV at every crossing (489.1 to 520.2 mV), where the old divider's
+estimates had run from 469 to 554 mV. On the real quad waveform, swept at 22.5 mV/ns in the model bench, the
+detector reads 501.8 to 534.9 mV over the eight corners, over 530 mV at slow_cold (531.7), ss_bcs_cold (533.0)
+and ss_bcs_hot (534.9). The faster ramp accounts for about 2.4 mV of that at tt (Divider of like parts,
+design notes), and the rest, 13 to 19 mV at those corners, was not looked into. The waveform's harmonics and
+common mode are the first suspects, because each follower sees its own side's peak.
 
 ## Tuning and third harmonic
 
-Tune bench with the settled start on the extracted core (edges bench of benches/crossed.toml, which
-also finds each crossing's band-edge settings), the core loaded by the buffer, the driver and the
-quad, with the bias network. The first drawing, before it was mirrored, gave the figures in brackets.
+Tune bench with the settled start and the band-edge search (edges bench), the core loaded by the buffer,
+the driver and the quad, with the bias network.
 
 | Crossing | tuning_low (GHz) | tuning_high (GHz) | code_overlap (MHz) | third_harmonic (%) |
 |---|---|---|---|---|
-| ff_hot_low | 57.86 (57.78) | 69.10 (68.95) | 756 (753) | 27.00 (27.71) |
-| ss_bcs_cold | 57.65 (57.57) | 69.15 (68.99) | 762 (759) | 28.38 (29.11) |
-| ss_bcs_hot | 57.52 (57.44) | 68.56 (68.41) | 718 (716) | **19.34** (19.75) |
-| ff_wcs_cold | 52.87 (52.81) | 64.48 (64.35) | 761 (759) | 38.54 (38.62) |
-| ff_wcs_hot | 52.92 (52.86) | 63.96 (63.84) | 556 (555) | 26.28 (26.25) |
+| ff_hot_low | 57.48 | 68.78 | 697 | 33.97 |
+| ss_bcs_cold | 57.32 | 68.70 | 744 | 36.71 |
+| ss_bcs_hot | 57.14 | 68.28 | 714 | 26.12 |
+| ff_wcs_cold | 52.55 | 64.11 | 759 | 33.67 |
+| ff_wcs_hot | 52.54 | 63.64 | 514 | 28.51 |
 
-- The band is covered at every crossing, with adjacent codes overlapping. The lowest frequency at
-  ff_hot_low is 0.79% under 58.32 GHz, short of the 1% margin that R1 of the design review asks.
-- H3/H1 at the collectors misses 25% at ss_bcs_hot, where slow transistors load the collectors more
-  while best-case cmim shrinks the secondary, so the upper resonance falls below three times the
-  fundamental at the top of the band. On the schematic it was worst at bank 0 with vtune at VCC
-  (21.6% at vtune 0, 19.0% at VCC) and about 25% from bank 8 up. The locked corners keep 27.93% or
-  more on the extracted core (make band-edges on the mirrored core).
-- ff_wcs_hot keeps 26.28%, 1.28 points over the limit.
-- The mirrored drawing adds about 5 fF to bn, and the windings' Q is now set at their built
-  resonances, which moved each row by less than 0.8 points of H3/H1 and 0.3% in frequency.
+- third_harmonic holds at every crossing, 26.12% at worst (ss_bcs_hot), against 19.34% before the mend.
+- The highest tuning_low is 57.48 GHz at ff_hot_low, 1.44% under 58.32 GHz, and the lowest tuning_high
+  63.64 GHz at ff_wcs_hot, 1.60% over 62.64 GHz, so both band ends keep 1% of margin.
+- The upper resonance still does not sit on three times the fundamental at every code. In small signal
+  f2/(3 f1) runs from 1.034 at bank 0, vtune VCC, to 1.167 at bank 15, vtune 0, at ss_bcs_hot
+  (Third harmonic at 105 C, design notes).
+
+## Oscillator start-up
+
+Startup bench at both bank ends, each run with the kick in both polarities.
+
+| Crossing | Fundamental (GHz), bank 0 / 15 | t90 (ns) | Pair at 90% (ns) | Kick's share (mV) | en edge's part (mV) | Pair's least Vce (V) | Standby (mA) |
+|---|---|---|---|---|---|---|---|
+| ff_hot_low | 22.86 / 19.53 | 1.79 / 1.64 | 0.139 / 0.125 | 0.207 / 0.197 | 0.0040 / 0.0082 | 0.441 / 0.446 | 5.6 / 13.3 |
+| ss_bcs_cold | 22.82 / 19.47 | 1.31 / 1.28 | 0.192 / 0.140 | 0.271 / 0.284 | 0.0036 / 0.0058 | 0.499 / 0.490 | 4.8 / 11.8 |
+| ss_bcs_hot | 22.66 / 19.40 | 2.30 / 2.22 | 0.194 / 0.144 | 0.169 / 0.159 | 0.0018 / 0.0023 | 0.480 / 0.528 | 5.3 / 12.5 |
+| ff_wcs_cold | 21.29 / 17.89 | 1.46 / 1.62 | 0.114 / 0.104 | 0.222 / 0.230 | 0.0079 / 0.0192 | 0.665 / 0.611 | 5.5 / 13.6 |
+| ff_wcs_hot | 21.19 / 17.86 | 2.41 / 2.46 | 0.118 / 0.107 | 0.151 / 0.171 | 0.0048 / 0.0128 | 0.598 / 0.613 | 6.1 / 14.9 |
+
+- The oscillator starts from the kick within 2.5 ns at every crossing, the dummies give up 90% of their
+  current within 0.20 ns of en, and the kick's share is 12 to 94 times the en edge's part.
+- The pair's least Vce is 0.441 V or more. On the mirrored core before the mend it fell to 0.276 to
+  0.335 V at bank 0 at the three 1.1 V crossings. Which part of the tank's retune lifted it was not
+  looked into.
+
+## Bias network
+
+The least phase margin of the line masters (stability bench) is 74.7 to 85.7 degrees, set by the ndrv
+master, whose load is lighter with the driver's smaller tail.
+
+| Crossing | Least phase margin (deg) |
+|---|---|
+| ff_hot_low | 76.9 |
+| ss_bcs_cold | 74.7 |
+| ss_bcs_hot | 75.8 |
+| ff_wcs_cold | 75.0 |
+| ff_wcs_hot | 85.7 |
 
 ## Quiet common mode
 
-The quad stays quiet with the oscillator's en low and the chain biased, at 0.0003 mV or less after the
+The quad stays quiet with the oscillator's en low and the chain biased, at 0.000002 mV or less after the
 kicks at every crossing (quiet bench).
-
-## Chain and calibration
-
-chain and chain_high (11 ns record, gain code 7) and system (the calibration at the lower band edge)
-at each crossing's band-edge settings (`signoff sim benches/crossed.toml chain chain_high system`).
-The system run at ss_bcs_hot stopped on its record, where ngspice had printed one time eighteen times
-after a breakpoint. The record reader now keeps the last row of such a time, and the figures of that
-run were read again from its record.
-
-| Crossing | LO at code 7 (mV), low / high edge | Rejection (dB) | Peak Vce (V) | Least Vce (V) | Power (mW) | Calibrated (mV) | Code |
-|---|---|---|---|---|---|---|---|
-| ff_hot_low | 467.6 / 531.8 | 67.6 / 77.4 | 1.103 / 1.119 | 0.463 | 37.5 / 36.3 | 470.6 | 7 |
-| ss_bcs_cold | 488.6 / 491.8 | 56.9 / 67.6 | 1.223 / 1.222 | 0.538 | 33.2 / 31.8 | 478.5 | 7 |
-| ss_bcs_hot | **135.7 / 169.0** | 60.5 / 60.7 | 1.047 / 1.061 | 0.524 | 34.5 / 33.1 | **138.3** | 7 |
-| ff_wcs_cold | 943.5 / 871.0 | 64.5 / 72.3 | 1.439 / 1.415 | 0.516 | 43.1 / 41.9 | 471.8 | 1 |
-| ff_wcs_hot | 512.8 / 572.0 | 69.4 / 58.2 | 1.182 / 1.195 | 0.485 | 45.8 / 44.7 | 498.4 | 6 |
-
-- The calibration ends inside 350 to 550 mV at four crossings, at 470.6 to 498.4 mV. At ff_hot_low and
-  ss_bcs_cold code 7 itself stays under the detector's threshold estimate (500 and 530 mV), so every
-  bit is kept and the result is code 7's amplitude.
-- At ss_bcs_hot code 7 gives only 135.7 mV, so the calibration keeps every bit and ends at 138.3 mV,
-  far under 350 mV (182.1 mV on the schematic core). The collectors' 60 GHz component and the buffer
-  and driver's gain both fall there (schematic runs: 124 against 218 mV at ss_bcs_cold, and a gain of
-  1.45 against 2.47). Not mended.
-- The rejection, peak and least Vce and power rows hold at every crossing.
-
-## Not run
-
-system_high was not run at the crossings.
