@@ -862,6 +862,18 @@ compares the two calibrated amplitudes.
   folder's absolute path, and a test runs it with a relative one.
 - Icarus 13 compares a string in a case statement as a zero-width vector, so the parameter reader
   matches names with ==.
+- On the retuned tank and chain, model_agreement read 0.001, 0.706 and 1.777 dB at tt, slow_cold and
+  fast_hot (CI run at 94df0d2), over 1 dB at fast_hot. There the model's code 4 gives 526.1 mV against
+  its threshold reading of 509.1 mV, so it clears the bit and ends at code 3 (426.1 mV). The system
+  run's quad amplitude during the code 4 trial is 517 to 522 mV and 522.3 mV at its decision, and the
+  transistors keep the bit and end at 522.8 mV. So the calibration's own threshold at fast_hot lies
+  above 522.3 mV, while the model bench's ramp on the quad waveform reads 509.1 mV and the threshold
+  bench's pure sine 494.2 mV. At slow_cold the codes differ for another reason: the model's code 3
+  gives 538.1 mV against the transistors' 523.6 mV, on a threshold reading of 531.7 mV. Both corners
+  sit within 3% of a threshold, where any error flips a whole step (1.6 to 1.9 dB). One suspect is the
+  comparator: on the threshold bench's ramp it flips one to two clocks after the crossing (Divider of
+  like parts), and in the system it decides three clocks after a step from a code well under the
+  threshold. That was not run. Not fixed; the row stands in the pending list.
 
 ## Calibration logic
 
@@ -901,6 +913,9 @@ over its budget of 900 s at tt and fast_hot. Its tuning table (48 settled points
 own transistor calibration (256 to 277 s) are two thirds of it, and the upper band edge's core,
 buffer and driver runs, added for the model's band-edge gains, 74 to 92 s. The same tuning table took
 290 s at tt in a signoff sim with eight runs sharing the machine. Not reduced yet.
+
+In the CI run at 94df0d2, on the retuned tank and chain, it took 883, 874 and 977 CPU s, still over
+900 s at fast_hot, with its tuning table at 326 to 381 s. Not reduced yet.
 
 CPU per run is read from the bench's command.log ("ngspice CPU" or "tuning CPU") of a
 `signoff sim` run at tt with one core. Every run below is on the schematic. The machine was shared,
