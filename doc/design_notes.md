@@ -449,6 +449,10 @@ With 0.5 mA a step, on the extracted core (edges and tune benches, eight corners
 | ff_wcs_cold | 52.55 | 64.11 | 758.3 | 34.61 |
 | ff_wcs_hot | 52.53 | 63.65 | 514.6 | 29.21 |
 
+With the kick removed from a scratch copy of the startup deck (tt, retuned core), startup_kick reads
+0 mV at both bank ends and fails, t90 grows from 1.73 and 1.72 ns to 2.32 and 2.31 ns, and the en
+edge's part is 4.9 and 10.3 uV, so the kick still starts the oscillator.
+
 At ss_bcs_hot bank 0 is still the worst code (26.6 and 26.9%), and bank 15 gives 28.0 and 30.3%. The
 upper resonance still does not track three times the lower one over the bank: in small signal f2/(3 f1)
 runs from 1.034 (bank 0, VCC) to 1.167 (bank 15, vtune 0) at ss_bcs_hot, and from 1.056 to 1.182 at
