@@ -189,9 +189,10 @@ machine:
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
 with its reason, and the design is not signed off. The CI run at commit 94df0d2 ended with
-`SIGNOFF FAIL kokako` on model_agreement at fast_hot, which now stands in signoff/pending, beside three
-rows of the project's own that signoff does not read: the crossed corners, the detector's threshold on
-the real quad waveform and the model bench's run time.
+`SIGNOFF FAIL kokako` on model_agreement at fast_hot. With that row in signoff/pending, the CI run at
+29ad995 ended with `SIGNOFF OPEN kokako` and `SIGNOFF PASS osc_core`, with the same figures. Beside it
+the pending list holds three rows of the project's own that signoff does not read: the crossed
+corners, the detector's threshold on the real quad waveform and the model bench's run time.
 
 ## Status
 
@@ -240,6 +241,7 @@ CPU times of one run each, from the CI run at commit 94df0d2 on 8 cores, with th
 
 The specification check of signoff/kokako.toml took 1436 s of wall time and its three planted faults
 186 s, the core's configuration took 267 s for its tune runs, 10 s for DRC and 8 s for its planted
-layout fault, and CI as a whole took 1932 s (32 minutes) on 8 cores, against the aim of 30. The
+layout fault, and CI as a whole took 1932 s (32 minutes) on 8 cores, against the aim of 30. The CI
+run at 29ad995 took 2046 s (34 minutes), its specification check 1580 s. The
 model bench, the longest run, starts with the other benches and sets the length of the specification
 check.
