@@ -9,7 +9,7 @@ ven en 0 {vdd}
 xbias iref en ntail nbuf ndrv ndet vbb vcas vdb vref vlo_cm vcc 0 bias
 
 * CONTRACT LOADS
-* ntail 14000 squares with the 2 pF tail bypass, nbuf 29200, ndrv 11000, ndet 2 x 1160 at L = 0.5 um
+* ntail 14000 squares with the 2 pF tail bypass, nbuf 29200, ndrv 11000, ndet 2 x 300 at L = 0.5 um
 xst et ntail 0 0 sg13_lv_nmos w=1820u l=0.13u ng=182 ad=309p as=309p pd=1820u ps=1820u
 xqt1 vcc vbb et 0 npn13G2 Nx=10
 xqt2 vcc vbb et 0 npn13G2 Nx=10
@@ -24,7 +24,7 @@ xqd2 vcc vbb ed 0 npn13G2 Nx=10
 xqd3 vcc vbb ed 0 npn13G2 Nx=10
 xqd4 vcc vbb ed 0 npn13G2 Nx=10
 xqd5 vcc vbb ed 0 npn13G2 Nx=10
-xse ee ndet 0 0 sg13_lv_nmos w=1160u l=0.5u ng=116 ad=197p as=197p pd=1160u ps=1160u
+xse ee ndet 0 0 sg13_lv_nmos w=300u l=0.5u ng=30 ad=51p as=51p pd=300u ps=300u
 xqe1 vcc vdb ee 0 npn13G2 Nx=2
 xqe2 vcc vdb ee 0 npn13G2 Nx=2
 
@@ -61,7 +61,7 @@ cid gate_drv inj_drv 1
 vid inj_drv 0 dc 0 ac 1
 
 xre line_det gate_det vcr pbr vcc 0 bias_master w=120u length=0.5u wp=33.1u wc=124u
-xle eer line_det 0 0 sg13_lv_nmos w=1160u l=0.5u ng=116 ad=197p as=197p pd=1160u ps=1160u
+xle eer line_det 0 0 sg13_lv_nmos w=300u l=0.5u ng=30 ad=51p as=51p pd=300u ps=300u
 lbe line_det gate_det 1g
 cie gate_det inj_det 1
 vie inj_det 0 dc 0 ac 1

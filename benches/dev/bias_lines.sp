@@ -30,11 +30,11 @@ xqd2 vcc vbb eds 0 npn13G2 Nx=10
 xqd3 vcc vbb eds 0 npn13G2 Nx=10
 xqd4 vcc vbb eds 0 npn13G2 Nx=10
 xqd5 vcc vbb eds 0 npn13G2 Nx=10
-* ndet: two tails of 1160 squares at L = 0.5 um
-xse1 ee1 ndet 0 0 sg13_lv_nmos w=580u l=0.5u ng=58 ad=98.6p as=98.6p pd=580u ps=580u
+* ndet: two tails of 300 squares at L = 0.5 um
+xse1 ee1 ndet 0 0 sg13_lv_nmos w=150u l=0.5u ng=15 ad=25.5p as=25.5p pd=150u ps=150u
 vme1 ee1s ee1 0
 xqe1 vcc vdb ee1s 0 npn13G2 Nx=2
-xse2 ee2 ndet 0 0 sg13_lv_nmos w=580u l=0.5u ng=58 ad=98.6p as=98.6p pd=580u ps=580u
+xse2 ee2 ndet 0 0 sg13_lv_nmos w=150u l=0.5u ng=15 ad=25.5p as=25.5p pd=150u ps=150u
 vme2 ee2s ee2 0
 xqe2 vcc vdb ee2s 0 npn13G2 Nx=2
 
@@ -67,7 +67,7 @@ let r = 100*(i_buf/(29200*0.43u)-1)
 echo "buf_err_pct = $&r"
 let r = 100*(i_drv/(11000*0.43u)-1)
 echo "drv_err_pct = $&r"
-let r = 100*(i_det/(1160*0.43u)-1)
+let r = 100*(i_det/(300*0.43u)-1)
 echo "det_err_pct = $&r"
 let r = i_tail*1000
 echo "tail_ma = $&r"
