@@ -213,7 +213,7 @@ parts stand in signoff/pending, which CI prints, each with its reason:
   551.2 and 557.7 mV at two in-band settings;
 - the detector's threshold on the real quad waveform, 501.8 to 534.9 mV in the model bench's block
   runs, over 530 mV at three corners, against 489.1 to 520.2 mV on the threshold bench's pure sine;
-- the model bench's run time, 14.6 to 16.3 CPU minutes a run against the plan's 15.
+- the model bench's run time, 15.3 to 16.5 CPU minutes a run against the plan's 15.
 
 cal_sar passes its logic bench and reset test and routes at 500 MHz with positive slack, and all four
 planted faults (two in circuits, one in the layout, one in the logic) are caught. doc/datasheet.md is
@@ -224,20 +224,23 @@ cause and fix, is in doc/design_notes.md.
 
 ## Run times
 
-CPU times of one run each, from the CI run at commit 94df0d2 on 8 cores, with the drawn core:
+CPU times of one run each, from the CI run at commit 29ad995 on 8 cores, with the drawn core:
 
 | Bench | Runs in CI | CPU per run (min) | Plan's budget per run (min) |
 |---|---|---|---|
-| system (28 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 3.4 to 4.3 | 12 |
-| system_high | 3 | 4.4 to 4.6 | 12 |
-| chain (11 ns) | 3 | 1.6 to 1.9 | 5 |
-| chain_high | 3 | 1.6 to 1.7 | 5 |
-| phase_noise (reference, injected and .noise runs) | 3 | 1.6 to 1.9 | 5 |
-| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 3.8 to 4.2 | 8 |
-| model (block runs at both band edges, 48-point tuning table, the model in Icarus, the system deck) | 3 | 14.6 to 16.3 | 15 |
-| threshold (the detector and comparator on a ramped 60 GHz sine, and a small-signal load point) | 3 | 1.0 to 1.2 | |
-| gain_steps (the core, then the buffer and driver at 8 codes) | 3, and 3 for the planted fault | 1.2 to 1.3 | |
+| system (28 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 4.2 to 5.9 | 12 |
+| system_high | 3 | 4.3 to 5.1 | 12 |
+| chain (11 ns) | 3 | 1.6 to 1.8 | 5 |
+| chain_high | 3 | 1.8 | 5 |
+| phase_noise (reference, injected and .noise runs) | 3 | 1.6 to 1.8 | 5 |
+| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 4.2 to 5.1, and 3.8 to 4.3 | 8 |
+| model (block runs at both band edges, 48-point tuning table, the model in Icarus, the system deck) | 3 | 15.3 to 16.5 | 15 |
+| threshold (the detector and comparator on a ramped 60 GHz sine, and a small-signal load point) | 3 | 0.9 to 1.3 | |
+| gain_steps (the core, then the buffer and driver at 8 codes) | 3, and 3 for the planted fault | 1.2 to 1.4 | |
 | startup, stability, quiet, logic_bench, logic_reset, flow | | not read from this run | |
+
+The same benches took 3 to 25% less CPU in the CI run at 94df0d2 (model 14.6 to 16.3 minutes), with the
+same figures, so part of the spread is the machine's load.
 
 The specification check of signoff/kokako.toml took 1436 s of wall time and its three planted faults
 186 s, the core's configuration took 267 s for its tune runs, 10 s for DRC and 8 s for its planted

@@ -436,7 +436,8 @@ GHz, 0.17% off. The taller tail rows make the core 120 by 314.46 um.
   in small signal from 11.8 to 8.3%. Twice the area alone gave 7.1%, but the upper peak at bank 15
   fell from 67 to 51 ohm. k = 0.65 gave 19.2 and 17.3% at banks 0 and 15. Neither was taken.
 
-With 0.5 mA a step, on the extracted core (edges and tune benches, eight corners):
+With 0.5 mA a step, on the extracted core, with the buffer and driver as they were before the chain's
+mend (edges and tune benches, eight corners, at b5484ba):
 
 | Corner | tuning_low (GHz) | tuning_high (GHz) | code_overlap (MHz) | third_harmonic (%) |
 |---|---|---|---|---|
@@ -919,7 +920,8 @@ buffer and driver runs, added for the model's band-edge gains, 74 to 92 s. The s
 290 s at tt in a signoff sim with eight runs sharing the machine. Not reduced yet.
 
 In the CI run at 94df0d2, on the retuned tank and chain, it took 883, 874 and 977 CPU s, still over
-900 s at fast_hot, with its tuning table at 326 to 381 s. Not reduced yet.
+900 s at fast_hot, with its tuning table at 326 to 381 s. In the CI run at 29ad995 the same commit's
+model bench took 927, 916 and 992 s, over 900 s at every corner. Not reduced yet.
 
 CPU per run is read from the bench's command.log ("ngspice CPU" or "tuning CPU") of a
 `signoff sim` run at tt with one core. Every run below is on the schematic. The machine was shared,
