@@ -239,7 +239,7 @@ CPU times of one run each, from the CI run at commit 29ad995 on 8 cores, with th
 | gain_steps (the core, then the buffer and driver at 8 codes) | 3, and 3 for the planted fault | 1.2 to 1.4 | |
 | startup, stability, quiet, logic_bench, logic_reset, flow | | not read from this run | |
 
-The same benches took 3 to 25% less CPU in the CI run at 94df0d2 (model 14.6 to 16.3 minutes), with the
+The same benches took up to about 30% less CPU in the CI run at 94df0d2 (model 14.6 to 16.3 minutes), with the
 same figures, so part of the spread is the machine's load.
 
 The specification check of signoff/kokako.toml took 1436 s of wall time and its three planted faults

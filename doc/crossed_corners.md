@@ -126,7 +126,10 @@ Startup bench at both bank ends, each run with the kick in both polarities.
 ## Bias network
 
 The least phase margin of the line masters (stability bench) is 74.7 to 85.7 degrees, set by the ndrv
-master, whose load is lighter with the driver's smaller tail.
+master, whose load is lighter with the driver's smaller tail. These runs still loaded ndet with the detector's old
+0.5 mA tails. With the stand-in load fixed to the 0.13 mA tails (8f6b9fe), the locked corners give the
+same least margin, 74.7 to 85.6 degrees, and the ndet master's own margin is 75.4 degrees or more
+(stability bench, tt, slow_cold and fast_hot). The crossings were not rerun with it.
 
 | Crossing | Least phase margin (deg) |
 |---|---|
