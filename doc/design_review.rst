@@ -264,3 +264,9 @@ below keeps the failing case, its severity, the fix, and the run or test that co
        off the built windings' own resonances. It failed at fp (2.51%), and fp and fs in osc.spice are
        now the built windings' resonances.
      - make tank in CI.
+   * - R26
+     - The README and datasheet said removing iref powers the IP down, let en rise at any time, and left
+       out where the calibration holds and the iref source behind the figures.
+     - medium
+     - Four statements corrected.
+     - Documents only; no run.

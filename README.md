@@ -13,7 +13,8 @@ The bias network's tail lines are static: they run whenever iref is present. The
 current runs in standby too, into two dummy npn13G2 on the emitter node whose bases sit at VCC, one
 vbb drop above the pair's. en pulls the dummies' bases to 0 V, and the current moves into the pair
 within about 0.1 ns, so the pair has gain while the stated 1 mV start-up kick is still in the tank.
-Removing iref powers the IP down.
+The IP has no power-down. With iref removed, the oscillator pair's base bias still draws current from
+VCC.
 
 ```
  iref ──► BIAS ──► static tail lines, vbb, vcas, vdb, vref, vlo_cm

@@ -21,7 +21,7 @@ inductor are lumped models with a Q of 10.
 |---|---|---|
 | vcc | supply | The one supply, 1.1 to 1.3 V |
 | vss | supply | Ground |
-| iref | input | Reference current of 0.1 mA into the pin. Every bias line is a copy of it, and removing it powers the IP down |
+| iref | input | Reference current of 0.1 mA into the pin. Every bias line is a copy of it. The IP has no power-down. With iref removed, the oscillator pair's base bias still draws current from VCC |
 | en | input | Oscillator enable and calibration start, active high |
 | rst_n | input | Asynchronous reset of cal_sar, active low |
 | clk | input | Calibration and comparator clock, 500 MHz |
@@ -42,9 +42,9 @@ brings both out for the testbench.
 |---|---|
 | Supply VCC | 1.1 to 1.3 V |
 | Temperature | -40 to 105 C |
-| iref | 0.1 mA |
+| iref | 0.1 mA from a source with 100 kohm to ground in the testbench, which takes 4.5 to 7.4 uA of it |
 | clk | 500 MHz, driven through 50 ohm with 50 ps edges in the testbench |
-| en, rst_n | CMOS levels through 50 ohm in the testbench. en may rise at any time after rst_n is released |
+| en, rst_n | CMOS levels through 50 ohm in the testbench. en may rise once rst_n is released and the bias lines have settled after VCC and iref appear |
 | bank, vtune | Held static during the calibration. vtune is fed through 1 kohm in the testbench |
 | Mixer quad load | Four sg13_lv nmos (W = 20 um, L = 0.13 um, 10 fingers), sources and drains at the mixer's 50 ohm ports, gates at vlo_cm |
 | Divider load | An npn13G2 CML input pair with a 1 mA tail, AC-coupled to bp and bn |
@@ -80,7 +80,8 @@ turn from the top, waits three clocks, and clears the bit if the comparator repo
 target on the third clock. The third clock is used because a unit's gate charge pulls ndrv down when the
 bit is set, and ndrv must settle within 3 mV before the decision (ndrv_settled). The calibration ends
 on the largest code whose amplitude is at or under the detector's threshold, and done rises 25.1 ns
-into the system bench's record (t_done_ns, tt, CI run at 94df0d2).
+into the system bench's record (t_done_ns, tt, CI run at 94df0d2). The calibrated amplitude holds at
+the supply and temperature at which the calibration ran. After either moves, en must be raised again.
 
 The target is the detector's threshold, set by vref against the replica. On a pure 60 GHz sine at the
 quad it reads 504.4, 510.1 and 494.2 mV at tt, slow_cold and fast_hot (detector_threshold, threshold
