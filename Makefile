@@ -57,12 +57,12 @@ band-edges: layout
 # CROSSED CORNERS
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
 # The edges bench adds each crossing's band-edge settings, which the chain and system benches then use.
-CROSSED := ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+CROSSED := ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,ss_wcs_hot
 
 crossed-corners: rtl layout
-	signoff sim benches/crossed.toml edges startup stability quiet threshold --corner $(CROSSED) --samples 0 -j 5 \
+	signoff sim benches/crossed.toml edges startup stability quiet threshold --corner $(CROSSED) --samples 0 -j 6 \
 		--out build/signoff/crossed
-	signoff sim benches/crossed.toml chain chain_high system system_high --corner $(CROSSED) --samples 0 -j 5 \
+	signoff sim benches/crossed.toml chain chain_high system system_high --corner $(CROSSED) --samples 0 -j 6 \
 		--out build/signoff/crossed_chain
 
 # MODEL SWEEP

@@ -136,11 +136,14 @@ with the bank code and corner (locked corners and crossings), because the tail s
 the bank add 0.5 mA a code step. The buffer, driver and detector draw their currents in standby as
 well, because every tail line is static.
 
-At the crossings of the specification's ranges (outside CI, Crossed corners notes, runs at f6d4c6c on the
-extracted core), the calibration ends at 373.0 to 537.0 mV at both band edges, third_harmonic is 26.12%
-or more, the detector's threshold bench reads 489.1 to 520.2 mV, and both band ends keep 1% of margin.
-At ss_bcs_hot (slow transistors at 1.1 V and 105 C, best-case passives) code 7 at the upper band edge
-reads 368.0 to 373.0 mV, on the 370 mV that the reach rule asks of it.
+At the crossings of the specification's ranges (outside CI, Crossed corners notes, extracted core), two
+rows fail at ss_wcs_hot, the slow corner's transistors and passives at 1.1 V and 105 C (runs at 968b8ae):
+third_harmonic is 19.81% at worst and under 25% at every code, and the calibration ends at code 7 with
+301.0 and 192.7 mV at the band edges, under 350 mV. At the other five crossings (runs at f6d4c6c) the
+calibration ends at 373.0 to 537.0 mV at both band edges and third_harmonic is 26.12% or more. The
+detector's threshold bench reads 489.1 to 520.2 mV at every crossing, and both band ends keep 1% of
+margin. At ss_bcs_hot (slow transistors at 1.1 V and 105 C, best-case passives) code 7 at the upper band
+edge reads 368.0 to 373.0 mV, on the 370 mV that the reach rule asks of it.
 
 The phase-noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
 silent in transient, so the bench combines an impulse sensitivity found by charge injection in
@@ -184,7 +187,7 @@ machine:
 | `make sim-tt` | builds the layout and the calibration logic and runs the whole circuit at the typical corner, with the logic acting inside ngspice through d_cosim |
 | `bash .ci/run` | what CI runs: builds everything from source, then `make test`, which runs the unit tests and `signoff run` on every configuration in signoff/, and prints the pending list |
 | `make band-edges` | finds the bank and vtune that put the output on or just outside 58.32 and 62.64 GHz at each corner, and writes benches/band_edges.toml, which chain and system read |
-| `make crossed-corners` | runs the edges, startup, stability, quiet, threshold, chain, chain_high, system and system_high benches at the five crossings of the specification's ranges, outside CI (Crossed corners notes) |
+| `make crossed-corners` | runs the edges, startup, stability, quiet, threshold, chain, chain_high, system and system_high benches at the six crossings of the specification's ranges, outside CI (Crossed corners notes) |
 | `make flow` | takes cal_sar through the kit's stock OpenROAD flow at 500 MHz and times it at the slow and fast corners with a 5% derate, under build/flow |
 | `make model-sweep` | runs the model bench's block runs at the locked and crossed corners, then the model with cal_sar at every bank code and both band edges, outside CI, and writes doc/model_sweep.md and the datasheet's curves |
 
@@ -199,7 +202,9 @@ corners, the detector's threshold on the real quad waveform and the model bench'
 
 The whole circuit works at every locked corner and in the mismatch run, with cal_sar acting inside
 ngspice and the oscillator core simulated through the extraction of its layout, and the calibration
-ends inside its window at every crossing of the specification's ranges too (Crossed corners notes).
+ends inside its window at five of the six crossings of the specification's ranges that we run. At
+ss_wcs_hot (ss, 1.1 V, 105 C, worst-case passives and HBTs) it ends under the window and third_harmonic
+misses (Crossed corners notes).
 The core is drawn mirrored about its axis with zero DRC errors and an LVS match, and its own
 configuration is signed off, with the planted layout fault caught. The bias network's lines are
 static, the oscillator starts from the stated 1 mV kick, and the untrimmed offsets add up to about
@@ -208,7 +213,8 @@ parts stand in signoff/pending, which CI prints, each with its reason:
 
 - model_agreement at fast_hot (1.777 dB against 1 dB), where the transistors keep a code that the model
   puts 17 mV over its threshold;
-- the crossed corners: code 7 at the upper band edge at ss_bcs_hot sits on the reach rule's 370 mV
+- the crossed corners: at ss_wcs_hot third_harmonic is 19.81% at worst and the calibration ends at 301.0
+  and 192.7 mV; code 7 at the upper band edge at ss_bcs_hot sits on the reach rule's 370 mV
   (368.0 to 373.0 mV over three benches), the tank's upper resonance does not sit on three times the
   fundamental at every code, and the model sweep (doc/model_sweep.md, model only) ends ss_bcs_cold at
   551.2 and 557.7 mV at two in-band settings;

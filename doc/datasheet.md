@@ -50,8 +50,9 @@ brings both out for the testbench.
 | Divider load | An npn13G2 CML input pair with a 1 mA tail, AC-coupled to bp and bn |
 
 The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.1 V, -40 C, worst-case resistors, capacitors and
-HBTs) and fast_hot (ff, 1.3 V, 105 C, best-case passives and HBTs). The crossings of these ranges are
-run outside CI (doc/crossed_corners.md).
+HBTs) and fast_hot (ff, 1.3 V, 105 C, best-case passives and HBTs). Six crossings of these ranges are
+run outside CI (Crossed corners notes). At one of them, ss_wcs_hot, third_harmonic and the calibrated
+amplitude fail (Limits and open items).
 
 Every bias line is static, so the IP draws current whenever iref is present. With en low the
 oscillator's tail current runs into two dummy HBTs on the pair's emitter node, and the oscillator
@@ -269,6 +270,7 @@ ends:
 | ss_bcs_hot | 0.480 | 0.528 | startup, crossings at f6d4c6c |
 | ff_wcs_cold | 0.665 | 0.611 | startup, crossings at f6d4c6c |
 | ff_wcs_hot | 0.598 | 0.613 | startup, crossings at f6d4c6c |
+| ss_wcs_hot | 0.589 | 0.637 | startup, crossing at 968b8ae |
 
 The pair stays inside the validated range at every corner and crossing at both bank ends. At the
 band-edge settings with code 7 the least Vce of every HBT is 0.455 V or more at the locked corners
@@ -296,7 +298,8 @@ specification's supply and temperature ranges.
   (hbt_vce). The trough is the cost, and it stays above the model's 0.4 V (above).
 - **Start-up amplitude calibration.** The reference has a fixed buffer chain. Over 1.1 to 1.3 V and
   -40 to 105 C the 60 GHz amplitude at a fixed gain moves far more than the 350 to 550 mV window allows
-  (code 7 gave 136 to 944 mV over the crossings in an earlier cut, and gives 368 to 783 mV now), so the
+  (code 7 gave 136 to 944 mV over the crossings in an earlier cut, and gives 368 to 783 mV now at five
+  of them and 188 mV at ss_wcs_hot, where the calibration fails), so the
   driver's tail has a 3-bit gain step and cal_sar picks the code at every enable.
 - **Detector, replica and comparator.** The detector is a pair of npn13G2 emitter followers AC-coupled
   to the quad, and the replica is the same circuit with no signal, so the decision compares like
@@ -330,16 +333,18 @@ specification's supply and temperature ranges.
 
 ## Limits and open items
 
-- model_agreement is measured at the lower band edge of the three locked corners only. Between the
-  band edges the model's amplitude is a straight line in f_lo between the two edges' values.
-- The model sweep fails at ss_bcs_hot (139.5 to 170.5 mV at every setting).
-- The model bench takes 14.8 to 16.2 CPU minutes a run, over the plan's budget of 15 at tt and
-  fast_hot (signoff/pending).
-- At the crossing ss_bcs_hot (ss, 1.1 V, 105 C, best-case passives, worst-case HBTs) code 7 gives only
-  135.7 mV at the quad and the calibration ends at 138.3 mV, and third_harmonic falls to 19.34% (make
-  crossed-corners, mirrored core). The lowest frequency at ff_hot_low is 0.79% under 58.32 GHz, short
-  of the 1% margin that the design review asks. These misses are not mended.
-- The pair leaves the model's validated Vce range at bank 0 at fast_hot and at three crossings
-  (Headroom of the oscillator pair).
+- At the crossing ss_wcs_hot (ss, 1.1 V, 105 C, worst-case resistors, capacitors and HBTs) third_harmonic
+  is 19.81% at worst and under 25% at every code, and the calibration ends at code 7 with 301.0 mV at the
+  lower band edge and 192.7 mV at the upper, under 350 mV (make crossed-corners, runs at 968b8ae,
+  extracted core). These misses are not mended.
+- At ss_bcs_hot code 7 at the upper band edge gives 368.0 to 373.0 mV over three benches, on the 370 mV
+  that the reach rule asks of a code 7 under the threshold.
+- model_agreement is 1.777 dB at fast_hot, over 1 dB (CI run at 94df0d2). It is measured at the lower band
+  edge of the three locked corners only. Between the band edges the model's amplitude is a straight line
+  in f_lo between the two edges' values.
+- The model sweep ends ss_bcs_cold at 551.2 and 557.7 mV at two in-band settings (model only).
+- The detector's threshold on the real quad waveform reads 501.8 to 534.9 mV over the locked corners and
+  the first five crossings in the model bench's block runs, over 530 mV at three of them.
+- The model bench takes 15.3 to 16.5 CPU minutes a run, over the plan's budget of 15 (CI run at 29ad995).
 - The standby current of the whole IP is not measured.
-- The phase-noise estimate meets -88 dBc/Hz by 0.27 dB at slow_cold.
+- The phase-noise estimate meets -88 dBc/Hz by 2.44 dB at slow_cold.

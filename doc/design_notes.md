@@ -563,6 +563,49 @@ The oscillation runs 2 to 5% above the small-signal f1. At bank 15, where the lo
 the upper resonance sits above three times the fundamental at both temperatures, and closer to it
 at 105 C, so the fall of the collectors' 60 GHz component there is not the resonance's position.
 
+### Slow and hot with worst-case passives
+
+ss_wcs_hot is slow_cold's transistors and passives at 1.1 V and 105 C. The crossings had paired slow
+transistors at 105 C only with best-case passives, where the cmim is smallest, and the 105 C mend was
+tuned there. Run at 968b8ae (the circuit of f6d4c6c, extracted core), two rows fail:
+
+- third_harmonic is 19.81% at worst (bank 15, vtune 0) and 19.8 to 24.6% over the bank (edges bench).
+- The calibration keeps every bit and ends at 301.0 and 192.7 mV at the lower and upper band edges
+  (system, system_high). Code 7 gives 279.9 and 188.3 mV in chain and chain_high.
+
+The tune deck at bank 0, vtune 0, gives 21.2% at ss_wcs_hot, 26.8% with only the capacitors at bcs, and
+still 21.2% with only the resistors at bcs. The worst-case cmim lowers the fundamental from 22.1 to 20.6
+GHz and the collectors' differential fundamental from 438 to 359 mV, so at 105 C the pair switches less
+(Third harmonic at 105 C, above).
+
+We changed one thing at a time in scratch copies of the tune bench's run at bank 15, vtune 0, with its
+settled start (1.6 ns, extracted core). The bench itself reads 19.81% there, with the start carried
+from the code before.
+
+| Change at ss_wcs_hot | f (GHz) | Collectors' fundamental (mV) | Collectors' 60 GHz (mV) | H3/H1 (%) | Bases' fundamental (mV) | Pair's least Vce (V) | Tail (mA) |
+|---|---|---|---|---|---|---|---|
+| none | 17.50 | 445.6 | 85.8 | 19.25 | 205.5 | 0.613 | 11.67 |
+| capacitors at bcs | 19.05 | 576.3 | 161.0 | 27.95 | 271.2 | 0.511 | 11.97 |
+| HBTs at bcs | 17.63 | 486.1 | 125.5 | 25.82 | 226.7 | 0.569 | 11.99 |
+| 27 C | 17.51 | 492.6 | 129.0 | 26.19 | 229.7 | 0.623 | 11.68 |
+| VCC 1.3 V | 17.43 | 515.3 | 115.3 | 22.38 | 240.7 | 0.629 | 12.40 |
+| MOS at ff | 17.46 | 482.8 | 100.8 | 20.88 | 223.6 | 0.591 | 12.18 |
+| 1 mA more tail current | 17.49 | 492.8 | 105.0 | 21.31 | 227.3 | 0.588 | 12.60 |
+| 2 mA more | 17.49 | 538.4 | 124.2 | 23.07 | 248.2 | 0.562 | 13.54 |
+| 4.1 mA more | 17.48 | 631.1 | 163.6 | 25.92 | 290.8 | 0.508 | 15.51 |
+
+Voltages are differential peaks. The extra tail current is a current sink on the tail's drain.
+
+- Every change that gives 25% or more raises the bases' fundamental, to 227 to 291 mV. The swing alone
+  does not set the figure: with the slow HBTs 248 mV gives 23.07%, where fast HBTs give 25.82% at 227 mV.
+  At this corner the pair keeps 0.5 V of Vce or more in every run.
+- At bank 15 the worst-case cmim also moves the upper resonance further above three times the
+  fundamental, because the secondary's capacitance is nearly all cmim and the primary's is mostly wiring.
+- The chain's gain falls hot with slow HBTs as well (Small-signal runs at the crossings, above), but the
+  drive comes first. In scratch copies of chain and chain_high at ss_wcs_hot, a sink of 2.3 mA on the
+  tail's drain (29% more) takes code 7 from 279.9 to 480.4 mV at the lower band edge, and 1.7 mA (36%
+  more) from 188.3 to 340.1 mV at the upper.
+
 ## Quiet common mode
 
 The quiet bench biases the chain with the oscillator's en low, so that its tail current runs into the
