@@ -270,3 +270,9 @@ below keeps the failing case, its severity, the fix, and the run or test that co
      - medium
      - Four statements corrected.
      - Documents only; no run.
+   * - R27
+     - No run held slow transistors with worst-case passives hot. There third_harmonic reads 19.81% and the
+       calibration ends under 350 mV.
+     - high
+     - Crossing added. Two scratch mends failed, and both misses stay pending.
+     - make crossed-corners.

@@ -606,6 +606,31 @@ Voltages are differential peaks. The extra tail current is a current sink on the
   tail's drain (29% more) takes code 7 from 279.9 to 480.4 mV at the lower band edge, and 1.7 mA (36%
   more) from 188.3 to 340.1 mV at the upper.
 
+We tried two mends in scratch copies at 49cd5ef and emulated a third. None landed, and both rows stay
+open.
+
+1. More tail current at every corner. At bank 0, vtune 0, a 1 mA sink on the tail's drain (20% more)
+   gives 26.21% at ss_wcs_hot, but takes the pair's least Vce at ff_hot_low from 0.474 to 0.390 V. At
+   bank 15, 2.3 mA more takes fast_hot from 0.440 to 0.349 V (tune runs). The 0.6 mA segments tried for
+   the 105 C mend failed the same way.
+2. A larger primary, to bring the upper resonance down to three times the fundamental at bank 15. At
+   ss_wcs_hot 210 and 230 pH give 22.68 and 26.02% at bank 15, vtune 0, while bank 0 with vtune at VCC
+   goes from 23.28% to 23.78 and 21.89%. Bank 0 stays under 25% either way (Third harmonic at 105 C,
+   above, found the same trade).
+3. A floor on the pair's drive, as an amplitude loop would set it, emulated by the extra tail current
+   that each corner needs. At the upper band edge code 7 needs the bases' fundamental near 290 mV at
+   ss_wcs_hot, where it reads 185 mV. With 2.3 mA more it is 293 mV, code 7 gives 387.2 mV and the
+   pair's least Vce is 0.429 V. With 2.8 mA more it is 316 mV and 0.394 V. At the lower edge 1 mA more
+   gives 226 mV and 367.9 mV. ff_hot_low and fast_hot already run at 287 and 317 mV at the upper edge
+   (least Vce 0.450 and 0.465 V), and at 316 and 347 mV they fall to 0.406 and 0.420 V (chain and
+   chain_high, 0.8 mA more). At bank 15 4.1 mA more gives 25.92% at ss_wcs_hot (291 mV, 0.508 V).
+
+So no fixed current meets both ss_wcs_hot and the fast hot corners, because the fast ones need no
+more drive and have no Vce to spare. A loop that holds the bases' fundamental at no less than about
+295 mV at 105 C would leave fast_hot alone and add little at ff_hot_low. Its target would have to hold
+within about 3% over process and mismatch, and ss_wcs_hot's pair would keep only 29 mV above the
+model's 0.4 V. That loop is not built.
+
 ## Quiet common mode
 
 The quiet bench biases the chain with the oscillator's en low, so that its tail current runs into the
