@@ -631,6 +631,13 @@ more drive and have no Vce to spare. A loop that holds the bases' fundamental at
 within about 3% over process and mismatch, and ss_wcs_hot's pair would keep only 29 mV above the
 model's 0.4 V. That loop is not built.
 
+Its detector was tried alone in a scratch deck: two Nx = 1 followers with their bases on a 20 GHz sine
+around vbb and a 1 pF hold, against an Nx = 1 replica on vbb at 1/32 of their 20 uA (ideal sinks). The
+output crosses zero at 150 mV single-ended (300 mV differential) at ss_wcs_hot, ss_bcs_hot, ff_hot_low
+and fast_hot within 0.7 mV, at about 118 mV at tt and about 91 mV at slow_cold, so its target follows
+absolute temperature and not the HBT corner. The gain stage, the loop's settling before the
+calibration's first decision and its start-up were not tried.
+
 ## Quiet common mode
 
 The quiet bench biases the chain with the oscillator's en low, so that its tail current runs into the
