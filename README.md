@@ -49,7 +49,8 @@ The picture is made by `python3 doc/plot_layout.py build/layout/osc_core.gds doc
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit 94df0d2, with
+Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit 94df0d2, and the
+CI run at decacf8 gave the same figures, with
 the oscillator core simulated through the extraction of its layout and every other block from its
 schematic netlist (signoff marks the rows "schematic" for that reason). chain and system run at the
 bank and vtune that put the output on or just outside 58.32 GHz; chain_high and system_high run at
@@ -194,7 +195,8 @@ machine:
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
 with its reason, and the design is not signed off. The CI run at commit 94df0d2 ended with
 `SIGNOFF FAIL kokako` on model_agreement at fast_hot. With that row in signoff/pending, the CI run at
-29ad995 ended with `SIGNOFF OPEN kokako` and `SIGNOFF PASS osc_core`, with the same figures. Beside it
+29ad995 ended with `SIGNOFF OPEN kokako` and `SIGNOFF PASS osc_core`, with the same figures, and so did
+the CI run at decacf8. Beside it
 the pending list holds three rows of the project's own that signoff does not read: the crossed
 corners, the detector's threshold on the real quad waveform and the model bench's run time.
 
@@ -220,7 +222,8 @@ parts stand in signoff/pending, which CI prints, each with its reason:
   551.2 and 557.7 mV at two in-band settings;
 - the detector's threshold on the real quad waveform, 501.8 to 534.9 mV in the model bench's block
   runs, over 530 mV at three corners, against 489.1 to 520.2 mV on the threshold bench's pure sine;
-- the model bench's run time, 15.3 to 16.5 CPU minutes a run against the plan's 15.
+- the run times of the model bench, 23.8 to 25.5 CPU minutes a run against the plan's 15, and of the
+  tune bench at tt and fast_hot, 8.05 and 8.6 against 8 (CI run at decacf8).
 
 cal_sar passes its logic bench and reset test and routes at 500 MHz with positive slack, and all four
 planted faults (two in circuits, one in the layout, one in the logic) are caught. doc/datasheet.md is
@@ -231,27 +234,28 @@ cause and fix, is in doc/design_notes.md.
 
 ## Run times
 
-CPU times of one run each, from the CI run at commit 29ad995 on 8 cores, with the drawn core:
+CPU times of one run each, from the CI run at commit decacf8 on 8 cores, with the drawn core:
 
 | Bench | Runs in CI | CPU per run (min) | Plan's budget per run (min) |
 |---|---|---|---|
-| system (28 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 4.2 to 5.9 | 12 |
-| system_high | 3 | 4.3 to 5.1 | 12 |
-| chain (11 ns) | 3 | 1.6 to 1.8 | 5 |
-| chain_high | 3 | 1.8 | 5 |
-| phase_noise (reference, injected and .noise runs) | 3 | 1.6 to 1.8 | 5 |
-| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 4.2 to 5.1, and 3.8 to 4.3 | 8 |
-| model (block runs at both band edges, 48-point tuning table, the model in Icarus, the system deck) | 3 | 15.3 to 16.5 | 15 |
-| threshold (the detector and comparator on a ramped 60 GHz sine, and a small-signal load point) | 3 | 0.9 to 1.3 | |
-| gain_steps (the core, then the buffer and driver at 8 codes) | 3, and 3 for the planted fault | 1.2 to 1.4 | |
+| system (28 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 6.4 to 8.7 | 12 |
+| system_high | 3 | 8.0 to 8.5 | 12 |
+| chain (11 ns) | 3 | 3.4 to 4.1 | 5 |
+| chain_high | 3 | 3.6 to 3.7 | 5 |
+| phase_noise (reference, injected and .noise runs) | 3 | 2.3 to 2.7 | 5 |
+| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 7.7 to 8.6, and 5.6 to 6.2 | 8 |
+| model (block runs at both band edges, 48-point tuning table, the model in Icarus, the system deck) | 3 | 23.8 to 25.5 | 15 |
+| threshold (the detector and comparator on a ramped 60 GHz sine, and a small-signal load point) | 3 | 1.9 to 2.4 | |
+| gain_steps (the core, then the buffer and driver at 8 codes) | 3, and 3 for the planted fault | 1.7 to 2.3 | |
 | startup, stability, quiet, logic_bench, logic_reset, flow | | not read from this run | |
 
-The same benches took up to about 30% less CPU in the CI run at 94df0d2 (model 14.6 to 16.3 minutes), with the
-same figures, so part of the spread is the machine's load.
+The same circuit took about a third less CPU in the CI run at 29ad995 (system 4.2 to 5.9, tune 4.2 to
+5.1 and model 15.3 to 16.5 minutes), with the same figures. We take the difference to be the machine's speed, which we did not measure. In this
+run the tune bench went over its budget at tt (8.05) and fast_hot (8.6 minutes), and the model bench
+over its own at every corner (signoff/pending).
 
-The specification check of signoff/kokako.toml took 1436 s of wall time and its three planted faults
-186 s, the core's configuration took 267 s for its tune runs, 10 s for DRC and 8 s for its planted
-layout fault, and CI as a whole took 1932 s (32 minutes) on 8 cores, against the aim of 30. The CI
-run at 29ad995 took 2046 s (34 minutes), its specification check 1580 s. The
-model bench, the longest run, starts with the other benches and sets the length of the specification
-check.
+The specification check of signoff/kokako.toml took 2476 s of wall time and its three planted faults
+218 s, the core's configuration took 376 s for its tune runs, 14 s for DRC and 18 s for its planted
+layout fault, and CI as a whole took 3142 s (52 minutes) on 8 cores, against the aim of 30. The CI
+run at 29ad995 took 2046 s (34 minutes), its specification check 1580 s. The model bench, the longest
+run, starts with the other benches and sets the length of the specification check.
