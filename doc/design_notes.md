@@ -573,7 +573,7 @@ tuned there. Run at 968b8ae (the circuit of f6d4c6c, extracted core), two rows f
 - The calibration keeps every bit and ends at 301.0 and 192.7 mV at the lower and upper band edges
   (system, system_high). Code 7 gives 279.9 and 188.3 mV in chain and chain_high.
 
-The tune deck at bank 0, vtune 0, gives 21.2% at ss_wcs_hot, 26.8% with only the capacitors at bcs, and
+The tune deck at bank 0, vtune 0, run for 20 ns from its settled start at 7699ef0, gives 21.2% at ss_wcs_hot, 26.8% with only the capacitors at bcs, and
 still 21.2% with only the resistors at bcs. The worst-case cmim lowers the fundamental from 22.1 to 20.6
 GHz and the collectors' differential fundamental from 438 to 359 mV, so at 105 C the pair switches less
 (Third harmonic at 105 C, above).
@@ -599,8 +599,9 @@ Voltages are differential peaks. The extra tail current is a current sink on the
 - Every change that gives 25% or more raises the bases' fundamental, to 227 to 291 mV. The swing alone
   does not set the figure: with the slow HBTs 248 mV gives 23.07%, where fast HBTs give 25.82% at 227 mV.
   At this corner the pair keeps 0.5 V of Vce or more in every run.
-- At bank 15 the worst-case cmim also moves the upper resonance further above three times the
-  fundamental, because the secondary's capacitance is nearly all cmim and the primary's is mostly wiring.
+- At bank 15 a larger primary helps (the second try below). That fits an upper resonance lying further
+  above three times the fundamental with worst-case cmim, because the secondary's capacitance is nearly
+  all cmim and the primary's mostly wiring. f2/(3 f1) was not measured at this corner.
 - The chain's gain falls hot with slow HBTs as well (Small-signal runs at the crossings, above), but the
   drive comes first. In scratch copies of chain and chain_high at ss_wcs_hot, a sink of 2.3 mA on the
   tail's drain (29% more) takes code 7 from 279.9 to 480.4 mV at the lower band edge, and 1.7 mA (36%
@@ -622,8 +623,9 @@ open.
    ss_wcs_hot, where it reads 185 mV. With 2.3 mA more it is 293 mV, code 7 gives 387.2 mV and the
    pair's least Vce is 0.429 V. With 2.8 mA more it is 316 mV and 0.394 V. At the lower edge 1 mA more
    gives 226 mV and 367.9 mV. ff_hot_low and fast_hot already run at 287 and 317 mV at the upper edge
-   (least Vce 0.450 and 0.465 V), and at 316 and 347 mV they fall to 0.406 and 0.420 V (chain and
-   chain_high, 0.8 mA more). At bank 15 4.1 mA more gives 25.92% at ss_wcs_hot (291 mV, 0.508 V).
+   (least Vce 0.450 and 0.465 V), and at 316 and 347 mV they fall to 0.406 and 0.420 V (chain_high,
+   0.8 mA more). At the lower edge ff_hot_low runs at 313 mV, and 1 mA more takes it to 340 mV and
+   0.395 V (chain). At bank 15 4.1 mA more gives 25.92% at ss_wcs_hot (291 mV, 0.508 V).
 
 So no fixed current meets both ss_wcs_hot and the fast hot corners, because the fast ones need no
 more drive and have no Vce to spare. A loop that holds the bases' fundamental at no less than about
