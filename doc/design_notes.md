@@ -573,7 +573,7 @@ tuned there. Run at 968b8ae (the circuit of f6d4c6c, extracted core), two rows f
 - The calibration keeps every bit and ends at 301.0 and 192.7 mV at the lower and upper band edges
   (system, system_high). Code 7 gives 279.9 and 188.3 mV in chain and chain_high.
 
-The tune deck at bank 0, vtune 0, run for 20 ns from its settled start at 7699ef0, gives 21.2% at ss_wcs_hot, 26.8% with only the capacitors at bcs, and
+The tune deck at bank 0, vtune 0, from its settled start (runs at 7699ef0) gives 21.2% at ss_wcs_hot, 26.8% with only the capacitors at bcs, and
 still 21.2% with only the resistors at bcs. The worst-case cmim lowers the fundamental from 22.1 to 20.6
 GHz and the collectors' differential fundamental from 438 to 359 mV, so at 105 C the pair switches less
 (Third harmonic at 105 C, above).
