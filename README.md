@@ -257,5 +257,6 @@ over its own at every corner (signoff/pending).
 The specification check of signoff/kokako.toml took 2476 s of wall time and its three planted faults
 218 s, the core's configuration took 376 s for its tune runs, 14 s for DRC and 18 s for its planted
 layout fault, and CI as a whole took 3142 s (52 minutes) on 8 cores, against the aim of 30. The CI
-run at 29ad995 took 2046 s (34 minutes), its specification check 1580 s. The model bench, the longest
+run at 29ad995 took 2046 s (34 minutes), its specification check 1580 s. The last CI run, at 65c0e46,
+which changed only documents and the pending list, took 2923 s with the same verdicts. The model bench, the longest
 run, starts with the other benches and sets the length of the specification check.
