@@ -198,7 +198,8 @@ with its reason, and the design is not signed off. The CI run at commit 94df0d2 
 29ad995 ended with `SIGNOFF OPEN kokako` and `SIGNOFF PASS osc_core`, with the same figures, and so did
 the CI run at decacf8. Beside it
 the pending list holds three rows of the project's own that signoff does not read: the crossed
-corners, the detector's threshold on the real quad waveform and the model bench's run time.
+corners, the detector's threshold on the real quad waveform and the run times of the model and tune
+benches.
 
 ## Status
 
@@ -250,13 +251,13 @@ CPU times of one run each, from the CI run at commit decacf8 on 8 cores, with th
 | startup, stability, quiet, logic_bench, logic_reset, flow | | not read from this run | |
 
 The same circuit took about a third less CPU in the CI run at 29ad995 (system 4.2 to 5.9, tune 4.2 to
-5.1 and model 15.3 to 16.5 minutes), with the same figures. We take the difference to be the machine's speed, which we did not measure. In this
-run the tune bench went over its budget at tt (8.05) and fast_hot (8.6 minutes), and the model bench
-over its own at every corner (signoff/pending).
+5.1 and model 15.3 to 16.5 minutes), with the same figures. We take the difference to be the machine's
+speed, which we did not measure. In this run the tune bench went over its budget at tt (8.05) and
+fast_hot (8.6 minutes), and the model bench over its own at every corner (signoff/pending).
 
 The specification check of signoff/kokako.toml took 2476 s of wall time and its three planted faults
 218 s, the core's configuration took 376 s for its tune runs, 14 s for DRC and 18 s for its planted
 layout fault, and CI as a whole took 3142 s (52 minutes) on 8 cores, against the aim of 30. The CI
 run at 29ad995 took 2046 s (34 minutes), its specification check 1580 s. The last CI run, at 65c0e46,
-which changed only documents and the pending list, took 2923 s with the same verdicts. The model bench, the longest
-run, starts with the other benches and sets the length of the specification check.
+which changed only documents and the pending list, took 2923 s with the same verdicts. The model
+bench, the longest run, starts with the other benches and sets the length of the specification check.
