@@ -607,8 +607,8 @@ Voltages are differential peaks. The extra tail current is a current sink on the
   tail's drain (29% more) takes code 7 from 279.9 to 480.4 mV at the lower band edge, and 1.7 mA (36%
   more) from 188.3 to 340.1 mV at the upper.
 
-We tried two mends in scratch copies at 49cd5ef and emulated a third. None landed, and both rows stay
-open.
+We tried two mends in scratch copies at 49cd5ef, emulated a third and built it as a loop in a fourth.
+None landed, and both rows stay open.
 
 1. More tail current at every corner. At bank 0, vtune 0, a 1 mA sink on the tail's drain (20% more)
    gives 26.21% at ss_wcs_hot, but takes the pair's least Vce at ff_hot_low from 0.474 to 0.390 V. At
@@ -631,14 +631,38 @@ So no fixed current meets both ss_wcs_hot and the fast hot corners, because the 
 more drive and have no Vce to spare. A loop that holds the bases' fundamental at no less than about
 295 mV at 105 C would leave fast_hot alone and add little at ff_hot_low. Its target would have to hold
 within about 3% over process and mismatch, and ss_wcs_hot's pair would keep only 29 mV above the
-model's 0.4 V. That loop is not built.
+model's 0.4 V.
 
 Its detector was tried alone in a scratch deck: two Nx = 1 followers with their bases on a 20 GHz sine
 around vbb and a 1 pF hold, against an Nx = 1 replica on vbb at 1/32 of their 20 uA (ideal sinks). The
 output crosses zero at 150 mV single-ended (300 mV differential) at ss_wcs_hot, ss_bcs_hot, ff_hot_low
 and fast_hot within 0.7 mV, at about 118 mV at tt and about 91 mV at slow_cold, so its target follows
-absolute temperature and not the HBT corner. The gain stage, the loop's settling before the
-calibration's first decision and its start-up were not tried.
+absolute temperature and not the HBT corner.
+
+4. The floor as a loop, in scratch copies of osc.spice at 9ac957d with ideal sources for its bias
+   currents. The detector above drives a pmos pair and an nmos gain stage, whose output sets an nmos
+   sink on the tail's drain through a mirror (about 8 mA at most). We ran the tune deck for 12 ns at bank 15 and the chain decks at
+   both band edges (11 ns from en).
+
+   - The oscillator answers a step of the extra current from 2 to 3 mA within about 0.4 ns. The peak
+     of the bases' differential voltage rises by 45 mV/mA at the upper band edge and by 14 mV/mA at
+     bank 15 (tune deck, ss_wcs_hot).
+   - A loop that adds its current 2 to 3 ns after en holds bank 15 at 291.0 mV and 25.93% (tune deck),
+     and the lower band edge at 311 mV, where code 7 gives 581.4 mV (chain). At both edges it adds
+     nothing at ff_hot_low and fast_hot, whose bases run at 287 mV or more.
+   - The same loop rings at the upper band edge, where the oscillator's gain is three times that at
+     bank 15, and code 7 has not settled by 11 ns (469.7, then 428.8 mV).
+   - While the oscillator starts, the detector reads no amplitude and the loop's integrator winds up.
+     The extra current overshoots, the bases reach 357 mV at the lower edge, and the pair's least Vce
+     falls to 0.372 V.
+   - Ramping the detector's reference over about 2 ns after en keeps that least Vce at 0.417 V or
+     more, but the upper edge still has not settled by 11 ns. Holding the sink off until the reference
+     has ramped delays the extra current to 8 ns after en or later, too late for the 10 ns start-up row.
+
+   At the upper band edge code 7 needs the bases near 285 mV, and the pair reaches 0.4 V of Vce near
+   310 mV (third try above). The loop must therefore hold its target between those two there, with a
+   crossover well below the oscillator's own 0.4 ns and without winding up at start-up. Its offset under
+   mismatch was not run. The loop is not in the design.
 
 ## Quiet common mode
 
