@@ -641,8 +641,8 @@ absolute temperature and not the HBT corner.
 
 4. The floor as a loop, in scratch copies of osc.spice at 9ac957d with ideal sources for its bias
    currents. The detector above drives a pmos pair and an nmos gain stage, whose output sets an nmos
-   sink on the tail's drain through a mirror (about 8 mA at most). We ran the tune deck for 12 ns at bank 15 and the chain decks at
-   both band edges (11 ns from en).
+   sink on the tail's drain through a mirror (about 8 mA at most). We ran the tune deck for 12 ns at
+   bank 15 and the chain decks at both band edges (11 ns from en).
 
    - The oscillator answers a step of the extra current from 2 to 3 mA within about 0.4 ns. The peak
      of the bases' differential voltage rises by 45 mV/mA at the upper band edge and by 14 mV/mA at
@@ -660,8 +660,8 @@ absolute temperature and not the HBT corner.
      has ramped delays the extra current to 8 ns after en or later, too late for the 10 ns start-up row.
 
    At the upper band edge code 7 needs the bases near 285 mV, and the pair reaches 0.4 V of Vce near
-   310 mV (third try above). The loop must therefore hold its target between those two there, with a
-   crossover well below the oscillator's own 0.4 ns and without winding up at start-up. Its offset under
+   310 mV (third try above), so the loop's target must lie between those two there. It also needs a
+   crossover well below the oscillator's own 0.4 ns and no windup at start-up. Its offset under
    mismatch was not run. The loop is not in the design.
 
 ## Quiet common mode
