@@ -639,30 +639,53 @@ output crosses zero at 150 mV single-ended (300 mV differential) at ss_wcs_hot, 
 and fast_hot within 0.7 mV, at about 118 mV at tt and about 91 mV at slow_cold, so its target follows
 absolute temperature and not the HBT corner.
 
-4. The floor as a loop, in scratch copies of osc.spice at 9ac957d with ideal sources for its bias
-   currents. The detector above drives a pmos pair and an nmos gain stage, whose output sets an nmos
-   sink on the tail's drain through a mirror (about 8 mA at most). We ran the tune deck for 12 ns at
-   bank 15 and the chain decks at both band edges (11 ns from en).
+4. The floor as a loop, in scratch copies of osc.spice at 9ac957d with ideal sources for the loop's
+   bias currents, run as chain decks (11 ns from en, code 7) at both band edges and at bank 15 with
+   vtune 0. H3/H1 below is taken at the collectors over the chain deck's last ns, not by the tune
+   bench.
 
-   - The oscillator answers a step of the extra current from 2 to 3 mA within about 0.4 ns. The peak
-     of the bases' differential voltage rises by 45 mV/mA at the upper band edge and by 14 mV/mA at
-     bank 15 (tune deck, ss_wcs_hot).
-   - A loop that adds its current 2 to 3 ns after en holds bank 15 at 291.0 mV and 25.93% (tune deck),
-     and the lower band edge at 311 mV, where code 7 gives 581.4 mV (chain). At both edges it adds
-     nothing at ff_hot_low and fast_hot, whose bases run at 287 mV or more.
-   - The same loop rings at the upper band edge, where the oscillator's gain is three times that at
-     bank 15, and code 7 has not settled by 11 ns (469.7, then 428.8 mV).
-   - While the oscillator starts, the detector reads no amplitude and the loop's integrator winds up.
-     The extra current overshoots, the bases reach 357 mV at the lower edge, and the pair's least Vce
-     falls to 0.372 V.
-   - Ramping the detector's reference over about 2 ns after en keeps that least Vce at 0.417 V or
-     more, but the upper edge still has not settled by 11 ns. Holding the sink off until the reference
-     has ramped delays the extra current to 8 ns after en or later, too late for the 10 ns start-up row.
+   - A step of the extra current from 2 to 3 mA moves the bases within about 0.4 ns. Their peak
+     rises by 45 mV/mA at the upper band edge and by 14 mV/mA at bank 15 (tune deck, ss_wcs_hot).
+   - First cuts drove the sink through a second gain stage and a mirror. Fast enough for the 10 ns
+     start-up row, they rang at the upper band edge, where the oscillator's gain is three times that
+     at bank 15. While the oscillator started they wound up, because the detector reads no amplitude
+     then, and the overshoot took the least Vce in the chain to 0.23 to 0.37 V.
+   - The last cut integrates on the sink's gate. A pmos pair (30/0.5 um, 60 uA) compares the
+     followers' hold node with the replica, and its output drives the gate of an 80/0.13 um nmos on the
+     tail's drain directly. A replica clamp keeps that gate near the sink's threshold, so the sink
+     carries 0.05 to 0.45 mA when the loop is off. The pair's reference input is held at ground
+     while en is low and follows the replica through 2.5 kohm after en, so the target rises after
+     the oscillator starts. The replica runs at 0.5 uA against the followers' 20 uA.
 
-   At the upper band edge code 7 needs the bases near 285 mV, and the pair reaches 0.4 V of Vce near
-   310 mV (third try above), so the loop's target must lie between those two there. It also needs a
-   crossover well below the oscillator's own 0.4 ns and no windup at start-up. Its offset under
-   mismatch was not run. The loop is not in the design.
+   | Corner, setting | Bases (mV) | Code 7 (mV) | H3/H1 (%) | Least Vce (V) | Extra (mA) |
+   |---|---|---|---|---|---|
+   | ss_wcs_hot, lower edge | 296.9 | 553.1 | 31.49 | 0.448 | 3.46 |
+   | ss_wcs_hot, upper edge | 295.5 | 391.9 | 31.46 | 0.426 | 2.39 |
+   | ss_wcs_hot, bank 15 | 295.0 | | 26.21 | | 5.06 |
+   | ss_bcs_hot, upper edge | 291.0 | | 32.98 | | 1.30 |
+   | ff_wcs_hot, upper edge | 299.0 | 562.7 | 35.01 | 0.468 | 1.75 |
+   | ff_hot_low, upper edge | 305.4 | 675.4 | 37.72 | 0.422 | 0.53 |
+   | ff_hot_low, lower edge | 322.3 | 702.2 | 35.85 | 0.421 | 0.36 |
+   | fast_hot, upper edge | 333.5 | 693.0 | 38.70 | 0.440 | 0.45 |
+   | tt, lower edge | 287.4 | 748.1 | 36.13 | 0.472 | 0.21 |
+   | slow_cold, upper edge | 204.1 | 510.1 | 34.80 | 0.611 | 0.21 |
+
+   Bases is the differential fundamental and Extra the sink's current, both over the last ns. Blank
+   cells are runs that the chain deck's settling check refused.
+
+   - At ss_wcs_hot code 7 gives 391.9 mV or more at both band edges and H3/H1 at bank 15 is 26.21%.
+     The calibration itself (system decks) and the tune bench's sweep of every code were not run.
+     In every hot run that settled the least Vce stays at 0.42 V or more. At tt, slow_cold and one
+     band edge each of ss_bcs_cold and ff_wcs_cold the loop stays off. H3/H1 at bank 15 is 29.2% or
+     more at the other hot corners and at tt and slow_cold.
+   - The amplitude still creeps at 11 ns at ss_wcs_hot's bank 15, at ss_bcs_hot and ff_wcs_hot, and
+     at ff_hot_low's upper edge. The replica's emitter at 0.5 uA settles into the pair's gate
+     capacitance over about 10 ns, and that slow rise of the target is also what keeps this cut from
+     winding up. With the replica and followers at four and eight times the current the target
+     settles sooner, but the loop overshoots and rings again (least Vce down to 0.27 V).
+   - The pmos pair's sources sit at 1.07 V at ss_wcs_hot, so a real tail source would have about 30 mV
+     at 1.1 V. The offset under mismatch, the loop's own stability row and the tune bench's settled
+     start with the loop's state were not done, and the loop is not in the design.
 
 ## Quiet common mode
 
