@@ -682,7 +682,9 @@ absolute temperature and not the HBT corner.
      at ff_hot_low's upper edge. The replica's emitter at 0.5 uA settles into the pair's gate
      capacitance over about 10 ns, and that slow rise of the target is also what keeps this cut from
      winding up. With the replica and followers at four and eight times the current the target
-     settles sooner, but the loop overshoots and rings again (least Vce down to 0.27 V).
+     settles sooner, but the loop overshoots and rings again (least Vce down to 0.27 V). Releasing
+     the reference input from the hold node instead of from ground winds the loop up at en (least
+     Vce down to 0.26 V), because the switch holds the hold node near the replica while en is low.
    - The pmos pair's sources sit at 1.07 V at ss_wcs_hot, so a real tail source would have about 30 mV
      at 1.1 V. The offset under mismatch, the loop's own stability row and the tune bench's settled
      start with the loop's state were not done, and the loop is not in the design.
