@@ -685,6 +685,11 @@ absolute temperature and not the HBT corner.
      settles sooner, but the loop overshoots and rings again (least Vce down to 0.27 V). Releasing
      the reference input from the hold node instead of from ground winds the loop up at en (least
      Vce down to 0.26 V), because the switch holds the hold node near the replica while en is low.
+     A replica of ten times the area at 5 uA settles in about 1 ns. Released at en it winds up
+     again (least Vce 0.365 V at ss_bcs_hot). Held at ground for a further 3 ns by a delayed copy of
+     en, it settles ss_bcs_hot's upper edge at 305 mV (least Vce 0.423 V), but overshoots at
+     ss_wcs_hot's upper edge (328 mV, then 289 mV at 11 ns) and leaves ff_hot_low's upper edge at
+     314 mV with a least Vce of 0.410 V.
    - The pmos pair's sources sit at 1.07 V at ss_wcs_hot, so a real tail source would have about 30 mV
      at 1.1 V. The offset under mismatch, the loop's own stability row and the tune bench's settled
      start with the loop's state were not done, and the loop is not in the design.
