@@ -640,12 +640,13 @@ and fast_hot within 0.7 mV, at about 118 mV at tt and about 91 mV at slow_cold, 
 absolute temperature and not the HBT corner.
 
 4. The floor as a loop, in scratch copies of osc.spice at 9ac957d with ideal sources for the loop's
-   bias currents, run as chain decks (11 ns from en, code 7) at both band edges and at bank 15 with
-   vtune 0. H3/H1 below is taken at the collectors over the chain deck's last ns, not by the tune
-   bench.
+   bias currents, run as chain decks (11 ns from en, code 7, extracted core, band edges from
+   benches/band_edges.toml) at both band edges and at bank 15 with vtune 0. H3/H1 below is taken at
+   the collectors over the chain deck's last ns, not by the tune bench.
 
    - A step of the extra current from 2 to 3 mA moves the bases within about 0.4 ns. Their peak
-     rises by 45 mV/mA at the upper band edge and by 14 mV/mA at bank 15 (tune deck, ss_wcs_hot).
+     rises by 45 mV/mA at the upper band edge and by 14 mV/mA at bank 15 (tune deck held for 7 ns,
+     ss_wcs_hot, extracted core).
    - First cuts drove the sink through a second gain stage and a mirror. Fast enough for the 10 ns
      start-up row, they rang at the upper band edge, where the oscillator's gain is three times that
      at bank 15. While the oscillator started they wound up, because the detector reads no amplitude
@@ -679,17 +680,18 @@ absolute temperature and not the HBT corner.
      band edge each of ss_bcs_cold and ff_wcs_cold the loop stays off. H3/H1 at bank 15 is 29.2% or
      more at the other hot corners and at tt and slow_cold.
    - The amplitude still creeps at 11 ns at ss_wcs_hot's bank 15, at ss_bcs_hot and ff_wcs_hot, and
-     at ff_hot_low's upper edge. The replica's emitter at 0.5 uA settles into the pair's gate
-     capacitance over about 10 ns, and that slow rise of the target is also what keeps this cut from
-     winding up. With the replica and followers at four and eight times the current the target
-     settles sooner, but the loop overshoots and rings again (least Vce down to 0.27 V). Releasing
-     the reference input from the hold node instead of from ground winds the loop up at en (least
-     Vce down to 0.26 V), because the switch holds the hold node near the replica while en is low.
-     A replica of ten times the area at 5 uA settles in about 1 ns. Released at en it winds up
-     again (least Vce 0.365 V at ss_bcs_hot). Held at ground for a further 3 ns by a delayed copy of
-     en, it settles ss_bcs_hot's upper edge at 305 mV (least Vce 0.423 V), but overshoots at
-     ss_wcs_hot's upper edge (328 mV, then 289 mV at 11 ns) and leaves ff_hot_low's upper edge at
-     314 mV with a least Vce of 0.410 V.
+     at ff_hot_low's upper edge. The replica's emitter at 0.5 uA charges the pair's gate capacitance
+     slowly (the reference input still rose by 9 mV from 6 to 11 ns at ss_bcs_hot). That slow rise of
+     the target is also what keeps this cut from winding up. With the replica and followers at four
+     and eight times the current the target settles sooner, but the loop overshoots and rings again
+     (least Vce down to 0.27 V). Releasing the reference input from the hold node instead of from
+     ground winds the loop up at en (least Vce down to 0.26 V), because the switch holds the hold node
+     near the replica while en is low.
+   - A replica of ten times the area at 5 uA gives the same target and, by its gm, should settle in
+     about 1 ns (an estimate). Released at en it winds up again (least Vce 0.365 V at ss_bcs_hot).
+     Held at ground for a further 3 ns by a delayed copy of en, it settles ss_bcs_hot's upper edge at
+     305 mV (least Vce 0.423 V), but overshoots at ss_wcs_hot's upper edge (328 mV, then 289 mV at
+     11 ns) and leaves ff_hot_low's upper edge at 314 mV with a least Vce of 0.410 V.
    - The pmos pair's sources sit at 1.07 V at ss_wcs_hot, so a real tail source would have about 30 mV
      at 1.1 V. The offset under mismatch, the loop's own stability row and the tune bench's settled
      start with the loop's state were not done, and the loop is not in the design.
