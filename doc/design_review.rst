@@ -274,5 +274,5 @@ below keeps the failing case, its severity, the fix, and the run or test that co
      - No run held slow transistors with worst-case passives hot. There third_harmonic reads 19.81% and the
        calibration ends under 350 mV.
      - high
-     - Crossing added. A scratch amplitude loop is not yet in the design, so both misses stay pending.
+     - Crossing added. Four scratch mends, the last an amplitude loop, failed; both misses stay pending.
      - make crossed-corners.
