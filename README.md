@@ -50,7 +50,7 @@ The picture is made by `python3 doc/plot_layout.py build/layout/osc_core.gds doc
 ## Results
 
 Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit 94df0d2, and the
-CI runs at decacf8 and dbd9708 gave the same figures, with
+CI runs at decacf8, dbd9708 and 0485250 gave the same figures, with
 the oscillator core simulated through the extraction of its layout and every other block from its
 schematic netlist (signoff marks the rows "schematic" for that reason). chain and system run at the
 bank and vtune that put the output on or just outside 58.32 GHz; chain_high and system_high run at
@@ -196,7 +196,7 @@ Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stan
 with its reason, and the design is not signed off. The CI run at commit 94df0d2 ended with
 `SIGNOFF FAIL kokako` on model_agreement at fast_hot. With that row in signoff/pending, the CI run at
 29ad995 ended with `SIGNOFF OPEN kokako` and `SIGNOFF PASS osc_core`, with the same figures, and so did
-the CI runs at decacf8 and dbd9708. Beside it
+the CI runs at decacf8, dbd9708 and 0485250. Beside it
 the pending list holds three rows of the project's own that signoff does not read: the crossed
 corners, the detector's threshold on the real quad waveform and the run times of the model and tune
 benches.
@@ -223,9 +223,10 @@ parts stand in signoff/pending, which CI prints, each with its reason:
   551.2 and 557.7 mV at two in-band settings;
 - the detector's threshold on the real quad waveform, 501.8 to 534.9 mV in the model bench's block
   runs, over 530 mV at three corners, against 489.1 to 520.2 mV on the threshold bench's pure sine;
-- the run times of the model bench, 27.3 to 30.1 CPU minutes a run against the plan's 15 (CI run at
-  dbd9708), and of the tune bench, 8.05 and 8.6 against 8 at tt and fast_hot in the CI run at decacf8
-  and within its budget in the run at dbd9708.
+- the run times of the model bench, 14.9 to 16.2 CPU minutes a run against the plan's 15, over it at
+  tt and fast_hot (CI run at 0485250), and 27.3 to 30.1 in the CI run at dbd9708; and of the tune
+  bench, 8.05 and 8.6 against 8 at tt and fast_hot in the CI run at decacf8 and within its budget in
+  the runs at dbd9708 and 0485250.
 
 cal_sar passes its logic bench and reset test and routes at 500 MHz with positive slack, and all four
 planted faults (two in circuits, one in the layout, one in the logic) are caught. doc/datasheet.md is
@@ -236,29 +237,31 @@ cause and fix, is in doc/design_notes.md.
 
 ## Run times
 
-CPU times of one run each, from the CI run at commit dbd9708 on 8 cores, with the drawn core:
+CPU times of one run each, from the CI run at commit 0485250 on 8 cores, with the drawn core:
 
 | Bench | Runs in CI | CPU per run (min) | Plan's budget per run (min) |
 |---|---|---|---|
-| system (28 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 7.7 to 11.3 | 12 |
-| system_high | 3 | 7.7 to 9.0 | 12 |
-| chain (11 ns) | 3 | 3.8 to 4.6 | 5 |
-| chain_high | 3 | 3.3 to 4.9 | 5 |
-| phase_noise (reference, injected and .noise runs) | 3 | 3.8 to 4.6 | 5 |
-| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 6.4 to 7.5, and 6.2 to 6.8 | 8 |
-| model (block runs at both band edges, 48-point tuning table, the model in Icarus, the system deck) | 3 | 27.3 to 30.1 | 15 |
-| threshold (the detector and comparator on a ramped 60 GHz sine, and a small-signal load point) | 3 | 1.4 to 2.5 | |
-| gain_steps (the core, then the buffer and driver at 8 codes) | 3, and 3 for the planted fault | 2.2 to 3.2 | |
+| system (28 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 4.0 to 4.5 | 12 |
+| system_high | 3 | 4.3 to 4.5 | 12 |
+| chain (11 ns) | 3 | 1.6 to 2.0 | 5 |
+| chain_high | 3 | 1.8 to 1.9 | 5 |
+| phase_noise (reference, injected and .noise runs) | 3 | 1.6 to 1.9 | 5 |
+| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 3.7 to 4.1, and 4.1 to 4.7 | 8 |
+| model (block runs at both band edges, 48-point tuning table, the model in Icarus, the system deck) | 3 | 14.9 to 16.2 | 15 |
+| threshold (the detector and comparator on a ramped 60 GHz sine, and a small-signal load point) | 3 | 0.9 to 1.1 | |
+| gain_steps (the core, then the buffer and driver at 8 codes) | 3, and 3 for the planted fault | 1.2 to 1.4 (the fault's runs not read) | |
 | startup, stability, quiet, logic_bench, logic_reset, flow | | not read from this run | |
 
-The same circuit took about a third less CPU in the CI run at 29ad995 (system 4.2 to 5.9, tune 4.2 to
-5.1 and model 15.3 to 16.5 minutes), with the same figures. We take the difference to be the machine's
-speed, which we did not measure. In this run the model bench went over its budget at every corner
-(signoff/pending). The tune bench stayed within its own, which it had exceeded at tt (8.05) and
-fast_hot (8.6 minutes) in the CI run at decacf8.
+The same circuit took about twice the CPU in the CI run at dbd9708 (system 7.7 to 11.3, tune 6.4 to
+7.5 and model 27.3 to 30.1 minutes), with the same figures. We take the difference to be the machine's
+speed, which we did not measure. In this run the model bench went over its budget at tt (15.3) and
+fast_hot (16.2 minutes) and stayed within it at slow_cold (14.9) (signoff/pending). The tune bench
+stayed within its own, which it had exceeded at tt (8.05) and fast_hot (8.6 minutes) in the CI run at
+decacf8.
 
-The specification check of signoff/kokako.toml took 2759 s of wall time and its three planted faults
-220 s, the core's configuration took 416 s for its tune runs, 16 s for DRC and 14 s for its planted
-layout fault, and CI as a whole took 3456 s (58 minutes) on 8 cores, against the aim of 30. Earlier
-CI runs of the same circuit took 2046 s (29ad995), 3142 s (decacf8) and 2923 s (65c0e46). The model
+The specification check of signoff/kokako.toml took 1465 s of wall time and its three planted faults
+166 s, the core's configuration took 289 s for its tune runs, 9 s for DRC and 11 s for its planted
+layout fault, and CI as a whole took 1968 s (33 minutes) on 8 cores, against the aim of 30. Earlier
+CI runs of the same circuit took 3456 s (dbd9708), 2046 s (29ad995), 3142 s (decacf8) and 2923 s
+(65c0e46). The model
 bench, the longest run, starts with the other benches and sets the length of the specification check.

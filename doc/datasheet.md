@@ -345,9 +345,8 @@ specification's supply and temperature ranges.
 - The model sweep ends ss_bcs_cold at 551.2 and 557.7 mV at two in-band settings (model only).
 - The detector's threshold on the real quad waveform reads 501.8 to 534.9 mV over the locked corners and
   the first five crossings in the model bench's block runs, over 530 mV at three of them.
-- The model bench takes 27.3 to 30.1 CPU minutes a run, over the plan's budget of 15 (CI run at
-  dbd9708). The tune bench took 6.4 to 7.5 minutes there, within its 8, but 8.05 and 8.6 at tt and
-  fast_hot in the CI run at decacf8 (15.3 to 16.5 and at most 5.1 minutes at 29ad995, with the same
-  circuit).
+- The model bench takes 14.9 to 16.2 CPU minutes a run, over the plan's budget of 15 at tt and fast_hot
+  (CI run at 0485250; 27.3 to 30.1 at dbd9708, with the same circuit). The tune bench took 3.7 to 4.1
+  minutes there, within its 8, but 8.05 and 8.6 at tt and fast_hot in the CI run at decacf8.
 - The standby current of the whole IP is not measured.
 - The phase-noise estimate meets -88 dBc/Hz by 2.44 dB at slow_cold.
