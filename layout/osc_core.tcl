@@ -72,7 +72,7 @@ proc trunk_x {name} {
 # stubs at x = -50: name, block top, y0 and y1 in the block's frame
 set stubs [list \
     b0 $tail_top -1.605 -1.005  b1 $tail_top -56.955 -56.355  b2 $tail_top -58.165 -57.565 \
-    b3 $tail_top -113.515 -112.915  ntail $tail_top -114.725 -114.125]
+    b3 $tail_top -113.515 -112.915  ntail $tail_top -115.925 -115.325]
 foreach {name layer area} $bank_ports {
     if {[lindex $area 0] == -50.0} {lappend stubs $name $bank_top [lindex $area 1] [lindex $area 3]}
 }
@@ -95,8 +95,8 @@ foreach name {b0 b1 b2 b3 vss} {
 }
 
 # vss trunk down to the tail's bus, which carries the tail current to the vss port
-set bus0 [expr {$tail_top - 132.46}]
-set bus1 [expr {$tail_top - 126.46}]
+set bus0 [expr {$tail_top - 133.66}]
+set bus1 [expr {$tail_top - 127.66}]
 set x [trunk_x vss]
 mirror m4 $x [expr {$bus0 + 0.5}] [expr {$x + 1.0}] 36.0
 mirror m3 $x [expr {$bus0 + 0.5}] -49.9 [expr {$bus0 + 2.5}]

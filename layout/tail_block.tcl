@@ -28,8 +28,9 @@ proc tail_block {{pins 1}} {
     }
 
     # TAIL HALVES
+    # The 1.8 um gap above them holds a substrate tie, as the tie rows above do.
     set width [expr {$pitch * 65 + 0.3}]
-    set yh [expr {$top - 0.6 - 11.74}]
+    set yh [expr {$top - 1.8 - 11.74}]
     set half [mos Mtaila sg13_lv_nmos 11 $l 65 [expr {-0.5 - $width}] $yh]
     mos Mtailb sg13_lv_nmos 11 $l 65 0.5 $yh 1
 
@@ -57,6 +58,12 @@ proc tail_block {{pins 1}} {
         [expr {[dict get $d x1] - 0.05}] [lindex [dict get $d lo] 1]
 
     # VSS BANDS WITH SUBSTRATE TIES
+    # Every part of the N+ diffusion lies within 20 um of a substrate tie (LU.b). A tie row
+    # spans the wider of its two rows; Metal1 rails at |x| = 14 to 14.8 join the t0/t1 and
+    # t2/t3 rows past the ends of t1s and t2s, whose middles are 24 um from either row.
+    # Metal2 and Metal3 stay within the vss band, clear of the gate lines beside the column.
+    set rail 14.0
+    set ties {}
     foreach {upper lower} {t0 t1 t2 t3} {
         set u $dev($upper)
         set d $dev($lower)
@@ -65,10 +72,26 @@ proc tail_block {{pins 1}} {
         set y0 [expr {[dict get $d y1] + 0.5}]
         set y1 [expr {[dict get $u y0] - 0.5}]
         set xt [expr {$x1 - 0.15}]
-        rect psubdiff [expr {-$xt}] $y0 $xt $y1
-        rect psubdiffcont [expr {0.1 - $xt}] [expr {$y0 + 0.1}] [expr {$xt - 0.1}] [expr {$y1 - 0.1}]
+        set xw [expr {max([dict get $d x1] - 0.6, $rail + 0.8)}]
+        rect psubdiff [expr {-$xw}] $y0 $xw $y1
+        rect psubdiffcont [expr {0.1 - $xw}] [expr {$y0 + 0.1}] [expr {$xw - 0.1}] [expr {$y1 - 0.1}]
         stack 1 3 [expr {0.1 - $xt}] [expr {$y0 + 0.1}] [expr {$xt - 0.1}] [expr {$y1 - 0.1}]
+        lappend ties $y0 $y1
     }
+    lassign $ties top0 top1 bot0 bot1
+    mirror psubdiff $rail $bot0 [expr {$rail + 0.8}] $top1
+    mirror psubdiffcont [expr {$rail + 0.1}] [expr {$bot0 + 0.1}] [expr {$rail + 0.7}] [expr {$top1 - 0.1}]
+
+    # The t3s/halves tie lies under the tail_drain band, so it reaches vss by Metal1 rails
+    # down both sides of the halves to the bus's tie.
+    set hrail [expr {0.5 - [dict get $half x0]}]
+    set y0 [expr {[dict get $half y1] + 0.5}]
+    set y1 [expr {[dict get $dev(t3s) y0] - 0.5}]
+    set xw [expr {$hrail + 0.8}]
+    rect psubdiff [expr {-$xw}] $y0 $xw $y1
+    rect psubdiffcont [expr {0.1 - $xw}] [expr {$y0 + 0.1}] [expr {$xw - 0.1}] [expr {$y1 - 0.1}]
+    mirror psubdiff $hrail [expr {$yh - 2.6}] $xw $y1
+    mirror psubdiffcont [expr {$hrail + 0.1}] [expr {$yh - 2.5}] [expr {$xw - 0.1}] [expr {$y1 - 0.1}]
 
     # VSS BUS
     # Metal3 and Metal4, 6 um each, with a substrate tie under the tail halves
