@@ -43,7 +43,7 @@ design notes). `make layout` builds it under build/, runs Magic's extraction and
 into m, and every bench simulates that extracted core. The transformer and the tail inductor stay
 lumped models outside the core, and the other blocks are not drawn.
 
-![Oscillator core layout, 120 x 314 um](doc/osc_core_layout.png)
+![Oscillator core layout, 120 x 316 um](doc/osc_core_layout.png)
 
 The picture is made by `python3 doc/plot_layout.py build/layout/osc_core.gds doc/osc_core_layout.png`.
 
@@ -209,9 +209,12 @@ ends inside its window at five of the six crossings of the specification's range
 ss_wcs_hot (ss, 1.1 V, 105 C, worst-case passives and HBTs) it ends under the window and third_harmonic
 misses (Crossed corners notes).
 The core is drawn mirrored about its axis with zero DRC errors and an LVS match, and its own
-configuration is signed off, with the planted layout fault caught. The bias network's lines are
-static, the oscillator starts from the stated 1 mV kick, and the untrimmed offsets add up to about
-17.8 mV at three sigma (eight-sample runs at tt, design notes). The other blocks are not drawn. These
+configuration is signed off, with the planted layout fault caught. The kit's deck tests LU.b (20 um
+from N+ diffusion to a substrate tie) polygon by polygon; taken part by part, in a KLayout run outside
+CI on the layout at 15f804c, no part of the core's N+ diffusion lies more than 15 um from a tie (Drawn
+core, design notes). The bias network's lines are static, the oscillator starts from the stated 1 mV
+kick, and the untrimmed offsets add up to about 17.8 mV at three sigma (eight-sample runs at tt, design
+notes). The other blocks are not drawn. These
 parts stand in signoff/pending, which CI prints, each with its reason:
 
 - model_agreement at fast_hot (1.777 dB against 1 dB), where the transistors keep a code that the model

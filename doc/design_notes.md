@@ -426,7 +426,7 @@ So the mend raises the drive where the swing is small and lifts the upper resona
 The tail segments switched with the bank now add 0.5 mA a code step (12.5 um fingers) instead of
 0.2 mA, the primary is 193 pH instead of 226 pH, and the secondary 26.7 pH instead of 25.99 pH to take
 the band back down. fp and fs are 50.56 and 21.02 GHz, and make tank reads the built primary at 50.645
-GHz, 0.17% off. The taller tail rows make the core 120 by 314.46 um.
+GHz, 0.17% off. The taller tail rows made the core 120 by 314.46 um.
 
 - At 0.4 mA a step with 203 pH and 26.5 pH, ss_bcs_hot gave 25.41%, too thin a margin, and the pair's
   least Vce at fast_hot was 0.494 V (chain bench).
@@ -740,6 +740,15 @@ Failures met while drawing, with cause and fix:
   Metal2 area rule. Stubs that ended inside the notches left 5 nm slots. The bars are filled.
 - TopMetal1 must enclose TopVia1 by 0.42 um, and the first collector and base stacks gave 0.15 to
   0.35 um.
+- LU.b: every part of N+ diffusion outside NWell must lie within 20 um of a substrate tie. With ties
+  only in the t0/t1 and t2/t3 gaps of the tail column and under its halves, the middles of t1s and t2s
+  lay 24 um from a tie and the middle of t3s 20.06 um. The kit's deck keeps a whole polygon that
+  reaches a tie's halo anywhere, so the DRC that signoff runs found nothing. The tie rows now span the
+  wider of their two rows, Metal1 rails beside t1s and t2s join the t0/t1 and t2/t3 rows, and a tie in
+  a 1.8 um gap above the tail halves reaches the bus's tie by rails down both sides. A KLayout run over
+  each part of the N+ diffusion (ties grown in 0.5 um octagon steps, outside the project, on the layout
+  at 15f804c) finds none past 15 um and some past 14 um, and finds the three places above on the old
+  layout. The core is 120 by 315.66 um.
 
 ### Collector wiring
 
