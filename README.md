@@ -37,11 +37,12 @@ The oscillator core is drawn in Magic by layout/osc_core.tcl from the kit's gene
 the differential axis. The pair sits beside the axis with the dummies outboard, the primary units in
 one row on each collector's TopMetal1 sheet with the switches in rows above, the secondary bank, fixed
 base capacitor and varactors below, and the tail with its segments and 2 pF bypass at the bottom. The
-bank lines, their trunks and the dummies' base line are drawn on both sides, so the en edge leaves
-4 to 13 uV of differential start on the tank against the kick's 0.14 to 0.28 mV (Symmetric core,
-design notes). `make layout` builds it under build/, runs Magic's extraction and folds equal fingers
-into m, and every bench simulates that extracted core. The transformer and the tail inductor stay
-lumped models outside the core, and the other blocks are not drawn.
+bank lines, their trunks and the dummies' base line are drawn on both sides, so the en edge leaves 3 to
+14 uV of differential start on the tank against the kick's 0.17 to 0.21 mV at the locked corners
+(startup bench, CI run at c6a5baa; Symmetric core, design notes). `make layout` builds it under build/,
+runs Magic's extraction and folds equal fingers into m, and every bench simulates that extracted core.
+The transformer and the tail inductor stay lumped models outside the core, and the other blocks are not
+drawn.
 
 ![Oscillator core layout, 120 x 316 um](doc/osc_core_layout.png)
 
@@ -49,13 +50,17 @@ The picture is made by `python3 doc/plot_layout.py build/layout/osc_core.gds doc
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit 94df0d2, and the
-CI runs at decacf8, dbd9708 and 0485250 gave the same figures, with
-the oscillator core simulated through the extraction of its layout and every other block from its
-schematic netlist (signoff marks the rows "schematic" for that reason). chain and system run at the
-bank and vtune that put the output on or just outside 58.32 GHz; chain_high and system_high run at
-or just outside 62.64 GHz (benches/band_edges.toml, found on the extracted core). Where a row runs at
-both bank ends, both values are given, bank 0 first.
+Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit c6a5baa, on the
+core with the tail's added substrate ties (15f804c). The CI runs at 94df0d2, decacf8, dbd9708 and
+0485250, before those ties, gave the same figures but in fundamental_rejection (by up to 0.4 dB),
+phase_noise (up to 0.05 dB), calibrated_amplitude_mismatch (444.9 to 512.1 mV), quad_quiet,
+gain_step_largest at tt (1.682 dB) and calibrated_amplitude_high_edge at tt (500.3 mV). The new
+extraction lists the core's devices in another order; whether that changed the mismatch samples' draws
+was not checked. The figures come from runs with the oscillator core simulated through the extraction
+of its layout and every other block from its schematic netlist (signoff marks the rows "schematic" for
+that reason). chain and system run at the bank and vtune that put the output on or just outside 58.32
+GHz; chain_high and system_high run at or just outside 62.64 GHz (benches/band_edges.toml, found on the
+extracted core). Where a row runs at both bank ends, both values are given, bank 0 first.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -65,13 +70,13 @@ both bank ends, both values are given, bank 0 first.
 | tuning_high (GHz) | at least 62.64 | 66.13 | 63.64 | 68.59 | tune, extracted core |
 | code_overlap (MHz) | at least 0 | 736 | 458 | 765 | tune, extracted core |
 | third_harmonic (%) | at least 25 | 32.88 | 30.33 | 34.83 | tune, extracted core |
-| fundamental_rejection (dB) | at least 25 | 63.9 / 66.6 | 75.0 / 55.4 | 62.2 / 67.8 | chain / chain_high |
+| fundamental_rejection (dB) | at least 25 | 64.0 / 67.0 | 75.2 / 55.4 | 62.3 / 67.6 | chain / chain_high |
 | hbt_vce (V) | at most 1.6 | 1.226 / 1.202 | 1.282 / 1.173 | 1.236 / 1.194 | chain / chain_high |
 | power (mW) | at most 50, tt | 38.88 / 34.59 | | | chain / chain_high |
 | lo_tripled_typical, lo_tripled | 2.99 to 3.01 | 3.0000 | 3.0000 | 2.9999 | system |
 | calibrated_amplitude (mV) | 350 to 550 | 483.0 | 523.6 | 522.8 | system |
-| calibrated_amplitude_mismatch (mV) | 350 to 550 | 444.9 to 512.1 (8 samples) | | | system |
-| phase_noise, stretch (dBc/Hz, estimate) | at most -88 | -91.33 | -90.44 | -91.89 | phase_noise |
+| calibrated_amplitude_mismatch (mV) | 350 to 550 | 454.8 to 510.1 (8 samples) | | | system |
+| phase_noise, stretch (dBc/Hz, estimate) | at most -88 | -91.28 | -90.43 | -91.87 | phase_noise |
 | model_agreement (dB, model against transistors) | at most 1 | 0.001 | 0.706 | **1.777** | model |
 | calibration_bench (failures) | 0 | 0 | | | logic_bench (RTL with the model in Icarus) |
 | calibration_reset (unknown outputs) | 0 | 0 | | | logic_reset (RTL and its Yosys netlist) |
@@ -80,9 +85,9 @@ both bank ends, both values are given, bank 0 first.
 
 model_agreement misses at fast_hot and stands in signoff/pending. The model puts code 4 at 526.1 mV,
 over its threshold reading of 509.1 mV, and ends at code 3 (426.1 mV). The transistors keep code 4,
-whose amplitude is 522.3 mV at its decision, and end at 522.8 mV. So the calibration's own threshold at
-fast_hot lies above 522.3 mV, over both the model bench's reading and the threshold bench's 494.2 mV.
-The cause was not found.
+whose amplitude is 522.3 mV at its decision (read in the CI run at 94df0d2, not read again), and end at
+522.8 mV. So the calibration's own threshold at fast_hot lies above 522.3 mV, over both the model
+bench's reading and the threshold bench's 494.2 mV. The cause was not found.
 
 The core's own configuration (signoff/osc_core.toml) holds the core as its only cell, with the
 windings included as lumped models and the bias network, buffer and driver as the tune bench's
@@ -98,11 +103,11 @@ Project rows from the design review and the corners work:
 | hbt_vce_least (V) | at least 0.4 | 0.476 | 0.511 | 0.455 | chain |
 | ndrv_settled (mV) | at most 3 | 0.68 | 0.39 | 0.53 | system |
 | bias_phase_margin (deg) | at least 45 | 75.4 | 74.7 | 85.6 | stability |
-| quad_quiet (mV) | at most 5 | 7.1e-8 | 3.5e-5 | 5.7e-8 | quiet |
+| quad_quiet (mV) | at most 5 | 6.8e-8 | 3.5e-5 | 5.2e-8 | quiet |
 | fundamental_rejection_high_edge, hbt_vce_high_edge, power_high_edge | | in the table above | | | chain_high |
 | lo_tripled_high_edge | 2.99 to 3.01 | 3.0000 | 3.0000 | 3.0000 | system_high |
-| calibrated_amplitude_high_edge (mV) | 350 to 550 | 500.3 | 491.3 | 434.2 | system_high |
-| gain_step_largest (dB) | at most 2.2 | 1.682 | 1.589 | 1.832 | gain_steps |
+| calibrated_amplitude_high_edge (mV) | 350 to 550 | 500.4 | 491.3 | 434.2 | system_high |
+| gain_step_largest (dB) | at most 2.2 | 1.683 | 1.589 | 1.832 | gain_steps |
 | gain_step_least (dB) | at least 0 | 0.564 | 0.437 | 0.622 | gain_steps |
 | detector_threshold (mV) | 477 to 530 | 504.4 | 510.1 | 494.2 | threshold |
 
@@ -124,7 +129,7 @@ corner 0.0978 ns of hold slack.
 The startup bench runs the stated kick in both polarities in one deck. startup_kick is the kick's
 own share of the start at the pair's 90% time (half the difference of the two runs' differential
 collector voltages), and startup_tail is that 90% time, read on the steering dummies' current. The
-en edge's part (half the sum) is 4 to 13 uV at every locked corner and bank end. With the kick
+en edge's part (half the sum) is 3 to 14 uV at every locked corner and bank end. With the kick
 removed, startup_kick reads 0 mV and the oscillator starts 0.5 to 0.9 ns later (Symmetric core,
 design notes).
 
@@ -144,7 +149,8 @@ third_harmonic is 19.81% at worst and under 25% at every code, and the calibrati
 calibration ends at 373.0 to 537.0 mV at both band edges and third_harmonic is 26.12% or more. The
 detector's threshold bench reads 489.1 to 520.2 mV at every crossing, and both band ends keep 1% of
 margin. At ss_bcs_hot (slow transistors at 1.1 V and 105 C, best-case passives) code 7 at the upper band
-edge reads 368.0 to 373.0 mV, on the 370 mV that the reach rule asks of it.
+edge reads 368.0 to 373.0 mV, on the 370 mV that the reach rule asks of it. The crossings were not
+run again on the core with the tail's added substrate ties (15f804c).
 
 The phase-noise figure is an estimate: ngspice has no periodic noise analysis and its devices are
 silent in transient, so the bench combines an impulse sensitivity found by charge injection in
@@ -171,7 +177,7 @@ tank/tank.py evaluates the tank equations of the reference. `make tank` runs the
 is built, with the windings of spice/osc.spice and the capacitances of the extracted core with its
 buffer at bank 8, checks them against an ngspice AC sweep of that tank, and fails if a winding's Q is
 set more than 1% off its own resonance. At bank 8 with vtune at VCC/2 (tt) the lossless tank resonates at
-20.237 and 64.870 GHz, a ratio of 3.206 (make tank on the extracted core, CI run at 94df0d2).
+20.237 and 64.870 GHz, a ratio of 3.206 (make tank on the extracted core, CI run at c6a5baa).
 
 ## Use
 
@@ -194,9 +200,9 @@ machine:
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
 with its reason, and the design is not signed off. The CI run at commit 94df0d2 ended with
-`SIGNOFF FAIL kokako` on model_agreement at fast_hot. With that row in signoff/pending, the CI run at
-29ad995 ended with `SIGNOFF OPEN kokako` and `SIGNOFF PASS osc_core`, with the same figures, and so did
-the CI runs at decacf8, dbd9708 and 0485250. Beside it
+`SIGNOFF FAIL kokako` on model_agreement at fast_hot. With that row in signoff/pending, the CI runs at
+29ad995, decacf8, dbd9708, 0485250 and c6a5baa ended with `SIGNOFF OPEN kokako` and `SIGNOFF PASS
+osc_core`. Beside it
 the pending list holds three rows of the project's own that signoff does not read: the crossed
 corners, the detector's threshold on the real quad waveform and the run times of the model and tune
 benches.
@@ -226,10 +232,10 @@ parts stand in signoff/pending, which CI prints, each with its reason:
   551.2 and 557.7 mV at two in-band settings;
 - the detector's threshold on the real quad waveform, 501.8 to 534.9 mV in the model bench's block
   runs, over 530 mV at three corners, against 489.1 to 520.2 mV on the threshold bench's pure sine;
-- the run times of the model bench, 14.9 to 16.2 CPU minutes a run against the plan's 15, over it at
-  tt and fast_hot (CI run at 0485250), and 27.3 to 30.1 in the CI run at dbd9708; and of the tune
-  bench, 8.05 and 8.6 against 8 at tt and fast_hot in the CI run at decacf8 and within its budget in
-  the runs at dbd9708 and 0485250.
+- the run times of the model bench, 18.9 to 20.9 CPU minutes a run against the plan's 15, over it at
+  every locked corner (CI run at c6a5baa), 14.9 to 16.2 in the CI run at 0485250 and 27.3 to 30.1 in
+  the one at dbd9708; and of the tune bench, 8.05 and 8.6 against 8 at tt and fast_hot in the CI run
+  at decacf8 and within its budget in the runs at dbd9708, 0485250 and c6a5baa.
 
 cal_sar passes its logic bench and reset test and routes at 500 MHz with positive slack, and all four
 planted faults (two in circuits, one in the layout, one in the logic) are caught. doc/datasheet.md is
@@ -240,31 +246,33 @@ cause and fix, is in doc/design_notes.md.
 
 ## Run times
 
-CPU times of one run each, from the CI run at commit 0485250 on 8 cores, with the drawn core:
+CPU times of one run each, from the CI run at commit c6a5baa on 8 cores, with the drawn core:
 
 | Bench | Runs in CI | CPU per run (min) | Plan's budget per run (min) |
 |---|---|---|---|
-| system (28 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 4.0 to 4.5 | 12 |
-| system_high | 3 | 4.3 to 4.5 | 12 |
-| chain (11 ns) | 3 | 1.6 to 2.0 | 5 |
-| chain_high | 3 | 1.8 to 1.9 | 5 |
-| phase_noise (reference, injected and .noise runs) | 3 | 1.6 to 1.9 | 5 |
-| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 3.7 to 4.1, and 4.1 to 4.7 | 8 |
-| model (block runs at both band edges, 48-point tuning table, the model in Icarus, the system deck) | 3 | 14.9 to 16.2 | 15 |
-| threshold (the detector and comparator on a ramped 60 GHz sine, and a small-signal load point) | 3 | 0.9 to 1.1 | |
-| gain_steps (the core, then the buffer and driver at 8 codes) | 3, and 3 for the planted fault | 1.2 to 1.4 (the fault's runs not read) | |
+| system (28 ns at 0.4 ps, tt with 8 mismatch samples) | 11 | 4.6 to 5.6 | 12 |
+| system_high | 3 | 5.4 to 6.7 | 12 |
+| chain (11 ns) | 3 | 1.9 to 2.2 | 5 |
+| chain_high | 3 | 2.2 to 2.6 | 5 |
+| phase_noise (reference, injected and .noise runs) | 3 | 1.9 to 2.3 | 5 |
+| tune (16 codes at both vtune ends, with the bias network, buffer, driver and quad) | 3, and 3 in the core's configuration | 4.4 to 4.8, and 5.3 to 6.0 | 8 |
+| model (block runs at both band edges, 48-point tuning table, the model in Icarus, the system deck) | 3 | 18.9 to 20.9 | 15 |
+| threshold (the detector and comparator on a ramped 60 GHz sine, and a small-signal load point) | 3 | 1.2 to 1.4 | |
+| gain_steps (the core, then the buffer and driver at 8 codes) | 3, and 3 for the planted fault | 1.5 to 1.7 (the fault's runs not read) | |
 | startup, stability, quiet, logic_bench, logic_reset, flow | | not read from this run | |
 
-The same circuit took about twice the CPU in the CI run at dbd9708 (system 7.7 to 11.3, tune 6.4 to
-7.5 and model 27.3 to 30.1 minutes), with the same figures. We take the difference to be the machine's
-speed, which we did not measure. In this run the model bench went over its budget at tt (15.3) and
-fast_hot (16.2 minutes) and stayed within it at slow_cold (14.9) (signoff/pending). The tune bench
-stayed within its own, which it had exceeded at tt (8.05) and fast_hot (8.6 minutes) in the CI run at
-decacf8.
+The CI run at 0485250, on the core before the tail's added substrate ties, took about four fifths of
+this CPU (system 4.0 to 4.5, tune 3.7 to 4.1 and model 14.9 to 16.2 minutes), and the one at dbd9708
+one and a half to two times as much (system 7.7 to 11.3, tune 6.4 to 7.5 and model 27.3 to 30.1
+minutes). The ties add no device to the extracted netlist, so we take most of the spread to be the
+machine's speed, which we did not measure. In this run the model bench went over its budget at every
+locked corner (18.9 at tt, 19.3 at slow_cold and 20.9 minutes at fast_hot; signoff/pending). The tune
+bench stayed within its own, which it had exceeded at tt (8.05) and fast_hot (8.6 minutes) in the CI
+run at decacf8.
 
-The specification check of signoff/kokako.toml took 1465 s of wall time and its three planted faults
-166 s, the core's configuration took 289 s for its tune runs, 9 s for DRC and 11 s for its planted
-layout fault, and CI as a whole took 1968 s (33 minutes) on 8 cores, against the aim of 30. Earlier
-CI runs of the same circuit took 3456 s (dbd9708), 2046 s (29ad995), 3142 s (decacf8) and 2923 s
-(65c0e46). The model
+The specification check of signoff/kokako.toml took 1822 s of wall time and its three planted faults
+217 s, the core's configuration took 365 s for its tune runs, 12 s for DRC and 13 s for its planted
+layout fault, and CI as a whole took 2461 s (41 minutes) on 8 cores, against the aim of 30. Earlier
+CI runs, before the ties, took 1968 s (0485250), 3456 s (dbd9708), 2046 s (29ad995), 3142 s (decacf8)
+and 2923 s (65c0e46). The model
 bench, the longest run, starts with the other benches and sets the length of the specification check.

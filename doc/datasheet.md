@@ -56,7 +56,7 @@ amplitude fail (Limits and open items).
 
 Every bias line is static, so the IP draws current whenever iref is present. With en low the
 oscillator's tail current runs into two dummy HBTs on the pair's emitter node, and the oscillator
-alone draws 4.82 to 14.90 mA, rising with the bank code (startup bench, CI run at 94df0d2, extracted
+alone draws 4.82 to 14.90 mA, rising with the bank code (startup bench, CI run at c6a5baa, extracted
 core). The buffer, driver and detector draw their line currents in standby as well. The standby
 current of the whole IP has not been measured yet.
 
@@ -64,14 +64,14 @@ current of the whole IP has not been measured yet.
 
 ### Start-up
 
-While en is low the dummies' bases sit at VCC, one vbb drop above the pair's bases, and they carry
-the oscillator's tail current. When en rises, three inverters pull the dummies' bases to 0 V and the
+While en is low the dummies' bases sit at VCC, one vbb drop above the pair's bases, and they carry the
+oscillator's tail current. When en rises, three inverters pull the dummies' bases to 0 V and the
 current moves into the pair. The dummies give up 90% of their current within 0.11 to 0.19 ns of en
 (startup_tail), so the pair has gain while the stated 1 mV kick is still in the tank, which loses it
 with a time constant of about 160 ps. The oscillator then reaches 90% of its amplitude within 1.56 to
-2.00 ns of en at the locked corners and both bank ends (startup_time, CI run at 94df0d2). The core is
-drawn mirrored about its axis, so the en edge itself leaves only 4 to 13 uV of differential start
-against the kick's 0.14 to 0.28 mV.
+2.00 ns of en at the locked corners and both bank ends (startup_time, CI run at c6a5baa). The core is
+drawn mirrored about its axis, so the en edge itself leaves only 3 to 14 uV of differential start
+against the kick's 0.17 to 0.21 mV at the locked corners (same run).
 
 ### Calibration
 
@@ -81,28 +81,28 @@ turn from the top, waits three clocks, and clears the bit if the comparator repo
 target on the third clock. The third clock is used because a unit's gate charge pulls ndrv down when the
 bit is set, and ndrv must settle within 3 mV before the decision (ndrv_settled). The calibration ends
 on the largest code whose amplitude is at or under the detector's threshold, and done rises 25.1 ns
-into the system bench's record (t_done_ns, tt, CI run at 94df0d2). The calibrated amplitude holds at
+into the system bench's record (t_done_ns, tt, CI run at c6a5baa). The calibrated amplitude holds at
 the supply and temperature at which the calibration ran. After either moves, en must be raised again.
 
 The target is the detector's threshold, set by vref against the replica. On a pure 60 GHz sine at the
 quad it reads 504.4, 510.1 and 494.2 mV at tt, slow_cold and fast_hot (detector_threshold, threshold
-bench, CI run at 94df0d2), and 489.1 to 520.2 mV at the crossings. On the real quad waveform it reads
+bench, CI run at c6a5baa), and 489.1 to 520.2 mV at the crossings. On the real quad waveform it reads
 higher: 509.1 to 531.7 mV at the locked corners in the model bench's block runs, and at fast_hot the
-transistors kept a code of 522.3 mV. That difference is open (signoff/pending). The untrimmed offsets
-of the detector, the vref branch and the comparator add up to about 17.8 mV at three sigma at the quad
-(eight-sample runs at tt, schematic).
+transistors kept a code of 522.3 mV (CI run at 94df0d2). That difference is open (signoff/pending). The
+untrimmed offsets of the detector, the vref branch and the comparator add up to about 17.8 mV at three
+sigma at the quad (eight-sample runs at tt, schematic).
 
 ### Tuning and the 20 GHz tap
 
 The bank switches one cap_cmim unit on each winding for each bit, in the ratio that moves both
 resonances together, and the pmos varactor across the secondary tunes within a code. The output
 covers 54.73 to 66.13 GHz at tt with adjacent codes overlapping by at least 736 MHz (tune bench, CI run
-at 94df0d2, extracted core). The tap at the bases carries the fundamental, and the LO at the quad is
+at c6a5baa, extracted core). The tap at the bases carries the fundamental, and the LO at the quad is
 exactly three times it (lo_tripled).
 
 ## Specification
 
-Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit 94df0d2 unless
+Every figure below comes from the CI run of `signoff run signoff/kokako.toml` at commit c6a5baa unless
 the row says otherwise. The worst figure is taken over the three locked corners, both bank ends where a
 row runs at both, and the eight mismatch samples. For a row with a window it is the figure nearest
 either end. signoff marks every row of this configuration "schematic", because each bench holds
@@ -117,15 +117,15 @@ layout and every other block from its schematic, which the View column gives as 
 | tuning_high (GHz) | at least 62.64 | 63.64 | slow_cold | tune | extracted core |
 | code_overlap (MHz) | at least 0 | 458.4 | slow_cold | tune | extracted core |
 | third_harmonic (%) | at least 25 | 30.33 | slow_cold | tune | extracted core, and the extracted layout alone in signoff/osc_core.toml |
-| fundamental_rejection (dB) | at least 25 | 62.24 | fast_hot | chain | extracted core |
+| fundamental_rejection (dB) | at least 25 | 62.26 | fast_hot | chain | extracted core |
 | hbt_vce (V) | at most 1.6 | 1.282 | slow_cold | chain | extracted core |
 | power (mW) | at most 50, tt | 38.88 | tt | chain | extracted core |
 | lo_tripled_typical | 2.99 to 3.01 | 3.0000 | tt | system | extracted core |
 | lo_tripled | 2.99 to 3.01 | 2.9999 | fast_hot | system | extracted core |
 | calibrated_amplitude (mV) | 350 to 550 | 523.6 | slow_cold | system | extracted core |
-| calibrated_amplitude_mismatch (mV) | 350 to 550 | 512.1 | tt, sample 6 | system | extracted core |
+| calibrated_amplitude_mismatch (mV) | 350 to 550 | 510.1 | tt, sample 2 | system | extracted core |
 | model_agreement (dB) | at most 1 | **1.777, not met** | fast_hot, lower band edge | model | model against extracted core |
-| phase_noise (dBc/Hz), stretch, estimate | at most -88 | -90.44 | slow_cold | phase_noise | extracted core |
+| phase_noise (dBc/Hz), stretch, estimate | at most -88 | -90.43 | slow_cold | phase_noise | extracted core |
 | calibration_bench (failures) | 0 | 0 | | logic_bench | RTL with the model in Icarus |
 | calibration_reset (unknown outputs) | 0 | 0 | RTL and Yosys netlist | logic_reset | RTL and netlist in Icarus |
 | calibration_setup_slack (ns) | at least 0 | 0.0986 | slow corner | flow | routed logic |
@@ -135,9 +135,9 @@ layout and every other block from its schematic, which the View column gives as 
 At the lower band edge the model with cal_sar chose codes 3, 2 and 3 at tt, slow_cold and fast_hot and
 the transistors 3, 3 and 4, so the calibrated amplitudes differed by 0.001, 0.706 and 1.777 dB. The row
 misses at fast_hot and stands in signoff/pending. The flow's slack is the worst of the routed block
-timed at the slow and fast Liberty corners with a 5% derate. The configuration ended SIGNOFF FAIL in
-that run on model_agreement alone, with the planted faults in the tank, the driver's tail and cal_sar
-caught.
+timed at the slow and fast Liberty corners with a 5% derate. The configuration ended SIGNOFF OPEN in
+that run, with model_agreement the only failing row, and the planted faults in the tank, the driver's
+tail and cal_sar caught.
 
 The project's own rows, from the design review and the corners work:
 
@@ -147,11 +147,11 @@ The project's own rows, from the design review and the corners work:
 | startup_kick (mV) | at least 0.1 | 0.166 | tt, bank 15 | startup | extracted core |
 | hbt_vce_least (V) | at least 0.4 | 0.455 | fast_hot | chain | extracted core |
 | ndrv_settled (mV) | at most 3 | 0.68 | tt | system | extracted core |
-| fundamental_rejection_high_edge (dB) | at least 25 | 55.39 | slow_cold | chain_high | extracted core |
+| fundamental_rejection_high_edge (dB) | at least 25 | 55.40 | slow_cold | chain_high | extracted core |
 | hbt_vce_high_edge (V) | at most 1.6 | 1.202 | tt | chain_high | extracted core |
 | power_high_edge (mW) | at most 50, tt | 34.59 | tt | chain_high | extracted core |
 | lo_tripled_high_edge | 2.99 to 3.01 | 3.0000 | every corner | system_high | extracted core |
-| calibrated_amplitude_high_edge (mV) | 350 to 550 | 500.3 | tt | system_high | extracted core |
+| calibrated_amplitude_high_edge (mV) | 350 to 550 | 500.4 | tt | system_high | extracted core |
 | detector_threshold (mV) | 477 to 530 | 494.2 | fast_hot | threshold | schematic |
 | bias_phase_margin (deg) | at least 45 | 74.73 | slow_cold | stability | schematic |
 | quad_quiet (mV) | at most 5 | 3.5e-5 | slow_cold | quiet | extracted core |
@@ -167,10 +167,10 @@ code chosen at each locked corner, from the same CI run:
 | tt | 58.32 GHz | 3 | 483.0 |
 | slow_cold | 58.32 GHz | 3 | 523.6 |
 | fast_hot | 58.32 GHz | 4 | 522.8 |
-| tt | 62.64 GHz | 4 | 500.3 |
+| tt | 62.64 GHz | 4 | 500.4 |
 | slow_cold | 62.64 GHz | 7 | 491.3 |
 | fast_hot | 62.64 GHz | 3 | 434.2 |
-| tt, samples 1 to 8 | 58.32 GHz | | 444.9 to 512.1 |
+| tt, samples 1 to 8 | 58.32 GHz | | 454.8 to 510.1 |
 
 `python3 doc/plot_datasheet.py table build/signoff/kokako/spec/values.csv` prints each row's worst
 figure from a run's values, so these tables can be refreshed from a new CI run.
@@ -198,7 +198,7 @@ Every PNG also carries its generator and the first line of its input in its PNG 
 
 ![Calibrated amplitude at every corner and mismatch sample](calibrated_amplitude.png)
 
-The calibrated amplitude above comes from the system and system_high benches of the CI run at 94df0d2
+The calibrated amplitude above comes from the system and system_high benches of the CI run at c6a5baa
 (extracted core).
 
 ### Model curves and the model sweep
@@ -262,9 +262,9 @@ ends:
 
 | Corner | Bank 0 (V) | Bank 15 (V) | Run |
 |---|---|---|---|
-| tt | 0.569 | 0.559 | startup, CI run at 94df0d2 |
-| slow_cold | 0.625 | 0.632 | startup, CI run at 94df0d2 |
-| fast_hot | 0.488 | 0.487 | startup, CI run at 94df0d2 |
+| tt | 0.569 | 0.559 | startup, CI run at c6a5baa |
+| slow_cold | 0.625 | 0.632 | startup, CI run at c6a5baa |
+| fast_hot | 0.488 | 0.487 | startup, CI run at c6a5baa |
 | ff_hot_low | 0.441 | 0.446 | startup, crossings at f6d4c6c |
 | ss_bcs_cold | 0.499 | 0.490 | startup, crossings at f6d4c6c |
 | ss_bcs_hot | 0.480 | 0.528 | startup, crossings at f6d4c6c |
@@ -274,7 +274,7 @@ ends:
 
 The pair stays inside the validated range at every corner and crossing at both bank ends. At the
 band-edge settings with code 7 the least Vce of every HBT is 0.455 V or more at the locked corners
-(hbt_vce_least, CI run at 94df0d2) and 0.426 V or more at the crossings (chain). Only bank 0 and 15
+(hbt_vce_least, CI run at c6a5baa) and 0.426 V or more at the crossings (chain). Only bank 0 and 15
 were run in the startup bench, so the codes between them are not measured.
 
 ## Changes from the 40 nm CMOS reference
@@ -285,7 +285,7 @@ specification's supply and temperature ranges.
 - **npn13G2 pair with a tail.** The reference runs a tail-less thin-oxide pair from 0.7 V. A bipolar
   pair without a tail would set its current by Vbe, exponentially in the supply and temperature. Our
   tail, an sg13_lv device copied from iref, holds the pair's current at 4.8 to 12.0 mA over the locked
-  corners and bank ends (startup bench, CI run at 94df0d2), and it is what en steers at start-up. The tail is sized to stay saturated at 100 mV, so the pair fits 1.1 V at
+  corners and bank ends (startup bench, CI run at c6a5baa), and it is what en steers at start-up. The tail is sized to stay saturated at 100 mV, so the pair fits 1.1 V at
   -40 C.
 - **Base drive from the secondary at a gain near 0.4.** The reference's secondary drives the gates
   with a voltage gain of 2.2 at the fundamental (Section II.A). Bipolar bases need far less swing: 0.3 V
@@ -339,14 +339,14 @@ specification's supply and temperature ranges.
   extracted core). These misses are not mended.
 - At ss_bcs_hot code 7 at the upper band edge gives 368.0 to 373.0 mV over three benches, on the 370 mV
   that the reach rule asks of a code 7 under the threshold.
-- model_agreement is 1.777 dB at fast_hot, over 1 dB (CI run at 94df0d2). It is measured at the lower band
-  edge of the three locked corners only. Between the band edges the model's amplitude is a straight line
-  in f_lo between the two edges' values.
+- model_agreement is 1.777 dB at fast_hot, over 1 dB (CI runs at 94df0d2 and c6a5baa). It is measured
+  at the lower band edge of the three locked corners only. Between the band edges the model's amplitude
+  is a straight line in f_lo between the two edges' values.
 - The model sweep ends ss_bcs_cold at 551.2 and 557.7 mV at two in-band settings (model only).
 - The detector's threshold on the real quad waveform reads 501.8 to 534.9 mV over the locked corners and
   the first five crossings in the model bench's block runs, over 530 mV at three of them.
-- The model bench takes 14.9 to 16.2 CPU minutes a run, over the plan's budget of 15 at tt and fast_hot
-  (CI run at 0485250; 27.3 to 30.1 at dbd9708, with the same circuit). The tune bench took 3.7 to 4.1
-  minutes there, within its 8, but 8.05 and 8.6 at tt and fast_hot in the CI run at decacf8.
+- The model bench takes 18.9 to 20.9 CPU minutes a run, over the plan's budget of 15 at every locked
+  corner (CI run at c6a5baa; 14.9 to 16.2 at 0485250 and 27.3 to 30.1 at dbd9708). The tune bench took
+  4.4 to 4.8 minutes there, within its 8, but 8.05 and 8.6 at tt and fast_hot in the CI run at decacf8.
 - The standby current of the whole IP is not measured.
-- The phase-noise estimate meets -88 dBc/Hz by 2.44 dB at slow_cold.
+- The phase-noise estimate meets -88 dBc/Hz by 2.43 dB at slow_cold.
