@@ -14,6 +14,11 @@ benches ran there at commit 968b8ae, whose circuit is that of f6d4c6c. It fails 
 third_harmonic is 19.81% at worst, under 25% at every code, and the calibration ends at code 7 with 301.0 and
 192.7 mV at the band edges, under 350 mV. Neither miss is mended (signoff/pending).
 
+None of the crossings was run again on the core with the tail's added substrate ties (15f804c). The ties add no
+device; in the extraction the tail's drain and ntail gain 4 and 6 fF to vss. At the locked corners the CI run at
+c6a5baa moved fundamental_rejection by up to 0.4 dB, the phase-noise estimate by up to 0.05 dB and the mismatch
+samples' amplitudes, and left the other figures as they were (README, Results).
+
 | Crossing | Transistors | Supply | Temperature | Resistors and capacitors | HBT |
 |---|---|---|---|---|---|
 | ff_hot_low | ff | 1.1 V | 105 C | bcs | bcs |
