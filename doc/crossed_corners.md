@@ -17,7 +17,7 @@ third_harmonic is 19.81% at worst, under 25% at every code, and the calibration 
 None of the crossings was run again on the core with the tail's added substrate ties (15f804c). The ties add no
 device; in the extraction the tail's drain and ntail gain 4 and 6 fF to vss. At the locked corners the CI run at
 c6a5baa moved fundamental_rejection by up to 0.4 dB, the phase-noise estimate by up to 0.05 dB and the mismatch
-samples' amplitudes, and left the other figures as they were (README, Results).
+samples' amplitudes, and other figures by at most 0.1 mV or 0.001 dB (README, Results).
 
 | Crossing | Transistors | Supply | Temperature | Resistors and capacitors | HBT |
 |---|---|---|---|---|---|
