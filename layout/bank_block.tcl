@@ -144,8 +144,7 @@ proc bank_block {{pins 1}} {
         # substrate tie under the row
         set ty0 [expr {$ys - 2.0}]
         set ty1 [expr {$ys - 1.4}]
-        rect psubdiff -49.5 $ty0 49.5 $ty1
-        rect psubdiffcont -49.4 [expr {$ty0 + 0.1}] 49.4 [expr {$ty1 - 0.1}]
+        tap p -49.5 $ty0 49.5 $ty1
         stack 1 3 -49.5 $ty0 49.5 $ty1
         lappend ties $ty0 $ty1
 

@@ -19,6 +19,14 @@ proc pin {name layer x0 y0 x1 y1} {
     port make
 }
 
+# A substrate (p) or well (n) tap: diffusion over the box, contacts 0.1 um inside it
+proc tap {kind x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    rect ${kind}subdiff $x0 $y0 $x1 $y1
+    rect ${kind}subdiffcont [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+}
+
 # metals lo..hi and the vias between them over one box
 set metals {m1 m2 m3 m4 m5 m6 m7}
 set vias {via1 via2 via3 via4 via5 via6}

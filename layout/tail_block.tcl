@@ -73,14 +73,14 @@ proc tail_block {{pins 1}} {
         set y1 [expr {[dict get $u y0] - 0.5}]
         set xt [expr {$x1 - 0.15}]
         set xw [expr {max([dict get $d x1] - 0.6, $rail + 0.8)}]
-        rect psubdiff [expr {-$xw}] $y0 $xw $y1
-        rect psubdiffcont [expr {0.1 - $xw}] [expr {$y0 + 0.1}] [expr {$xw - 0.1}] [expr {$y1 - 0.1}]
+        tap p [expr {-$xw}] $y0 $xw $y1
         stack 1 3 [expr {0.1 - $xt}] [expr {$y0 + 0.1}] [expr {$xt - 0.1}] [expr {$y1 - 0.1}]
         lappend ties $y0 $y1
     }
     lassign $ties top0 top1 bot0 bot1
-    mirror psubdiff $rail $bot0 [expr {$rail + 0.8}] $top1
-    mirror psubdiffcont [expr {$rail + 0.1}] [expr {$bot0 + 0.1}] [expr {$rail + 0.7}] [expr {$top1 - 0.1}]
+    foreach x [list $rail [expr {-$rail - 0.8}]] {
+        tap p $x $bot0 [expr {$x + 0.8}] $top1
+    }
 
     # The t3s/halves tie lies under the tail_drain band, so it reaches vss by Metal1 rails
     # down both sides of the halves to the bus's tie.
@@ -88,18 +88,16 @@ proc tail_block {{pins 1}} {
     set y0 [expr {[dict get $half y1] + 0.5}]
     set y1 [expr {[dict get $dev(t3s) y0] - 0.5}]
     set xw [expr {$hrail + 0.8}]
-    rect psubdiff [expr {-$xw}] $y0 $xw $y1
-    rect psubdiffcont [expr {0.1 - $xw}] [expr {$y0 + 0.1}] [expr {$xw - 0.1}] [expr {$y1 - 0.1}]
-    mirror psubdiff $hrail [expr {$yh - 2.6}] $xw $y1
-    mirror psubdiffcont [expr {$hrail + 0.1}] [expr {$yh - 2.5}] [expr {$xw - 0.1}] [expr {$y1 - 0.1}]
+    tap p [expr {-$xw}] $y0 $xw $y1
+    tap p $hrail [expr {$yh - 2.6}] $xw $y1
+    tap p [expr {-$xw}] [expr {$yh - 2.6}] [expr {-$hrail}] $y1
 
     # VSS BUS
     # Metal3 and Metal4, 6 um each, with a substrate tie under the tail halves
     set bus0 [expr {$yh - 6.6}]
     set bus1 [expr {$yh - 0.6}]
     stack 3 4 -50 $bus0 50 $bus1
-    rect psubdiff -49.5 [expr {$yh - 2.6}] 49.5 [expr {$yh - 1.0}]
-    rect psubdiffcont -49.4 [expr {$yh - 2.5}] 49.4 [expr {$yh - 1.1}]
+    tap p -49.5 [expr {$yh - 2.6}] 49.5 [expr {$yh - 1.0}]
     stack 1 3 -49.4 [expr {$yh - 2.5}] 49.4 [expr {$yh - 1.1}]
     set hx [expr {[dict get $half x0] + 0.05}]
     rect m3 $hx $bus1 [expr {-$hx}] [lindex [dict get $half lo] 1]

@@ -178,8 +178,7 @@ proc primary_bank {} {
     lassign [line_y vss] v0 v1
     mirror m4 $vss_track $rows_y [expr {$vss_track + 0.5}] $v1
     mirror via3 $vss_track $v0 [expr {$vss_track + 0.5}] $v1
-    rect psubdiff -20.0 28.3 20.0 29.1
-    rect psubdiffcont -19.9 28.4 19.9 29.0
+    tap p -20.0 28.3 20.0 29.1
     rect m1 -20.0 28.3 20.0 29.1
     stack 1 4 -0.5 28.3 0.5 29.1
     riser -0.5 28.3 vss
@@ -194,11 +193,9 @@ proc steering {} {
     set yp 47.0
     set stages {{1 2.0 1 2.0 1 en enb} {2 2.0 1 4.0 2 enb enbuf} {3 4.0 4 4.0 2 enbuf dbase}}
     rect nwell -47.5 [expr {$yp - 1.5}] -25.0 [expr {$yp + 6.5}]
-    rect nsubdiff -47.0 [expr {$yp + 5.0}] -25.5 [expr {$yp + 6.0}]
-    rect nsubdiffcont -46.9 [expr {$yp + 5.1}] -25.6 [expr {$yp + 5.9}]
+    tap n -47.0 [expr {$yp + 5.0}] -25.5 [expr {$yp + 6.0}]
     rect m1 -47.0 [expr {$yp + 5.0}] -25.5 [expr {$yp + 6.0}]
-    rect psubdiff -47.0 [expr {$yn - 2.0}] -25.5 [expr {$yn - 1.0}]
-    rect psubdiffcont -46.9 [expr {$yn - 1.9}] -25.6 [expr {$yn - 1.1}]
+    tap p -47.0 [expr {$yn - 2.0}] -25.5 [expr {$yn - 1.0}]
     rect m1 -47.0 [expr {$yn - 2.0}] -25.5 [expr {$yn - 1.0}]
     foreach stage $stages {
         lassign $stage k wn nfn wp nfp in out
