@@ -63,7 +63,6 @@ proc tail_block {{pins 1}} {
     # t2/t3 rows past the ends of t1s and t2s, whose middles are 24 um from either row.
     # Metal2 and Metal3 stay within the vss band, clear of the gate lines beside the column.
     set rail 14.0
-    set ties {}
     foreach {upper lower} {t0 t1 t2 t3} {
         set u $dev($upper)
         set d $dev($lower)
@@ -75,9 +74,10 @@ proc tail_block {{pins 1}} {
         set xw [expr {max([dict get $d x1] - 0.6, $rail + 0.8)}]
         tap p [expr {-$xw}] $y0 $xw $y1
         stack 1 3 [expr {0.1 - $xt}] [expr {$y0 + 0.1}] [expr {$xt - 0.1}] [expr {$y1 - 0.1}]
-        lappend ties $y0 $y1
     }
-    lassign $ties top0 top1 bot0 bot1
+    # from the t2/t3 tie's bottom to the t0/t1 tie's top
+    set bot0 [expr {[dict get $dev(t3) y1] + 0.5}]
+    set top1 [expr {[dict get $dev(t0) y0] - 0.5}]
     foreach x [list $rail [expr {-$rail - 0.8}]] {
         tap p $x $bot0 [expr {$x + 0.8}] $top1
     }
